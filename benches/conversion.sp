@@ -1,0 +1,64 @@
+rubtsense n = 16 conversion
+.include ../spice/rubtsense.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES AND REFERENCE
+vdda vdda_source 0 {vdd}
+rdda vdda_source vdda 0.5
+vddd vddd_source 0 {vddd}
+rddd vddd_source vddd 0.5
+vref vref_source 0 {vref}
+rref vref_source vref 1k
+
+* CONTROLS
+* 1 ns edges through 50 ohm, as from a pad driver
+vclk clk_source 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 100n 0 101n {vddd})
+rrst rst_source rst_n 50
+vstart start_source 0 pwl(0 0 250n 0 251n {vddd})
+rstart start_source start 50
+vnsel nsel_source 0 0
+rnsel nsel_source nsel 50
+
+* DEVICE UNDER TEST
+xdut vdda vddd 0 vref clk rst_n start nsel done err
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15
++ vreg rubtsense
+
+* OUTPUT LOADS
+xload_done done 0 cparasitic c=10f
+xload_err err 0 cparasitic c=10f
+xload_code0 code0 0 cparasitic c=10f
+xload_code1 code1 0 cparasitic c=10f
+xload_code2 code2 0 cparasitic c=10f
+xload_code3 code3 0 cparasitic c=10f
+xload_code4 code4 0 cparasitic c=10f
+xload_code5 code5 0 cparasitic c=10f
+xload_code6 code6 0 cparasitic c=10f
+xload_code7 code7 0 cparasitic c=10f
+xload_code8 code8 0 cparasitic c=10f
+xload_code9 code9 0 cparasitic c=10f
+xload_code10 code10 0 cparasitic c=10f
+xload_code11 code11 0 cparasitic c=10f
+xload_code12 code12 0 cparasitic c=10f
+xload_code13 code13 0 cparasitic c=10f
+xload_code14 code14 0 cparasitic c=10f
+xload_code15 code15 0 cparasitic c=10f
+
+.options method=gear reltol=1e-4
+.tran 50p 7.8u
+
+.control
+save v(start) v(done) v(err) v(vreg) v(xdut.gate) v(xdut.comp_clk) v(xdut.ptat_clk) i(vdda) i(vddd)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
++ v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata conversion.data v(start) v(done) v(err) v(vreg) v(xdut.gate) v(xdut.comp_clk) v(xdut.ptat_clk) i(vdda) i(vddd)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
++ v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
+.endc
+.end

@@ -1,0 +1,232 @@
+// Conversion control for the rubtsense temperature sensor.
+
+module rubtsense_ctrl (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        START,
+  input  logic        NSEL,
+  input  logic        PTAT_CLK,
+  input  logic        COMP_CLK,
+  output logic        REG_EN,
+  output logic        PTAT_RUN,
+  output logic        COMP_RUN,
+  output logic        DONE,
+  output logic        ERR,
+  output logic [15:0] CODE
+);
+
+  localparam int SETTLE_CYCLES = 64;
+  localparam int TIMEOUT_SHORT = SETTLE_CYCLES + 64;    // n = 16
+  localparam int TIMEOUT_LONG = SETTLE_CYCLES + 1024;   // n = 1024
+  localparam int COUNTER_CLEAR_CYCLES = 32;
+
+  // CLK DOMAIN
+  logic [1:0]  start_sync;
+  logic        start_last;
+  logic [1:0]  nsel_sync;
+  logic        long_count;       // n = 1024
+  logic        busy;
+  logic        settled;
+  logic [10:0] cycles;           // CLK cycles since START was accepted
+  logic [1:0]  eoc_sync;
+  logic        domain_clear_n;   // clears the PTAT_CLK and COMP_CLK domains
+  logic        counter_clear_n;
+  logic        accept;
+  logic        timeout;
+  logic        finish;
+
+  // PTAT_CLK DOMAIN
+  logic [1:0]  settled_sync;
+  logic        opened;
+  logic        gate;
+  logic        eoc;
+  logic [10:0] periods;          // PTAT periods since the gate opened
+  logic [10:0] close_period;
+  logic [10:0] eoc_period;
+
+  // COMP_CLK DOMAIN
+  logic [1:0]  gate_sync;
+  logic        count_clock;
+  logic [3:0]  prescaler;
+  logic [11:0] upper;
+  logic [12:0] stage_clock;
+  logic        overflow;
+
+  // START DETECTION
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      start_sync <= '0;
+      start_last <= 1'b0;
+      nsel_sync <= '0;
+    end else begin
+      start_sync <= {start_sync[0], START};
+      start_last <= start_sync[1];
+      nsel_sync <= {nsel_sync[0], NSEL};
+    end
+  end
+
+  assign accept = start_sync[1] && !start_last && !busy;
+  assign timeout = busy && cycles == 11'((long_count ? TIMEOUT_LONG : TIMEOUT_SHORT) - 1);
+  assign finish = busy && (eoc_sync[1] || timeout);
+
+  // SEQUENCE
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      busy <= 1'b0;
+      settled <= 1'b0;
+      cycles <= '0;
+      long_count <= 1'b0;
+      DONE <= 1'b0;
+      ERR <= 1'b0;
+    end else if (accept) begin
+      busy <= 1'b1;
+      settled <= 1'b0;
+      cycles <= '0;
+      long_count <= nsel_sync[1];
+      DONE <= 1'b0;
+      ERR <= 1'b0;
+    end else if (finish) begin
+      busy <= 1'b0;
+      settled <= 1'b0;
+      DONE <= 1'b1;
+      // A running compensation ring never leaves a zero code, so zero means COMP_CLK stalled.
+      ERR <= !eoc_sync[1] || overflow || CODE == '0;
+    end else if (busy) begin
+      cycles <= cycles + 1'b1;
+      if (cycles == 11'(SETTLE_CYCLES - 1))
+        settled <= 1'b1;
+    end
+  end
+
+  // DOMAIN CLEARS
+  // The ring domains are released one cycle after the rings are enabled and
+  // cleared one cycle after they stop, so a new conversion never starts from
+  // a stale SETTLED or EOC. Each cleared flop has its reset value on D while
+  // SETTLED is low, so the release needs no synchronisation to PTAT_CLK.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N)
+      domain_clear_n <= 1'b0;
+    else
+      domain_clear_n <= busy;
+  end
+
+  // The output counter is cleared for the first half of the settle count.
+  // The compensation ring runs by then, so the clock gate latch holds a
+  // defined value before the counter is released.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N)
+      counter_clear_n <= 1'b0;
+    else
+      counter_clear_n <= !(accept || (busy && cycles < 11'(COUNTER_CLEAR_CYCLES)));
+  end
+
+  // EOC SYNCHRONISER
+  always_ff @(posedge CLK or negedge domain_clear_n) begin
+    if (!domain_clear_n)
+      eoc_sync <= '0;
+    else
+      eoc_sync <= {eoc_sync[0], eoc};
+  end
+
+  // RING AND REGULATOR ENABLES
+  // All three fall together on EOC, or on the timeout.
+  assign REG_EN = busy && !eoc;
+  assign PTAT_RUN = busy && !eoc;
+  assign COMP_RUN = busy && !eoc;
+
+  // GATE PULSE
+  assign close_period = long_count ? 11'd1023 : 11'd15;
+  assign eoc_period = close_period + 11'd2;
+
+  always_ff @(posedge PTAT_CLK or negedge domain_clear_n) begin
+    if (!domain_clear_n) begin
+      settled_sync <= '0;
+      opened <= 1'b0;
+      gate <= 1'b0;
+      eoc <= 1'b0;
+      periods <= '0;
+    end else begin
+      settled_sync <= {settled_sync[0], settled};
+      if (settled_sync[1] && !opened) begin
+        opened <= 1'b1;
+        gate <= 1'b1;
+      end
+      if (opened && !eoc)
+        periods <= periods + 1'b1;
+      if (opened && periods == close_period)
+        gate <= 1'b0;
+      if (opened && periods == eoc_period)
+        eoc <= 1'b1;
+    end
+  end
+
+  // GATE SYNCHRONISER
+  // Both gate edges are delayed alike, so the counted width stays n PTAT periods.
+  always_ff @(posedge COMP_CLK or negedge domain_clear_n) begin
+    if (!domain_clear_n)
+      gate_sync <= '0;
+    else
+      gate_sync <= {gate_sync[0], gate};
+  end
+
+  rubtsense_clock_gate clock_gate (
+    .clock       (COMP_CLK),
+    .enable      (gate_sync[1]),
+    .gated_clock (count_clock)
+  );
+
+  // OUTPUT COUNTER
+  always_ff @(posedge count_clock or negedge counter_clear_n) begin
+    if (!counter_clear_n)
+      prescaler <= '0;
+    else
+      prescaler <= prescaler + 1'b1;
+  end
+
+  // Each upper stage toggles on the falling edge of the stage below, so no
+  // carry is pending when the gate closes.
+  assign stage_clock[0] = prescaler[3];
+
+  for (genvar stage = 0; stage < 12; stage++) begin : ripple
+    logic count_bit;
+
+    always_ff @(negedge stage_clock[stage] or negedge counter_clear_n) begin
+      if (!counter_clear_n)
+        count_bit <= 1'b0;
+      else
+        count_bit <= !count_bit;
+    end
+
+    assign upper[stage] = count_bit;
+    assign stage_clock[stage + 1] = count_bit;
+  end
+
+  always_ff @(negedge stage_clock[12] or negedge counter_clear_n) begin
+    if (!counter_clear_n)
+      overflow <= 1'b0;
+    else
+      overflow <= 1'b1;
+  end
+
+  assign CODE = {upper, prescaler};
+
+endmodule
+
+// CLOCK GATE
+// The flow maps this latch and AND onto sg13g2_lgcp_1.
+module rubtsense_clock_gate (
+  input  logic clock,
+  input  logic enable,
+  output logic gated_clock
+);
+
+  logic enable_latched;
+
+  always_latch begin
+    if (!clock)
+      enable_latched = enable;
+  end
+
+  assign gated_clock = clock && enable_latched;
+
+endmodule
