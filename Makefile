@@ -9,12 +9,12 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build netlists venv conversion check clean
+.PHONY: all build netlists cosim venv conversion check clean
 
 all: build
 	$(MAKE) --no-print-directory conversion
 
-build: netlists venv
+build: netlists cosim venv
 
 # PYTHON
 venv: $(VENV)/ready
@@ -32,6 +32,21 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -n -s -q -x -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# D_COSIM MODEL
+# vlnggen names its library after the first .v file and passes every option to
+# ngspice, so the RTL is joined into one .v file for it.
+VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
+RTL := rtl/rubtsense_ctrl.sv rtl/rubtsense_cosim.sv
+
+cosim: build/cosim/rubtsense_cosim.so
+
+build/cosim/rubtsense_cosim.so: $(RTL)
+	@test -f $(VLNGGEN) || { echo "no vlnggen at $(VLNGGEN)"; exit 1; }
+	rm -rf build/cosim && mkdir -p build/cosim
+	cat $(RTL) > build/cosim/rubtsense_cosim.v
+	cd build/cosim && ngspice $(VLNGGEN) rubtsense_cosim.v > vlnggen.log 2>&1
+	@test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
 # ONE CONVERSION AT TT
 conversion: build

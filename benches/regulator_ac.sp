@@ -32,6 +32,13 @@ lbreak vreg_loop vfb_loop 1k
 cinject vfb_loop inject 1
 vinject inject 0 dc 0 ac 1
 
+* LOOP BROKEN AT VFB, NETWORK ALONE
+* Rings stopped, as after a stall. Reported only, since the rings run whenever REG_EN is high.
+xlight vdda vddd 0 vref en vreg_light vfb_light regulator
+xnetwork_light vreg_light 0 network_replica
+lbreak_light vreg_light vfb_light 1k
+cinject_light vfb_light inject 1
+
 * CLOSED LOOP ON ITS OWN RAIL
 vdda_line line_source 0 {vdd} ac 1
 rdda_line line_source vdda_line 0.5
@@ -40,7 +47,7 @@ xring_closed vreg_closed 0 ring_replica
 xnetwork_closed vreg_closed 0 network_replica
 
 * The start-up detector leaves a capacitor node without a DC path, so the operating point needs a hint.
-.nodeset v(vreg_loop)=1.2 v(vfb_loop)=1.2 v(vreg_closed)=1.2
+.nodeset v(vreg_loop)=1.2 v(vfb_loop)=1.2 v(vreg_closed)=1.2 v(vreg_light)=1.2 v(vfb_light)=1.2
 
 .control
 op
@@ -55,12 +62,20 @@ meas ac loop_dc find loop_db at=1
 let rejection = -db(v(vreg_closed))
 meas ac rejection_1mhz find rejection at=1meg
 
+let light_gain = -v(vreg_light)/v(vfb_light)
+let light_db = db(light_gain)
+let light_phase = 180/pi*cph(light_gain)
+meas ac light_unity_hz when light_db=0 fall=1
+meas ac light_phase_at_unity find light_phase when light_db=0 fall=1
+
 let phase_margin_deg = 180 + phase_at_unity
+let phase_margin_light_deg = 180 + light_phase_at_unity
 let unity_gain_mhz = unity_hz/1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
 echo "loop_gain_dc_db = $&loop_dc"
 echo "psrr_1mhz_db = $&rejection_1mhz"
+echo "phase_margin_light_deg = $&phase_margin_light_deg"
 
 dc vdda_line 3.0 3.6 0.6
 let line_mv_per_v = abs(v(vreg_closed)[1] - v(vreg_closed)[0])/0.6*1000

@@ -21,7 +21,7 @@ xload_ptat ptat_clk 0 cparasitic c=10f
 xload_comp comp_clk 0 cparasitic c=10f
 
 .options method=gear reltol=1e-4
-.tran 50p 10.6u
+.tran 0.5n 10.6u
 
 .control
 save v(vreg) v(run)

@@ -1,4 +1,5 @@
 .include rubtsense_analog.sp
+.include logic_load.sp
 
 .subckt rubtsense VDDA VDDD VSS VREF CLK RST_N START NSEL DONE ERR
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
@@ -56,4 +57,7 @@ xdrive_code12 CODE12 code12_bridge VDDD VSS sg13g2_buf_2
 xdrive_code13 CODE13 code13_bridge VDDD VSS sg13g2_buf_2
 xdrive_code14 CODE14 code14_bridge VDDD VSS sg13g2_buf_2
 xdrive_code15 CODE15 code15_bridge VDDD VSS sg13g2_buf_2
+
+* CLOCKED LOAD OF THE LOGIC
+xlogic_load VDDD VSS comp_clk gate logic_load
 .ends rubtsense

@@ -103,12 +103,12 @@ C {lab_pin.sym} 1060 630 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 1060 600 0 0 {name=l58 lab=VSS}
 T {0.5 uA sets UGF 0.33 MHz} 1000 650 0 0 0.2 0.2 {}
 T {START-UP DETECTOR} 0 780 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MPBN l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MPBN l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l59 lab=PB}
 C {lab_pin.sym} -20 900 0 0 {name=l60 lab=NB}
 C {lab_pin.sym} 20 930 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l62 lab=VSS}
-T {0.25 uA PMOS bias} -40 950 0 0 0.2 0.2 {}
+T {half the bias current} -40 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 900 0 0 {name=MPBP l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 870 0 0 {name=l63 lab=VDDA}
 C {lab_pin.sym} 240 900 0 0 {name=l64 lab=PB}
@@ -127,24 +127,36 @@ C {lab_pin.sym} 760 900 0 0 {name=l72 lab=VREF}
 C {lab_pin.sym} 800 930 0 0 {name=l73 lab=CT}
 C {lab_pin.sym} 800 900 0 0 {name=l74 lab=VSS}
 T {16:1 puts the trip below VREF} 740 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 900 0 0 {name=MC3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 900 0 0 {name=MC3 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 870 0 0 {name=l75 lab=CT}
 C {lab_pin.sym} 1020 900 0 0 {name=l76 lab=NB}
 C {lab_pin.sym} 1060 930 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 1060 900 0 0 {name=l78 lab=VSS}
-T {0.5 uA, fast DET edges} 1000 950 0 0 0.2 0.2 {}
+T {bias current, DET falls in 0.1 us} 1000 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 900 0 0 {name=MC4 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 870 0 0 {name=l79 lab=VDDA}
 C {lab_pin.sym} 1280 900 0 0 {name=l80 lab=PB}
 C {lab_pin.sym} 1320 930 0 0 {name=l81 lab=DET}
 C {lab_pin.sym} 1320 900 0 0 {name=l82 lab=VDDA}
-T {0.125 uA load} 1260 950 0 0 0.2 0.2 {}
+T {quarter of the tail, trip 56 mV low} 1260 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 900 0 0 {name=MDU l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 870 0 0 {name=l83 lab=VDDA}
 C {lab_pin.sym} 1540 900 0 0 {name=l84 lab=ENH}
 C {lab_pin.sym} 1580 930 0 0 {name=l85 lab=DET}
 C {lab_pin.sym} 1580 900 0 0 {name=l86 lab=VDDA}
 T {boost open when disabled} 1520 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 900 0 0 {name=MDIP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 870 0 0 {name=l141 lab=VDDA}
+C {lab_pin.sym} 1800 900 0 0 {name=l142 lab=DET}
+C {lab_pin.sym} 1840 930 0 0 {name=l143 lab=DETB}
+C {lab_pin.sym} 1840 900 0 0 {name=l144 lab=VDDA}
+T {minimum, drives one gate} 1780 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 900 0 0 {name=MDIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 870 0 0 {name=l145 lab=DETB}
+C {lab_pin.sym} 2060 900 0 0 {name=l146 lab=DET}
+C {lab_pin.sym} 2100 930 0 0 {name=l147 lab=VSS}
+C {lab_pin.sym} 2100 900 0 0 {name=l148 lab=VSS}
+T {minimum, drives one gate} 2040 950 0 0 0.2 0.2 {}
 T {START-UP BOOST} 0 1080 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l87 lab=GATE}
@@ -170,18 +182,18 @@ C {lab_pin.sym} 760 1200 0 0 {name=l100 lab=DET}
 C {lab_pin.sym} 800 1230 0 0 {name=l101 lab=CLAMP}
 C {lab_pin.sym} 800 1200 0 0 {name=l102 lab=VDDA}
 T {switch} 740 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1200 0 0 {name=MB1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1170 0 0 {name=l103 lab=BST}
-C {lab_pin.sym} 1020 1200 0 0 {name=l104 lab=DET}
-C {lab_pin.sym} 1060 1230 0 0 {name=l105 lab=GATE}
-C {lab_pin.sym} 1060 1200 0 0 {name=l106 lab=VDDA}
-T {switch} 1000 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1200 0 0 {name=MB2 l=4u w=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1200 0 0 {name=MB3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 0 {name=l103 lab=TAIL}
+C {lab_pin.sym} 1020 1200 0 0 {name=l104 lab=DETB}
+C {lab_pin.sym} 1060 1230 0 0 {name=l105 lab=BST}
+C {lab_pin.sym} 1060 1200 0 0 {name=l106 lab=VSS}
+T {switch into the OTA tail} 1000 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1200 0 0 {name=MB2 l=4u w=22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 0 {name=l107 lab=BST}
 C {lab_pin.sym} 1280 1200 0 0 {name=l108 lab=NB}
 C {lab_pin.sym} 1320 1230 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 1320 1200 0 0 {name=l110 lab=VSS}
-T {2.25 uA boost sink} 1260 1250 0 0 0.2 0.2 {}
+T {tail boost 2.75x bias, ramp 0.6 to 3 V/us} 1260 1250 0 0 0.2 0.2 {}
 T {PASS DEVICE AND OFF STATE} 0 1380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MP l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l111 lab=VDDA}
@@ -234,3 +246,7 @@ C {lab_pin.sym} 1820 1830 0 0 {name=l138 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2080 1800 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2080 1770 0 0 {name=l139 lab=DET}
 C {lab_pin.sym} 2080 1830 0 0 {name=l140 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2340 1800 0 0 {name=CDET model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 1770 0 0 {name=l149 lab=DET}
+C {lab_pin.sym} 2340 1830 0 0 {name=l150 lab=VSS}
+T {60 fF, DET rises slowly so the boosted loop settles first} 2300 1850 0 0 0.2 0.2 {}
