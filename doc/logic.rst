@@ -1,0 +1,52 @@
+Conversion control
+==================
+
+``rtl/rubtsense_ctrl.sv`` holds the conversion sequence in synthesisable SystemVerilog for sg13g2_stdcell. It has three clock domains: the bench clock CLK, the PTAT ring clock PTAT_CLK and the compensation clock COMP_CLK. Only the two-flop gate synchroniser, the clock gate and the four-bit prescaler see COMP_CLK.
+
+Sequence
+--------
+
+- START is synchronised to CLK by two flip-flops. A rising edge is accepted only while the converter is idle, and NSEL is latched with it (0 selects n = 16, 1 selects n = 1024).
+- On acceptance REG_EN, PTAT_RUN and COMP_RUN rise together, so the rings load VREG for the whole settling time.
+- The settle counter waits 64 CLK cycles (6.4 us at 10 MHz) and then raises SETTLED.
+- SETTLED crosses into the PTAT_CLK domain through two flip-flops. The gate opens at the next PTAT edge and stays high for exactly n PTAT periods.
+- The gate crosses into the COMP_CLK domain through two flip-flops on the free-running COMP_CLK and enables a latch-based clock gate (mapped to sg13g2_lgcp_1). Both gate edges see the same delay, so the counted width is still n PTAT periods.
+- EOC rises two PTAT periods after the gate closes, so the closing edge reaches the counter at the slowest COMP_CLK. REG_EN, PTAT_RUN and COMP_RUN fall together on EOC.
+- EOC is synchronised into CLK. DONE rises and CODE is held until the next START.
+
+Clears and timeout
+------------------
+
+The PTAT_CLK and COMP_CLK domains are cleared asynchronously while the converter is idle and released one CLK cycle after the rings are enabled. A stopped ring therefore never carries SETTLED or EOC into the next conversion. Each cleared flip-flop holds its reset value on D until SETTLED rises, so the release needs no synchronisation to PTAT_CLK.
+
+The output counter is held clear for the first 32 CLK cycles of the settle count, while the compensation ring starts, and is released well before the gate can open.
+
+A CLK-domain timeout (settle plus 64 cycles at n = 16, settle plus 1024 cycles at n = 1024) forces the end of the conversion if a ring stalls. ERR is set when the timeout ended the conversion, when the output counter overflowed, or when CODE is zero.
+
+Output counter
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Clock
+     - Structure
+   * - CODE[3:0]
+     - gated COMP_CLK
+     - synchronous prescaler
+   * - CODE[15:4]
+     - falling edge of the stage below, starting from CODE[3]
+     - ripple counter, so no carry is pending when the gate closes
+   * - overflow
+     - falling edge of CODE[15]
+     - sticky, sets ERR
+
+Simulation
+----------
+
+In the whole-circuit decks the RTL runs in ngspice through d_cosim. ``make cosim`` builds the Verilator model with ngspice's ``vlnggen`` script. ``rtl/rubtsense_cosim.sv`` packs the ports into one input and one output vector, because vlnggen reorders ports. ``spice/rubtsense.sp`` connects the vectors with adc_bridge and dac_bridge models whose delays are set to 10 ps, and each bridge output drives an sg13g2_buf_2 on VDDD.
+
+d_cosim draws no supply current. ``spice/logic_load.sp`` therefore repeats the kit cells on COMP_CLK (two synchroniser flip-flops, the clock gate and a four-bit synchronous prescaler) as transistors on VDDD, so the supply current of the conversion bench carries an estimate of the logic's share. The PTAT_CLK and CLK domains are left out of that estimate.
+
+``tests/test_ctrl.py`` runs ``tests/rtl/tb_ctrl.sv`` in Icarus with behavioural rings that start and stop with their RUN inputs. It runs conversions back to back without a reset, checks that each gate opens at least 6.4 us after START and holds exactly n PTAT edges, closes the gate at each of the 16 prescaler phases, toggles NSEL during each conversion, and stalls each ring in turn to check the timeout and ERR. It checks that no output is unknown after each conversion. It is the project's own test and is not the self-checking bench around the model, which is not built yet.
