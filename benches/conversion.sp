@@ -46,13 +46,18 @@ xload_code13 code13 0 cparasitic c=10f
 xload_code14 code14 0 cparasitic c=10f
 xload_code15 code15 0 cparasitic c=10f
 
-.options method=gear reltol=1e-4
-.tran 50p 7.8u
+* The print step bounds the internal step, so it is kept at 1 ns and the truncation
+* error sets the step on ring edges. The run ends after DONE at T_ptat = 40 ns.
+.options method=gear
+.tran 1n 8.2u
 
 .control
 save v(start) v(done) v(err) v(vreg) v(xdut.gate) v(xdut.comp_clk) v(xdut.ptat_clk) i(vdda) i(vddd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
+* d_cosim would cut trtol to 1 and more than double the time points, so it is kept at the
+* analog default of 7. Figures of this bench compare its own code with its own ratio.
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

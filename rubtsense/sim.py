@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -60,6 +61,13 @@ class Context:
         if absent:
             raise SimulationError(f"{deck} printed no {', '.join(absent)}; see {log}")
         return values
+
+
+def run_parallel(context, decks, figures=()):
+    """Several decks at once, one ngspice process each: {name: body} to {name: figures}."""
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        started = {name: pool.submit(context.run, name, body, figures) for name, body in decks.items()}
+        return {name: job.result() for name, job in started.items()}
 
 
 def parse(text):
