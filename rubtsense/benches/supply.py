@@ -1,28 +1,41 @@
 import sys
 
 from rubtsense import sim, trim
-from rubtsense.benches.trim import oscillate
+from rubtsense.benches.trim import label, operating_points
 
 VDDA_RANGE = (3.0, 3.6)
 VDDD_RANGE = (1.08, 1.32)
 TEMPS_C = (-40.0, 120.0)
 TRIM_C = (-40.0, 80.0)
+VDDD_TEMP_C = 27.0
+
+
+def key(temp, vdd, vddd):
+    return f"{label(temp)}_a{label(vdd)}_d{label(vddd)}"
 
 
 def main():
     try:
         context = sim.Context.from_env()
+        wanted = [(temp, context.vdd, context.vddd) for temp in TRIM_C]
+        wanted += [(temp, vdd, context.vddd) for temp in TEMPS_C for vdd in VDDA_RANGE]
+        wanted += [(VDDD_TEMP_C, context.vdd, vddd) for vddd in VDDD_RANGE]
+
+        # One process, ordered so that a change of VDDD alone reuses the search before it
+        cases = [{"temp": temp, "vdd": vdd, "vddd": vddd, "label": key(temp, vdd, vddd)}
+                 for temp, vdd, vddd in sorted(set(wanted))]
+        runs = operating_points(context, "supply", cases)
+        ratio = {case: runs[key(*case)]["ratio"] for case in wanted}
 
         # Trim slope at the corner's own supplies
-        cold, hot = (oscillate(context, f"slope_{temp:+.0f}", temp)["speed_ratio"] for temp in TRIM_C)
+        cold, hot = (ratio[(temp, context.vdd, context.vddd)] for temp in TRIM_C)
         slope = (hot - cold) / (TRIM_C[1] - TRIM_C[0])
 
-        shifts = []
-        for temp in TEMPS_C:
-            low, high = (oscillate(context, f"vdda_{vdd}_{temp:+.0f}", temp, vdd=vdd)["speed_ratio"] for vdd in VDDA_RANGE)
-            shifts.append(abs(trim.shift_c(low, high, slope)))
-        low, high = (oscillate(context, f"vddd_{vddd}", 27.0, vddd=vddd)["speed_ratio"] for vddd in VDDD_RANGE)
-        vddd_shift = abs(trim.shift_c(low, high, slope))
+        shifts = [abs(trim.shift_c(ratio[(temp, VDDA_RANGE[0], context.vddd)],
+                                   ratio[(temp, VDDA_RANGE[1], context.vddd)], slope)) for temp in TEMPS_C]
+        vddd_shift = abs(trim.shift_c(ratio[(VDDD_TEMP_C, context.vdd, VDDD_RANGE[0])],
+                                      ratio[(VDDD_TEMP_C, context.vdd, VDDD_RANGE[1])], slope))
+        drift = max(abs(figures["drift_mv"]) for figures in runs.values())
     except (sim.SimulationError, ValueError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
@@ -30,6 +43,7 @@ def main():
     print(f"slope_per_c = {slope:.6g}")
     print(f"shift_cold_c = {shifts[0]:.4g}")
     print(f"shift_hot_c = {shifts[1]:.4g}")
+    print(f"vreg_drift_mv = {drift:.3g}")
     print(f"shift_c = {max(shifts):.4g}")
     print(f"vddd_shift_c = {vddd_shift:.4g}")
     return 0
