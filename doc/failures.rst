@@ -11,14 +11,28 @@ Regulator
 - A 3 pF kick capacitor fixed the slow corner but overdrove the gate by 0.3 V at fast (1.33 V peak). CD stays at 2 pF. The kick still scales with VDDA rather than with the pass threshold, which is open.
 - With the compensation network as the only load, the loop margin is 42.7° at tt and 35.9° at fast (``regulator_ac``, phase_margin_light_deg). That load only occurs if the rings stop while REG_EN is high. A narrower OTA tail gains 5° and slows start-up, so it was not taken. This is open.
 
+Oscillators and network
+-----------------------
+
+- A period that follows the network current alone left a trimmed residual of -7 to +12 °C, because the current of two stacked diodes is convex in temperature. A series PMOS with its gate at VSS removed the bend and also the slope of R. The fix moved to the rings: the PMOS sets the PTAT ring's rising edges, and the compensation stages are only partly starved, so their unstarved share cancels most of the bend.
+- With every stage starved by a ratio of 1 to 2 and no load capacitor, the compensation edges did not reach the rails and T_comp swung by 20 to 60 % over temperature. The starving mirrors are now 4.8 times the references and every node carries a fixed cap_cmim.
+- The trimmed residual misses its limit at the slow (2.16 °C) and fast (3.90 °C) corners (``trim``, schematic). The PTAT period bends more towards slow, and T_comp rises with temperature by 363 to 879 ppm/K depending on the corner, where the reference design has it fall slightly. This is the first recorded attempt at that row, and the row stays in ``signoff/pending``.
+
 Benches
 -------
 
+- Free-running runs started from the rings' operating point dropped VREG from 1.19 to 1.11 V within 150 ns, because the balanced rings draw less than running ones and the regulator takes microseconds to follow. The free-running benches now start from ``.ic`` of VREG and the pass gate and search the gate that holds VREG still.
+- That search first took three secant runs per reference value, about 100 s a run against 25 s. A trial over one PTAT period, a short second run that gives the VREG capacitance and the pass-device slope, and print steps of 0.5 to 1 ns brought it to 18 to 23 s.
+- T_comp read 4.6 % long at the default reltol, because a ring node holds about 5 fC, below the default chgtol, so the step control ignored those nodes. The free-running benches use ``chgtol=1e-16`` with trapezoidal steps, and their ratio is then within 0.2 to 0.4 % of a run at reltol 1e-5.
+- A first pass-gate guess 40 to 60 mV off at -40 and 120 °C moved VREG by 25 to 45 mV in the trial run. The guess now follows temperature at 0.7 mV/K, and a second trial runs when the fit moves the gate by more than 5 mV.
+- VREG jumps by about 0.5 mV when the rings start from ``.ic``, which put the window mean above VREF. The free-running benches start VREG lower by the jump that the trial measures.
 - The first whole-circuit conversion deck used ``.tran 50p``. ngspice bounds the internal step by the print step, so 7.8 us took 156 000 points and about half an hour even before the rings started. The decks now give a 1 ns print step and let the truncation error set the step on ring edges.
-- A transistor replica of every flip-flop that the ring clocks reach (about 25 cells) multiplied the run time of a whole-circuit deck by five. The replica now covers the COMP_CLK cells only, which carry most of the logic's current while counting.
+- A transistor replica of every flip-flop that the ring clocks reach (about 25 cells) multiplied the run time of a whole-circuit deck by five. The replica now covers the COMP_CLK cells only, which carry most of the logic's current while counting. It still doubles the run time, so the ``step`` bench, whose figure depends on VREG only, leaves it out.
+- With d_cosim in the deck ngspice cuts trtol to 1, and one n = 16 conversion took 181 000 time points and 17 minutes. ``set xtrtol=7`` restores the analog default and gives 71 000 points. The ratio then reads 3.4 % lower than with trtol = 1 and about 4.5 % lower than in the free-running benches, because the step control is looser on the compensation ring. The conversion figures compare the code with the ratio of the same run, so they are not affected, but a comparison across benches must allow for it.
 
 Tools
 -----
 
 - ngspice's ``vlnggen`` takes every option as its own and names its library after a ``.v`` file, so the RTL is joined into one ``.v`` file under ``build/cosim`` before it is called.
+- ngspice's ``continue`` inside nested ``if`` blocks silently ended a ``foreach`` loop, so the rings deck guards its loop body with a state flag instead.
 - Icarus Verilog 13 returned a wrong value for a negated ``$isunknown`` of a concatenation, so the RTL testbench compares the reduction XOR with ``x`` instead.

@@ -1,6 +1,6 @@
 import numpy as np
 
-from rubtsense import measure
+from rubtsense import measure, trim
 from rubtsense.sim import SimulationError
 
 CODE_BITS = 16
@@ -100,3 +100,14 @@ def analyse(data, vddd, periods_in_pulse):
         "window_start_us": opening * 1e6,
         "window_ns": (closing - opening) * 1e9,
     }
+
+
+def shift_c(quiet_ratio, stepped_ratio, slope_per_c, periods_in_pulse):
+    """The °C equivalent of a change of the conversion ratio, for a slope of the speed ratio per °C.
+
+    The conversion ratio spans n PTAT periods and the speed ratio one, so both are brought
+    to one period first.
+    """
+    if periods_in_pulse <= 0:
+        raise ValueError(f"{periods_in_pulse} PTAT periods in the pulse")
+    return trim.shift_c(quiet_ratio / periods_in_pulse, stepped_ratio / periods_in_pulse, slope_per_c)

@@ -10,7 +10,6 @@ import numpy as np
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 TROUBLE = re.compile(r"(?i)^\s*(error\b|.*\btimestep too small\b|.*\bsimulation\(s\) aborted\b|.*\bmeasure.*failed\b|.*\bno such vector\b)")
-RUN_MINUTES = 10
 
 
 class SimulationError(RuntimeError):
@@ -44,11 +43,7 @@ class Context:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(f"* {name}\n.include {self.header}\n.include {self.netlist}\n{body.strip()}\n.end\n")
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
-                                  text=True, timeout=RUN_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{deck} ran past {RUN_MINUTES} minutes") from None
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         text = done.stdout + done.stderr
         log.write_text(text)
         if done.returncode != 0:

@@ -105,3 +105,16 @@ def test_garbled_named_files_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(SimulationError):
         conversion.read_named(path)
+
+
+def test_shift_brings_the_pulse_ratio_to_one_period():
+    assert conversion.shift_c(80.0, 80.16, 0.01, 16) == pytest.approx(1.0)
+    assert conversion.shift_c(80.16, 80.0, 0.01, 16) == pytest.approx(-1.0)
+    assert conversion.shift_c(80.0, 80.16, 0.01, 1) == pytest.approx(16.0)
+
+
+def test_shift_refuses_an_empty_pulse_or_a_flat_slope():
+    with pytest.raises(ValueError):
+        conversion.shift_c(80.0, 80.16, 0.01, 0)
+    with pytest.raises(ValueError):
+        conversion.shift_c(80.0, 80.16, 0.0, 16)

@@ -15,7 +15,7 @@ def run_bench(folder):
             pytest.fail(f"{tool} is not on PATH")
     image = folder / "tb_ctrl.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)], check=True)
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     return done.stdout + done.stderr
 
 

@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from rubtsense import conversion, sim, trim
+from rubtsense import conversion, sim
 from rubtsense.benches import trim as trim_bench
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -65,7 +65,7 @@ def main():
         middle = (stepped["window_start_us"] * 1e3 + stepped["window_ns"] / 2) * 1e-9
         if abs(aim - middle) > AIM_TOLERANCE_PERIODS * ptat_period:
             raise sim.SimulationError(f"the step at {aim * 1e6:.4f} us missed the middle of the window at {middle * 1e6:.4f} us")
-        shift = abs(trim.shift_c(quiet["ratio"], stepped["ratio"], slope))
+        shift = abs(conversion.shift_c(quiet["ratio"], stepped["ratio"], slope, PERIODS_IN_PULSE))
     except (sim.SimulationError, ValueError) as error:
         print(f"step: {error}", file=sys.stderr)
         return 1
