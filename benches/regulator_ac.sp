@@ -1,17 +1,26 @@
 regulator loop gain, rejection and line regulation
 
 * REPLICA LOADS
-* The running rings draw about 80 uA at 150 uS. At the operating point an enabled ring sits
-* at its switching point and draws several times that, so diodes stand in for them here.
+* An enabled ring at its operating point sits at its switching point and draws several times its
+* running current, so diodes stand in for the running rings. The widths are set per corner (the
+* corner is told by vdd) so that the pair matches the rings' mean current and dI/dVREG, measured
+* at VREG 1.19 and 1.21 V from a stiff source over whole periods.
+*   tt   63.2 uA, 170 uS    slow 55.4 uA, 172 uS    fast 75.3 uA, 170 uS
+.param ring_lv_w = {vdd < 3.15 ? 0.317e-6 : vdd > 3.45 ? 0.645e-6 : 0.395e-6}
+.param ring_hv_w = {vdd < 3.15 ? 1.593e-6 : vdd > 3.45 ? 1.877e-6 : 1.733e-6}
+
+* The hv diode brings the steep part of dI/dVREG, the lv diode the rest of the current.
 .subckt ring_replica VREG VSS
-xload VREG VREG VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 m=1
+xsteep VREG VREG VSS VSS sg13_hv_nmos w={ring_hv_w} l=1u ng=1 m=1
+xbulk VREG VREG VSS VSS sg13_lv_nmos w={ring_lv_w} l=2u ng=1 m=1
 .ends ring_replica
 
-* Two stacked drops, as in comp_bias
-.subckt network_replica VREG VSS
-xdrop_p middle middle VREG VREG sg13_lv_pmos w=2u l=1u ng=1 m=1
-xdrop_n middle middle VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
-.ends network_replica
+* The network is the comp_bias cell itself, with the wire loads of its bias lines.
+.subckt network_load VREG VSS
+xbias VREG VSS biasp biasn comp_bias
+xwire_biasp biasp VSS cparasitic c=10f
+xwire_biasn biasn VSS cparasitic c=10f
+.ends network_load
 
 * SUPPLIES AND REFERENCE
 vdda vdda_source 0 {vdd}
@@ -27,7 +36,7 @@ ren en_source en 1k
 * The inductor closes the loop at DC only, and the test signal enters VFB through the capacitor.
 xloop vdda vddd 0 vref en vreg_loop vfb_loop regulator
 xring_loop vreg_loop 0 ring_replica
-xnetwork_loop vreg_loop 0 network_replica
+xnetwork_loop vreg_loop 0 network_load
 lbreak vreg_loop vfb_loop 1k
 cinject vfb_loop inject 1
 vinject inject 0 dc 0 ac 1
@@ -35,7 +44,7 @@ vinject inject 0 dc 0 ac 1
 * LOOP BROKEN AT VFB, NETWORK ALONE
 * Rings stopped, as after a stall. Reported only, since the rings run whenever REG_EN is high.
 xlight vdda vddd 0 vref en vreg_light vfb_light regulator
-xnetwork_light vreg_light 0 network_replica
+xnetwork_light vreg_light 0 network_load
 lbreak_light vreg_light vfb_light 1k
 cinject_light vfb_light inject 1
 
@@ -44,10 +53,14 @@ vdda_line line_source 0 {vdd} ac 1
 rdda_line line_source vdda_line 0.5
 xclosed vdda_line vddd 0 vref en vreg_closed vreg_closed regulator
 xring_closed vreg_closed 0 ring_replica
-xnetwork_closed vreg_closed 0 network_replica
+xnetwork_closed vreg_closed 0 network_load
 
 * The start-up detector leaves a capacitor node without a DC path, so the operating point needs a hint.
+* The pass gates get one too, because with the light network load gmin and source stepping
+* otherwise give up at tt.
+.options itl1=3000 gminsteps=50 srcsteps=50
 .nodeset v(vreg_loop)=1.2 v(vfb_loop)=1.2 v(vreg_closed)=1.2 v(vreg_light)=1.2 v(vfb_light)=1.2
++ v(xloop.gate)={vdd-1.35} v(xlight.gate)={vdd-1.05} v(xclosed.gate)={vdd-1.35}
 
 .control
 op

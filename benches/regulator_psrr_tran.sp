@@ -10,7 +10,7 @@ vref vref_source 0 {vref}
 rref vref_source vref 1k
 
 * ENABLE
-vstart start_source 0 pwl(0 0 200n 0 201n {vddd})
+vstart start_source 0 pwl(0 0 100n 0 101n {vddd})
 rstart start_source start 50
 xdrive run start vddd 0 sg13g2_buf_2
 
@@ -19,8 +19,8 @@ xdut vdda vddd 0 vref run run run ptat_clk comp_clk vreg rubtsense_analog
 xload_ptat ptat_clk 0 cparasitic c=10f
 xload_comp comp_clk 0 cparasitic c=10f
 
-.options method=gear reltol=1e-4
-.tran 0.5n 10u
+.options method=gear
+.tran 1n 9u
 
 .control
 save v(vreg) v(vdda)
@@ -29,8 +29,8 @@ run
 * RIPPLE AT 1 MHZ
 * Four whole periods after start-up, Hann weighted, so the settling tail and the
 * ring ripple stay out of the 1 MHz bin.
-let t1 = 6u
-let t2 = 10u
+let t1 = 5u
+let t2 = 9u
 let span = t2 - t1
 let omega = 2*pi*1e6
 let hann = 0.5*(1 - cos(2*pi*(time - t1)/span))

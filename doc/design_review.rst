@@ -22,15 +22,15 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
    * - Three stacked thresholds exceed 1.2 V at ss and -40 °C, and weak inversion makes R exponential in T
      - serious
      - No more than two drops between VREG and VSS, long channels, current TC within ±0.5 %/K
-     - ``trim`` bench at every corner, printing T_comp's coefficient at 27 °C (tc_comp_ppm_per_k), ``speed_ratio`` row
+     - ``trim`` bench at every corner, printing T_comp's coefficient at 27 °C (comp_tc_ppm_per_k), ``speed_ratio`` row
    * - Nine to 21 flip-flops on COMP_CLK draw 90 to 190 uA, hidden when the current is averaged over the whole conversion
      - serious
      - Latch-based clock gate and ripple counter. supply_ua is the mean over the counting window, VDDA and VDDD together.
      - ``conversion`` bench (supply_ua over the gate window, with a transistor replica of the logic's clocked load)
    * - CI took 47 to 67 minutes on 8 cores
      - serious
-     - Free-running runs start from .ic of VREG and the pass gate and measure six to eight periods. Trim uses seven temperatures.
-     - Run time of each bench recorded in ``doc/benches.rst``, whole CI timed at the end of each change
+     - Free-running runs start from .ic of VREG and the pass gate, search the loaded gate in short runs and measure a few periods. Trim and supply run all their points in one ngspice process. Whole-circuit decks keep trtol at 7.
+     - Run time of each bench and of the whole of CI recorded in ``doc/benches.rst``. Free-running runs meet 25 s. Whole-circuit runs take 10 to 25 minutes against the 2 minutes planned, which is open.
    * - The AC bench loaded the regulator with the rings' DC balance point, 0.5 to 0.9 mS, so rejection read 14 dB too good
      - serious
      - Transistor replica loads matched to the running rings' current and dI/dVREG, and one for the network alone

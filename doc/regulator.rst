@@ -31,24 +31,62 @@ The regulator makes VREG (1.2 V) from VDDA (3.0 to 3.6 V) and follows VREF. It f
      - input
      - sense input, tied to VREG by the level above
 
+Load
+----
+
+The regulator sees three loads on VREG. We measured them in scratch runs of the oscillator cells with VREG from a stiff source at 1.19 and 1.21 V, averaging the current over whole periods once the rings had started.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load at VREG = 1.2 V (schematic)
+     - tt
+     - slow
+     - fast
+   * - ptat_ring, running
+     - 31.5 uA, 73 uS
+     - 31.4 uA, 80 uS
+     - 33.0 uA, 67 uS
+   * - comp_ring, running
+     - 31.8 uA, 96 uS
+     - 24.0 uA, 92 uS
+     - 42.3 uA, 102 uS
+   * - comp_bias (network)
+     - 7.7 uA, 24 uS
+     - 5.4 uA, 23 uS
+     - 10.0 uA, 22 uS
+
+The conductance is dI/dVREG. The network alone is a light load with a low conductance, and that case sets the size of the minimum load described below.
+
 Loop
 ----
 
 A five-transistor OTA drives the gate of an sg13_hv PMOS pass device. VREG goes to the non-inverting input (M1), because the pass stage inverts. The input pair runs in weak inversion at 1.2 V of common mode, so the tail keeps headroom at the slow corner (the tail node sits at 0.43 V there).
 
 - The dominant pole is at the pass gate, which carries CG (cap_cmim, 70 by 70 um, about 7.4 pF) to VDDA. Above the loop bandwidth the gate follows VDDA, so the rail reaches VREG only through the output conductance of the pass device.
-- The output pole is set by the load conductance and CL (three cap_cmim of 70 by 70 um, about 22 pF). The running rings give about 150 uS at 80 uA and the network about 100 uS.
-- The OTA tail (M5) carries a quarter of the bias current, 0.5 uA at tt. That puts the unity-gain frequency at 0.33 MHz, well below the output pole.
-- The pass device (100 um by 1 um in ten fingers) gives about 1 mS at 90 uA. The 1 um channel keeps its output conductance low for line regulation and for rejection at 1 MHz.
-- The input pair (8 um by 4 um) and the mirror (2 um by 4 um) use long channels for gain and matching. The DC loop gain is 63 dB or more at every corner.
+- The output pole is set by the load conductance and CL (three cap_cmim of 70 by 70 um, about 22 pF). With the rings running the load gives about 240 uS at tt, which puts the output pole near 1.7 MHz.
+- The OTA tail (M5) carries a quarter of the bias current, 0.5 uA at tt. That puts the unity-gain frequency at 0.26 MHz at tt, well below the output pole.
+- The pass device (100 um by 1 um in ten fingers) carries about 85 uA at tt. The 1 um channel keeps its output conductance low for line regulation and for rejection at 1 MHz.
+- The input pair (8 um by 4 um) and the mirror (2 um by 4 um) use long channels for gain and matching. The DC loop gain is 62 dB or more at every corner.
 - The bias is an rhigh resistor (0.5 um by 440 um, about 1.3 Mohm) into an sg13_hv diode (8 um by 4 um), about 2 uA at tt. Every other current is a ratio of it.
+
+Minimum load
+~~~~~~~~~~~~
+
+If a ring stalls while REG_EN is high, only the network loads VREG, with 24 uS at 7.7 uA. The output pole then falls to about 0.17 MHz, below the unity-gain frequency, and the margin was 29, 34 and 24 deg at tt, slow and fast (``regulator_ac``, schematic, without MBL). MBL, a diode-connected sg13_hv NMOS of 1.5 um by 2 um, is therefore placed on VREG. It draws 13.5, 11.7 and 14.5 uA at tt, slow and fast, and its steep characteristic (about 3.5 uS per uA at tt) adds conductance at a low current. It raises the margin with the network alone to 46.6 deg or more, and it also raises the margin and the rejection with the rings running.
+
+We compared other ways before choosing MBL, all in ``regulator_ac`` at the schematic level.
+
+- A tail of half the width (M5 at 1 um) gives 39 and 32 deg at tt and fast, and the loop with the light load has no operating point at slow.
+- A second gate capacitor of 70 by 70 um gives 41 and 34 deg. Trading one load capacitor for it gives 48 and 41 deg, but both change the start-up kick, which was tuned against CG.
+- MBL at 1 um width (9.3 uA) gives 40 deg at fast.
 
 Enable and turn-off
 -------------------
 
 REG_EN is inverted on VDDD and drives a cross-coupled level shifter on VDDA. Its NMOS devices are wide (4 um) so that it flips at VDDD = 1.08 V, and its PMOS loads are weak. ENH is high while enabled, and ENBH is its complement.
 
-When REG_EN falls, ENH is pulled low directly by the level shifter, which turns on the gate pull-up MPU (2 um by 0.45 um). ENBH rises only after that, through the weak PMOS of the latch, and turns on the VREG pull-down MPD (1 um by 2 um). The pass device is therefore off before VREG is discharged, so VREG never rises when the rings stop on the same edge. ENBH also turns off the bias and pulls the mirror gates to VSS.
+When REG_EN falls, ENH is pulled low directly by the level shifter, which turns on the gate pull-up MPU (2 um by 0.45 um). ENBH rises only after that, through the weak PMOS of the latch, and turns on the VREG pull-down MPD (1 um by 2 um). The pass device is therefore off before VREG is discharged, so VREG never rises when the rings stop on the same edge. ENBH also turns off the bias and pulls the mirror gates to VSS. MBL helps to discharge VREG and draws nothing once VREG is below its threshold.
 
 Start-up aid
 ------------
@@ -59,12 +97,12 @@ Without help the OTA would slew the 7.4 pF gate by about 0.9 V with 0.5 uA, whic
 - While DET is low, CD (cap_cmim, 37 by 37 um, about 2 pF) is switched from VREG to the gate through MS1. It was held at VSS while disabled, so the gate is kicked down at once by about a fifth of VDDA. During the ramp CD acts as a Miller capacitor, and VREG rises at the rate set by the OTA current and CD whatever the load draws. The diode MQ1 clamps the gate, so the pass current stays near 200 times the clamp current if the kick goes too far.
 - While DET is low, MB3 adds MB2 (22 um by 4 um, 2.75 times the bias current) to the OTA tail. The loop stays closed during the ramp, so the OTA itself brakes VREG as it approaches VREF.
 
-CDET (6 by 6 um) makes DET rise slowly. Falling is fast (the detector tail is the bias current, so DET falls within about 0.1 us at enable), but the rise is driven by the quarter-current load only. The boosted, Miller-compensated loop therefore settles before the boost and CD are released, and the release leaves only a small error for the normal loop.
+CDET (6 by 6 um) makes DET rise slowly. Falling is fast (the detector tail is the bias current, so DET falls within about 0.1 us at enable), but the rise is driven by the quarter-current load only. The boosted, Miller-compensated loop therefore settles before the boost and CD are released, and the release leaves a few mV (about 7 mV at the slow corner) for the normal loop.
 
 Results
 -------
 
-Every figure below is from the schematic. The loop figures come from the ``regulator_ac`` bench through ``signoff sim``. The loads there are a diode-connected sg13_lv NMOS (0.6 um by 1 um, 81 uA and 151 uS at tt) for the running rings and two stacked sg13_lv diodes for the network.
+Every figure below is from the schematic, through ``signoff sim`` at each corner. The ``startup`` bench runs the regulator with both real rings, the network and the output buffers (``rubtsense_analog``), all enabled by one edge. The ``regulator_ac`` bench loads the regulator with the comp_bias cell itself and with a replica of the running rings. An enabled ring at its operating point sits at its switching point, so the replica is a pair of diodes (sg13_hv NMOS, l = 1 um, and sg13_lv NMOS, l = 2 um) whose widths are set per corner to the rings' current and dI/dVREG in the load table. The replica draws 63.3, 55.6 and 75.2 uA with 170, 173 and 170 uS at tt, slow and fast.
 
 .. list-table::
    :header-rows: 1
@@ -76,78 +114,101 @@ Every figure below is from the schematic. The loop figures come from the ``regul
      - fast
    * - phase_margin_deg
      - regulator_ac, schematic
-     - 74.6
-     - 77.9
-     - 67.1
+     - 80.0
+     - 82.1
+     - 76.8
    * - unity_gain_mhz
      - regulator_ac, schematic
-     - 0.33
-     - 0.25
-     - 0.47
+     - 0.26
+     - 0.18
+     - 0.37
    * - psrr_1mhz_db
      - regulator_ac, schematic
-     - 34.5
-     - 35.0
-     - 33.7
+     - 36.9
+     - 37.6
+     - 36.0
    * - loop_gain_dc_db
      - regulator_ac, schematic
-     - 65.3
-     - 66.1
-     - 63.1
+     - 63.5
+     - 63.9
+     - 62.0
    * - line_mv_per_v
      - regulator_ac, schematic
      - 0.057
-     - 0.043
-     - 0.103
+     - 0.047
+     - 0.101
    * - phase_margin_light_deg (network alone)
      - regulator_ac, schematic
-     - 42.7
-     - 48.3
-     - 35.9
+     - 55.7
+     - 61.6
+     - 46.6
    * - settle_error_mv
-     - startup with replica rings, schematic
-     - 0.000
-     - 0.002
+     - startup, schematic
      - 0.001
+     - 0.093
+     - 0.011
    * - settle_time_us
-     - startup with replica rings, schematic
-     - 2.4
-     - 3.6
-     - 1.8
+     - startup, schematic
+     - 3.0
+     - 4.4
+     - 1.4
    * - vreg_peak_v
-     - startup with replica rings, schematic
-     - 1.200
-     - 1.200
-     - 1.257
-   * - own current (uA)
-     - operating point with replica loads, schematic
-     - 5.0
-     - 2.9
-     - 9.4
+     - startup, schematic
+     - 1.2005
+     - 1.2003
+     - 1.2054
+   * - supply_current_ua (VDDA, settled)
+     - startup, schematic
+     - 89.6
+     - 75.7
+     - 109.3
 
-VREG moves by 0.034, 0.026 and 0.062 mV from VDDA 3.0 to 3.6 V at tt, slow and fast.
+VREG moves by 0.034, 0.028 and 0.060 mV from VDDA 3.0 to 3.6 V at tt, slow and fast (line_mv_per_v times 0.6 V).
 
-The start-up rows are not yet from the ``startup`` bench as it stands. The oscillator cells did not netlist when these runs were made, so the deck ``benches/startup.sp`` was run outside the signoff tool with ``rubtsense_analog`` replaced by the regulator and switched transistor replicas (the ring replica above behind an NMOS switch on RUN, and the network replica). The ``startup`` bench must be rerun once the rings exist. After REG_EN falls, VREG only falls (1.203 V at most) in the same replica runs.
+The regulator's own current is the VDDA current less the measured loads, 18.6, 14.9 and 24.1 uA at tt, slow and fast. MBL makes up most of it (5.1, 3.2 and 9.6 uA without it). The block budget of 15 uA is therefore exceeded at tt and fast, while the active current of the whole IP stays far below the specification's 200 uA.
 
-The loop margin with the network alone (rings stopped) is below the specification's 45 deg at tt and fast. The rings run whenever REG_EN is high, so this case arises only if a ring stalls, and the figure is printed for information. Without the rings the load conductance falls to about 100 uS, which lowers the output pole to about 0.7 MHz while the unity-gain frequency hardly moves. A smaller OTA tail raises the margin (M5 at 1.4 um instead of 2 um gives 41 deg at fast) but slows settling, and this has not been resolved.
+At the slow corner VREG waits near 0.2 V for about 0.5 us after the kick, ramps, and is about 7 mV low when DET releases the boost near 3 us. The normal loop then removes that error with a time constant of about 0.7 us, which sets the 4.4 us. Without MBL the same bench gave 3.6 us.
+
+A ``startup`` run takes 5 to 9 min of one core (tt 7.5, slow 5.1, fast 9.1), against 2 min for a whole-circuit run. Every time point costs about 5 ms with the PSP models, and the comp_ring edges hold the step near 0.1 ns once the rings run. The deck enables at 0.1 us, takes the final value over 8.1 to 9.1 us and uses the default reltol with gear, which is as short as the 6.4 us settle count allows.
 
 Transient rejection
 -------------------
 
-``benches/regulator_psrr_tran.sp`` puts a 10 mV, 1 MHz sine on VDDA through 0.5 ohm, enables the regulator with both rings, and takes the 1 MHz component of VDDA and VREG over four whole periods from 6 to 10 us with a Hann window. It is not part of CI. It was run outside the signoff tool with the same replica stand-in as the start-up rows, so it checks the AC method but not yet how closely the replicas follow the real rings.
+``benches/regulator_psrr_tran.sp`` puts a 10 mV, 1 MHz sine on VDDA through 0.5 ohm, enables the regulator with both real rings, and takes the 1 MHz component of VDDA and VREG over four whole periods from 5 to 9 us with a Hann window. It is not part of CI, and it was run in a scratch copy with the same corner header and cells as ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - psrr_tran_1mhz_db (schematic, replica rings)
+     - psrr_tran_1mhz_db (regulator_psrr_tran, schematic)
+     - vreg_ripple_uv (regulator_psrr_tran, schematic)
      - psrr_1mhz_db (regulator_ac, schematic)
+     - Run time
    * - tt
-     - 34.5
-     - 34.5
+     - 38.0
+     - 126
+     - 36.9
+     - 7.3 min
    * - slow
-     - 35.0
-     - 35.0
+     - 37.4
+     - 135
+     - 37.6
+     - 5.1 min
    * - fast
-     - 33.7
-     - 33.7
+     - 40.5
+     - 94
+     - 36.0
+     - 9.1 min
+
+The transient and AC figures agree within 1.1 dB at tt and slow. At fast the transient shows 4.5 dB more rejection than the AC bench, which is outside the 2 dB we expect. We have not found the cause. The deck runs at the default reltol (1e-3, about 1.2 mV on VREG against a ripple of 94 uV), and the ring replica matches the rings' dI/dVREG at DC but not necessarily at 1 MHz, where the faster comp_ring at this corner may respond differently.
+
+Open points
+-----------
+
+- The ``startup`` run time is 5 to 9 min per corner, against 2 min.
+- The transient rejection at fast (40.5 dB) differs from the AC figure (36.0 dB) by 4.5 dB. A run at reltol 1e-4 and an AC bench with the real rings' admittance at 1 MHz would tell which bench is off.
+- The settling time at the slow corner is 4.4 us, against the design target of 4 us. The settle count of 6.4 us is met with an error of 0.093 mV. A later release of the boost, or a boost that also lifts the normal loop bandwidth, would shorten the tail.
+- The regulator's own current is 18.6 uA at tt and 24.1 uA at fast, over the block budget of 15 uA, because of MBL.
+- The replica widths in ``regulator_ac`` follow the present ring sizes. Whenever ptat_ring, comp_bias or comp_ring are resized, the loads must be measured again and the widths set anew.
+- The kick of CD scales with VDDA rather than with the threshold of the pass device, which is what makes VREG wait near 0.2 V at the slow corner.
+- The operating point of ``regulator_ac`` needs nodesets on VREG and on the pass gates, and larger gmin and source stepping counts, to converge at tt.

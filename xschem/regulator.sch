@@ -213,6 +213,12 @@ C {lab_pin.sym} 500 1500 0 0 {name=l120 lab=ENBH}
 C {lab_pin.sym} 540 1530 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 540 1500 0 0 {name=l122 lab=VSS}
 T {weak, acts after MPU} 480 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1500 0 0 {name=MBL l=2u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1470 0 0 {name=l151 lab=VREG}
+C {lab_pin.sym} 760 1500 0 0 {name=l152 lab=VREG}
+C {lab_pin.sym} 800 1530 0 0 {name=l153 lab=VSS}
+C {lab_pin.sym} 800 1500 0 0 {name=l154 lab=VSS}
+T {minimum load 13 uA, 45 deg with rings stopped} 740 1550 0 0 0.2 0.2 {}
 T {CAPACITORS} 0 1680 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CG model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l123 lab=GATE}
