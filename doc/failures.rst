@@ -9,7 +9,9 @@ Regulator
 - Start-up took 6.2 us at the slow corner (``startup`` with transistor stand-ins for the rings, against 4 us). The capacitor kick brought the pass gate only 0.65 V below VDDA, short of the pass device's threshold at ss and -40 °C, and the boost current taken from the rhigh bias is lowest at that corner, so VREG stalled near 0.2 V for about 1.2 us. The boost now feeds the OTA tail through MB3 instead of sinking from the gate, and it is 2.75 times the bias current (MB2 from 9 um to 22 um).
 - VREG overshot to 1.326 V at the fast corner (1.43 to 1.78 V with a stronger boost). The detector released the start-up aid about 0.2 us late while VREG still climbed, and the slow main loop could not pull the gate back. With the boost inside the loop the OTA brakes VREG near VREF, the detector tail is four times larger so DET falls within 0.1 us, and CDET delays its rise so the boosted loop settles first. The peak is now 1.257 V.
 - A 3 pF kick capacitor fixed the slow corner but overdrove the gate by 0.3 V at fast (1.33 V peak). CD stays at 2 pF. The kick still scales with VDDA rather than with the pass threshold, which is open.
-- With the compensation network as the only load, the loop margin is 42.7° at tt and 35.9° at fast (``regulator_ac``, phase_margin_light_deg). That load only occurs if the rings stop while REG_EN is high. A narrower OTA tail gains 5° and slows start-up, so it was not taken. This is open.
+- With the compensation network as the only load, the loop margin was 42.7° at tt and 35.9° at fast against ring stand-ins, and 29°, 34° and 24° (tt, slow, fast) once the real comp_bias cell was the load (``regulator_ac``, phase_margin_light_deg). The network gives 24 uS, not the 100 uS first assumed, so the output pole fell below the unity-gain frequency. A half-width tail, a doubled gate capacitor and a load capacitor moved to the gate each fell short. MBL, a diode-connected sg13_hv NMOS on VREG, adds conductance at 12 to 15 uA and gives 55.7°, 61.6° and 46.6°. It raises the regulator's own current to 18.6 uA at tt and 24.1 uA at fast, over the 15 uA planned, and start-up at the slow corner to 4.4 us, over the 4 us planned. Both are open, and the settle count of 6.4 us is still met.
+- The AC operating point at tt fell back to a transient operating point, which with the loop-breaking inductor gave VREG at 2.9 V and a loop gain of -6 dB. Whether it converged depended on the order of devices in the netlist. Nodesets on the pass gates and more gmin and source steps fixed it.
+- The transient rejection at 1 MHz with the real rings agrees with the AC figure within 1.1 dB at tt and 0.2 dB at slow, but reads 4.5 dB better at fast. The cause is not found and is open.
 
 Oscillators and network
 -----------------------
@@ -26,6 +28,7 @@ Benches
 - T_comp read 4.6 % long at the default reltol, because a ring node holds about 5 fC, below the default chgtol, so the step control ignored those nodes. The free-running benches use ``chgtol=1e-16`` with trapezoidal steps, and their ratio is then within 0.2 to 0.4 % of a run at reltol 1e-5.
 - A first pass-gate guess 40 to 60 mV off at -40 and 120 °C moved VREG by 25 to 45 mV in the trial run. The guess now follows temperature at 0.7 mV/K, and a second trial runs when the fit moves the gate by more than 5 mV.
 - VREG jumps by about 0.5 mV when the rings start from ``.ic``, which put the window mean above VREF. The free-running benches start VREG lower by the jump that the trial measures.
+- The first start-up run with the real rings was stopped after 16 minutes, at about 5 ms a time point with the step held near 0.1 ns by the compensation ring. A shorter deck with the default reltol and a 1 ns print step takes 5 to 9 minutes, still over the 2 minutes planned.
 - The first whole-circuit conversion deck used ``.tran 50p``. ngspice bounds the internal step by the print step, so 7.8 us took 156 000 points and about half an hour even before the rings started. The decks now give a 1 ns print step and let the truncation error set the step on ring edges.
 - A transistor replica of every flip-flop that the ring clocks reach (about 25 cells) multiplied the run time of a whole-circuit deck by five. The replica now covers the COMP_CLK cells only, which carry most of the logic's current while counting. It still doubles the run time, so the ``step`` bench, whose figure depends on VREG only, leaves it out.
 - With d_cosim in the deck ngspice cuts trtol to 1, and one n = 16 conversion took 181 000 time points and 17 minutes. ``set xtrtol=7`` restores the analog default and gives 71 000 points. The ratio then reads 3.4 % lower than with trtol = 1 and about 4.5 % lower than in the free-running benches, because the step control is looser on the compensation ring. The conversion figures compare the code with the ratio of the same run, so they are not affected, but a comparison across benches must allow for it.

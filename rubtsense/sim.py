@@ -65,6 +65,12 @@ def run_parallel(context, decks, figures=()):
         return {name: job.result() for name, job in started.items()}
 
 
+def report(figures):
+    """Print each figure as a `name = value` line, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def parse(text):
     values = {}
     for line in text.splitlines():

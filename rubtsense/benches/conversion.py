@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from rubtsense import conversion
-from rubtsense.sim import SimulationError
+from rubtsense.sim import SimulationError, report
 
 PERIODS_IN_PULSE = 16
 
@@ -16,8 +16,7 @@ def main():
     except (KeyError, ValueError, SimulationError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

@@ -70,15 +70,17 @@ def main():
         print(f"step: {error}", file=sys.stderr)
         return 1
 
-    print(f"ratio_quiet = {quiet['ratio']:.6g}")
-    print(f"ratio_stepped = {stepped['ratio']:.6g}")
-    print(f"code_quiet = {quiet['code']}")
-    print(f"code_stepped = {stepped['code']}")
-    print(f"slope_per_c = {slope:.6g}")
-    print(f"step_offset_ns = {(aim - middle) * 1e9:.4g}")
-    print(f"vreg_window_min_v = {stepped['vreg_window_min_v']:.6g}")
-    print(f"vreg_window_max_v = {stepped['vreg_window_max_v']:.6g}")
-    print(f"shift_c = {shift:.4g}")
+    sim.report({
+        "ratio_quiet": quiet["ratio"],
+        "ratio_stepped": stepped["ratio"],
+        "code_quiet": quiet["code"],
+        "code_stepped": stepped["code"],
+        "slope_per_c": slope,
+        "step_offset_ns": (aim - middle) * 1e9,
+        "vreg_window_min_v": stepped["vreg_window_min_v"],
+        "vreg_window_max_v": stepped["vreg_window_max_v"],
+        "shift_c": shift,
+    })
     return 0
 
 

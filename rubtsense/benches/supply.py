@@ -40,12 +40,14 @@ def main():
         print(f"supply: {error}", file=sys.stderr)
         return 1
 
-    print(f"slope_per_c = {slope:.6g}")
-    print(f"shift_cold_c = {shifts[0]:.4g}")
-    print(f"shift_hot_c = {shifts[1]:.4g}")
-    print(f"vreg_drift_mv = {drift:.3g}")
-    print(f"shift_c = {max(shifts):.4g}")
-    print(f"vddd_shift_c = {vddd_shift:.4g}")
+    sim.report({
+        "slope_per_c": slope,
+        "shift_cold_c": shifts[0],
+        "shift_hot_c": shifts[1],
+        "vreg_drift_mv": drift,
+        "shift_c": max(shifts),
+        "vddd_shift_c": vddd_shift,
+    })
     return 0
 
 

@@ -97,14 +97,17 @@ def main():
     comp_tc = np.log(comp[50.0] / comp[-10.0]) / 60.0 * 1e6
     drift = max(abs(runs[temp]["vreg_drift_mv"]) for temp in TEMPS_C)
 
+    figures = {}
     for temp, ratio, residual in zip(TEMPS_C, ratios, residuals):
-        print(f"ratio_{label(temp)} = {ratio:.6g}")
-        print(f"residual_{label(temp)}_c = {residual:.4g}")
-    print(f"comp_period_min_ns = {min(comp.values()):.4g}")
-    print(f"vreg_drift_mv = {drift:.3g}")
-    print(f"slope_per_c = {slope:.6g}")
-    print(f"comp_tc_ppm_per_k = {comp_tc:.4g}")
-    print(f"residual_c = {worst:.4g}")
+        figures[f"ratio_{label(temp)}"] = ratio
+        figures[f"residual_{label(temp)}_c"] = residual
+    sim.report(figures | {
+        "comp_period_min_ns": min(comp.values()),
+        "vreg_drift_mv": drift,
+        "slope_per_c": slope,
+        "comp_tc_ppm_per_k": comp_tc,
+        "residual_c": worst,
+    })
     return 0
 
 

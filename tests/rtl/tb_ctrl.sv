@@ -17,31 +17,14 @@ module tb_ctrl;
   int   comp_half_ps = 2003;
   bit   ptat_stall = 0;
   bit   comp_stall = 0;
-  logic ptat_clk = 1'b0;
-  logic comp_clk = 1'b0;
+  logic ptat_clk;
+  logic comp_clk;
 
   logic reg_en, ptat_run, comp_run, done, err;
   logic [15:0] code;
 
-  always begin
-    wait (ptat_run === 1'b1);
-    #3000;
-    while (ptat_run === 1'b1) begin
-      if (!ptat_stall) ptat_clk = !ptat_clk;
-      #(ptat_half_ps);
-    end
-    ptat_clk = 1'b0;
-  end
-
-  always begin
-    wait (comp_run === 1'b1);
-    #700;
-    while (comp_run === 1'b1) begin
-      if (!comp_stall) comp_clk = !comp_clk;
-      #(comp_half_ps);
-    end
-    comp_clk = 1'b0;
-  end
+  tb_ring #(.START_PS(3000)) ptat_ring (.run(ptat_run), .half_ps(ptat_half_ps), .stall(ptat_stall), .clock(ptat_clk));
+  tb_ring #(.START_PS(700)) comp_ring (.run(comp_run), .half_ps(comp_half_ps), .stall(comp_stall), .clock(comp_clk));
 
   rubtsense_ctrl dut (
     .CLK (clk), .RST_N (rst_n), .START (start), .NSEL (nsel),
@@ -143,6 +126,28 @@ module tb_ctrl;
     $display("FAIL time-out of the testbench");
     $display("failures = %0d", failures + 1);
     $finish;
+  end
+
+endmodule
+
+// Behavioural ring: toggles every half period while RUN is high, and stops low.
+module tb_ring #(parameter int START_PS = 1000) (
+  input  logic run,
+  input  int   half_ps,
+  input  bit   stall,
+  output logic clock
+);
+
+  initial clock = 1'b0;
+
+  always begin
+    wait (run === 1'b1);
+    #(START_PS);
+    while (run === 1'b1) begin
+      if (!stall) clock = !clock;
+      #(half_ps);
+    end
+    clock = 1'b0;
   end
 
 endmodule
