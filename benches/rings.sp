@@ -66,10 +66,13 @@ let gate_now = $gate + $supply - $supply_last
 set gate = "$&gate_now"
 set supply_last = $supply
 
-* The pass device needs about 0.7 mV less gate drive per kelvin.
+* The pass device needs about 0.7 mV less gate drive per kelvin. The trial window is carried over
+* from the last case, so it is widened for the PTAT period, which grows by about 0.25 % per kelvin.
 if $own_temperature = 1
   let gate_now = $gate + 7e-4*($temperature - ($temperature_last))
   set gate = "$&gate_now"
+  let stop_now = $stop*(1 + 4e-3*abs($temperature - ($temperature_last)))
+  set stop = "$&stop_now"
   set temperature_last = $temperature
 end
 set mode = 0
