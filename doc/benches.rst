@@ -54,6 +54,36 @@ The step is aimed at the middle of the counting window from the free-running PTA
 Run times
 ---------
 
-RUN_TIMES
+The times below are wall times of the CI run named in the README, with eight cores shared by up to eleven ngspice processes. Alone, a rings run takes 26 to 36 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time a run
+   * - rings
+     - 9 (three temperatures at each corner)
+     - 41 to 63 s
+   * - regulator_ac
+     - 3
+     - about 1 s
+   * - trim
+     - 3 corners and 20 mismatch samples at tt
+     - 126 to 179 s
+   * - supply
+     - 3
+     - 113 to 152 s
+   * - startup
+     - 3
+     - 11 to 16 min
+   * - step
+     - 3, two conversions side by side in each
+     - 12 to 21 min
+   * - conversion
+     - 3
+     - about 31 min at tt, and it stops early at slow and fast
+
+The free-running runs miss the 25 s planned when the machine is shared, and the whole-circuit runs miss the 2 minutes planned by a factor of 5 to 15. Both stand in ``signoff/pending``.
 
 The regulator's transient rejection run (``benches/regulator_psrr_tran.sp``) is outside CI and is recorded in the regulator notes.

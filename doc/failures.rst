@@ -18,7 +18,8 @@ Oscillators and network
 
 - A period that follows the network current alone left a trimmed residual of -7 to +12 °C, because the current of two stacked diodes is convex in temperature. A series PMOS with its gate at VSS removed the bend and also the slope of R. The fix moved to the rings: the PMOS sets the PTAT ring's rising edges, and the compensation stages are only partly starved, so their unstarved share cancels most of the bend.
 - With every stage starved by a ratio of 1 to 2 and no load capacitor, the compensation edges did not reach the rails and T_comp swung by 20 to 60 % over temperature. The starving mirrors are now 4.8 times the references and every node carries a fixed cap_cmim.
-- The trimmed residual misses its limit at the slow (2.16 °C) and fast (3.90 °C) corners (``trim``, schematic). The PTAT period bends more towards slow, and T_comp rises with temperature by 363 to 879 ppm/K depending on the corner, where the reference design has it fall slightly. This is the first recorded attempt at that row, and the row stays in ``signoff/pending``.
+- The trimmed residual missed its limit at the slow (2.16 °C) and fast (3.90 °C) corners with the first compensation ring (``trim``, schematic). The PTAT period bends more towards slow, and T_comp rose with temperature by 363 to 879 ppm/K depending on the corner, where the reference design has it fall slightly. Wider starving mirrors alone, or shorter inverter channels alone, made it worse. Inverters at L = 0.13 um, starving mirrors at 9.6 times the references and sixteen stages instead of ten bring T_comp's coefficient to about 100 ppm/K at every corner and the residual to 0.63, 1.59 and 1.77 °C (tt, slow, fast). The attempts are listed in ``doc/comp_bias.rst``. The ring now draws about 50 uA at tt against 30 uA planned, and every smaller ring tried missed the slow corner, so the current is open.
+- A narrower trial window of the free-running search, sized at -40 °C, ended before the second PTAT edge at 27 °C once the compensation period shrank, and the supply bench failed at fast. The window now widens by 0.4 % per kelvin of temperature step.
 
 Benches
 -------
@@ -31,6 +32,7 @@ Benches
 - The first start-up run with the real rings was stopped after 16 minutes, at about 5 ms a time point with the step held near 0.1 ns by the compensation ring. A shorter deck with the default reltol and a 1 ns print step takes 5 to 9 minutes, still over the 2 minutes planned.
 - The first whole-circuit conversion deck used ``.tran 50p``. ngspice bounds the internal step by the print step, so 7.8 us took 156 000 points and about half an hour even before the rings started. The decks now give a 1 ns print step and let the truncation error set the step on ring edges.
 - A transistor replica of every flip-flop that the ring clocks reach (about 25 cells) multiplied the run time of a whole-circuit deck by five. The replica now covers the COMP_CLK cells only, which carry most of the logic's current while counting. It still doubles the run time, so the ``step`` bench, whose figure depends on VREG only, leaves it out.
+- At the fast corner the whole-circuit conversion stops with 'timestep too small' 40 to 80 ns after the gate opens (7.016 us), with gear, with trapezoidal steps and with 50 ps bridge edges alike. After the compensation ring was resized, the slow conversion also fails, at its first time point. The same conversions without the transistor replica of the logic's clocked load finish at every corner inside the step bench, so the replica (flip-flops that sample the gate asynchronously and start from an undefined state) is the first suspect. The function and vreg_peak rows are not measured at slow and fast and stand in ``signoff/pending``.
 - With d_cosim in the deck ngspice cuts trtol to 1, and one n = 16 conversion took 181 000 time points and 17 minutes. ``set xtrtol=7`` restores the analog default and gives 71 000 points. The ratio then reads 3.4 % lower than with trtol = 1 and about 4.5 % lower than in the free-running benches, because the step control is looser on the compensation ring. The conversion figures compare the code with the ratio of the same run, so they are not affected, but a comparison across benches must allow for it.
 
 Tools

@@ -209,6 +209,6 @@ Open points
 - The transient rejection at fast (40.5 dB) differs from the AC figure (36.0 dB) by 4.5 dB. A run at reltol 1e-4 and an AC bench with the real rings' admittance at 1 MHz would tell which bench is off.
 - The settling time at the slow corner is 4.4 us, against the design target of 4 us. The settle count of 6.4 us is met with an error of 0.093 mV. A later release of the boost, or a boost that also lifts the normal loop bandwidth, would shorten the tail.
 - The regulator's own current is 18.6 uA at tt and 24.1 uA at fast, over the block budget of 15 uA, because of MBL.
-- The replica widths in ``regulator_ac`` follow the present ring sizes. Whenever ptat_ring, comp_bias or comp_ring are resized, the loads must be measured again and the widths set anew.
+- The replica widths in ``regulator_ac`` were set for the compensation ring before its last resize (sixteen stages at L = 0.13 um), which draws about 18 uA more at tt. The loads must be measured again and the widths set anew. The figures of this page, apart from those of the CI run named in the README, are from the earlier ring.
 - The kick of CD scales with VDDA rather than with the threshold of the pass device, which is what makes VREG wait near 0.2 V at the slow corner.
 - The operating point of ``regulator_ac`` needs nodesets on VREG and on the pass gates, and larger gmin and source stepping counts, to converge at tt.
