@@ -82,7 +82,7 @@ The times below are wall times of the CI run named in the README, with eight cor
      - 12 to 21 min
    * - conversion
      - 3
-     - about 31 min at tt, and it stops early at slow and fast
+     - about 31 min at tt and 37 min at fast; the slow run stops at its first time point
 
 The free-running runs miss the 25 s planned when the machine is shared, and the whole-circuit runs miss the 2 minutes planned by a factor of 5 to 15. Both stand in ``signoff/pending``.
 

@@ -30,11 +30,11 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
    * - CI took 47 to 67 minutes on 8 cores
      - serious
      - Free-running runs start from .ic of VREG and the pass gate, search the loaded gate in short runs and measure a few periods. Trim and supply run all their points in one ngspice process. Whole-circuit decks keep trtol at 7.
-     - Run time of each bench and of the whole of CI recorded in ``doc/benches.rst``. Free-running runs meet 25 s. Whole-circuit runs take 10 to 25 minutes against the 2 minutes planned, which is open.
+     - Run time of each bench and of the whole of CI recorded in ``doc/benches.rst``. Free-running runs take 26 to 36 s alone and 41 to 63 s in CI against 25 s. Whole-circuit runs take 11 to 37 minutes in CI against the 2 minutes planned, and the whole of CI took 41.5 minutes, both open.
    * - The AC bench loaded the regulator with the rings' DC balance point, 0.5 to 0.9 mS, so rejection read 14 dB too good
      - serious
      - Transistor replica loads matched to the running rings' current and dI/dVREG, and one for the network alone
-     - ``regulator_ac`` bench, and the transient 1 MHz rejection run ``benches/regulator_psrr_tran.sp`` (outside CI, recorded in ``doc/regulator.rst``)
+     - ``regulator_ac`` bench, and the transient 1 MHz rejection run ``benches/regulator_psrr_tran.sp`` (outside CI, recorded in ``doc/regulator.rst``). Both ran with the compensation ring before its last resize, so the replica widths must be set again, which is open.
    * - A 32-cycle settle count was too short for the pass gate to slew at the slow corner
      - moderate
      - 64 cycles (6.4 us), and a pre-bias of the pass gate

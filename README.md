@@ -14,7 +14,7 @@ CLK, RST_N, START, NSEL ──► rubtsense_ctrl (VDDD, sg13g2_stdcell) ──�
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit eab52af (`signoff run signoff/rubtsense.toml`, 2026-12-23), simulated on the schematic netlists with the kit's junction areas and estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from a model. Corners are tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C) and fast (ff, 3.6 V, 120 °C).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit eab52af (`signoff run signoff/rubtsense.toml`, 2026-12-23, 41.5 minutes on eight cores, verdict SIGNOFF OPEN), simulated on the schematic netlists with the kit's junction areas and estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from a model. Corners are tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C) and fast (ff, 3.6 V, 120 °C).
 
 | Row | Limit | Bench | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
@@ -24,19 +24,19 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit ea
 | Loop phase margin | ≥ 45° | regulator_ac | 80.0 | 82.1 | 76.8 | met |
 | Step of 100 mV on VDDA in an n = 16 conversion | ≤ 1.0 °C | step | 0.18 | 0.16 | 0.15 | met |
 | Active supply current, mean over the counting window | ≤ 200 uA | conversion | 191.6 | | | met, typical corner only |
-| n = 16 conversion, code against unquantized ratio | ≤ 2 LSB | conversion | 0.15 (code 97, ratio 96.85) | not measured | not measured | met at tt, pending at slow and fast |
-| Highest VREG from START to DONE | ≤ 1.32 V | conversion | 1.2005 | not measured | not measured | pending at slow and fast |
+| n = 16 conversion, code against unquantized ratio | ≤ 2 LSB | conversion | 0.15 (code 97, ratio 96.85) | not measured | 0.45 (code 141, ratio 140.55) | met at tt and fast, pending at slow |
+| Highest VREG from START to DONE | ≤ 1.32 V | conversion | 1.2005 | not measured | 1.2502 | met at tt and fast, pending at slow |
 | PTAT period at -40, 27 and 120 °C | 10 to 40 ns | rings | 16.4 to 23.8 | 18.7 to 27.2 | 14.3 to 20.9 | met |
 | PTAT over compensation period at 27 °C | ≥ 3 | rings | 6.41 | 5.24 | 7.81 | met |
 | VREG at the end of the settle count against its final value | ≤ 1 mV | startup | 0.025 | 0.195 | 0.073 | met |
 | Shift from VDDD 1.08 to 1.32 V at 27 °C (own row) | ≤ 0.3 °C | supply | 0.015 | 0.118 | 0.114 | met |
 | Residual at tt (stretch) | ±1.0 °C | trim | 0.65 | | | met |
-| Residual, 20 mismatch samples at tt (stretch) | 3σ ≤ 2.0 °C | trim | 0.54 to 0.74 a sample | | | met |
+| Residual, 20 mismatch samples at tt (stretch) | 3σ ≤ 2.0 °C | trim | 0.81 | | | met |
 | Resolution at n = 1024, 27 °C | ≤ 0.1 °C | model | | | | not built |
 | Model against transistors at -40, 27 and 120 °C | ≤ 0.5 °C | model | | | | not built |
 | Logic bench, reset test, routing and slack | | logic, reset, flow | | | | not built |
 
-The whole-circuit conversion at the slow and fast corners does not finish: at slow the first time point fails, and at fast ngspice stops with 'timestep too small' soon after the gate opens. The same conversions without the transistor replica of the logic's clocked load finish at every corner inside the step bench (codes 97, 68 and 140 at tt, slow and fast). `signoff/pending` holds these rows with their reasons.
+The whole-circuit conversion at the slow corner does not finish: its first time point fails with the transistor replica of the logic's clocked load in the deck. The same conversion without the replica finishes at slow inside the step bench (code 68, ratio 67.57). `signoff/pending` holds these rows with their reasons. The supply current at fast is 277 uA; the specification sets the limit at the typical corner only.
 
 Other figures of the same run: T_comp's coefficient at 27 °C (trim) is 94, 104 and 182 ppm/K, the smallest T_comp is 3.03, 4.22 and 2.16 ns, d ln R / d VREG at 27 °C (rings) is 0.81, 0.99 and 0.70 per volt, and start-up settles in 4.2, 5.1 and 2.7 us against the 6.4 us settle count (tt, slow, fast).
 
