@@ -50,7 +50,7 @@ The project needs these tools on PATH: ngspice 45 (with its `vlnggen` script), x
 
 Two commands do the set-up and the checks:
 
-- `make` netlists the xschem cells, builds the Verilator model for d_cosim and a Python virtual environment under `build/`, and runs one n = 16 conversion at the typical corner and 27 °C, printing CODE, the unquantized ratio and the run folder.
+- `make` netlists the xschem cells, builds the Verilator model for d_cosim and a Python virtual environment under `build/`, and runs one n = 16 conversion at the typical corner and 27 °C, printing CODE, the unquantized ratio and the run folder. The conversion alone takes about 25 minutes.
 - `make check` is the test command: pytest, then `signoff run` on every configuration in `signoff/`, then the pending list. `.ci/run` calls it and also works with an empty HOME.
 
 ## Layout of the repository
