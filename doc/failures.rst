@@ -32,7 +32,9 @@ Benches
 - The first start-up run with the real rings was stopped after 16 minutes, at about 5 ms a time point with the step held near 0.1 ns by the compensation ring. A shorter deck with the default reltol and a 1 ns print step takes 5 to 9 minutes, still over the 2 minutes planned.
 - The first whole-circuit conversion deck used ``.tran 50p``. ngspice bounds the internal step by the print step, so 7.8 us took 156 000 points and about half an hour even before the rings started. The decks now give a 1 ns print step and let the truncation error set the step on ring edges.
 - A transistor replica of every flip-flop that the ring clocks reach (about 25 cells) multiplied the run time of a whole-circuit deck by five. The replica now covers the COMP_CLK cells only, which carry most of the logic's current while counting. It still doubles the run time, so the ``step`` bench, whose figure depends on VREG only, leaves it out.
-- With the first compensation ring the whole-circuit conversion at the fast corner stopped with 'timestep too small' 40 to 80 ns after the gate opened (7.016 us), with gear, with trapezoidal steps and with 50 ps bridge edges alike. With the resized ring the fast conversion finishes in CI, but the slow one now fails its first time point. The same conversions without the transistor replica of the logic's clocked load finish at every corner inside the step bench, so the replica (flip-flops that sample the gate asynchronously and start from an undefined state) is the first suspect. The function and vreg_peak rows are not measured at slow and stand in ``signoff/pending``.
+- With the first compensation ring the whole-circuit conversion at the fast corner stopped with 'timestep too small' 40 to 80 ns after the gate opened (7.016 us), with gear, with trapezoidal steps and with 50 ps bridge edges alike. With the resized ring the fast conversion finishes in CI, but the slow one now fails its first time point. The same conversions without the transistor replica of the logic's clocked load finish at every corner inside the step bench, so the replica (flip-flops that sample the gate asynchronously and start from an undefined state) is the first suspect. No fix is made yet: the function and vreg_peak rows are not measured at slow and stand in ``signoff/pending``.
+- The first step bench divided the change of the conversion ratio, which spans 16 PTAT periods, by the slope of the speed ratio, which spans one, so its shift read 16 times too large. ``conversion.shift_c`` now brings both to one period, and a test with a known answer catches a missing or doubled factor.
+- The Python benches first stopped any ngspice run after 10 minutes of wall time, and a quiet conversion on a loaded machine was cut off. A limit in seconds made the result depend on the load, so the benches set none of their own and rely on the bench's ``minutes`` in the signoff configuration.
 - With d_cosim in the deck ngspice cuts trtol to 1, and one n = 16 conversion took 181 000 time points and 17 minutes. ``set xtrtol=7`` restores the analog default and gives 71 000 points. The ratio then reads 3.4 % lower than with trtol = 1 and about 4.5 % lower than in the free-running benches, because the step control is looser on the compensation ring. The conversion figures compare the code with the ratio of the same run, so they are not affected, but a comparison across benches must allow for it.
 
 Tools

@@ -28,8 +28,7 @@ def main():
         ratio = {case: runs[key(*case)]["ratio"] for case in wanted}
 
         # Trim slope at the corner's own supplies
-        cold, hot = (ratio[(temp, context.vdd, context.vddd)] for temp in TRIM_C)
-        slope = (hot - cold) / (TRIM_C[1] - TRIM_C[0])
+        slope, _, _ = trim.two_point(TRIM_C, [ratio[(temp, context.vdd, context.vddd)] for temp in TRIM_C], at=TRIM_C)
 
         shifts = [abs(trim.shift_c(ratio[(temp, VDDA_RANGE[0], context.vddd)],
                                    ratio[(temp, VDDA_RANGE[1], context.vddd)], slope)) for temp in TEMPS_C]
