@@ -14,7 +14,7 @@ CLK, RST_N, START, NSEL ──► rubtsense_ctrl (VDDD, sg13g2_stdcell) ──�
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit eab52af (`signoff run signoff/rubtsense.toml`, 2026-12-23, 41.5 minutes on eight cores, verdict SIGNOFF OPEN), simulated on the schematic netlists with the kit's junction areas and estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from a model. Corners are tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C) and fast (ff, 3.6 V, 120 °C).
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 374c724 with the locked limits beside it and an empty HOME (`signoff run signoff/rubtsense.toml`, 2026-12-23, 36.5 minutes on eight cores, verdict SIGNOFF OPEN, lock check passed). An earlier clean-clone run of eab52af gave the same figures in 41.5 minutes, simulated on the schematic netlists with the kit's junction areas and estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from a model. Corners are tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C) and fast (ff, 3.6 V, 120 °C).
 
 | Row | Limit | Bench | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
