@@ -9,7 +9,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build netlists cosim venv conversion check clean
+.PHONY: all build netlists cosim venv conversion layout plots check clean
 
 all: build
 	$(MAKE) --no-print-directory conversion
@@ -47,6 +47,28 @@ build/cosim/rubtsense_cosim.so: $(RTL)
 	cat $(RTL) > build/cosim/rubtsense_cosim.v
 	cd build/cosim && ngspice $(VLNGGEN) rubtsense_cosim.v > vlnggen.log 2>&1
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# MAGIC LAYOUTS
+# Every script is run on each call: it takes a second, and a patched script
+# must never leave an older layout behind.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := ptat_ring
+
+layout:
+	@mkdir -p build/layout
+	@for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.mag build/layout/$$cell.gds; \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl \
+	    > build/layout/$$cell.log 2>&1 < /dev/null; \
+	  test -f build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
+
+plots: layout
+	@for cell in $(DRAWN); do \
+	  klayout -zz -r doc/plot_layout.py -rd gds=build/layout/$$cell.gds \
+	    -rd png=doc/layout_$$cell.png || exit 1; \
+	done
 
 # ONE CONVERSION AT TT
 conversion: build
