@@ -1,0 +1,212 @@
+# Magic batch script, run by `make layout` from the project root.
+set top comp_bias
+set out [file normalize build/layout]
+file mkdir $out
+cellname create $top
+load $top
+units microns
+drc off
+
+# HELPERS
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# One cell for each device size.
+proc generate {device args} {
+    global made
+    if {![info exists made($device,$args)]} {
+        set made($device,$args) [magic::gencell_makecell sg13g2::$device {*}$args]
+    }
+    return $made($device,$args)
+}
+
+# Center of the first area of a layer in a cell, inside a window of the cell.
+proc find {cell layer x1 y1 x2 y2} {
+    load $cell
+    box $x1 $y1 $x2 $y2
+    select clear
+    select area $layer
+    set area [select bbox]
+    select clear
+    load $::top
+    lassign $area ax1 ay1 ax2 ay2
+    return [list [expr {($ax1 + $ax2) / 2.0}] [expr {($ay1 + $ay2) / 2.0}]]
+}
+
+# A kit MOSFET with its channel centered on x y. Its contacts are stored as
+# left, right and gate (the one poly contact, below a PMOS, above an NMOS).
+proc mos {name type w l x y} {
+    global dev
+    if {$type eq "pmos"} {
+        set params [list w $w l $l topc 0 botc 1]
+        set diffc pdiffc
+    } else {
+        set params [list w $w l $l topc 1 botc 0]
+        set diffc ndiffc
+    }
+    set cell [generate sg13_lv_$type {*}$params nf 1 m 1 guard 0 doports 0 \
+        viasrc 0 viadrn 0 viagate 0 polycov 50]
+    lassign [find $cell $type -9 -9 9 9] cx cy
+    getcell $cell child 0 0 parent [grid [expr {$x - $cx}]] [grid [expr {$y - $cy}]]
+    identify $name
+    lassign [find $cell $diffc -9 -9 $cx 9] lx ly
+    lassign [find $cell $diffc $cx -9 9 9] rx ry
+    lassign [find $cell polycont -9 -9 9 9] gx gy
+    set dev($name,left) [list [expr {$x + $lx - $cx}] [expr {$y + $ly - $cy}]]
+    set dev($name,right) [list [expr {$x + $rx - $cx}] [expr {$y + $ry - $cy}]]
+    set dev($name,gate) [list [expr {$x + $gx - $cx}] [expr {$y + $gy - $cy}]]
+    set dev($name,half) [expr {($w - 0.14) / 2.0}]
+}
+
+proc at {name terminal} {
+    return $::dev($name,$terminal)
+}
+
+# Vertical Metal1 strip from a point to a height.
+proc strip {x y1 y2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    rect m1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via1 {x y} {
+    via via1 $x $y
+}
+
+# Metal2 track from x1 to x2 at height y.
+proc track {x1 x2 y} {
+    rect m2 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.13}]
+}
+
+# Metal1 bar from a contact sideways to a strip at x, over the contact's height.
+proc bar {name terminal x} {
+    lassign [at $name $terminal] cx cy
+    set half [at $name half]
+    rect m1 [expr {min($cx, $x) - 0.13}] [expr {$cy - $half}] [expr {max($cx, $x) + 0.13}] [expr {$cy + $half}]
+}
+
+# PLAN
+# Four NMOS at one pitch: dummy, N1, N2, dummy, all drawn the same way
+# round with the drain on the right. P3 sits over N1 and P1 over N2.
+set pitch 3.2
+set w 1.0
+set l 2.0
+set rail(vss) 0.5
+set rail(nmos) 1.6
+set rail(pmos) 4.7
+set rail(vreg) 6.0
+set rail(top) 7.3
+set track(biasn) 2.9
+set track(biasp) 3.4
+
+set x1 4.0
+set x2 [expr {$x1 + $pitch}]
+set left [expr {$x1 - $pitch - 2.2}]
+set right [expr {$x2 + $pitch + 2.2}]
+
+# DEVICES
+mos dummy_left nmos $w $l [expr {$x1 - $pitch}] $rail(nmos)
+mos n1 nmos $w $l $x1 $rail(nmos)
+mos n2 nmos $w $l $x2 $rail(nmos)
+mos dummy_right nmos $w $l [expr {$x2 + $pitch}] $rail(nmos)
+mos p3 pmos $w $l $x1 $rail(pmos)
+mos p1 pmos $w $l $x2 $rail(pmos)
+set drain [expr {[lindex [at n1 right] 0] - $x1}]
+
+# SOURCES
+foreach device {n1 n2} {
+    lassign [at $device left] sx sy
+    strip $sx $sy $rail(vss)
+}
+foreach device {p3 p1} {
+    lassign [at $device left] sx sy
+    strip $sx $sy $rail(vreg)
+}
+
+# DUMMIES
+# Gate, source and drain all on VSS.
+foreach device {dummy_left dummy_right} {
+    lassign [at $device gate] gx gy
+    lassign [at $device left] sx sy
+    lassign [at $device right] dx dy
+    strip $sx $gy $rail(vss)
+    strip $dx $sy $rail(vss)
+    rect m1 [expr {$sx - 0.13}] [expr {$gy - 0.13}] [expr {$gx + 0.13}] [expr {$gy + 0.13}]
+}
+
+# BIASN: P3 AND N1 DIODES
+set xd [expr {$x1 + $drain}]
+strip $xd [lindex [at p3 right] 1] [lindex [at n1 right] 1]
+strip $x1 [lindex [at p3 gate] 1] [lindex [at n1 gate] 1]
+rect m1 $x1 [expr {$track(biasp) - 0.13}] $xd [expr {$track(biasp) + 0.13}]
+
+# BIASP: P1 DIODE, FED BY N2
+set xd [expr {$x2 + $drain}]
+strip $xd [lindex [at p1 right] 1] [lindex [at n2 right] 1]
+lassign [at p1 gate] gx gy
+rect m1 $gx [expr {$gy - 0.13}] $xd [expr {$gy + 0.13}]
+
+# N2 GATE FROM BIASN
+lassign [at n2 gate] gx gy
+strip $gx $gy [expr {$track(biasn) + 0.15}]
+track $x1 $right $track(biasn)
+via1 $x1 $track(biasn)
+via1 $x2 $track(biasn)
+track $xd $right $track(biasp)
+via1 $xd $track(biasp)
+
+# RAILS AND TAPS
+# Substrate taps all round; the bottom rail is also the NMOS source rail,
+# and the n-well tap runs under VREG.
+foreach y [list $rail(vss) $rail(top)] {
+    box [grid [expr {$left - 0.08}]] [grid [expr {$y - 0.08}]] [grid [expr {$right + 0.08}]] [grid [expr {$y + 0.08}]]
+    sg13g2::subconn_draw
+    rect m1 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+}
+foreach x [list $left $right] {
+    box [grid [expr {$x - 0.08}]] [grid [expr {$rail(vss) - 0.08}]] [grid [expr {$x + 0.08}]] [grid [expr {$rail(top) + 0.08}]]
+    sg13g2::subconn_draw
+    rect m1 [expr {$x - 0.3}] [expr {$rail(vss) - 0.3}] [expr {$x + 0.3}] [expr {$rail(top) + 0.3}]
+}
+set well_left [expr {$x1 - 2.4}]
+set well_right [expr {$x2 + 2.4}]
+rect nwell $well_left [expr {$rail(pmos) - 1.1}] $well_right [expr {$rail(vreg) + 0.55}]
+rect nsd [expr {$well_left + 0.4}] [expr {$rail(vreg) - 0.15}] [expr {$well_right - 0.4}] [expr {$rail(vreg) + 0.15}]
+rect nsc [expr {$well_left + 0.47}] [expr {$rail(vreg) - 0.08}] [expr {$well_right - 0.47}] [expr {$rail(vreg) + 0.08}]
+rect m1 [expr {$well_left + 0.3}] [expr {$rail(vreg) - 0.3}] [expr {$well_right - 0.3}] [expr {$rail(vreg) + 0.3}]
+
+# PORTS
+proc pin {name layer x y} {
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+pin VREG m1 $x1 [expr {$rail(vreg) + 0.22}]
+pin VSS m1 $x1 [expr {$rail(vss) + 0.22}]
+pin BIASP m2 [expr {$right - 0.3}] $track(biasp)
+pin BIASN m2 [expr {$right - 0.3}] $track(biasn)
+
+# SAVE
+select top cell
+puts "$top: [box width] x [box height] um"
+cd $out
+writeall force
+gds write $top.gds
+drc on
+drc check
+drc catchup
+foreach {why boxes} [drc listall why] {
+    puts "Magic DRC: [llength $boxes] x $why, first at [lindex $boxes 0]"
+}
+quit -noprompt
