@@ -14,7 +14,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 all: build
 	$(MAKE) --no-print-directory conversion
 
-build: netlists cosim venv
+build: netlists cosim venv layout
 
 # PYTHON
 venv: $(VENV)/ready

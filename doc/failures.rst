@@ -37,6 +37,14 @@ Benches
 - The Python benches first stopped any ngspice run after 10 minutes of wall time, and a quiet conversion on a loaded machine was cut off. A limit in seconds made the result depend on the load, so the benches set none of their own and rely on the bench's ``minutes`` in the signoff configuration.
 - With d_cosim in the deck ngspice cuts trtol to 1, and one n = 16 conversion took 181 000 time points and 17 minutes. ``set xtrtol=7`` restores the analog default and gives 71 000 points. The ratio then reads 3.4 % lower than with trtol = 1 and about 4.5 % lower than in the free-running benches, because the step control is looser on the compensation ring. The conversion figures compare the code with the ratio of the same run, so they are not affected, but a comparison across benches must allow for it.
 
+Layouts
+-------
+
+- The first ptat_ring script gave 635 errors in Magic's own DRC before the kit deck saw it. Vias sat at the very ends of Metal2 tracks and strips with no end overlap, Via1 was wider than the 0.2 µm gate strips, Via3 and Via4 were stacked with no Metal4 of their own, and the tap strips stopped 0.08 µm short of each other at the ring corners. Vias are now 0.2 µm squares inside 0.26 µm strips and tracks that run 0.05 µm past them, the stacks get 0.5 µm pads, and the tap strips run through the corners. The kit's KLayout deck has found nothing since.
+- LVS first found run and n[16] merged (20 PMOS in the layout against 21, as two NAND PMOS fell in parallel). The script put the Via1 of n[16] on the NAND gate strip of run as well as on the one of n[16], through a wrong index. That via is gone.
+- With the Metal2 tracks of the two halves of the folded ring 0.34 µm apart, each ring node coupled about 3 fF to the others and carried 5.2 fF of wiring in all (``signoff extract``). The tracks are now 1.8 µm apart with the turn track between them, and the wiring is 4.5 fF per node, of which 2.3 fF is coupling.
+- The extracted PTAT period at tt and 27 °C is 22.24 ns against 19.53 ns on the schematic (``rings``). It stays within 10 to 40 ns at every corner, but the speed ratio at tt rises from 6.41 to 7.30, and the trimmed residual has not been checked with it.
+
 Tools
 -----
 

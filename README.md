@@ -42,15 +42,15 @@ Other figures of the same run: T_comp's coefficient at 27 °C (trim) is 94, 104 
 
 ## Status
 
-This is the first cut of the whole circuit: every analog block as schematic transistors, the conversion control in RTL, and a bench for each transistor row of the specification. Nothing is drawn yet. `signoff/pending` lists every row that is not met and every part that is not built (the real-number model, the logic bench, reset test and flow, the layouts and the extracted runs, the planted faults), each with its reason. CI prints that list at the end of every run.
+This is the first cut of the whole circuit: every analog block as schematic transistors, the conversion control in RTL, and a bench for each transistor row of the specification. ptat_ring and comp_bias are drawn in Magic and the project simulates them from their extraction (`doc/layout.rst`). The regulator and comp_ring are not drawn yet. `signoff/pending` lists every row that is not met and every part that is not built (the real-number model, the logic bench, reset test and flow, the other layouts and the extracted runs of the trim and supply benches, the circuit and logic faults), each with its reason. CI prints that list at the end of every run.
 
 ## Set-up
 
-The project needs these tools on PATH: ngspice 45 (with its `vlnggen` script), xschem, Verilator, Icarus Verilog, GNU make, Python 3.11, and `signoff`, the sign-off command that judges every row of the specification. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. The IHP SG13G2 PDK must be installed under `$PDK_ROOT`.
+The project needs these tools on PATH: ngspice 45 (with its `vlnggen` script), xschem, Magic, KLayout, Verilator, Icarus Verilog, GNU make, Python 3.11, and `signoff`, the sign-off command that judges every row of the specification. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. The IHP SG13G2 PDK must be installed under `$PDK_ROOT`.
 
 Two commands do the set-up and the checks:
 
-- `make` netlists the xschem cells, builds the Verilator model for d_cosim and a Python virtual environment under `build/`, and runs one n = 16 conversion at the typical corner and 27 °C, printing CODE, the unquantized ratio and the run folder. The conversion alone takes about 25 minutes.
+- `make` netlists the xschem cells, draws the Magic layouts (`make layout`), builds the Verilator model for d_cosim and a Python virtual environment under `build/`, and runs one n = 16 conversion at the typical corner and 27 °C, printing CODE, the unquantized ratio and the run folder. The conversion alone takes about 25 minutes.
 - `make check` is the test command: pytest, then `signoff run` on every configuration in `signoff/`, then the pending list. `.ci/run` calls it and also works with an empty HOME.
 
 ## Layout of the repository
@@ -58,10 +58,11 @@ Two commands do the set-up and the checks:
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: regulator, ptat_ring, comp_bias, comp_ring |
+| `layout/` | Magic scripts that draw ptat_ring and comp_bias |
 | `spice/` | hand-written levels above them: comp_osc, rubtsense_analog, rubtsense, and the logic's clocked load |
 | `rtl/` | conversion control and its d_cosim wrapper |
 | `benches/` | ngspice decks of the deck benches |
 | `rubtsense/` | measurement code and the command benches (Python) |
 | `tests/` | pytest tests, the RTL testbench, and cases written by the project in `tests/cases/` |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
-| `doc/` | design notes: regulator, oscillators and network, logic, benches, design review, failures |
+| `doc/` | design notes: regulator, oscillators and network, layouts, logic, benches, design review, failures |
