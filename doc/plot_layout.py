@@ -1,4 +1,3 @@
-# klayout -zz -r doc/plot_layout.py -rd gds=build/layout/CELL.gds -rd png=doc/layout_CELL.png
 import os
 
 import klayout.db as db

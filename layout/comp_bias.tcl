@@ -1,4 +1,3 @@
-# Magic batch script, run by `make layout` from the project root.
 set top comp_bias
 set out [file normalize build/layout]
 file mkdir $out
@@ -87,13 +86,6 @@ proc track {x1 x2 y} {
     rect m2 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.13}]
 }
 
-# Metal1 bar from a contact sideways to a strip at x, over the contact's height.
-proc bar {name terminal x} {
-    lassign [at $name $terminal] cx cy
-    set half [at $name half]
-    rect m1 [expr {min($cx, $x) - 0.13}] [expr {$cy - $half}] [expr {max($cx, $x) + 0.13}] [expr {$cy + $half}]
-}
-
 # PLAN
 # Four NMOS at one pitch: dummy, N1, N2, dummy, all drawn the same way
 # round with the drain on the right. P3 sits over N1 and P1 over N2.
@@ -165,8 +157,8 @@ track $xd $right $track(biasp)
 via1 $xd $track(biasp)
 
 # RAILS AND TAPS
-# Substrate taps all round; the bottom rail is also the NMOS source rail,
-# and the n-well tap runs under VREG.
+# Substrate taps all round, with the bottom rail as the NMOS source rail,
+# and the n-well tap under VREG.
 foreach y [list $rail(vss) $rail(top)] {
     box [grid [expr {$left - 0.08}]] [grid [expr {$y - 0.08}]] [grid [expr {$right + 0.08}]] [grid [expr {$y + 0.08}]]
     sg13g2::subconn_draw

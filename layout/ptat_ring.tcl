@@ -1,4 +1,3 @@
-# Magic batch script, run by `make layout` from the project root.
 set top ptat_ring
 set out [file normalize build/layout]
 file mkdir $out
@@ -122,7 +121,7 @@ proc inverter {name wp wn l x side} {
 }
 
 # PLAN
-# Heights of rails, rows and Metal2 tracks; x of the ring positions.
+# Heights of rails, rows and Metal2 tracks, and x of the ring.
 set pitch 4.0
 set rail(bottom) 0.5
 set rail(vss) 6.6
@@ -133,7 +132,7 @@ set rail(top) 15.9
 set track(rise) 10.4
 set track(fall) 12.2
 set track(turn) 11.3
-set track(run) 12.2
+set track(run) 12.2 ;# left of the NAND only, where the fall track is not
 set land 5.4
 set capy 2.95
 
@@ -147,7 +146,7 @@ lassign [inverter run_b 1.12 0.74 0.13 [expr {$x0 - 6.2}] 1] run_b_gate run_b_dr
 lassign [inverter out 1.12 0.74 0.13 [expr {$x0 - $pitch}] 1] out_gate out_drain
 
 # NAND
-# Parallel PMOS share their drain bar in the middle; the series NMOS
+# The parallel PMOS share a drain bar in the middle, and the series NMOS
 # share the nand_mid bar.
 mos nand_p1 pmos 0.6 0.8 [expr {$x0 - 0.9}] $rail(pmos)
 mos nand_p2 pmos 0.6 0.8 [expr {$x0 + 0.9}] $rail(pmos)
@@ -195,7 +194,7 @@ set gate(17) [expr {$x0 + 0.9}]
 
 # RING NODES
 # Every node n[k] runs 2 * pitch - 0.59 um of Metal2 from its driver's
-# drain; n[8] and n[16] turn round on their own track and are drawn to the
+# drain. n[8] and n[16] turn round on their own track and are drawn to the
 # same length.
 set length [expr {2 * $pitch - 0.59}]
 for {set node 0} {$node <= 16} {incr node} {
@@ -257,8 +256,8 @@ via1 $run_b_drain $track(run)
 via1 $nand_run $track(run)
 
 # RAILS AND TAPS
-# Substrate taps on the bottom, middle and top rails and up both sides;
-# the n-well tap runs under VREG.
+# Substrate taps on the bottom, middle and top rails and up both sides,
+# and the n-well tap under VREG.
 foreach y [list $rail(bottom) $rail(vss) $rail(top)] {
     box [grid [expr {$ring_left - 0.08}]] [grid [expr {$y - 0.08}]] [grid [expr {$ring_right + 0.08}]] [grid [expr {$y + 0.08}]]
     sg13g2::subconn_draw
