@@ -26,29 +26,12 @@ xdut vdda vddd 0 vref clk rst_n start nsel done err
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15
 + vreg rubtsense
 
-* OUTPUT LOADS
-xload_done done 0 cparasitic c=10f
-xload_err err 0 cparasitic c=10f
-xload_code0 code0 0 cparasitic c=10f
-xload_code1 code1 0 cparasitic c=10f
-xload_code2 code2 0 cparasitic c=10f
-xload_code3 code3 0 cparasitic c=10f
-xload_code4 code4 0 cparasitic c=10f
-xload_code5 code5 0 cparasitic c=10f
-xload_code6 code6 0 cparasitic c=10f
-xload_code7 code7 0 cparasitic c=10f
-xload_code8 code8 0 cparasitic c=10f
-xload_code9 code9 0 cparasitic c=10f
-xload_code10 code10 0 cparasitic c=10f
-xload_code11 code11 0 cparasitic c=10f
-xload_code12 code12 0 cparasitic c=10f
-xload_code13 code13 0 cparasitic c=10f
-xload_code14 code14 0 cparasitic c=10f
-xload_code15 code15 0 cparasitic c=10f
-
-* The print step bounds the internal step, so it is kept at 1 ns and the truncation
-* error sets the step on ring edges. The run ends after DONE at T_ptat = 40 ns.
-.options method=gear
+* INTEGRATION
+* The free-running settings hold from START to DONE. A ring node holds about 5 fC, so a
+* looser chgtol passes over the compensation edges and the regulator settles to a wrong
+* ring current. The print step bounds the internal step, so it is kept at 1 ns. The run
+* ends after DONE at T_ptat = 40 ns.
+.options method=trap chgtol=1e-16 reltol=5e-4 klu
 .tran 1n 8.2u
 
 .control
@@ -56,7 +39,7 @@ save v(start) v(done) v(err) v(vreg) v(xdut.gate) v(xdut.comp_clk) v(xdut.ptat_c
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
 * d_cosim would cut trtol to 1 and more than double the time points, so it is kept at the
-* analog default of 7. Figures of this bench compare its own code with its own ratio.
+* analog default of 7, as in the free-running runs.
 set xtrtol=7
 run
 set wr_singlescale

@@ -11,45 +11,43 @@ Every bench is run by ``signoff`` at the tt, slow and fast corners of ``signoff/
      - What it runs
      - Figures
    * - rings
-     - deck
-     - regulator, both rings and their buffers, free running at VREF 1.20 and 1.21 V
-     - ptat_period_ns, comp_period_ns, speed_ratio, vreg_sensitivity_per_v, vreg_drift_mv
+     - command
+     - regulator, both rings and their buffers, free running on the loop's own VREG at VREF 1.20 and 1.21 V
+     - ptat_period_ns, comp_period_ns, speed_ratio, vreg_sensitivity_per_v, vreg_v, vreg_drift_mv
    * - regulator_ac
      - deck
      - loop broken at VFB, and the closed loop on its own VDDA, with transistor replicas of the running rings and of the network alone
      - phase_margin_deg, psrr_1mhz_db, loop_gain_dc_db, line_mv_per_v, phase_margin_light_deg
-   * - startup
-     - deck
-     - REG_EN and both rings from off, through a kit buffer
-     - settle_error_mv, settle_time_us, vreg_peak_v
    * - conversion
-     - deck
-     - whole circuit with the RTL through d_cosim, one n = 16 conversion from reset
-     - code, ratio, code_error, supply_ua, vreg_peak_v, vreg_window_min_v, vreg_window_max_v
-   * - step
      - command
-     - two whole conversions side by side, one quiet and one with a 100 mV, 1 ns step on VDDA in the middle of the window, and the free-running rings at the corner's temperature and 20 °C towards mid-range for the slope
-     - shift_c, ratio_quiet, ratio_stepped, slope_per_c
+     - a quiet and a stepped n = 16 conversion of the whole circuit side by side (RTL through d_cosim), free-running points at the corner's temperature and 20 °C towards mid-range, a free-running point at the quiet window's VREG, and the logic's own transistor run over the counting window
+     - code, ratio, code_error, supply_ua (analog_ua and logic_ua), vreg_peak_v, settle_error_mv, step_shift_c, ratio_error_c
    * - trim
      - command
-     - free-running rings on the regulator at -40, -10, 27, 50, 80, 100 and 120 °C in one ngspice process, trimmed at -40 and 80 °C
-     - residual_c, comp_tc_ppm_per_k, ratio and residual at each temperature
+     - free-running rings on the loop's own VREG at -40, -10, 27, 50, 80, 100 and 120 °C in one ngspice process, trimmed at -40 and 80 °C
+     - residual_c, comp_period_min_ns, comp_tc_ppm_per_k, ratio and residual at each temperature
    * - supply
      - command
-     - free-running rings at VDDA 3.0 and 3.6 V at -40 and 120 °C, and at VDDD 1.08 and 1.32 V at 27 °C
-     - shift_c, vddd_shift_c
+     - free-running rings on the loop's own VREG at VDDA 3.0 and 3.6 V at -40 and 120 °C, and at VDDD 1.08 and 1.32 V at 27 °C
+     - shift_c, line_mv, vddd_shift_c
 
 Free-running runs
 -----------------
 
-The regulator takes microseconds to take up the running rings, far longer than a free-running measurement. The rings deck therefore starts from ``.ic`` of VREG and the pass gate and searches, in short runs of one ngspice process, the gate voltage that holds VREG still with the rings running. The measured window is accepted only when VREG drifts by less than 0.3 mV across it. These decks use trapezoidal steps with ``chgtol=1e-16``, because a ring node holds only about 5 fC.
+The regulator takes microseconds to take up the running rings, far longer than a free-running measurement, so every free-running run starts from ``.ic`` of VREG and the pass gate. ``rubtsense/freerun.py`` finds that start for each case in one ngspice process, driven through a pipe:
+
+- An operating point with the rings stopped and a sink of the rings' mean current on VREG gives the loop's own VREG and pass gate at that corner, temperature, VDDA and VDDD. The OTA's offset and the loop's line and load error are therefore in it.
+- A timed run starts from that point with the sink off and the rings running, and measures one PTAT period and the compensation periods inside it.
+- The sink is corrected from the VREG drift across the period, and the start from the jump that VREG makes when the rings start, until the drift is below 0.3 mV and the window's mean VREG is within 0.1 mV of the loop's own.
+
+The sink is a bench element that sets the start only. No timed run has it. A run at a given VREG (the conversion bench's comparison) moves VREF by the difference, since the loop follows VREF one to one. The free-running circuit is the plain deck ``benches/free_running.sp``. It uses trapezoidal steps with ``chgtol=1e-16`` and ``reltol=5e-4``, because a ring node holds only about 5 fC.
 
 Whole-circuit runs
 ------------------
 
-The conversion deck runs the RTL through d_cosim with 10 ps bridges, and each bridge output drives an sg13g2_buf_2. d_cosim draws no current, so ``spice/logic_load.sp`` repeats the kit cells on COMP_CLK as transistors and supply_ua carries an estimate of the logic's share. The deck keeps trtol at 7 (``set xtrtol=7``), which d_cosim would otherwise cut to 1. Its ratio then reads about 4.5 % below the free-running benches, so conversion ratios are compared only with codes of the same run. The step bench leaves the logic load out, because its figure depends on VREG only.
+The conversion deck runs the RTL through d_cosim with 10 ps bridges. REG_EN and the RUN inputs drive the analog blocks through sg13g2_buf_2 cells. The gate pulse, DONE, ERR and CODE are read at their bridges, because they feed no analog block. The whole run uses the free-running integration settings and keeps trtol at 7 (``set xtrtol=7``), which d_cosim would otherwise cut to 1. d_cosim draws no current, so the logic's share of the supply current comes from its own transistor run of the synthesised control over the counting window, clocked at the periods that the quiet conversion measured.
 
-The step is aimed at the middle of the counting window from the free-running PTAT period, so the quiet and stepped conversions run side by side. The bench fails when the window of the stepped run does not have the step within two PTAT periods of its middle.
+The step is aimed at the middle of the counting window from the free-running PTAT period, so the quiet and stepped conversions run side by side. The bench fails when the window of the stepped run does not have the step within two PTAT periods of its middle. The settle error is VREG over the PTAT period before the end of the settle count against the loop's own VREG with both rings running. The ratio error compares the quiet conversion's unquantized ratio with 16 times the speed ratio of a free-running run at the window's mean VREG, converted to °C with the slope of the same bench.
 
 Run times
 ---------

@@ -45,6 +45,11 @@ Layouts
 - With the Metal2 tracks of the two halves of the folded ring 0.34 µm apart, each ring node coupled about 3 fF to the others and carried 5.2 fF of wiring in all (``signoff extract``). The tracks are now 1.8 µm apart with the turn track between them, and the wiring is 4.5 fF per node, of which 2.3 fF is coupling.
 - The extracted PTAT period at tt and 27 °C is 22.24 ns against 19.53 ns on the schematic (``rings``). It stays within 10 to 40 ns at every corner, but the speed ratio at tt rises from 6.41 to 7.30, and the trimmed residual has not been checked with it.
 
+- The free-running search held VREG at VREF, so the regulator's offset and line error never reached the supply and settle figures. Every free-running run now starts at the loop's own VREG, from an operating point with the rings stopped and a sink of their mean current on VREG (``rubtsense/freerun.py``).
+- The first Python search corrected the sink by a secant on the drift. The start moved by the re-read jump between rounds, so the secant read a capacitance of 9 pF instead of about 30 pF, and the steps shrank until eight rounds ran out at 120 °C. A bracket on the drift's sign then pinned the sink at the wrong value for the same reason. The sink is now corrected with a fixed 30 pF and with the rings' extra current for the moved start, and the jump is read back only from runs that drift by less than 1 mV. A point now takes one to five rounds.
+- The free-running ratio over the first PTAT period after the start read 0.05 % high against the second and later periods, because the compensation ring settles from the start state for a few periods. The window is now the second PTAT period.
+- A quiet conversion at the free-running settings throughout (trap, ``chgtol=1e-16``, ``reltol=5e-4``, KLU, trtol 7) took 25 CPU-minutes at tt with the sixteen-stage compensation ring, against 2 minutes planned.
+
 Tools
 -----
 

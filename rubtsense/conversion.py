@@ -97,6 +97,7 @@ def analyse(data, vddd, periods_in_pulse):
         "vreg_peak_v": float(np.max(vreg[converting])),
         "vreg_window_min_v": float(np.min(vreg[inside_window])),
         "vreg_window_max_v": float(np.max(vreg[inside_window])),
+        "vreg_window_mean_v": mean_between(t, vreg, opening, closing),
         "window_start_us": opening * 1e6,
         "window_ns": (closing - opening) * 1e9,
     }
@@ -111,3 +112,16 @@ def shift_c(quiet_ratio, stepped_ratio, slope_per_c, periods_in_pulse):
     if periods_in_pulse <= 0:
         raise ValueError(f"{periods_in_pulse} PTAT periods in the pulse")
     return trim.shift_c(quiet_ratio / periods_in_pulse, stepped_ratio / periods_in_pulse, slope_per_c)
+
+
+def vreg_before(data, moment, span):
+    """Mean VREG over the span that ends at a moment, such as the end of the settle count."""
+    t = column(data, "time")
+    if not t[0] <= moment - span < moment <= t[-1]:
+        raise SimulationError(f"the run holds no VREG from {(moment - span) * 1e6:.4f} to {moment * 1e6:.4f} us")
+    return mean_between(t, column(data, "v(vreg)"), moment - span, moment)
+
+
+def ratio_error_c(whole_ratio, free_ratio, slope_per_c, periods_in_pulse):
+    """The °C equivalent of a whole-circuit ratio against n times the free-running speed ratio."""
+    return shift_c(periods_in_pulse * free_ratio, whole_ratio, slope_per_c, periods_in_pulse)

@@ -118,3 +118,17 @@ def test_shift_refuses_an_empty_pulse_or_a_flat_slope():
         conversion.shift_c(80.0, 80.16, 0.01, 0)
     with pytest.raises(ValueError):
         conversion.shift_c(80.0, 80.16, 0.0, 16)
+
+
+def test_vreg_before_a_moment():
+    data = record()
+    assert conversion.vreg_before(data, 1.0e-6, 0.5e-6) == pytest.approx(1.2)
+    assert conversion.vreg_before(data, 1.22e-6, 0.04e-6) == pytest.approx(1.2125, abs=1e-3)
+    with pytest.raises(SimulationError):
+        conversion.vreg_before(data, 3e-6, 0.5e-6)
+
+
+def test_ratio_error_against_n_free_running_ratios():
+    assert conversion.ratio_error_c(80.16, 5.0, 0.01, 16) == pytest.approx(1.0)
+    assert conversion.ratio_error_c(79.84, 5.0, 0.01, 16) == pytest.approx(-1.0)
+    assert conversion.ratio_error_c(80.0, 5.0, 0.01, 16) == pytest.approx(0.0, abs=1e-9)

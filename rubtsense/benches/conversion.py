@@ -1,22 +1,110 @@
-import os
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from rubtsense import conversion
-from rubtsense.sim import SimulationError, report
+from rubtsense import conversion, freerun, logic_current, sim
 
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "conversion.sp"
 PERIODS_IN_PULSE = 16
+STEP_V = 0.1
+STEP_EDGE = 1e-9
+SLOPE_SPAN_C = 20.0
+HOTTEST_C = 120.0
+
+# SETTLED rises 66 CLK edges after START in the conversion deck, at 6.92 us, and the gate
+# opens two to three PTAT edges later. The step is aimed at the middle of the window from
+# the free-running PTAT period, so the quiet and stepped runs can go side by side.
+SETTLED_S = 6.92e-6
+OPENING_PERIODS = 2.5
+AIM_TOLERANCE_PERIODS = 2.0
+
+
+def body(name, step_at=None, vdd=None):
+    """The conversion deck writing its own waveform file, with a step on VDDA if asked."""
+    lines = [line for line in sim.expand(DECK, ROOT)[1:] if line.strip().lower() != ".end"]
+    text = "\n".join(lines)
+    if text.count("conversion.data") != 1:
+        raise sim.SimulationError(f"{DECK} must write conversion.data exactly once")
+    text = text.replace("conversion.data", f"{name}.data")
+    if step_at is not None:
+        source = re.compile(r"(?im)^vdda\s+vdda_source\s+0\s+.*$")
+        pwl = f"pwl(0 {vdd} {step_at:.6e} {vdd} {step_at + STEP_EDGE:.6e} {vdd + STEP_V})"
+        text, count = source.subn(f"vdda vdda_source 0 {pwl}", text)
+        if count != 1:
+            raise sim.SimulationError(f"no single VDDA source in {DECK}")
+    return text
 
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vddd = float(os.environ["SIGNOFF_VDDD"])
-        figures = conversion.analyse(conversion.read_named(folder / "conversion.data"), vddd, PERIODS_IN_PULSE)
-    except (KeyError, ValueError, SimulationError) as error:
+        context = sim.Context.from_env()
+
+        # CONVERSIONS AND FREE-RUNNING POINTS SIDE BY SIDE
+        # The quiet conversion starts at once. The corner's own free-running point gives the
+        # loop's VREG with both rings running and the PTAT period that aims the step, and a
+        # second point 20 °C towards mid-range gives the slope of the speed ratio.
+        span = SLOPE_SPAN_C if context.temp + SLOPE_SPAN_C <= HOTTEST_C else -SLOPE_SPAN_C
+        search = freerun.Search(context, "free_running")
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            quiet_job = pool.submit(context.run, "quiet", body("quiet"))
+            here = search.run([freerun.Case("here", context.temp, context.vdd, context.vddd, context.vref)])["here"]
+            aim = SETTLED_S + (OPENING_PERIODS + PERIODS_IN_PULSE / 2) * here.ptat_ns * 1e-9
+            stepped_job = pool.submit(context.run, "stepped", body("stepped", step_at=aim, vdd=context.vdd))
+            there = freerun.Search(context, "slope").run(
+                [freerun.Case("there", context.temp + span, context.vdd, context.vddd, context.vref)])["there"]
+            quiet_job.result()
+            stepped_job.result()
+        slope = (there.ratio - here.ratio) / span
+
+        quiet, stepped = (conversion.analyse(conversion.read_named(context.folder / f"{name}.data"),
+                                             context.vddd, PERIODS_IN_PULSE) for name in ("quiet", "stepped"))
+        quiet_data = conversion.read_named(context.folder / "quiet.data")
+        middle = (stepped["window_start_us"] * 1e3 + stepped["window_ns"] / 2) * 1e-9
+        if abs(aim - middle) > AIM_TOLERANCE_PERIODS * here.ptat_ns * 1e-9:
+            raise sim.SimulationError(f"the step at {aim * 1e6:.4f} us missed the middle of the window at {middle * 1e6:.4f} us")
+        step_shift = abs(conversion.shift_c(quiet["ratio"], stepped["ratio"], slope, PERIODS_IN_PULSE))
+
+        # SETTLE ERROR AGAINST THE LOOP'S OWN VREG WITH THE RINGS RUNNING
+        settled_vreg = conversion.vreg_before(quiet_data, SETTLED_S, here.ptat_ns * 1e-9)
+        settle_error = abs(settled_vreg - here.vreg_v) * 1e3
+
+        # WHOLE-CIRCUIT RATIO AGAINST A FREE-RUNNING RUN AT THE WINDOW'S VREG
+        window_vreg = quiet["vreg_window_mean_v"]
+        matched = search.run([freerun.Case("window", context.temp, context.vdd, context.vddd, context.vref,
+                                           vreg=window_vreg)])["window"]
+        ratio_error = abs(conversion.ratio_error_c(quiet["ratio"], matched.ratio, slope, PERIODS_IN_PULSE))
+
+        # SUPPLY CURRENT: ANALOG SHARE OF THE QUIET RUN AND THE LOGIC'S OWN RUN
+        logic_ua = logic_current.logic_current(context, quiet["ptat_period_ns"] * 1e-9, quiet["comp_period_ns"] * 1e-9)
+    except (sim.SimulationError, ValueError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
-    report(figures)
+
+    sim.report({
+        "code": quiet["code"],
+        "ratio": quiet["ratio"],
+        "code_error": quiet["code_error"],
+        "ptat_period_ns": quiet["ptat_period_ns"],
+        "comp_period_ns": quiet["comp_period_ns"],
+        "analog_ua": quiet["supply_ua"],
+        "logic_ua": logic_ua,
+        "supply_ua": quiet["supply_ua"] + logic_ua,
+        "vreg_peak_v": max(quiet["vreg_peak_v"], stepped["vreg_peak_v"]),
+        "vreg_window_min_v": quiet["vreg_window_min_v"],
+        "vreg_window_max_v": quiet["vreg_window_max_v"],
+        "vreg_loop_v": here.vreg_v,
+        "vreg_settled_v": settled_vreg,
+        "settle_error_mv": settle_error,
+        "free_ratio": matched.ratio,
+        "ratio_error_c": ratio_error,
+        "ratio_stepped": stepped["ratio"],
+        "code_stepped": stepped["code"],
+        "slope_per_c": slope,
+        "step_offset_ns": (aim - middle) * 1e9,
+        "step_shift_c": step_shift,
+    })
     return 0
 
 

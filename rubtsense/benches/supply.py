@@ -1,7 +1,6 @@
 import sys
 
-from rubtsense import sim, trim
-from rubtsense.benches.trim import label, operating_points
+from rubtsense import freerun, sim, trim
 
 VDDA_RANGE = (3.0, 3.6)
 VDDD_RANGE = (1.08, 1.32)
@@ -11,7 +10,7 @@ VDDD_TEMP_C = 27.0
 
 
 def key(temp, vdd, vddd):
-    return f"{label(temp)}_a{label(vdd)}_d{label(vddd)}"
+    return f"{freerun.label(temp)}_a{freerun.label(vdd)}_d{freerun.label(vddd)}"
 
 
 def main():
@@ -21,20 +20,23 @@ def main():
         wanted += [(temp, vdd, context.vddd) for temp in TEMPS_C for vdd in VDDA_RANGE]
         wanted += [(VDDD_TEMP_C, context.vdd, vddd) for vddd in VDDD_RANGE]
 
-        # One process, ordered so that a change of VDDD alone reuses the search before it
-        cases = [{"temp": temp, "vdd": vdd, "vddd": vddd, "label": key(temp, vdd, vddd)}
-                 for temp, vdd, vddd in sorted(set(wanted))]
-        runs = operating_points(context, "supply", cases)
-        ratio = {case: runs[key(*case)]["ratio"] for case in wanted}
+        # Every point runs on the loop's own VREG at its supply, so the regulator's line
+        # error reaches the shift.
+        cases = [freerun.Case(key(*case), case[0], case[1], case[2], context.vref) for case in sorted(set(wanted))]
+        points = freerun.Search(context, "supply").run(cases)
+        ratio = {case: points[key(*case)].ratio for case in wanted}
+        vreg = {case: points[key(*case)].vreg_v for case in wanted}
 
         # Trim slope at the corner's own supplies
         slope, _, _ = trim.two_point(TRIM_C, [ratio[(temp, context.vdd, context.vddd)] for temp in TRIM_C], at=TRIM_C)
 
         shifts = [abs(trim.shift_c(ratio[(temp, VDDA_RANGE[0], context.vddd)],
                                    ratio[(temp, VDDA_RANGE[1], context.vddd)], slope)) for temp in TEMPS_C]
+        line = [abs(vreg[(temp, VDDA_RANGE[1], context.vddd)] - vreg[(temp, VDDA_RANGE[0], context.vddd)])
+                for temp in TEMPS_C]
         vddd_shift = abs(trim.shift_c(ratio[(VDDD_TEMP_C, context.vdd, VDDD_RANGE[0])],
                                       ratio[(VDDD_TEMP_C, context.vdd, VDDD_RANGE[1])], slope))
-        drift = max(abs(figures["drift_mv"]) for figures in runs.values())
+        drift = max(abs(point.drift_mv) for point in points.values())
     except (sim.SimulationError, ValueError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
@@ -43,6 +45,7 @@ def main():
         "slope_per_c": slope,
         "shift_cold_c": shifts[0],
         "shift_hot_c": shifts[1],
+        "line_mv": max(line) * 1e3,
         "vreg_drift_mv": drift,
         "shift_c": max(shifts),
         "vddd_shift_c": vddd_shift,

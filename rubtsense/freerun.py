@@ -1,0 +1,285 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from rubtsense import measure, sim
+from rubtsense.conversion import read_named
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "free_running.sp"
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+READY = "@@ready"
+PRINTED = re.compile(rf"^\s*(\S+)\s*=\s*({sim.NUMBER})\s*$")
+VECTORS = "v(ptat_clk) v(comp_clk) v(vreg) i(vdda)"
+GATE = "v(xdut.xregulator.gate)"
+
+# SEARCH LIMITS
+DRIFT_LIMIT_MV = 0.3          # VREG change across the measured PTAT period
+VREG_TOLERANCE_V = 1e-4       # window mean against the loop's own VREG
+ROUNDS = 8
+VREG_CAPACITANCE = 30e-12     # load capacitors and the rings, as the drift answers a sink step
+JUMP_DRIFT_MV = 1.0
+FIRST_LOAD = 90e-6
+FIRST_STOP = 70e-9
+FIRST_JUMP = 0.7e-3          # VREG steps up as the rings start from the .ic state
+
+
+@dataclass
+class Case:
+    """One operating point: temperature, supplies and reference, optionally a VREG to run at."""
+    label: str
+    temp: float
+    vdd: float
+    vddd: float
+    vref: float
+    vreg: float | None = None
+
+
+@dataclass
+class Point:
+    ptat_ns: float
+    comp_ns: float
+    vreg_v: float
+    loop_vreg_v: float
+    drift_mv: float
+    supply_ua: float
+    load_ua: float
+    rounds: int
+
+    @property
+    def ratio(self):
+        return self.ptat_ns / self.comp_ns
+
+
+class Ngspice:
+    """One ngspice process in pipe mode, driven a command at a time."""
+
+    def __init__(self, folder, name, text):
+        self.folder = Path(folder)
+        self.name = name
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("echo loaded")
+
+    def command(self, *lines):
+        """Send lines, return what ngspice printed up to the ready mark, and fail on trouble."""
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in lines) + f"echo {READY}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise sim.SimulationError(f"ngspice ended early in {self.name}; see {self.log.name}") from None
+        printed = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == READY:
+                break
+            printed.append(line)
+        else:
+            raise sim.SimulationError(f"ngspice ended early in {self.name}; see {self.log.name}")
+        trouble = [line for line in printed if sim.TROUBLE.match(line)]
+        if trouble:
+            raise sim.SimulationError(f"{self.name}: {trouble[0].strip()}; see {self.log.name}")
+        return printed
+
+    def values(self, *lines):
+        """Vectors that `print` shows as `name = value`."""
+        found = {}
+        for line in self.command(*lines):
+            match = PRINTED.match(line)
+            if match:
+                found[match[1].lower()] = float(match[2])
+        return found
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+def circuit(context):
+    """The free-running deck behind the signoff header and netlist."""
+    lines = [line for line in sim.expand(DECK, ROOT)[1:] if line.strip().lower() != ".end"]
+    return "\n".join([f"* {DECK.stem}", f".include {context.header}", f".include {context.netlist}",
+                      f".include {os.path.expandvars(STDCELLS)}", *lines, ".end", ""])
+
+
+def window(t, ptat, comp, level):
+    """Second whole PTAT period of a run and the compensation period inside it.
+
+    The first period is left out, because the compensation ring runs about 0.05 % fast
+    while it settles from the start state.
+    """
+    rises = measure.edges(t, ptat, level, rising=True)
+    falls = measure.edges(t, ptat, level, rising=False)
+    crossings = np.sort(np.concatenate([rises, falls]))
+    if crossings.size < 5:
+        raise ValueError(f"{crossings.size} PTAT crossings, need 5")
+    start, stop = crossings[2], crossings[4]
+    comp_rises = measure.edges(t, comp, level, rising=True)
+    inside = comp_rises[(comp_rises >= start) & (comp_rises <= stop)]
+    if inside.size < 3:
+        raise ValueError(f"{inside.size} compensation edges in one PTAT period, need 3")
+    return float(start), float(stop), float(np.mean(np.diff(inside)))
+
+
+def mean(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"too few points between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def analyse(data, vddd):
+    """Periods, VREG and its drift, and the supply current over one PTAT period of a run."""
+    t = data["time"]
+    start, stop, comp_period = window(t, data["v(ptat_clk)"], data["v(comp_clk)"], vddd / 2)
+    ptat_period = stop - start
+    if t[-1] < stop + comp_period:
+        raise ValueError("the run ends before the last compensation period of the window")
+    vreg = data["v(vreg)"]
+
+    # VREG is averaged over one compensation period at either end, so the ripple of
+    # both rings drops out of the drift.
+    first = mean(t, vreg, start, start + comp_period)
+    last = mean(t, vreg, stop, stop + comp_period)
+    return {
+        "ptat_period": ptat_period,
+        "comp_period": comp_period,
+        "start": start,
+        "stop": stop,
+        "vreg": mean(t, vreg, start, stop),
+        "drift": (last - first) / ptat_period,
+        "drift_mv": (last - first) * 1e3,
+        "supply": -mean(t, data["i(vdda)"], start, stop),
+    }
+
+
+class Search:
+    """Free-running runs on the loop's own VREG, all cases of a bench in one ngspice process.
+
+    For each case an operating point with the rings stopped and a sink of the rings' mean
+    current gives the loop's VREG and pass gate. A timed run then starts there with the
+    sink off and the rings running. The sink is corrected from the VREG drift until VREG
+    holds still, and the start from the jump until the window mean is the loop's VREG.
+    """
+
+    def __init__(self, context, name):
+        self.context = context
+        self.name = name
+        self.load = FIRST_LOAD
+        self.stop = FIRST_STOP
+        self.jump = FIRST_JUMP
+        self.temp = None
+        self.vreg = None
+
+    def run(self, cases):
+        results = {}
+        with Ngspice(self.context.folder, self.name, circuit(self.context)) as spice:
+            spice.command(f"save {VECTORS} {GATE}", "set wr_singlescale", "set wr_vecnames", "option numdgt=9")
+            for case in cases:
+                results[case.label] = self.point(spice, case)
+        return results
+
+    def operating_point(self, spice, case, vref):
+        spice.command(f"alterparam vdd = {case.vdd:g}", f"alterparam vddd = {case.vddd:g}",
+                      f"alterparam vref = {vref:.6f}", "alterparam run_level = 0",
+                      f"alterparam load = {self.load:.6e}", "reset", f"option temp={case.temp:g}", "op")
+        values = spice.values(f"print v(vreg) {GATE}")
+        try:
+            return values["v(vreg)"], values[GATE]
+        except KeyError:
+            raise sim.SimulationError(f"{self.name}: no operating point for case {case.label}") from None
+
+    def timed(self, spice, case, vreg_start, gate, vref):
+        data_file = f"{self.name}.data"
+        for _ in range(3):
+            spice.command(f"alterparam vref = {vref:.6f}", f"alterparam run_level = {case.vddd:g}",
+                          "alterparam load = 0", f"alterparam vreg_start = {vreg_start:.7f}",
+                          f"alterparam gate_start = {gate:.7f}", "reset", f"option temp={case.temp:g}",
+                          f"tran 0.5n {self.stop:.4e}", f"wrdata {data_file} {VECTORS}")
+            data = read_named(self.context.folder / data_file)
+            try:
+                return analyse(data, case.vddd)
+            except ValueError:
+                # A window sized at another temperature can end before the fifth crossing
+                self.stop *= 1.5
+        raise sim.SimulationError(f"{self.name}: no whole PTAT period within {self.stop * 1e9:.0f} ns for {case.label}")
+
+    def point(self, spice, case):
+        if self.temp is not None:
+            # The PTAT period grows by about 0.25 % per kelvin, and the rings' current
+            # falls by about 0.07 % per kelvin
+            self.stop *= 1 + 4e-3 * abs(case.temp - self.temp)
+            self.load *= 1 - 0.7e-3 * (case.temp - self.temp)
+        self.temp = case.temp
+        aim = case.vreg if case.vreg is not None else case.vref
+        if self.vreg is not None:
+            # The rings' current goes roughly as VREG cubed
+            self.load *= (aim / self.vreg) ** 3
+        self.vreg = aim
+
+        vref = case.vref
+        for rounds in range(1, ROUNDS + 1):
+            loop_vreg, gate = self.operating_point(spice, case, vref)
+            if case.vreg is not None and abs(loop_vreg - case.vreg) > VREG_TOLERANCE_V / 4:
+                # The loop follows VREF one to one, so one more operating point lands on the target
+                vref += case.vreg - loop_vreg
+                loop_vreg, gate = self.operating_point(spice, case, vref)
+            start = loop_vreg - self.jump
+            run = self.timed(spice, case, start, gate, vref)
+            self.stop = run["stop"] + 1.2 * run["comp_period"] + 0.03 * run["ptat_period"]
+            jump = run["vreg"] - start - run["drift"] * (run["start"] + run["stop"]) / 2
+            spice.log.write(f"* search {case.label} round {rounds}: load {self.load * 1e6:.3f} uA, "
+                            f"drift {run['drift_mv']:.4f} mV, window {run['vreg']:.6f} V, "
+                            f"loop {loop_vreg:.6f} V, jump {jump * 1e3:.4f} mV\n")
+            if abs(run["drift_mv"]) < DRIFT_LIMIT_MV and abs(run["vreg"] - loop_vreg) < VREG_TOLERANCE_V:
+                return Point(run["ptat_period"] * 1e9, run["comp_period"] * 1e9, run["vreg"], loop_vreg,
+                             run["drift_mv"], run["supply"] * 1e6, self.load * 1e6, rounds)
+
+            # A large drift bends VREG, and the jump read back from it is then off by millivolts
+            moved = 0.0
+            if abs(run["drift_mv"]) < JUMP_DRIFT_MV:
+                moved = self.jump - jump
+                self.jump = jump
+
+            # Sink correction: the pass current at this gate less the rings' current charges
+            # VREG, and the rings take about three times their current over VREG per volt
+            # more when the start moves up.
+            self.load += 3 * self.load / aim * moved - VREG_CAPACITANCE * run["drift"]
+        raise sim.SimulationError(f"{self.name}: VREG did not hold still for {case.label} in {ROUNDS} rounds "
+                                  f"(drift {run['drift_mv']:.3f} mV, window {run['vreg']:.5f} V against {loop_vreg:.5f} V)")
+
+
+def label(value):
+    return f"{value:+g}".replace("+", "p").replace("-", "m").replace(".", "p")
+
+
+def at_temperatures(context, temps, name="free_running"):
+    """Free-running points at each temperature, at the corner's own supplies and reference."""
+    cases = [Case(label(temp), temp, context.vdd, context.vddd, context.vref) for temp in temps]
+    points = Search(context, name).run(cases)
+    return {temp: points[label(temp)] for temp in temps}
+
+
+def log_slope(low, high):
+    """d ln R / d VREG between two points that differ in VREG."""
+    if high.vreg_v == low.vreg_v:
+        raise ValueError("both points sit at one VREG")
+    return float(np.log(high.ratio / low.ratio) / (high.vreg_v - low.vreg_v))

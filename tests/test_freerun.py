@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from rubtsense import freerun
+
+VDDD = 1.2
+STEP = 10e-12
+
+
+def clock(t, period, delay):
+    return np.where(np.mod(t - delay, period) < period / 2, VDDD, 0.0) * (t >= delay)
+
+
+def run(ptat=20e-9, comp=3e-9, drift=0.0, supply=100e-6, length=50e-9):
+    """Waveforms of a free-running run, shaped like the search's wrdata file."""
+    t = np.arange(0, length, STEP)
+    return {
+        "time": t,
+        "v(ptat_clk)": clock(t, ptat, 1.005e-9),
+        "v(comp_clk)": clock(t, comp, 0.5e-9),
+        "v(vreg)": 1.2 + drift * t,
+        "i(vdda)": np.full_like(t, -supply),
+    }
+
+
+def test_known_periods_and_current():
+    figures = freerun.analyse(run(), VDDD)
+    assert figures["ptat_period"] == pytest.approx(20e-9, rel=1e-3)
+    assert figures["comp_period"] == pytest.approx(3e-9, rel=1e-3)
+    assert figures["supply"] == pytest.approx(100e-6)
+    assert figures["drift_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drift_sign_and_size():
+    rising = freerun.analyse(run(drift=1e4), VDDD)
+    falling = freerun.analyse(run(drift=-1e4), VDDD)
+    assert rising["drift_mv"] == pytest.approx(0.2, rel=1e-2)
+    assert falling["drift_mv"] == pytest.approx(-0.2, rel=1e-2)
+    assert rising["drift"] == pytest.approx(1e4, rel=1e-2)
+
+
+def test_double_comp_period_halves_the_ratio():
+    single = freerun.analyse(run(comp=3e-9), VDDD)
+    double = freerun.analyse(run(comp=6e-9, length=60e-9), VDDD)
+    assert single["ptat_period"] / single["comp_period"] == pytest.approx(
+        2 * double["ptat_period"] / double["comp_period"], rel=2e-3)
+
+
+def test_run_ending_inside_the_window_fails():
+    with pytest.raises(ValueError):
+        freerun.analyse(run(length=35e-9), VDDD)
+    with pytest.raises(ValueError):
+        freerun.analyse(run(length=41.5e-9), VDDD)
+
+
+def test_stopped_compensation_ring_fails():
+    data = run()
+    data["v(comp_clk)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError, match="compensation"):
+        freerun.analyse(data, VDDD)
+
+
+def test_garbled_waveform_fails():
+    data = run()
+    data["v(vreg)"][100] = np.nan
+    data["v(ptat_clk)"][100] = np.nan
+    with pytest.raises(ValueError):
+        freerun.analyse(data, VDDD)
+
+
+def point(ratio, vreg):
+    return freerun.Point(ratio * 3.0, 3.0, vreg, vreg, 0.0, 100.0, 80.0, 1)
+
+
+def test_log_slope_in_both_orders():
+    low, high = point(6.0, 1.20), point(6.0 * np.exp(0.01), 1.21)
+    assert freerun.log_slope(low, high) == pytest.approx(1.0, rel=1e-6)
+    assert freerun.log_slope(high, low) == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(ValueError):
+        freerun.log_slope(low, point(6.1, 1.20))
+
+
+def test_labels_are_distinct():
+    assert freerun.label(-40) == "m40"
+    assert freerun.label(27) == "p27"
+    assert freerun.label(3.6) == "p3p6"
