@@ -43,21 +43,21 @@ of R. What we found:
   slope of R, so neither was kept.
 - The PTAT period bends less when the PMOS sets the rising edges, so the inverter NMOS
   is 1.2/0.8 and the PMOS 0.6/0.8.
-- The compensation stages are only partly starved. The starving mirrors are 9.6 times
+- The compensation stages are only partly starved. The starving mirrors are 14.4 times
   the references (same L), the inverter devices are 0.3 and 0.6 µm wide at L = 0.13 µm,
-  and each node carries a 4 fF cap_cmim. The unstarved share of the delay cancels most
+  and each node carries a 9 fF cap_cmim. The unstarved share of the delay cancels most
   of the bend of 1/I.
 - The short inverter channel matters most. At L = 0.13 µm the unstarved delay has a
   small coefficient that hardly moves with the corner, and the wide starving mirrors
   keep the starved share small. Together they bring the compensation coefficient to
   about 100 ppm/K with a spread of about 100 ppm/K between slow and fast, where the
   earlier sizing (L = 0.2 µm, mirrors 4.8 times) spread by 520 ppm/K.
-- The ring has 16 inverters after the NAND, so the period stays above 2 ns at the fast
-  corner.
+- The ring has ten inverters after the NAND, as in the paper. The node capacitor, not a
+  weaker drive, holds the period above 2.3 ns at the fast corner.
 
-On the regulator the compensation period rises by 100, 95 and 180 ppm/K at 27 °C in the
+On the regulator the compensation period rises by 224, 195 and 253 ppm/K at 27 °C in the
 slow, tt and fast corners, against about 2400 ppm/K for the PTAT period. The paper asks
-for a compensation period that falls slightly with temperature. Here it is nearly flat,
+for a compensation period that falls slightly with temperature. Here it rises slowly,
 and the residual that is left comes from the bend of the PTAT period (see Results).
 
 Rings
@@ -75,8 +75,8 @@ Rings
      - 8 fF cap_cmim a node
      - two inverters on VREG
    * - comp_ring
-     - starved NAND2 and 16 starved inverters, NMOS 0.3/0.13, PMOS 0.6/0.13, starving 9.6/2
-     - 4 fF cap_cmim a node
+     - starved NAND2 and 10 starved inverters, NMOS 0.3/0.13, PMOS 0.6/0.13, starving 14.4/2
+     - 9 fF cap_cmim a node (2.4 by 2.4 µm)
      - two inverters on VREG
 
 Each ring drives its output through a minimum inverter on VREG, and the
@@ -218,13 +218,97 @@ What we learned:
   can therefore not be cut by scaling the devices down, and the kept sizing draws
   about 50 µA in the ring at tt, against about 30 µA planned.
 
+Back to ten stages
+------------------
+
+The sixteen-stage ring left the topology of the paper, which has ten inverting stages
+after the NAND. The ten-stage ring of the table above ran at 1.45 ns at the fast corner,
+below the 2.0 ns that the prescaler needs. We went back to ten stages and slowed the ring
+with the node capacitor, since a weaker drive bent R the wrong way in every earlier
+attempt.
+
+The first try kept the mirrors at 9.6 times and raised the cap_cmim to 2.2 by 2.2 µm
+(7.6 fF). On the trim bench (schematic, regulator) it gave 0.98, 2.24 and 0.24 °C at tt,
+slow and fast, with a smallest T_comp of 3.25, 4.68 and 2.25 ns. R turned convex at the
+slow corner, as the table above predicts for a larger load at the same drive.
+
+We then swept the ring with VREG held at 1.2 V by a stiff source, with the PTAT ring in
+the same run. The sweep reads 0.1 to 0.2 °C above the trim bench. Residuals are the
+worst after the trim at -40 and 80 °C, the period is the smallest over -40 to 120 °C at
+fast, and R is at 27 °C at slow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the first try
+     - Residual slow / fast (°C)
+     - Period, fast (ns)
+     - R, slow
+   * - none
+     - 2.42 / 0.40
+     - 2.24
+     - 4.74
+   * - mirrors 12 times, 9.8 fF
+     - 1.85 / 0.60
+     - 2.59
+     - 4.11
+   * - mirrors 14.4 times, 11.4 fF
+     - 1.61 / 0.85
+     - 2.81
+     - 3.80
+   * - inverters 0.4 and 0.8 µm, 9.8 fF
+     - 3.58 / 0.35
+     - 2.42
+     - 4.29
+   * - inverter PMOS 0.8 µm, 9.0 fF
+     - 2.52 / 0.62
+     - 2.46
+     - 4.23
+   * - inverter NMOS 0.4 µm, 9.0 fF
+     - 3.75 / 0.65
+     - 2.41
+     - 4.36
+   * - inverters at L = 0.15 µm, 6.3 fF
+     - 1.73 / 1.57
+     - 2.12
+     - 5.26
+   * - mirrors 14.4 times, 9.0 fF
+     - 1.44 / 1.12
+     - 2.31
+     - 4.73
+   * - mirrors 14.4 times, 7.6 fF
+     - 1.33 / 1.31
+     - 2.01
+     - 5.50
+   * - mirrors 19.2 times, 9.0 fF
+     - 1.04 / 1.59
+     - 2.18
+     - 5.10
+   * - mirrors 19.2 times, 7.6 fF
+     - 0.95 / 1.74
+     - 1.92
+     - 5.90
+   * - mirrors 24 times, 7.6 fF
+     - 0.84 / 1.98
+     - 1.86
+     - 6.13
+
+Wider mirrors straighten R at slow and bend it the other way at fast, and wider
+inverters do the opposite, so both trade one corner against the other. At fast the
+period hardly depends on the mirrors and follows the node capacitor. We kept mirrors
+of 14.4 times and 9 fF a node (2.4 by 2.4 µm), which balances the two corners and keeps
+the smallest period at 2.31 ns. The ring current stays as it was (see Results).
+
 Results
 -------
 
-All figures are from the schematic, with VREG on the regulator. The run time is the
-wall time of one run with two runs in parallel. Residuals are after the trim at -40 and
-80 °C. The supply shifts are converted to degrees with the trim slope at the corner's
-own supplies.
+All figures are from the schematic, with VREG on the regulator, and come from one run
+of ``signoff sim`` a bench and corner (one core, no mismatch samples). Residuals are
+after the trim at -40 and 80 °C. The supply shifts are converted to degrees with the
+trim slope at the corner's own supplies. The supply bench and the mismatch samples of
+the trim bench have not been run with the ten-stage ring yet. Their figures below and
+the 3-sigma residual of 0.82 °C over 10 mismatch samples at tt are from the
+sixteen-stage ring.
 
 .. list-table::
    :header-rows: 1
@@ -234,123 +318,83 @@ own supplies.
      - Figure
      - Value
      - Source
-     - Run time
    * - rings
      - tt, -40 / 27 / 120 °C
      - ptat_period_ns
      - 16.42 / 19.53 / 23.78
      - schematic
-     - 32 / 36 / 29 s
    * - rings
      - slow, -40 / 27 / 120 °C
      - ptat_period_ns
-     - 18.75 / 22.39 / 27.22
+     - 18.75 / 22.40 / 27.23
      - schematic
-     - 26 / 29 / 27 s
    * - rings
      - fast, -40 / 27 / 120 °C
      - ptat_period_ns
-     - 14.34 / 17.06 / 20.89
+     - 14.34 / 17.06 / 20.90
      - schematic
-     - 31 / 31 / 33 s
    * - rings
      - tt / slow / fast, 27 °C
      - comp_period_ns
-     - 3.05 / 4.27 / 2.19
+     - 3.34 / 4.75 / 2.35
      - schematic
-     -
    * - rings
      - tt / slow / fast, 27 °C
      - speed_ratio
-     - 6.41 / 5.24 / 7.81
+     - 5.84 / 4.71 / 7.26
      - schematic
-     -
    * - rings
      - tt / slow / fast, 27 °C
      - vreg_sensitivity_per_v
-     - 0.81 / 0.99 / 0.70
+     - 0.79 / 0.95 / 0.68
      - schematic
-     -
    * - rings
      - tt / slow / fast, -40 °C
      - vreg_sensitivity_per_v
-     - 0.96 / 1.17 / 0.82
+     - 0.90 / 1.12 / 0.81
      - schematic
-     -
    * - rings
      - every run
      - vreg_drift_mv
-     - 0.10 to 0.18
+     - 0.09 to 0.18
      - schematic
-     -
    * - trim
-     - tt
+     - tt / slow / fast
      - residual_c
-     - 0.63
+     - 0.57 / 1.42 / 1.02
      - schematic
-     - 129 s
-   * - trim
-     - slow
-     - residual_c
-     - 1.59
-     - schematic
-     - 121 s
-   * - trim
-     - fast
-     - residual_c
-     - 1.77
-     - schematic
-     - 123 s
-   * - trim
-     - tt, 10 mismatch samples
-     - residual_c, 3 sigma
-     - 0.82
-     - schematic
-     - about 130 s a sample
    * - trim
      - tt / slow / fast
      - slope_per_c
-     - 0.0147 / 0.0122 / 0.0174
+     - 0.0129 / 0.0104 / 0.0157
      - schematic
-     -
    * - trim
      - tt / slow / fast
      - comp_tc_ppm_per_k
-     - 95 / 102 / 179
+     - 195 / 224 / 253
      - schematic
-     -
    * - trim
      - tt / slow / fast
-     - smallest T_comp
-     - 3.03 / 4.22 / 2.16 ns
+     - comp_period_min_ns
+     - 3.30 / 4.66 / 2.31
      - schematic
-     -
    * - trim
      - tt / slow / fast
      - vreg_drift_mv, largest
      - 0.37 / 0.19 / 0.32
      - schematic
-     -
    * - supply
      - tt / slow / fast
      - shift_c
      - 0.040 / 0.024 / 0.021
-     - schematic
-     - 110 / 109 / 160 s
+     - schematic, sixteen-stage ring
    * - supply
      - tt / slow / fast
      - vddd_shift_c
      - 0.001 / 0.065 / 0.114
-     - schematic
-     -
-   * - supply
-     - tt / slow / fast
-     - vreg_drift_mv, largest
-     - 0.19 / 0.19 / 0.50
-     - schematic
-     -
+     - schematic, sixteen-stage ring
 
-The residual at each temperature, in °C:
+The residual at each temperature, in °C (trim bench, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -362,32 +406,29 @@ The residual at each temperature, in °C:
      - 100 °C
      - 120 °C
    * - tt
-     - -0.48
-     - -0.07
-     - 0.03
-     - -0.34
-     - -0.63
+     - -0.57
+     - -0.10
+     - -0.03
+     - -0.13
+     - -0.23
    * - slow
-     - -1.59
-     - -1.17
-     - -0.70
-     - 0.41
-     - 0.70
-   * - fast
+     - -1.42
+     - -0.79
+     - -0.39
      - 0.42
-     - 0.76
-     - 0.62
-     - -0.77
-     - -1.77
+     - 0.72
+   * - fast
+     - 0.38
+     - 0.81
+     - 0.63
+     - -0.44
+     - -1.02
 
-The residual meets 2 °C at every corner and 1 °C at tt. The slow corner is now set
-mostly by the PTAT period, which leaves -0.38 to -2.73 °C there by itself, and the fast
-corner by the remaining rise of the compensation period. The trim bench at tt gives
-0.65 °C with the widened trial window, against 0.63 °C before the change, which is the
-settling tolerance of the gate search.
+The residual meets 2 °C at every corner and 1 °C at tt. R is still slightly convex at
+slow, where the PTAT period alone would leave -0.38 to -2.73 °C, and slightly concave
+at fast, where the compensation period rises fastest.
 
-The compensation ring draws about 50 µA at tt, 27 °C (stiff 1.2 V source), against
-about 30 µA planned, and the network about 7.8 µA. The extra current comes from the
-faster stages (wider starving mirrors and shorter inverters), because the ring current
-goes as the node charge over the stage delay and not with the number of stages. A smaller ring with the same shape
-missed the slow corner (see Sizing the compensation ring).
+The compensation ring draws 52.1 µA at tt, 27 °C (stiff 1.2 V source), the same as the
+sixteen-stage ring in the same deck (52.2 µA) and against about 30 µA planned. The
+network draws 7.6 µA. A smaller ring with the same shape missed the slow corner (see
+Sizing the compensation ring).

@@ -18,7 +18,8 @@ Oscillators and network
 
 - A period that follows the network current alone left a trimmed residual of -7 to +12 °C, because the current of two stacked diodes is convex in temperature. A series PMOS with its gate at VSS removed the bend and also the slope of R. The fix moved to the rings: the PMOS sets the PTAT ring's rising edges, and the compensation stages are only partly starved, so their unstarved share cancels most of the bend.
 - With every stage starved by a ratio of 1 to 2 and no load capacitor, the compensation edges did not reach the rails and T_comp swung by 20 to 60 % over temperature. The starving mirrors are now 4.8 times the references and every node carries a fixed cap_cmim.
-- The trimmed residual missed its limit at the slow (2.16 °C) and fast (3.90 °C) corners with the first compensation ring (``trim``, schematic). The PTAT period bends more towards slow, and T_comp rose with temperature by 363 to 879 ppm/K depending on the corner, where the reference design has it fall slightly. Wider starving mirrors alone, or shorter inverter channels alone, made it worse. Inverters at L = 0.13 um, starving mirrors at 9.6 times the references and sixteen stages instead of ten bring T_comp's coefficient to about 100 ppm/K at every corner and the residual to 0.63, 1.59 and 1.77 °C (tt, slow, fast). The attempts are listed in ``doc/comp_bias.rst``. The ring now draws about 50 uA at tt against 30 uA planned, and every smaller ring tried missed the slow corner, so the current is open.
+- The trimmed residual missed its limit at the slow (2.16 °C) and fast (3.90 °C) corners with the first compensation ring (``trim``, schematic). The PTAT period bends more towards slow, and T_comp rose with temperature by 363 to 879 ppm/K depending on the corner, where the reference design has it fall slightly. Wider starving mirrors alone, or shorter inverter channels alone, made it worse. Inverters at L = 0.13 um, starving mirrors at 9.6 times the references and sixteen stages instead of ten bring T_comp's coefficient to about 100 ppm/K at every corner and the residual to 0.63, 1.59 and 1.77 °C (tt, slow, fast). The attempts are listed in ``doc/comp_bias.rst``. The ring now draws about 50 uA at tt against 30 uA planned, and every smaller ring tried missed the slow corner, so the current is open. The sixteen stages were later taken back to the ten of the paper (see below).
+- The ten-stage compensation ring slowed to 2.25 ns at fast by a 7.6 fF cap_cmim a node, with mirrors at 9.6 times, missed the residual at slow (2.24 °C, ``trim``, schematic). The larger load at the same drive turned R convex at slow. Starving mirrors at 14.4 times the references with 9 fF a node give 0.57, 1.42 and 1.02 °C at tt, slow and fast and a smallest period of 2.31 ns.
 - A narrower trial window of the free-running search, sized at -40 °C, ended before the second PTAT edge at 27 °C once the compensation period shrank, and the supply bench failed at fast. The window now widens by 0.4 % per kelvin of temperature step.
 
 Benches

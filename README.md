@@ -40,6 +40,18 @@ The whole-circuit conversion at the slow corner does not finish: its first time 
 
 Other figures of the same run: T_comp's coefficient at 27 °C (trim) is 94, 104 and 182 ppm/K, the smallest T_comp is 3.03, 4.22 and 2.16 ns, d ln R / d VREG at 27 °C (rings) is 0.81, 0.99 and 0.70 per volt, and start-up settles in 4.2, 5.1 and 2.7 us against the 6.4 us settle count (tt, slow, fast).
 
+After that run the compensation ring went back to ten stages after the NAND, as in the reference design, with starving mirrors at 14.4 times the references and 9 fF on every node (see `doc/comp_bias.rst`). The rows of the trim and rings benches were run again on the schematic with `signoff sim` at each corner, not in CI:
+
+| Figure | Bench | tt | slow | fast |
+|---|---|---|---|---|
+| Residual after two-point trim (°C) | trim | 0.57 | 1.42 | 1.02 |
+| Smallest T_comp, -40 to 120 °C (ns) | trim | 3.30 | 4.66 | 2.31 |
+| T_comp coefficient at 27 °C (ppm/K) | trim | 195 | 224 | 253 |
+| PTAT over compensation period at 27 °C | rings | 5.84 | 4.71 | 7.26 |
+| d ln R / d VREG at 27 °C (per volt) | rings | 0.79 | 0.95 | 0.68 |
+
+The other rows of the table, the mismatch samples and the whole-circuit benches still come from the sixteen-stage ring.
+
 ## Status
 
 This is the first cut of the whole circuit: every analog block as schematic transistors, the conversion control in RTL, and a bench for each transistor row of the specification. Nothing is drawn yet. `signoff/pending` lists every row that is not met and every part that is not built (the real-number model, the logic bench, reset test and flow, the layouts and the extracted runs, the planted faults), each with its reason. CI prints that list at the end of every run.
