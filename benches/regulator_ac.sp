@@ -5,9 +5,9 @@ regulator loop gain, rejection and line regulation
 * running current, so diodes stand in for the running rings. The widths are set per corner (the
 * corner is told by vdd) so that the pair matches the rings' mean current and dI/dVREG, measured
 * at VREG 1.19 and 1.21 V from a stiff source over whole periods.
-*   tt   63.2 uA, 170 uS    slow 55.4 uA, 172 uS    fast 75.3 uA, 170 uS
-.param ring_lv_w = {vdd < 3.15 ? 0.317e-6 : vdd > 3.45 ? 0.645e-6 : 0.395e-6}
-.param ring_hv_w = {vdd < 3.15 ? 1.593e-6 : vdd > 3.45 ? 1.877e-6 : 1.733e-6}
+*   tt   83.6 uA, 223 uS    slow 71.0 uA, 220 uS    fast 102.7 uA, 235 uS
+.param ring_lv_w = {vdd < 3.15 ? 0.429e-6 : vdd > 3.45 ? 0.881e-6 : 0.563e-6}
+.param ring_hv_w = {vdd < 3.15 ? 2.075e-6 : vdd > 3.45 ? 2.601e-6 : 2.196e-6}
 
 * The hv diode brings the steep part of dI/dVREG, the lv diode the rest of the current.
 .subckt ring_replica VREG VSS

@@ -34,7 +34,7 @@ The regulator makes VREG (1.2 V) from VDDA (3.0 to 3.6 V) and follows VREF. It f
 Load
 ----
 
-The regulator sees three loads on VREG. We measured them in scratch runs of the oscillator cells with VREG from a stiff source at 1.19 and 1.21 V, averaging the current over whole periods once the rings had started.
+The regulator sees three loads on VREG. We measured them in scratch runs of the oscillator cells with VREG from a stiff source at 1.19, 1.20 and 1.21 V, at each corner's own temperature, averaging the current over whole periods once the rings had started. The compensation ring is the ten-stage one.
 
 .. list-table::
    :header-rows: 1
@@ -44,17 +44,17 @@ The regulator sees three loads on VREG. We measured them in scratch runs of the 
      - slow
      - fast
    * - ptat_ring, running
-     - 31.5 uA, 73 uS
-     - 31.4 uA, 80 uS
-     - 33.0 uA, 67 uS
+     - 31.5 uA, 71 uS
+     - 31.4 uA, 82 uS
+     - 33.0 uA, 64 uS
    * - comp_ring, running
-     - 31.8 uA, 96 uS
-     - 24.0 uA, 92 uS
-     - 42.3 uA, 102 uS
+     - 52.1 uA, 152 uS
+     - 39.6 uA, 138 uS
+     - 69.7 uA, 171 uS
    * - comp_bias (network)
-     - 7.7 uA, 24 uS
-     - 5.4 uA, 23 uS
-     - 10.0 uA, 22 uS
+     - 7.6 uA, 24 uS
+     - 5.5 uA, 23 uS
+     - 9.9 uA, 22 uS
 
 The conductance is dI/dVREG. The network alone is a light load with a low conductance, and that case sets the size of the minimum load described below.
 
@@ -102,7 +102,7 @@ CDET (6 by 6 um) makes DET rise slowly. Falling is fast (the detector tail is th
 Results
 -------
 
-Every figure below is from the schematic, through ``signoff sim`` at each corner. The ``startup`` bench runs the regulator with both real rings, the network and the output buffers (``rubtsense_analog``), all enabled by one edge. The ``regulator_ac`` bench loads the regulator with the comp_bias cell itself and with a replica of the running rings. An enabled ring at its operating point sits at its switching point, so the replica is a pair of diodes (sg13_hv NMOS, l = 1 um, and sg13_lv NMOS, l = 2 um) whose widths are set per corner to the rings' current and dI/dVREG in the load table. The replica draws 63.3, 55.6 and 75.2 uA with 170, 173 and 170 uS at tt, slow and fast.
+Every figure below is from the schematic, through ``signoff sim`` at each corner. The ``startup`` bench runs the regulator with both real rings, the network and the output buffers (``rubtsense_analog``), all enabled by one edge. The ``regulator_ac`` bench loads the regulator with the comp_bias cell itself and with a replica of the running rings. An enabled ring at its operating point sits at its switching point, so the replica is a pair of diodes (sg13_hv NMOS, l = 1 um, and sg13_lv NMOS, l = 2 um) whose widths are set per corner to the rings' current and dI/dVREG in the load table. The replica draws 83.6, 71.1 and 102.7 uA with 223, 220 and 235 uS at tt, slow and fast, within 0.2 % of both rings together. The ``startup`` figures are from the sixteen-stage compensation ring and have not been run again.
 
 .. list-table::
    :header-rows: 1
@@ -114,29 +114,29 @@ Every figure below is from the schematic, through ``signoff sim`` at each corner
      - fast
    * - phase_margin_deg
      - regulator_ac, schematic
-     - 80.0
-     - 82.1
-     - 76.8
+     - 82.0
+     - 83.6
+     - 80.2
    * - unity_gain_mhz
      - regulator_ac, schematic
-     - 0.26
-     - 0.18
-     - 0.37
+     - 0.24
+     - 0.17
+     - 0.34
    * - psrr_1mhz_db
      - regulator_ac, schematic
-     - 36.9
-     - 37.6
-     - 36.0
+     - 37.3
+     - 37.9
+     - 36.8
    * - loop_gain_dc_db
      - regulator_ac, schematic
-     - 63.5
-     - 63.9
-     - 62.0
+     - 63.3
+     - 63.7
+     - 61.8
    * - line_mv_per_v
      - regulator_ac, schematic
      - 0.057
-     - 0.047
-     - 0.101
+     - 0.046
+     - 0.098
    * - phase_margin_light_deg (network alone)
      - regulator_ac, schematic
      - 55.7
@@ -163,7 +163,43 @@ Every figure below is from the schematic, through ``signoff sim`` at each corner
      - 75.7
      - 109.3
 
-VREG moves by 0.034, 0.028 and 0.060 mV from VDDA 3.0 to 3.6 V at tt, slow and fast (line_mv_per_v times 0.6 V).
+VREG moves by 0.034, 0.027 and 0.059 mV from VDDA 3.0 to 3.6 V at tt, slow and fast (line_mv_per_v times 0.6 V).
+
+The replica widths were set again when the compensation ring went back to ten stages. The earlier widths matched a ring that drew about 20 uA less at tt. With the new widths the loop sees more conductance on VREG, which moves its output pole up, so the margin and the rejection both improve slightly:
+
+.. list-table::
+   :header-rows: 1
+
+   * - regulator_ac, schematic
+     - tt
+     - slow
+     - fast
+   * - replica (hv / lv width, um), before
+     - 1.733 / 0.395
+     - 1.593 / 0.317
+     - 1.877 / 0.645
+   * - replica (hv / lv width, um), after
+     - 2.196 / 0.563
+     - 2.075 / 0.429
+     - 2.601 / 0.881
+   * - replica current and conductance, before
+     - 63.3 uA, 170 uS
+     - 55.6 uA, 173 uS
+     - 75.2 uA, 170 uS
+   * - replica current and conductance, after
+     - 83.6 uA, 223 uS
+     - 71.1 uA, 220 uS
+     - 102.7 uA, 235 uS
+   * - phase_margin_deg, before / after
+     - 80.0 / 82.0
+     - 82.1 / 83.6
+     - 76.8 / 80.2
+   * - psrr_1mhz_db, before / after
+     - 36.9 / 37.3
+     - 37.6 / 37.9
+     - 36.0 / 36.8
+
+The margin with the network alone does not depend on the replica and stays at 55.7, 61.6 and 46.6 deg.
 
 The regulator's own current is the VDDA current less the measured loads, 18.6, 14.9 and 24.1 uA at tt, slow and fast. MBL makes up most of it (5.1, 3.2 and 9.6 uA without it). The block budget of 15 uA is therefore exceeded at tt and fast, while the active current of the whole IP stays far below the specification's 200 uA.
 
@@ -209,6 +245,6 @@ Open points
 - The transient rejection at fast (40.5 dB) differs from the AC figure (36.0 dB) by 4.5 dB. A run at reltol 1e-4 and an AC bench with the real rings' admittance at 1 MHz would tell which bench is off.
 - The settling time at the slow corner is 4.4 us, against the design target of 4 us. The settle count of 6.4 us is met with an error of 0.093 mV. A later release of the boost, or a boost that also lifts the normal loop bandwidth, would shorten the tail.
 - The regulator's own current is 18.6 uA at tt and 24.1 uA at fast, over the block budget of 15 uA, because of MBL.
-- The replica widths in ``regulator_ac`` were set for the compensation ring before its last resize (sixteen stages at L = 0.13 um), which draws about 18 uA more at tt. The loads must be measured again and the widths set anew. The figures of this page, apart from those of the CI run named in the README, are from the earlier ring.
+- The ``startup`` bench and the transient rejection have not been run with the ten-stage compensation ring.
 - The kick of CD scales with VDDA rather than with the threshold of the pass device, which is what makes VREG wait near 0.2 V at the slow corner.
 - The operating point of ``regulator_ac`` needs nodesets on VREG and on the pass gates, and larger gmin and source stepping counts, to converge at tt.

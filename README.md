@@ -40,7 +40,7 @@ The whole-circuit conversion at the slow corner does not finish: its first time 
 
 Other figures of the same run: T_comp's coefficient at 27 °C (trim) is 94, 104 and 182 ppm/K, the smallest T_comp is 3.03, 4.22 and 2.16 ns, d ln R / d VREG at 27 °C (rings) is 0.81, 0.99 and 0.70 per volt, and start-up settles in 4.2, 5.1 and 2.7 us against the 6.4 us settle count (tt, slow, fast).
 
-After that run the compensation ring went back to ten stages after the NAND, as in the reference design, with starving mirrors at 14.4 times the references and 9 fF on every node (see `doc/comp_bias.rst`). The rows of the trim and rings benches were run again on the schematic with `signoff sim` at each corner, not in CI:
+After that run the compensation ring went back to ten stages after the NAND, as in the reference design, with starving mirrors at 14.4 times the references and 9 fF on every node (see `doc/comp_bias.rst`). The rows of the trim, rings and regulator_ac benches were run again on the schematic with `signoff sim` at each corner, not in CI:
 
 | Figure | Bench | tt | slow | fast |
 |---|---|---|---|---|
@@ -49,6 +49,8 @@ After that run the compensation ring went back to ten stages after the NAND, as 
 | T_comp coefficient at 27 °C (ppm/K) | trim | 195 | 224 | 253 |
 | PTAT over compensation period at 27 °C | rings | 5.84 | 4.71 | 7.26 |
 | d ln R / d VREG at 27 °C (per volt) | rings | 0.79 | 0.95 | 0.68 |
+| Loop phase margin (deg), replica of the new rings | regulator_ac | 82.0 | 83.6 | 80.2 |
+| Rejection of VDDA at 1 MHz (dB), replica of the new rings | regulator_ac | 37.3 | 37.9 | 36.8 |
 
 The other rows of the table, the mismatch samples and the whole-circuit benches still come from the sixteen-stage ring.
 
