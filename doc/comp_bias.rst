@@ -80,8 +80,9 @@ Rings
      - two inverters on VREG
 
 Each ring drives its output through a minimum inverter on VREG, and the
-sg13g2_buf_2 on VDDD in rubtsense_analog. The bias lines carry 10 fF of estimated wire
-in comp_osc.
+sg13g2_buf_2 on VDDD in rubtsense_analog. The bias lines take their wiring from the
+comp_ring extraction (``doc/layout.rst``), and the ``regulator_ac`` bench, which has no
+comp_ring, still loads them with 10 fF of estimated wire each.
 
 Testbenches
 -----------

@@ -45,6 +45,8 @@ Layouts
 - LVS first found run and n[16] merged (20 PMOS in the layout against 21, as two NAND PMOS fell in parallel). The script put the Via1 of n[16] on the NAND gate strip of run as well as on the one of n[16], through a wrong index. That via is gone.
 - With the Metal2 tracks of the two halves of the folded ring 0.34 µm apart, each ring node coupled about 3 fF to the others and carried 5.2 fF of wiring in all (``signoff extract``). The tracks are now 1.8 µm apart with the turn track between them, and the wiring is 4.5 fF per node, of which 2.3 fF is coupling.
 - The extracted PTAT period at tt and 27 °C is 22.24 ns against 19.53 ns on the schematic (``rings``). It stays within 10 to 40 ns at every corner, but the speed ratio at tt rises from 6.41 to 7.30, and the trimmed residual has not been checked with it.
+- LVS of the first comp_ring found n[0] and n[10] merged, with two cap_cmim in parallel. The drain strip of MNN1 went straight up from its contact, 0.255 µm from the n[10] gate strip, and at l = 0.13 µm the two 0.26 µm strips overlapped (ptat_ring's NAND has l = 0.8 µm). Magic's DRC saw one wire and reported nothing. The drain now steps out 0.59 µm from the gate strip, as in the inverters.
+- With comp_ring extracted the compensation period at tt and 27 °C is 4.88 ns against 3.34 ns on the schematic, and the speed ratio falls from 5.84 to 4.01 (``rings``). The ring is light (9 fF of cap_cmim and l = 0.13 µm inverters), so the 4.4 to 5.2 fF of wiring on every node weighs more than in ptat_ring. The speed ratio row is still met, but the trimmed residual and the smallest compensation period have not been run with the extracted ring. This is open.
 
 - The free-running search held VREG at VREF, so the regulator's offset and line error never reached the supply and settle figures. Every free-running run now starts at the loop's own VREG, from an operating point with the rings stopped and a sink of their mean current on VREG (``rubtsense/freerun.py``).
 - The first Python search corrected the sink by a secant on the drift. The start moved by the re-read jump between rounds, so the secant read a capacitance of 9 pF instead of about 30 pF, and the steps shrank until eight rounds ran out at 120 °C. A bracket on the drift's sign then pinned the sink at the wrong value for the same reason. The sink is now corrected with a fixed 30 pF and with the rings' extra current for the moved start, and the jump is read back only from runs that drift by less than 1 mV. A point now takes one to five rounds.

@@ -1,18 +1,18 @@
 Layouts
 =======
 
-ptat_ring and comp_bias are drawn in Magic. Each has one Tcl script in ``layout/`` that
-places the kit's device generators (``sg13g2::sg13_lv_pmos``, ``sg13_lv_nmos`` and
+ptat_ring, comp_bias and comp_ring are drawn in Magic. Each has one Tcl script in
+``layout/`` that places the kit's device generators (``sg13g2::sg13_lv_pmos``, ``sg13_lv_nmos`` and
 ``cap_cmim`` from ``libs.tech/magic``) and paints the wires, rails and taps between them.
-``make layout`` runs both scripts in Magic without a display and writes
+``make layout`` runs the three scripts in Magic without a display and writes
 ``build/layout/CELL.mag`` (with one ``.mag`` for every generated device) and
-``build/layout/CELL.gds``. ``make plots`` redraws the two pictures in ``doc/`` with
+``build/layout/CELL.gds``. ``make plots`` redraws the three pictures in ``doc/`` with
 ``klayout -zz`` and ``doc/plot_layout.py``.
 
 Every device has the size of its schematic in ``xschem/``, one finger each, as the
-schematics have ``ng=1``. comp_ring is not drawn yet.
+schematics have ``ng=1``.
 
-Both cells share one style:
+The cells share one style:
 
 - PMOS in one row over NMOS in another, each gate contacted on the side that faces the
   other row.
@@ -64,6 +64,52 @@ Magic gives the left dummy the area of the substrate tap ring as its source area
 (``as`` of about 28 pF in the extraction). All four terminals of that device are on VSS,
 so it has no effect in simulation.
 
+comp_ring
+---------
+
+.. image:: layout_comp_ring.png
+
+comp_ring is built in columns at a pitch of 4 µm, one for the NAND and one for every
+stage. From the bottom up a column holds the NMOS starving mirror, the inverter NMOS, the
+three Metal2 ring tracks, the inverter PMOS and the PMOS starving mirror. The eleven
+14.4/2 µm mirrors of each kind stand in one row, all drawn the same way round, with the
+source on the left, the drain on the right and the gate contacted on the side that faces
+the inverters. BIASN and BIASP run on Metal2 along those gate contacts, one Via1 to each
+gate, and enter at the left edge. Each mirror source goes straight to its rail, and each
+mirror drain reaches the source of its inverter on a short Metal1 bar (p[k] and q[k]).
+
+The ring is folded as in ptat_ring. The order is NAND, stage 10, stage 1, stage 9,
+stage 2 and so on up to stage 5 at the right end. Stages 1 to 5 drive to the right on the
+lower Metal2 track and stages 6 to 10 drive to the left on the upper one, 1.8 µm away,
+and the two halves are mirror images of one inverter. The mirrors are not mirrored with
+them, so the p[k] and q[k] bars are 1.45 µm long in stages 1 to 5 and 0.94 µm long in
+stages 6 to 10. Every ring node runs 7.41 µm of Metal2 from its driver's drain to the
+gate two positions on, and n[5] and n[10] turn round on the middle track, drawn to the
+same length. n[0] runs 8.0 µm, because the NAND's drain bar lies in the middle of its
+column.
+
+Each cap_cmim (2.4 by 2.4 µm) sits over the NMOS mirror of its own column, just under
+the BIASN track. The node drops on Metal3 from its driver's drain to a via stack above
+the capacitor, TopMetal1 reaches the top plate, and a Metal5 strip ties the bottom plate
+down to the bottom VSS rail. The run buffer and the output buffer (l = 0.13 µm) stand to
+the left of the NAND with their sources straight on the rails, and the output buffer's
+gate is where the 7.41 µm of n[10] ends.
+
+The cell measures 54.0 by 41.0 µm. The substrate tap ring and the bottom rail carry VSS,
+and the n-well tap under VREG runs over the whole PMOS half. There is no substrate tap
+between the NMOS mirrors and the inverter NMOS. The inverter NMOS lie about 17 µm from the
+bottom rail, within the 20 µm of the kit's latch-up rule.
+
+The extracted wiring per ring node, from ``signoff extract signoff/comp_ring.toml
+comp_ring``, is 4.39 to 4.61 fF for n[0] to n[9] and 5.20 fF for n[10], which also
+reaches the output buffer. For n[3] it splits into 1.3 fF to VSS, 1.1 fF to n[2] and
+n[4] (the gate and drain strips inside the stages), 1.2 fF to the nodes of the other
+half of the fold (n[6], n[7] and n[8]), 0.3 fF to BIASN, which its drop crosses, and
+0.5 fF to VREG, p and q. The p[k] and q[k] nodes carry 1.7 to 1.9 fF. BIASP carries
+49 fF of wiring, 39 fF of it to VREG, and BIASN 54 fF, 43 fF of it to VSS, against the
+10 fF that each line was estimated at in ``spice/comp_osc.sp``. Those estimates are
+removed, since the extraction now carries the lines.
+
 Ports
 -----
 
@@ -88,14 +134,25 @@ Every port is a label in the top cell, named as in the schematic.
    * - comp_bias
      - BIASP, BIASN
      - Metal2 at the right edge
+   * - comp_ring
+     - VREG, VSS
+     - Metal1 rails
+   * - comp_ring
+     - BIASP, BIASN
+     - Metal2 at the left edge
+   * - comp_ring
+     - COMP_RUN, COMP_OUT
+     - Metal1, the gate strip of the first run inverter and the drain strip of the
+       output buffer
 
 Results
 -------
 
 Every cell has its own configuration of kind analog (``signoff/ptat_ring.toml``,
-``signoff/comp_bias.toml``) with the ``rings`` bench. The other leaves are listed there
-with ``layout = ""`` and are simulated from their schematics. ``signoff/rubtsense.toml``
-now gives both drawn cells their layout, so the whole project simulates their extraction.
+``signoff/comp_bias.toml``, ``signoff/comp_ring.toml``) with the ``rings`` bench. The
+other leaves are listed there with ``layout = ""`` and are simulated from their
+schematics. ``signoff/rubtsense.toml`` now gives the three drawn cells their layout, so
+the whole project simulates their extraction.
 
 .. list-table::
    :header-rows: 1
@@ -115,10 +172,15 @@ now gives both drawn cells their layout, so the whole project simulates their ex
      - 108.0 µm²
      - 0 errors
      - match
+   * - comp_ring
+     - 54.0 by 41.0 µm
+     - 2214 µm²
+     - 0 errors
+     - match
 
 DRC, LVS and the areas (``CELL.area_um2``) come from ``signoff run -j 2
-signoff/ptat_ring.toml`` and ``signoff run -j 2 signoff/comp_bias.toml``, whose verdict
-is SIGNOFF OPEN with only the spec row open. Antenna and density rules are not run by
+signoff/CELL.toml`` for each cell, whose verdict is SIGNOFF OPEN with only the spec row
+open. Antenna and density rules are not run by
 that check.
 
 Extracted against schematic, ``rings`` bench at tt (3.3 V) and 27 °C. The extracted
@@ -149,7 +211,10 @@ schematic ones from the same command with ``--schematic``:
      - 6.407
      - 7.296
 
-The last column is ``signoff sim -j 2 signoff/rubtsense.toml rings --corner tt``. The
+The last column is ``signoff sim -j 2 signoff/rubtsense.toml rings --corner tt``. This
+table was run with the sixteen-stage compensation ring, before comp_ring went back to ten
+stages with 9 fF a node, so its compensation figures are not those of the current
+schematic. The
 extracted PTAT period is 13.9 % longer than the schematic one, which is the wiring above
 added to 8 fF of cap_cmim on every node. Over the corners of ``signoff run
 signoff/ptat_ring.toml``, with ptat_ring extracted, the period is 18.72, 22.24 and
@@ -158,11 +223,45 @@ signoff/ptat_ring.toml``, with ptat_ring extracted, the period is 18.72, 22.24 a
 gives a speed ratio of 6.41, 5.24 and 7.81 at tt, slow and fast with comp_bias
 extracted, the same as the schematic to three digits.
 
-Neither spec row is signed off yet. signoff judges a row on a drawn circuit only when
-every cell of its bench has a layout, and the regulator and comp_ring are not drawn.
-Both rows are listed in ``signoff/pending``. The trim and supply benches have not been
-run on the extracted cells, so the longer PTAT period has not been checked against the
-residual.
+The ten-stage comp_ring was run the same way, ``signoff sim -j 2
+signoff/comp_ring.toml rings --corner tt`` with and without ``--schematic``, after the
+estimated bias wire loads were taken out of ``spice/comp_osc.sp``. The last column is
+``signoff sim -j 2 signoff/rubtsense.toml rings --corner tt`` with all three cells
+extracted and the regulator from its schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - comp_ring extracted
+     - all three extracted
+   * - ptat_period_ns
+     - 19.54
+     - 19.54
+     - 22.24
+   * - comp_period_ns
+     - 3.344
+     - 4.875
+     - 4.874
+   * - speed_ratio
+     - 5.843
+     - 4.008
+     - 4.563
+
+The extracted compensation period is 45.8 % longer than the schematic one. The ring is
+light (9 fF of cap_cmim and inverters at l = 0.13 µm), so the 4.4 to 5.2 fF of wiring on
+every node weighs far more than in ptat_ring. ``signoff run -j 2 signoff/comp_ring.toml``
+gives a speed ratio of 4.01, 3.27 and 4.91 at tt, slow and fast (27 °C) with comp_ring
+extracted, against a limit of 3. With all three cells extracted at tt the compensation
+period is 4.80, 4.87 and 4.93 ns at -40, 27 and 120 °C.
+
+No spec row of the drawn cells is signed off yet. signoff judges a row on a drawn
+circuit only when every cell of its bench has a layout, and the regulator is not drawn.
+The three rows are listed in ``signoff/pending``. The trim and supply benches have not
+been run on the extracted cells, so neither the longer PTAT period nor the longer
+compensation period has been checked against the residual, and the smallest
+compensation period row has not been run with comp_ring extracted.
 
 Planted fault
 -------------

@@ -25,6 +25,7 @@ while not iterator.at_end():
 view.zoom_fit()
 layout = view.cellview(0).layout()
 box = layout.top_cell().bbox()
-width = 1600
+# Tall cells are drawn narrower, so that every picture stays small.
+width = min(1600, int(820 * box.width() / box.height()))
 height = max(200, int(width * box.height() / box.width()))
 view.save_image(png, width, height)

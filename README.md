@@ -56,7 +56,7 @@ The other rows of the table, the mismatch samples and the whole-circuit benches 
 
 ## Status
 
-This is the first cut of the whole circuit: every analog block as schematic transistors, the conversion control in RTL, and a bench for each transistor row of the specification. ptat_ring and comp_bias are drawn in Magic and the project simulates them from their extraction (`doc/layout.rst`). The regulator and comp_ring are not drawn yet. `signoff/pending` lists every row that is not met and every part that is not built (the real-number model, the logic bench, reset test and flow, the other layouts and the extracted runs of the trim and supply benches, the circuit and logic faults), each with its reason. CI prints that list at the end of every run.
+This is the first cut of the whole circuit: every analog block as schematic transistors, the conversion control in RTL, and a bench for each transistor row of the specification. ptat_ring, comp_bias and comp_ring are drawn in Magic and the project simulates them from their extraction (`doc/layout.rst`). The regulator is not drawn yet. `signoff/pending` lists every row that is not met and every part that is not built (the real-number model, the logic bench, reset test and flow, the other layouts and the extracted runs of the trim and supply benches, the circuit and logic faults), each with its reason. CI prints that list at the end of every run.
 
 ## Set-up
 
@@ -72,7 +72,7 @@ Two commands do the set-up and the checks:
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: regulator, ptat_ring, comp_bias, comp_ring |
-| `layout/` | Magic scripts that draw ptat_ring and comp_bias |
+| `layout/` | Magic scripts that draw ptat_ring, comp_bias and comp_ring |
 | `spice/` | hand-written levels above them: comp_osc, rubtsense_analog, rubtsense, and the logic's clocked load |
 | `rtl/` | conversion control and its d_cosim wrapper |
 | `benches/` | ngspice decks of the deck benches |
