@@ -180,8 +180,7 @@ the whole project simulates their extraction.
 
 DRC, LVS and the areas (``CELL.area_um2``) come from ``signoff run -j 2
 signoff/CELL.toml`` for each cell, whose verdict is SIGNOFF OPEN with only the spec row
-open. Antenna and density rules are not run by
-that check.
+open. Antenna and density rules are not run by that check.
 
 Extracted against schematic, ``rings`` bench at tt (3.3 V) and 27 °C. The extracted
 figures come from ``signoff sim -j 2 signoff/CELL.toml rings --corner tt``, and the
@@ -214,9 +213,8 @@ schematic ones from the same command with ``--schematic``:
 The last column is ``signoff sim -j 2 signoff/rubtsense.toml rings --corner tt``. This
 table was run with the sixteen-stage compensation ring, before comp_ring went back to ten
 stages with 9 fF a node, so its compensation figures are not those of the current
-schematic. The
-extracted PTAT period is 13.9 % longer than the schematic one, which is the wiring above
-added to 8 fF of cap_cmim on every node. Over the corners of ``signoff run
+schematic. The extracted PTAT period is 13.9 % longer than the schematic one, which is
+the wiring above added to 8 fF of cap_cmim on every node. Over the corners of ``signoff run
 signoff/ptat_ring.toml``, with ptat_ring extracted, the period is 18.72, 22.24 and
 26.98 ns at tt, 21.46, 25.59 and 31.00 ns at slow, and 16.27, 19.35 and 23.61 ns at fast
 (-40, 27 and 120 °C), all within 10 to 40 ns. ``signoff run signoff/comp_bias.toml``
