@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, with no simulation, before design work. The table keeps each fault that held for the plan, its fix, and the bench, test or run that covers it now. Where the cover is not built yet, the item stands in ``signoff/pending``.
+The plan was reviewed twice by reading and hand calculation, with no simulation, before design work. The first circuit was then read as netlists, decks and waveforms, its CI was run once, and the changed plan was reviewed again by reading. The table keeps each fault that held for the plan, its fix, and the bench, test or run that covers it now. Where the cover is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
    * - Rings switched on after the regulator settled: a 100 uA load step at PTAT_RUN drooped VREG through the whole n = 16 window, and rings stopped before REG_EN made VREG overshoot to 1.4 to 1.8 V
      - serious
      - Rings run from START to EOC. REG_EN and both RUN signals fall on one edge, and the pass-gate pull-up acts before the VREG pull-down.
-     - ``startup`` bench with the rings running (settle_error_mv), ``conversion`` bench (vreg_peak_v from START to DONE)
+     - ``conversion`` bench, with the rings running from START (settle_error_mv, vreg_peak_v from START to DONE)
    * - Stacked diodes at 10 uA make ln R move 5 to 8 per volt of VREG, so 5 mV of VREG is 9 to 17 °C
      - serious
      - Network with two drops in strong inversion (about 3 per volt). Regulator line error within 0.3 mV from 3.0 to 3.6 V.
@@ -34,11 +34,11 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
    * - The AC bench loaded the regulator with the rings' DC balance point, 0.5 to 0.9 mS, so rejection read 14 dB too good
      - serious
      - Transistor replica loads matched to the running rings' current and dI/dVREG, and one for the network alone
-     - ``regulator_ac`` bench, and the transient 1 MHz rejection run ``benches/regulator_psrr_tran.sp`` (outside CI, recorded in ``doc/regulator.rst``). Both ran with the compensation ring before its last resize, so the replica widths must be set again, which is open.
+     - ``regulator_ac`` bench, and the transient 1 MHz rejection run ``benches/regulator_psrr_tran.sp`` (outside CI, recorded in ``doc/regulator.rst``). The replica widths were set again for the ten-stage compensation ring (``doc/regulator.rst``). The transient run was not repeated with it.
    * - A 32-cycle settle count was too short for the pass gate to slew at the slow corner
      - moderate
      - 64 cycles (6.4 us), and a pre-bias of the pass gate
-     - ``startup`` bench at every corner
+     - ``conversion`` bench at every corner (settle_error_mv)
    * - An enabled 12-bit counter on COMP_CLK misses 1.8 ns at the slow Liberty corner, with a carry pending at gate close
      - moderate
      - Upper 12 bits clocked by the prescaler's top bit
@@ -59,3 +59,35 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
      - moderate
      - Two inverters on VREG buffer each RUN input inside the ring cells
      - ``supply`` bench prints vddd_shift_c, judged by the project's own row vddd_shift
+   * - The compensation oscillator had sixteen starved stages, not the specified ten, because the ten-stage sizing ran at 1.45 ns at fast
+     - serious
+     - Ten starved stages, slowed by a larger stage capacitor (9 fF) with starving mirrors at 14.4 times the references, which keeps the temperature law
+     - ``trim`` at every corner (residual_c, and the own row comp_period_min of at least 2.0 ns over -40 to 120 °C), ``rings`` (speed_ratio)
+   * - Whole-circuit conversions ran gear at the default chgtol, so T_comp read 6 % long and the ratio 24 °C away from the free-running rings
+     - serious
+     - The whole conversion runs the free-running settings (trap, ``chgtol=1e-16``, ``reltol=5e-4``, trtol 7) from START to DONE
+     - ``conversion`` bench, own row ratio_error (whole-circuit ratio against a free-running run at the window's VREG, at most 0.3 °C)
+   * - The free-running search held VREG at VREF, so the regulator's line error and offset never reached the supply and settle figures
+     - serious
+     - Every free-running run starts at the loop's own VREG, from an operating point with the rings stopped and a sink of their mean current
+     - ``supply`` (shift_c, line_mv), ``conversion`` (settle_error_mv against the loop's own VREG). The planted fault that cuts the loop gain is open (``signoff/pending``).
+   * - The ratio row's free-running reference carried its own convergence error of 0.2 to 0.4 %
+     - serious
+     - Both runs of the ratio row use the same settings and the same VREG. The error of those settings against ``reltol=1e-5`` is recorded in ``doc/benches.rst``.
+     - ``conversion`` bench (ratio_error_c)
+   * - The whole circuit failed its first time point at slow, with the logic replica's flip-flops unreset
+     - serious
+     - The transistor replica of the logic left the whole-circuit deck. The logic's current comes from its own run of the synthesised control, whose flip-flops are reset from the bench.
+     - ``conversion`` bench at every corner (function, vreg_peak)
+   * - The supply-current row left out most of the logic
+     - serious
+     - The control synthesised onto sg13g2_stdcell with a wire load on every net, run as kit transistors over the counting window at the periods of the quiet conversion, added to the analog share
+     - ``conversion`` bench (supply_ua, analog_ua, logic_ua)
+   * - CI took 259 CPU-minutes and would not land on a 2-core machine
+     - serious
+     - Two whole-circuit runs a corner (quiet and stepped, side by side in one bench), outputs read at the bridges, no logic replica in the whole circuit, a ten-stage compensation ring, and the VREG sensitivity taken at 27 °C only
+     - ``.ci/run`` prints its CPU time with bash's ``times``
+   * - The regulator's AC replica loads were measured before the compensation ring's resize
+     - moderate
+     - Replica widths set again from the ten-stage rings' current and dI/dVREG at each corner
+     - ``regulator_ac`` at every corner

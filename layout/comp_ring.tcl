@@ -182,7 +182,8 @@ set feed(p) 23.3
 set rail(pmirror) 31.4
 set rail(vreg) 39.6
 set rail(top) 40.9
-set capy [expr {$land - 2.45}]
+set cap_side 1.65
+set capy [expr {$land - 1.25 - $cap_side / 2}]
 
 set x0 12.0
 set ring_left [expr {$x0 - 10.4}]
@@ -300,13 +301,14 @@ for {set node 0} {$node <= 10} {incr node} {
     pad m4 $xc $land
     via via4 $xc $land
     rect via5 [expr {$xc - 0.31}] [expr {$land - 0.31}] [expr {$xc + 0.31}] [expr {$land + 0.31}]
-    rect m6 [expr {$xc - 0.95}] [expr {$capy + 0.95}] [expr {$xc + 0.95}] [expr {$land + 0.7}]
+    # TopMetal1 is 1.64 um wide at least, so it covers the whole top plate
+    rect m6 [expr {$xc - 0.95}] [expr {$capy - $cap_side / 2}] [expr {$xc + 0.95}] [expr {$land + 0.7}]
 
     # cap_cmim, bottom plate tied down to the bottom rail
-    set cap [generate cap_cmim w 2.4 l 2.4 doports 0]
+    set cap [generate cap_cmim w $cap_side l $cap_side doports 0]
     getcell $cap child 0 0 parent $xc $capy
     identify c$node
-    rect m5 [expr {$xc - 0.3}] [expr {$rail(bottom) - 0.2}] [expr {$xc + 0.3}] [expr {$capy - 1.75}]
+    rect m5 [expr {$xc - 0.3}] [expr {$rail(bottom) - 0.2}] [expr {$xc + 0.3}] [expr {$capy - $cap_side / 2 - 0.55}]
     foreach layer {m2 m3 m4} {
         pad $layer $xc $rail(bottom)
     }

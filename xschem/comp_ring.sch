@@ -72,10 +72,10 @@ C {lab_pin.sym} 1280 300 0 0 {name=l38 lab=BIASN}
 C {lab_pin.sym} 1320 330 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1320 300 0 0 {name=l40 lab=VSS}
 T {14.4 times N1} 1260 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 300 0 0 {name=CN model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 300 0 0 {name=CN model=cap_cmim w=1.65u l=1.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 270 0 0 {name=l41 lab=n[0]}
 C {lab_pin.sym} 1560 330 0 0 {name=l42 lab=VSS}
-T {9 fF, as every stage} 1520 350 0 0 0.2 0.2 {}
+T {4.5 fF, as every stage} 1520 350 0 0 0.2 0.2 {}
 T {TEN STARVED INVERTERS} 0 480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MSP[10:1] l=2u w=14.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l43 lab=VREG}
@@ -101,10 +101,10 @@ C {lab_pin.sym} 760 600 0 0 {name=l56 lab=BIASN}
 C {lab_pin.sym} 800 630 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 800 600 0 0 {name=l58 lab=VSS}
 T {14.4 times N1, same L: keeps R straight at slow} 740 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=C[10:1] model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=C[10:1] model=cap_cmim w=1.65u l=1.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 0 {name=l59 lab=n[10:1]}
 C {lab_pin.sym} 1040 630 0 0 {name=l60 lab=VSS}
-T {9 fF cmim sets the period, 2.3 ns at least with ten stages} 1000 650 0 0 0.2 0.2 {}
+T {4.5 fF cmim and about 4.5 fF of drawn wiring set the period, 2.3 ns at least with ten stages} 1000 650 0 0 0.2 0.2 {}
 T {OUTPUT BUFFER} 0 780 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MOP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l61 lab=VREG}
