@@ -9,7 +9,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build netlists cosim venv conversion layout plots check clean
+.PHONY: all build netlists cosim venv conversion layout plots crossings check clean
 
 all: build
 	$(MAKE) --no-print-directory conversion
@@ -73,6 +73,17 @@ plots: layout
 # ONE CONVERSION AT TT
 conversion: build
 	signoff sim signoff/rubtsense.toml conversion --corner tt
+
+# CROSSINGS OUTSIDE CI
+# Each block's shortest bench at the crossings of the ranges, one after another, since
+# every signoff sim empties its own run folder.
+CROSSINGS := slow_cold_high slow_hot_low fast_hot_low fast_cold_high fast_passives_high slow_passives_low
+
+crossings: build
+	@rm -f build/crossings.log
+	@for corner in $(CROSSINGS); do for bench in regulator_ac rings; do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner 2>&1 | tee -a build/crossings.log; \
+	done; done
 
 # TESTS AND SIGN-OFF
 check: build

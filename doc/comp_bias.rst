@@ -45,7 +45,7 @@ of R. What we found:
   is 1.2/0.8 and the PMOS 0.6/0.8.
 - The compensation stages are only partly starved. The starving mirrors are 14.4 times
   the references (same L), the inverter devices are 0.3 and 0.6 µm wide at L = 0.13 µm,
-  and each node carries a 9 fF cap_cmim. The unstarved share of the delay cancels most
+  and each node carries about 9 fF (a 4.5 fF cap_cmim and the drawn wiring). The unstarved share of the delay cancels most
   of the bend of 1/I.
 - The short inverter channel matters most. At L = 0.13 µm the unstarved delay has a
   small coefficient that hardly moves with the corner, and the wide starving mirrors
@@ -76,7 +76,7 @@ Rings
      - two inverters on VREG
    * - comp_ring
      - starved NAND2 and 10 starved inverters, NMOS 0.3/0.13, PMOS 0.6/0.13, starving 14.4/2
-     - 9 fF cap_cmim a node (2.4 by 2.4 µm)
+     - 4.5 fF cap_cmim a node (1.65 by 1.65 µm) and about 4.5 fF of drawn wiring
      - two inverters on VREG
 
 Each ring drives its output through a minimum inverter on VREG, and the
@@ -87,37 +87,14 @@ comp_ring, still loads them with 10 fF of estimated wire each.
 Testbenches
 -----------
 
-The rings bench (benches/rings.sp) runs the regulator with both rings free running.
-The trim and supply benches run the same deck, one ngspice process for every operating
-point they need, with the temperature set by ``option temp`` after each ``reset`` and the
-supplies by ``alterparam``.
-
-The regulator needs microseconds to take up the ring current, which is far more than a
-bench can afford, so every run starts from .ic values of VREG and the pass gate, and the
-gate is searched so that VREG holds still:
-
-- A trial at reltol 1e-3 runs one PTAT period. VREG is averaged over one compensation
-  period after the first and the third PTAT crossing, so the ripple of both rings drops
-  out, and the difference gives the drift. The mean VDDA current over the period is
-  kept as well.
-- The next gate assumes that the root of the pass current is linear in the gate. The
-  current that stops the drift is the measured current minus C times the drift.
-- When the trial is more than 1 mV off, a short fit run repeats its first 4 compensation
-  periods at the new gate. Both runs start from one state, so their difference gives the
-  capacitance on VREG and the slope of the root current. A trial more than 5 mV off is
-  repeated once.
-- The measurement runs at reltol 5e-4 and takes the first PTAT period and the
-  compensation periods inside it. Its drift must stay below 0.3 mV, otherwise the gate
-  is corrected and the measurement repeated once.
-- The trial window is carried over from the last case. When the temperature changes, it
-  is widened by 0.4 % per kelvin, because the PTAT period grows with temperature and a
-  window sized at -40 °C would end before the second PTAT edge at 27 °C.
-- VREG steps up by about 0.5 mV as the rings start, so the measurement starts VREG lower
-  by the step seen in the trial, and the mean VREG over the window comes within 0.1 mV
-  of VREF.
+The rings, trim and supply benches run the regulator with both rings free running, one
+ngspice process for every operating point a bench needs. Each point starts at the loop's
+own VREG, as described in ``doc/benches.rst``, and is measured over the second PTAT
+period after the start.
 
 The PTAT ring starts with its wrong node at n[14], so the first output edge comes after
-about 2 ns. Its first period agrees with the second and third within 0.01 %.
+about 2 ns. Its first period agrees with the second and third within 0.01 %, but the
+compensation ring runs about 0.05 % fast in the first PTAT period while it settles.
 
 The edges of the small compensation stages are charge-limited. With the default chgtol
 of 1e-14 the compensation period came out 4.6 % long at reltol 1e-3, so the deck sets
@@ -299,6 +276,19 @@ inverters do the opposite, so both trade one corner against the other. At fast t
 period hardly depends on the mirrors and follows the node capacitor. We kept mirrors
 of 14.4 times and 9 fF a node (2.4 by 2.4 µm), which balances the two corners and keeps
 the smallest period at 2.31 ns. The ring current stays as it was (see Results).
+
+Drawn ring
+----------
+
+The drawn comp_ring adds about 4.5 fF of wiring to every ring node (``doc/layout.rst``),
+half of it coupling to the neighbouring nodes. With the 9 fF cap_cmim of the schematic
+sizing the extracted ring ran at 4.88 ns at tt, 46 % slower, and R fell to 3.27 at the
+slow corner (``signoff run signoff/comp_ring.toml``, comp_ring extracted), below the 4.3
+that the resolution needs. The cap_cmim is now 1.65 by 1.65 µm (4.5 fF), so the node
+carries about the same total as the schematic sizing did. With all three oscillator cells
+extracted, T_comp at tt and 27 °C is 3.26 ns and R is 6.83 at tt and 5.73 at slow
+(``signoff sim signoff/rubtsense.toml rings``). The schematic of comp_ring alone now runs
+faster than its extraction, and only the extraction is simulated in the project.
 
 Results
 -------

@@ -102,7 +102,7 @@ CDET (6 by 6 um) makes DET rise slowly. Falling is fast (the detector tail is th
 Results
 -------
 
-Every figure below is from the schematic, through ``signoff sim`` at each corner. The ``startup`` bench runs the regulator with both real rings, the network and the output buffers (``rubtsense_analog``), all enabled by one edge. The ``regulator_ac`` bench loads the regulator with the comp_bias cell itself and with a replica of the running rings. An enabled ring at its operating point sits at its switching point, so the replica is a pair of diodes (sg13_hv NMOS, l = 1 um, and sg13_lv NMOS, l = 2 um) whose widths are set per corner to the rings' current and dI/dVREG in the load table. The replica draws 83.6, 71.1 and 102.7 uA with 223, 220 and 235 uS at tt, slow and fast, within 0.2 % of both rings together. The ``startup`` figures are from the sixteen-stage compensation ring and have not been run again.
+Every figure below is from the schematic, through ``signoff sim`` at each corner. The ``startup`` bench runs the regulator with both real rings, the network and the output buffers (``rubtsense_analog``), all enabled by one edge. The ``regulator_ac`` bench loads the regulator with the comp_bias cell itself and with a replica of the running rings. An enabled ring at its operating point sits at its switching point, so the replica is a pair of diodes (sg13_hv NMOS, l = 1 um, and sg13_lv NMOS, l = 2 um) whose widths are set per corner to the rings' current and dI/dVREG in the load table. The replica draws 83.6, 71.1 and 102.7 uA with 223, 220 and 235 uS at tt, slow and fast, within 0.2 % of both rings together. The ``startup`` figures are from the sixteen-stage compensation ring and from the first circuit's startup bench, which no longer exists. The conversion bench now takes the settle error from its quiet conversion, against the loop's own VREG with both rings running (``doc/benches.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,7 @@ The regulator's own current is the VDDA current less the measured loads, 18.6, 1
 
 At the slow corner VREG waits near 0.2 V for about 0.5 us after the kick, ramps, and is about 7 mV low when DET releases the boost near 3 us. The normal loop then removes that error with a time constant of about 0.7 us, which sets the 4.4 us. Without MBL the same bench gave 3.6 us.
 
-A ``startup`` run takes 5 to 9 min of one core (tt 7.5, slow 5.1, fast 9.1), against 2 min for a whole-circuit run. Every time point costs about 5 ms with the PSP models, and the comp_ring edges hold the step near 0.1 ns once the rings run. The deck enables at 0.1 us, takes the final value over 8.1 to 9.1 us and uses the default reltol with gear, which is as short as the 6.4 us settle count allows.
+A run of the first circuit's ``startup`` bench took 5 to 9 min of one core (tt 7.5, slow 5.1, fast 9.1), against 2 min for a whole-circuit run. Every time point costs about 5 ms with the PSP models, and the comp_ring edges hold the step near 0.1 ns once the rings run. The deck enables at 0.1 us, takes the final value over 8.1 to 9.1 us and uses the default reltol with gear, which is as short as the 6.4 us settle count allows.
 
 Transient rejection
 -------------------
@@ -248,3 +248,13 @@ Open points
 - The ``startup`` bench and the transient rejection have not been run with the ten-stage compensation ring.
 - The kick of CD scales with VDDA rather than with the threshold of the pass device, which is what makes VREG wait near 0.2 V at the slow corner.
 - The operating point of ``regulator_ac`` needs nodesets on VREG and on the pass gates, and larger gmin and source stepping counts, to converge at tt.
+
+Loop gain against the supply shift
+----------------------------------
+
+The supply bench now runs every point on the loop's own VREG, so a cut in the loop gain reaches its shift. We tried two slips that cut the OTA's gain, in a copy of the schematic, at the slow corner:
+
+- The OTA mirror (M3, M4) drawn at the minimum length of 0.45 µm. The DC loop gain falls from 63.9 to 51.2 dB and the line sensitivity rises from 0.047 to 0.089 mV/V (``regulator_ac``), but the supply bench still reads 0.06 °C, far inside the 1.0 °C of the specification. The pass device drawn at the minimum length moves even less (66 dB, 0.05 to 0.14 mV/V over the corners).
+- M4 wired as a second diode. The loop gain collapses, VREG sits 84 mV below VREF, the start-up detector comes into play, and the free-running search does not hold VREG still within eight rounds, so the bench fails instead of reading a shift.
+
+With about 64 dB of loop gain the line error is 0.05 mV/V at slow. To move the shift past 1.0 °C at -40 °C the line error must reach about 2.5 mV over 3.0 to 3.6 V, which needs the loop gain below about 25 dB. Neither sizing slip that we tried comes near that, so the planted circuit fault on the supply_shift row stays open in ``signoff/pending``.
