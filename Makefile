@@ -9,12 +9,12 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build netlists cosim venv conversion check clean
+.PHONY: all build netlists cosim logic venv conversion check clean
 
 all: build
 	$(MAKE) --no-print-directory conversion
 
-build: netlists cosim venv
+build: netlists cosim venv logic
 
 # PYTHON
 venv: $(VENV)/ready
@@ -47,6 +47,22 @@ build/cosim/rubtsense_cosim.so: $(RTL)
 	cat $(RTL) > build/cosim/rubtsense_cosim.v
 	cd build/cosim && ngspice $(VLNGGEN) rubtsense_cosim.v > vlnggen.log 2>&1
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# SYNTHESISED LOGIC
+# Yosys maps the RTL onto sg13g2_stdcell at the typical corner, and the netlist is
+# written as kit cells with a wire load on every net, once on one supply and once
+# with a supply for each clock domain.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LOGIC := build/logic/rubtsense_ctrl.spice build/logic/rubtsense_ctrl_domains.spice
+
+logic: $(LOGIC)
+
+$(LOGIC) &: rtl/rubtsense_ctrl.sv flow/synth.tcl flow/clock_gate_map.v rubtsense/logic_netlist.py
+	rm -rf build/logic && mkdir -p build/logic
+	yosys -c flow/synth.tcl > build/logic/yosys.log 2>&1 || { tail -20 build/logic/yosys.log; exit 1; }
+	$(PYTHON) -m rubtsense.logic_netlist build/logic/rubtsense_ctrl.json \
+	  --liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  --cells $(STDCELL)/spice/sg13g2_stdcell.spice --out build/logic
 
 # ONE CONVERSION AT TT
 conversion: build

@@ -37,6 +37,8 @@ module rubtsense_ctrl (
 
   // PTAT_CLK DOMAIN
   logic [1:0]  settled_sync;
+  logic        ready;            // SETTLED seen, the gate opens at the next edge
+  logic        sync_enable;      // clocks the gate synchroniser around each gate edge
   logic        opened;
   logic        gate;
   logic        eoc;
@@ -45,6 +47,7 @@ module rubtsense_ctrl (
   logic [10:0] eoc_period;
 
   // COMP_CLK DOMAIN
+  logic        sync_clock;
   logic [1:0]  gate_sync;
   logic        count_clock;
   logic [3:0]  prescaler;
@@ -135,24 +138,37 @@ module rubtsense_ctrl (
   assign COMP_RUN = busy && !eoc;
 
   // GATE PULSE
+  // The gate synchroniser is clocked only from one PTAT period before each gate edge to one
+  // period after it. SYNC_ENABLE is asynchronous to COMP_CLK, so its clock gate can pass a
+  // runt pulse, and it is harmless only while the gate and both synchroniser flops agree.
   assign close_period = long_count ? 11'd1023 : 11'd15;
   assign eoc_period = close_period + 11'd2;
 
   always_ff @(posedge PTAT_CLK or negedge domain_clear_n) begin
     if (!domain_clear_n) begin
       settled_sync <= '0;
+      ready <= 1'b0;
+      sync_enable <= 1'b0;
       opened <= 1'b0;
       gate <= 1'b0;
       eoc <= 1'b0;
       periods <= '0;
     end else begin
       settled_sync <= {settled_sync[0], settled};
-      if (settled_sync[1] && !opened) begin
+      if (settled_sync[1] && !ready) begin
+        ready <= 1'b1;
+        sync_enable <= 1'b1;
+      end
+      if (ready && !opened) begin
         opened <= 1'b1;
         gate <= 1'b1;
       end
       if (opened && !eoc)
         periods <= periods + 1'b1;
+      if (opened && (periods == '0 || periods == close_period + 11'd1))
+        sync_enable <= 1'b0;
+      if (opened && periods == close_period - 11'd1)
+        sync_enable <= 1'b1;
       if (opened && periods == close_period)
         gate <= 1'b0;
       if (opened && periods == eoc_period)
@@ -162,7 +178,13 @@ module rubtsense_ctrl (
 
   // GATE SYNCHRONISER
   // Both gate edges are delayed alike, so the counted width stays n PTAT periods.
-  always_ff @(posedge COMP_CLK or negedge domain_clear_n) begin
+  rubtsense_clock_gate sync_clock_gate (
+    .clock       (COMP_CLK),
+    .enable      (sync_enable),
+    .gated_clock (sync_clock)
+  );
+
+  always_ff @(posedge sync_clock or negedge domain_clear_n) begin
     if (!domain_clear_n)
       gate_sync <= '0;
     else

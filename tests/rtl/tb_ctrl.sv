@@ -48,6 +48,16 @@ module tb_ctrl;
   always @(posedge ptat_clk) if (dut.gate) ptat_edges_in_gate++;
   always @(posedge comp_clk) if (dut.gate) comp_edges_in_gate++;
 
+  // SYNCHRONISER CLOCK OBSERVER
+  // Every change of SYNC_ENABLE must lie at least one PTAT period from every gate edge.
+  realtime enable_edges[$];
+  realtime gate_edges[$];
+  int      sync_clock_edges;
+
+  always @(dut.sync_enable) enable_edges.push_back($realtime);
+  always @(dut.gate) gate_edges.push_back($realtime);
+  always @(posedge dut.sync_clock) sync_clock_edges++;
+
   task automatic check(input bit ok, input string what);
     if (!ok) begin
       failures++;
@@ -64,6 +74,9 @@ module tb_ctrl;
     gate_pulses = 0;
     ptat_edges_in_gate = 0;
     comp_edges_in_gate = 0;
+    enable_edges.delete();
+    gate_edges.delete();
+    sync_clock_edges = 0;
     @(negedge clk) start = 1'b1;
     wait (dut.busy === 1'b1);
     accepted_at = $realtime;
@@ -86,7 +99,14 @@ module tb_ctrl;
       check(code >= $floor(expected) - 1 && code <= $ceil(expected) + 1,
             $sformatf("%s: code %0d against %0.2f", name, code, expected));
       check(run_fall - gate_fall >= 2.0 * ptat_half_ps * 1.5, {name, ": EOC too soon after the gate"});
+      check(enable_edges.size() == 4, $sformatf("%s: %0d SYNC_ENABLE edges", name, enable_edges.size()));
+      check(sync_clock_edges <= 4 * ptat_half_ps / comp_half_ps + 2,
+            $sformatf("%s: %0d synchroniser clock edges", name, sync_clock_edges));
     end
+    foreach (enable_edges[i])
+      foreach (gate_edges[j])
+        check(enable_edges[i] - gate_edges[j] >= 2.0 * ptat_half_ps || gate_edges[j] - enable_edges[i] >= 2.0 * ptat_half_ps,
+              $sformatf("%s: SYNC_ENABLE moved %0.1f ns from a gate edge", name, (enable_edges[i] - gate_edges[j]) / 1000.0));
   endtask
 
   // SEQUENCE

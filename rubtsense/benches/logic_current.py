@@ -1,0 +1,22 @@
+import sys
+
+from rubtsense import logic_current, sim
+from rubtsense.benches import trim as trim_bench
+
+
+def main():
+    try:
+        context = sim.Context.from_env()
+        rings = trim_bench.free_running(context, [context.temp])[context.temp]
+        figures = logic_current.domain_currents(context, rings["ptat_period_ns"] * 1e-9, rings["comp_period_ns"] * 1e-9)
+    except (sim.SimulationError, ValueError) as error:
+        print(f"logic_current: {error}", file=sys.stderr)
+        return 1
+    figures["ptat_period_ns"] = rings["ptat_period_ns"]
+    figures["comp_period_ns"] = rings["comp_period_ns"]
+    sim.report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

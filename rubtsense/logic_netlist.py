@@ -1,0 +1,298 @@
+import argparse
+import json
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+TOP = "rubtsense_ctrl"
+SUPPLY, GROUND = "VDD", "VSS"
+DOMAINS = ("clk", "ptat", "comp", "ripple")
+CLOCK_PORTS = {"CLK": "clk", "PTAT_CLK": "ptat", "COMP_CLK": "comp"}
+CLOCK_PINS = {"CLK", "GATE", "GATE_N"}
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+# KIT FILES
+def cell_pins(spice_text):
+    """Pin order of every subcircuit in the kit's cell netlist."""
+    pins = {}
+    lines = spice_text.replace("\n+", " ").splitlines()
+    for line in lines:
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
+            pins[fields[1]] = fields[2:]
+    return pins
+
+
+def liberty_groups(text, kind):
+    """Bodies of the simple (non-nested) groups of one kind, such as wire_load, by name."""
+    groups = {}
+    for match in re.finditer(rf'{kind}\s*\(\s*"?([\w.]+)"?\s*\)\s*\{{([^{{}}]*)\}}', text):
+        groups[match[1]] = match[2]
+    return groups
+
+
+def cell_areas(text):
+    return {match[1]: float(match[2]) for match in re.finditer(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{\s*area\s*:\s*([\d.eE+-]+)", text)}
+
+
+def wire_load(text, area):
+    """The Liberty wire-load model chosen for a block of this area: capacitance per length,
+    the fanout-length points and the slope beyond the last point."""
+    selection = re.search(r"wire_load_selection\s*\(\s*\"?[\w.]+\"?\s*\)\s*\{([^{}]*)\}", text)
+    chosen = None
+    if selection:
+        for low, high, name in re.findall(r"wire_load_from_area\s*\(\s*([\d.eE+-]+)\s*,\s*([\d.eE+-]+)\s*,\s*\"?([\w.]+)\"?\s*\)", selection[1]):
+            if float(low) <= area < float(high):
+                chosen = name
+                break
+    if chosen is None:
+        default = re.search(r"default_wire_load\s*:\s*\"?([\w.]+)\"?\s*;", text)
+        if not default:
+            raise NetlistError(f"the Liberty file selects no wire-load model for an area of {area:.0f} um2")
+        chosen = default[1]
+    body = liberty_groups(text, "wire_load").get(chosen)
+    if body is None:
+        raise NetlistError(f"the Liberty file has no wire_load group {chosen}")
+    capacitance = re.search(r"capacitance\s*:\s*([\d.eE+-]+)", body)
+    slope = re.search(r"slope\s*:\s*([\d.eE+-]+)", body)
+    points = sorted((int(fanout), float(length)) for fanout, length in re.findall(r"fanout_length\s*\(\s*(\d+)\s*,\s*([\d.eE+-]+)\s*\)", body))
+    if not capacitance or not slope or not points:
+        raise NetlistError(f"wire_load {chosen} lacks capacitance, slope or fanout_length")
+    return {"name": chosen, "pf_per_um": float(capacitance[1]), "points": points, "slope_um": float(slope[1])}
+
+
+def wire_length(model, fanout):
+    """Length in um for a fanout: linear between the table's points, the slope beyond them."""
+    points = model["points"]
+    if fanout <= points[0][0]:
+        return points[0][1] * fanout / points[0][0]
+    for (low_fanout, low_length), (high_fanout, high_length) in zip(points, points[1:]):
+        if fanout <= high_fanout:
+            return low_length + (high_length - low_length) * (fanout - low_fanout) / (high_fanout - low_fanout)
+    last_fanout, last_length = points[-1]
+    return last_length + model["slope_um"] * (fanout - last_fanout)
+
+
+def wire_capacitance(model, fanout):
+    """Wire capacitance in farads."""
+    return model["pf_per_um"] * 1e-12 * wire_length(model, fanout)
+
+
+# NETS
+def spice_name(name, index, width):
+    name = re.sub(r"\[(\d+)\]$", r"_\1", name.lstrip("\\"))
+    if width > 1:
+        name = f"{name}{index}" if name.isupper() else f"{name}_{index}"
+    return re.sub(r"[^\w]", "_", name)
+
+
+def net_names(module):
+    """One SPICE name for every bit: the port's, else the shortest visible name, else n<bit>."""
+    names = {}
+    for port, body in module["ports"].items():
+        for index, bit in enumerate(body["bits"]):
+            names[bit] = spice_name(port, index, len(body["bits"]))
+    candidates = sorted(module["netnames"].items(), key=lambda item: (item[1].get("hide_name", 0), len(item[0]), item[0]))
+    taken = {name.upper() for name in names.values()}
+    for name, body in candidates:
+        if body.get("hide_name", 0):
+            continue
+        for index, bit in enumerate(body["bits"]):
+            if isinstance(bit, int) and bit not in names:
+                candidate = spice_name(name, index, len(body["bits"]))
+                if candidate.upper() in taken:
+                    continue
+                names[bit] = candidate
+                taken.add(candidate.upper())
+    return names
+
+
+# DOMAINS
+def domains(module):
+    """Clock domain of every cell: sequential cells by the source of their clock, logic by
+    the sequential cells it feeds, and what feeds only outputs by its first input's driver."""
+    cells = module["cells"]
+    drivers = {}
+    for name, cell in cells.items():
+        for pin, bits in cell["connections"].items():
+            if cell["port_directions"][pin] == "output":
+                for bit in bits:
+                    drivers[bit] = (name, pin)
+    port_of = {bit: port for port, body in module["ports"].items() for bit in body["bits"]}
+
+    def sequential(cell):
+        return any(pin in CLOCK_PINS for pin in cell["connections"])
+
+    def clock_source(bit, path):
+        """Domain reached by tracing a clock net back, and the cells on the way."""
+        for _ in range(len(cells) + 1):
+            if bit in port_of:
+                port = port_of[bit]
+                if port not in CLOCK_PORTS:
+                    raise NetlistError(f"a clock pin is driven from the input {port}")
+                return CLOCK_PORTS[port]
+            if bit not in drivers:
+                raise NetlistError(f"clock net bit {bit} has no driver")
+            name, _ = drivers[bit]
+            cell = cells[name]
+            if cell["type"].startswith(("sg13g2_inv", "sg13g2_buf")):
+                path.append(name)
+                bit = cell["connections"]["A"][0]
+            elif cell["type"].startswith(("sg13g2_lgcp", "sg13g2_slgcp")):
+                path.append(name)
+                bit = cell["connections"]["CLK"][0]
+            elif sequential(cell):
+                return "ripple"
+            else:
+                raise NetlistError(f"clock net bit {bit} is driven by {cell['type']}")
+        raise NetlistError("a clock net loops")
+
+    domain = {}
+    for name, cell in cells.items():
+        if sequential(cell):
+            pin = next(pin for pin in ("CLK", "GATE", "GATE_N") if pin in cell["connections"])
+            path = []
+            found = clock_source(cell["connections"][pin][0], path)
+            domain[name] = found
+            for step in path:
+                domain.setdefault(step, found)
+
+    # logic by the sequential cells it feeds
+    for order in DOMAINS:
+        for name, cell in cells.items():
+            if domain.get(name) != order or not sequential(cell):
+                continue
+            queue = [bit for pin, bits in cell["connections"].items() if cell["port_directions"][pin] == "input" and pin not in CLOCK_PINS for bit in bits]
+            while queue:
+                bit = queue.pop()
+                if bit not in drivers:
+                    continue
+                driver, _ = drivers[bit]
+                if driver in domain:
+                    continue
+                domain[driver] = order
+                body = cells[driver]
+                queue += [bit for pin, bits in body["connections"].items() if body["port_directions"][pin] == "input" for bit in bits]
+
+    # the rest by the driver of their first input
+    for _ in range(len(cells)):
+        rest = [name for name in cells if name not in domain]
+        if not rest:
+            break
+        for name in rest:
+            cell = cells[name]
+            inputs = [bit for pin, bits in sorted(cell["connections"].items()) if cell["port_directions"][pin] == "input" for bit in bits]
+            sources = [domain.get(drivers[bit][0]) for bit in inputs if bit in drivers]
+            sources = [source for source in sources if source]
+            if sources:
+                domain[name] = sources[0]
+            elif not any(bit in drivers for bit in inputs):
+                domain[name] = "clk"
+    for name in cells:
+        domain.setdefault(name, "clk")
+    return domain
+
+
+# SPICE
+def write_spice(design, pins, liberty_text, split_supplies=False):
+    """The block as a subcircuit of kit cells with a cparasitic wire load on every net."""
+    module = design["modules"].get(TOP)
+    if module is None:
+        raise NetlistError(f"no module {TOP} in the synthesised design")
+    names = net_names(module)
+    areas = cell_areas(liberty_text)
+    cells = module["cells"]
+    missing = sorted({cell["type"] for cell in cells.values()} - set(pins))
+    if missing:
+        raise NetlistError(f"no kit subcircuit for {', '.join(missing)}")
+    unknown_area = sorted({cell["type"] for cell in cells.values()} - set(areas))
+    if unknown_area:
+        raise NetlistError(f"no Liberty area for {', '.join(unknown_area)}")
+    area = sum(areas[cell["type"]] for cell in cells.values())
+    model = wire_load(liberty_text, area)
+    domain_of = domains(module) if split_supplies else {}
+
+    # fanout of every net: cell inputs, plus one where the net leaves through an output port
+    fanout = defaultdict(int)
+    for cell in cells.values():
+        for pin, bits in cell["connections"].items():
+            if cell["port_directions"][pin] == "input":
+                for bit in bits:
+                    fanout[bit] += 1
+    for body in module["ports"].values():
+        if body["direction"] == "output":
+            for bit in body["bits"]:
+                fanout[bit] += 1
+
+    ports = [names[bit] for body in module["ports"].values() for bit in body["bits"]]
+    supplies = [f"{SUPPLY}_{domain.upper()}" for domain in DOMAINS] if split_supplies else [SUPPLY]
+    subckt = f"{TOP}_domains" if split_supplies else TOP
+    lines = [
+        f"* {TOP} synthesised by Yosys onto sg13g2_stdcell, {len(cells)} cells, {area:.0f} um2",
+        f"* Wire loads from the Liberty model {model['name']}: {model['pf_per_um'] * 1e3:.2g} fF/um times the fanout length",
+        f".subckt {subckt} " + " ".join(ports + supplies + [GROUND]),
+        "",
+        "* CELLS",
+    ]
+    unconnected = 0
+    counts = defaultdict(int)
+    for index, (name, cell) in enumerate(sorted(cells.items(), key=lambda item: (item[1]["type"], item[0]))):
+        nodes = []
+        for pin in pins[cell["type"]]:
+            if pin == "VDD":
+                nodes.append(f"{SUPPLY}_{domain_of[name].upper()}" if split_supplies else SUPPLY)
+            elif pin == "VSS":
+                nodes.append(GROUND)
+            elif pin in cell["connections"]:
+                bits = cell["connections"][pin]
+                if len(bits) != 1 or not isinstance(bits[0], int):
+                    raise NetlistError(f"pin {pin} of {name} is tied to {bits}, not to one net")
+                nodes.append(names.get(bits[0], f"n{bits[0]}"))
+            elif cell["port_directions"].get(pin, "output") == "output" or pin not in cell["port_directions"]:
+                unconnected += 1
+                nodes.append(f"open{unconnected}")
+            else:
+                raise NetlistError(f"input {pin} of {name} is not connected")
+        if split_supplies:
+            counts[domain_of[name]] += 1
+        lines.append(f"x{index} " + " ".join(nodes) + f" {cell['type']}")
+
+    lines += ["", "* WIRE LOADS"]
+    for bit in sorted(fanout, key=lambda bit: names.get(bit, f"n{bit}")):
+        net = names.get(bit, f"n{bit}")
+        lines.append(f"xw_{net} {net} {GROUND} cparasitic c={wire_capacitance(model, fanout[bit]):.3e}")
+    lines += ["", f".ends {subckt}", ""]
+    if split_supplies:
+        lines.insert(2, "* Cells on each supply: " + ", ".join(f"{domain} {counts[domain]}" for domain in DOMAINS))
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="SPICE netlists of the synthesised conversion control")
+    parser.add_argument("design", type=Path, help="Yosys JSON netlist")
+    parser.add_argument("--liberty", type=Path, required=True)
+    parser.add_argument("--cells", type=Path, required=True, help="the kit's cell subcircuits")
+    parser.add_argument("--out", type=Path, required=True, help="folder for the two netlists")
+    args = parser.parse_args(argv)
+    try:
+        design = json.loads(args.design.read_text())
+        pins = cell_pins(args.cells.read_text())
+        liberty_text = args.liberty.read_text()
+        whole = write_spice(design, pins, liberty_text)
+        split = write_spice(design, pins, liberty_text, split_supplies=True)
+    except (OSError, ValueError, NetlistError) as error:
+        print(f"logic_netlist: {error}", file=sys.stderr)
+        return 1
+    (args.out / f"{TOP}.spice").write_text(whole)
+    (args.out / f"{TOP}_domains.spice").write_text(split)
+    print("\n".join(split.splitlines()[:3]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
