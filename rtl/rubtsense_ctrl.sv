@@ -50,9 +50,9 @@ module rubtsense_ctrl (
   logic        sync_clock;
   logic [1:0]  gate_sync;
   logic        count_clock;
-  logic [3:0]  prescaler;
-  logic [11:0] upper;
-  logic [12:0] stage_clock;
+  logic        first_bit;
+  logic [14:0] upper;
+  logic [15:0] stage_clock;
   logic        overflow;
 
   // START DETECTION
@@ -198,18 +198,19 @@ module rubtsense_ctrl (
   );
 
   // OUTPUT COUNTER
+  // CODE[0] toggles on the gated COMP_CLK and each bit above on the falling edge of the bit
+  // below, so a flip-flop is clocked only when it changes and no carry is pending when the
+  // gate closes.
   always_ff @(posedge count_clock or negedge counter_clear_n) begin
     if (!counter_clear_n)
-      prescaler <= '0;
+      first_bit <= 1'b0;
     else
-      prescaler <= prescaler + 1'b1;
+      first_bit <= !first_bit;
   end
 
-  // Each upper stage toggles on the falling edge of the stage below, so no
-  // carry is pending when the gate closes.
-  assign stage_clock[0] = prescaler[3];
+  assign stage_clock[0] = first_bit;
 
-  for (genvar stage = 0; stage < 12; stage++) begin : ripple
+  for (genvar stage = 0; stage < 15; stage++) begin : ripple
     logic count_bit;
 
     always_ff @(negedge stage_clock[stage] or negedge counter_clear_n) begin
@@ -223,14 +224,14 @@ module rubtsense_ctrl (
     assign stage_clock[stage + 1] = count_bit;
   end
 
-  always_ff @(negedge stage_clock[12] or negedge counter_clear_n) begin
+  always_ff @(negedge stage_clock[15] or negedge counter_clear_n) begin
     if (!counter_clear_n)
       overflow <= 1'b0;
     else
       overflow <= 1'b1;
   end
 
-  assign CODE = {upper, prescaler};
+  assign CODE = {upper, first_bit};
 
 endmodule
 

@@ -122,7 +122,7 @@ module tb_ctrl;
     ptat_half_ps = 10000;
     convert(1, 0, "n1024");
 
-    // codes 80 to 95, so the gate closes at every prescaler phase
+    // codes 80 to 95, so the gate closes at every state of CODE[3:0]
     for (int phase = 0; phase < 16; phase++) begin
       comp_half_ps = 16 * ptat_half_ps / (80 + phase) + 1;
       convert(0, 0, $sformatf("n16 phase %0d", phase));
