@@ -21,6 +21,11 @@ Oscillators and network
 - The trimmed residual missed its limit at the slow (2.16 °C) and fast (3.90 °C) corners with the first compensation ring (``trim``, schematic). The PTAT period bends more towards slow, and T_comp rose with temperature by 363 to 879 ppm/K depending on the corner, where the reference design has it fall slightly. Wider starving mirrors alone, or shorter inverter channels alone, made it worse. Inverters at L = 0.13 um, starving mirrors at 9.6 times the references and sixteen stages instead of ten bring T_comp's coefficient to about 100 ppm/K at every corner and the residual to 0.63, 1.59 and 1.77 °C (tt, slow, fast). The attempts are listed in ``doc/comp_bias.rst``. The ring now draws about 50 uA at tt against 30 uA planned, and every smaller ring tried missed the slow corner, so the current is open.
 - A narrower trial window of the free-running search, sized at -40 °C, ended before the second PTAT edge at 27 °C once the compensation period shrank, and the supply bench failed at fast. The window now widens by 0.4 % per kelvin of temperature step.
 
+Logic
+-----
+
+- The first synthesised control drew 116.1 uA from VDDD over the n = 16 window at tt, against the 70 uA that the analog part leaves (``logic_current`` run by hand, synthesised netlist as kit transistors with estimated wire loads). 86.4 uA of it was on the COMP_CLK side, in the four flip-flops of the synchronous prescaler on the gated COMP_CLK and the two synchroniser flip-flops on the free-running one. Arming the synchroniser's clock only around the gate edges gave 112.6 uA, because its new clock gate takes back most of what the two flip-flops saved. The output counter now ripples from CODE[0], so a single flip-flop runs on the gated COMP_CLK. It then drew 89.2 uA at tt (``signoff sim`` of the command bench, gear), still over the 70 uA, and this is open.
+
 Benches
 -------
 
@@ -36,6 +41,8 @@ Benches
 - The first step bench divided the change of the conversion ratio, which spans 16 PTAT periods, by the slope of the speed ratio, which spans one, so its shift read 16 times too large. ``conversion.shift_c`` now brings both to one period, and a test with a known answer catches a missing or doubled factor.
 - The Python benches first stopped any ngspice run after 10 minutes of wall time, and a quiet conversion on a loaded machine was cut off. A limit in seconds made the result depend on the load, so the benches set none of their own and rely on the bench's ``minutes`` in the signoff configuration.
 - With d_cosim in the deck ngspice cuts trtol to 1, and one n = 16 conversion took 181 000 time points and 17 minutes. ``set xtrtol=7`` restores the analog default and gives 71 000 points. The ratio then reads 3.4 % lower than with trtol = 1 and about 4.5 % lower than in the free-running benches, because the step control is looser on the compensation ring. The conversion figures compare the code with the ratio of the same run, so they are not affected, but a comparison across benches must allow for it.
+- The first transistor run of the synthesised logic started from a bench reset and ran the whole 64-cycle settle count. At about 20 ms a Newton iteration for 2800 PSP transistors and 50 to 65 time points a CLK cycle, it was stopped after 10 CPU-minutes, before the window. It now starts three CLK cycles before SETTLED, with the CLK-domain flip-flops set by ``.ic``. It still takes 20 CPU-minutes at tt and 24 at fast with gear, against 2 minutes planned, because every COMP_CLK cycle costs about 40 time points of four iterations each.
+- With trapezoidal steps that run stopped with 'timestep too small' on a falling CLK edge inside the input driver. It runs with gear.
 
 Tools
 -----

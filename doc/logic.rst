@@ -54,6 +54,93 @@ Output counter
 
 Each flip-flop of the counter is clocked only when its bit changes. The counter was first a four-bit synchronous prescaler below the ripple stages, and its four flip-flops on the gated COMP_CLK drew most of the logic's current (see below). The ripple settles within a few nanoseconds of the gate closing, long before DONE.
 
+Synthesis and supply current
+----------------------------
+
+``make logic`` (part of ``make build``) runs ``flow/synth.tcl`` in Yosys. The RTL is read with read_slang, the clock gate module is mapped onto sg13g2_lgcp_1 by ``flow/clock_gate_map.v``, and the rest is mapped onto sg13g2_stdcell with the typical Liberty (1.20 V, 25 °C). Nothing is placed or routed. ``rubtsense/logic_netlist.py`` writes the mapped block under ``build/logic`` as kit cells twice: ``rubtsense_ctrl`` with one VDD for the conversion bench, and ``rubtsense_ctrl_domains`` with one supply for each clock domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Cells
+   * - VDD_CLK
+     - CLK domain: START detection, sequence, clears, EOC synchroniser
+   * - VDD_PTAT
+     - PTAT_CLK domain: SETTLED synchroniser, period counter, gate, SYNC_ENABLE, EOC
+   * - VDD_COMP
+     - both clock gates on COMP_CLK, the gate synchroniser and CODE[0]
+   * - VDD_RIPPLE
+     - CODE[15:1] and overflow with their clock inverters
+
+A flip-flop belongs to the domain its clock is traced back to, and a counter stage clocked by another flip-flop counts as ripple. Clock inverters and clock gates go with the flip-flops they clock, other cells with the flip-flops they feed, and cells that drive only outputs with the driver of their first input.
+
+Every net carries the kit's ``cparasitic`` to VSS as its wire load. We take the value from the wire-load model that the Liberty's own selection table gives for the block's cell area. At 4547 um2 this is ``1k``: 0.2 fF/um over 9.9 um at a fanout of 1 and 59.6 um at a fanout of 5, linear in between and 10.9 um per fanout above 20. The fanout counts cell inputs plus one for an output port, so a net with one load gets 2.0 fF and CLK with 27 loads gets 54 fF. These tables are meant for larger blocks, so the figures below are likely on the high side until the routed block is extracted.
+
+``rubtsense.logic_current.domain_currents`` runs ``rubtsense_ctrl_domains`` as kit transistors through the signoff context (header and models of the corner) and returns the mean current of each supply between the opening and the closing of the gate. ``logic_current`` returns their sum in uA. The bench is set up as follows:
+
+- CLK runs at 10 MHz and PTAT_CLK and COMP_CLK at the given periods, each from a pulse source with 100 ps edges through an sg13g2_buf_2 on a supply of its own, which is not counted. Outputs carry 10 fF, as in the conversion deck.
+- The run starts three CLK cycles before SETTLED. ``.ic`` sets the slave latch of every CLK-domain flip-flop as a conversion leaves it at cycle 61 (START accepted, NSEL = 0), with both domain clears low until the first CLK edge, so every state node starts defined. The rings start 1.3 PTAT periods before SETTLED. In a real conversion the ring domains hold their clear values until SETTLED has crossed, so the logic sees the same sequence at the window.
+- The run fails when the code counted by the transistors is more than 2 away from 16 T_ptat / T_comp, or when the gate is not 16 PTAT periods wide.
+
+``python -m rubtsense.benches.logic_current`` takes both periods from the free-running rings of the corner and prints the figures. It is a command bench for trials and is not listed in ``signoff/rubtsense.toml``.
+
+Mean VDDD current of the logic over the n = 16 window, in uA, synthesised netlist as kit transistors with estimated wire loads. The first two rows were run by hand with the tt header of a ``signoff sim`` run and T_ptat = 19.53 ns, T_comp = 3.048 ns. The last rows are ``signoff sim`` runs of the command bench, which take the periods from the free-running rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - RTL
+     - CLK
+     - PTAT_CLK
+     - COMP_CLK
+     - Ripple
+     - Logic
+     - CPU
+   * - by hand, tt, trapezoidal steps
+     - first RTL: free-running synchroniser, synchronous prescaler
+     - 7.1
+     - 19.9
+     - 86.4
+     - 2.7
+     - 116.1
+     - 906 s
+   * - by hand, tt, trapezoidal steps
+     - synchroniser armed around the gate edges
+     - 6.3
+     - 22.1
+     - 81.5
+     - 2.6
+     - 112.6
+     - 896 s
+   * - ``signoff sim``, tt, gear
+     - armed synchroniser, counter rippled from CODE[0]
+     - 6.2
+     - 21.8
+     - 37.7
+     - 23.5
+     - 89.2
+     - 1202 s
+   * - ``signoff sim``, fast, gear
+     - armed synchroniser, counter rippled from CODE[0]
+     - 12.6
+     - 30.1
+     - 62.0
+     - 40.3
+     - 145.0
+     - 1469 s
+
+The ``signoff sim`` runs read T_ptat = 19.53 ns and T_comp = 3.048 ns at tt, and 20.89 ns and 2.226 ns at fast, and the transistors counted 102 (ratio 102.53) and 150 (ratio 150.17). The input drivers, which are not counted, drew 19.8 and 26.5 uA. The slow corner was not run.
+
+The logic is still over the 70 uA that the analog part leaves at tt. The largest shares left are:
+
+- the PTAT_CLK domain, whose eleven-bit synchronous period counter and seven control flip-flops are all clocked at about 51 MHz (a ripple period counter behind a clock gate would clock far fewer),
+- the counter stages and the CODE outputs, which toggle while counting (each output carries 10 fF here),
+- the two clock gates on the free-running COMP_CLK.
+
+The wire loads are estimates, and the run takes 20 to 25 CPU-minutes, against the 2 minutes aimed at. It has about 2800 PSP transistors at about 20 ms a Newton iteration, and every COMP_CLK cycle costs about 40 time points.
+
 Simulation
 ----------
 
