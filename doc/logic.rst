@@ -1,7 +1,7 @@
 Conversion control
 ==================
 
-``rtl/rubtsense_ctrl.sv`` holds the conversion sequence in synthesisable SystemVerilog for sg13g2_stdcell. It has three clock domains: the bench clock CLK, the PTAT ring clock PTAT_CLK and the compensation clock COMP_CLK. Only the two-flop gate synchroniser, the clock gate and the four-bit prescaler see COMP_CLK.
+``rtl/rubtsense_ctrl.sv`` holds the conversion sequence in synthesisable SystemVerilog for sg13g2_stdcell. It has three clock domains: the bench clock CLK, the PTAT ring clock PTAT_CLK and the compensation clock COMP_CLK. The free-running COMP_CLK reaches only two latch clock gates (sg13g2_lgcp_1). One clocks the two-flop gate synchroniser around each gate edge, the other clocks the first bit of the output counter while the synchronised gate is high.
 
 Sequence
 --------
@@ -9,10 +9,20 @@ Sequence
 - START is synchronised to CLK by two flip-flops. A rising edge is accepted only while the converter is idle, and NSEL is latched with it (0 selects n = 16, 1 selects n = 1024).
 - On acceptance REG_EN, PTAT_RUN and COMP_RUN rise together, so the rings load VREG for the whole settling time.
 - The settle counter waits 64 CLK cycles (6.4 us at 10 MHz) and then raises SETTLED.
-- SETTLED crosses into the PTAT_CLK domain through two flip-flops. The gate opens at the next PTAT edge and stays high for exactly n PTAT periods.
-- The gate crosses into the COMP_CLK domain through two flip-flops on the free-running COMP_CLK and enables a latch-based clock gate (mapped to sg13g2_lgcp_1). Both gate edges see the same delay, so the counted width is still n PTAT periods.
+- SETTLED crosses into the PTAT_CLK domain through two flip-flops. The next PTAT edge raises SYNC_ENABLE, and the gate opens one edge later and stays high for exactly n PTAT periods.
+- The gate crosses into the COMP_CLK domain through two flip-flops and enables the counter's clock gate. Both gate edges see the same delay, so the counted width is still n PTAT periods.
+- The synchroniser flip-flops are clocked only while SYNC_ENABLE is high: from one PTAT period before the gate opens to one period after, and again from one period before it closes to one period after. In between they hold the open gate, so the counter's clock gate stays enabled.
 - EOC rises two PTAT periods after the gate closes, so the closing edge reaches the counter at the slowest COMP_CLK. REG_EN, PTAT_RUN and COMP_RUN fall together on EOC.
 - EOC is synchronised into CLK. DONE rises and CODE is held until the next START.
+
+Clocking the synchroniser
+-------------------------
+
+SYNC_ENABLE comes from the PTAT_CLK domain and is asynchronous to COMP_CLK, so its clock gate latch can go metastable and pass a runt clock when SYNC_ENABLE changes near a rising COMP_CLK edge. A runt clock cannot change a flip-flop whose D equals its Q. Every change of SYNC_ENABLE is therefore placed at least one PTAT period away from both gate edges, where the gate and both synchroniser flip-flops agree. Near a gate edge a runt could leave a synchroniser flip-flop metastable and corrupt the count.
+
+A PTAT period must hold at least two COMP_CLK rising edges after a gate edge, so that the edge passes both flip-flops before SYNC_ENABLE falls. The rings row asks for a period ratio of at least 3, which covers it.
+
+SYNC_ENABLE makes the gate open one PTAT period later than with a free-running synchroniser, three to four PTAT edges after SETTLED. The settle count and the counted width are unchanged.
 
 Clears and timeout
 ------------------
@@ -32,21 +42,110 @@ Output counter
    * - Bits
      - Clock
      - Structure
-   * - CODE[3:0]
+   * - CODE[0]
      - gated COMP_CLK
-     - synchronous prescaler
-   * - CODE[15:4]
-     - falling edge of the stage below, starting from CODE[3]
+     - toggle flip-flop
+   * - CODE[15:1]
+     - falling edge of the bit below
      - ripple counter, so no carry is pending when the gate closes
    * - overflow
      - falling edge of CODE[15]
      - sticky, sets ERR
+
+Each flip-flop of the counter is clocked only when its bit changes. The counter was first a four-bit synchronous prescaler below the ripple stages, and its four flip-flops on the gated COMP_CLK drew most of the logic's current (see below). The ripple settles within a few nanoseconds of the gate closing, long before DONE.
+
+Synthesis and supply current
+----------------------------
+
+``make logic`` (part of ``make build``) runs ``flow/synth.tcl`` in Yosys. The RTL is read with read_slang, the clock gate module is mapped onto sg13g2_lgcp_1 by ``flow/clock_gate_map.v``, and the rest is mapped onto sg13g2_stdcell with the typical Liberty (1.20 V, 25 °C). Nothing is placed or routed. ``rubtsense/logic_netlist.py`` writes the mapped block under ``build/logic`` as kit cells twice: ``rubtsense_ctrl`` with one VDD for the conversion bench, and ``rubtsense_ctrl_domains`` with one supply for each clock domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Cells
+   * - VDD_CLK
+     - CLK domain: START detection, sequence, clears, EOC synchroniser
+   * - VDD_PTAT
+     - PTAT_CLK domain: SETTLED synchroniser, period counter, gate, SYNC_ENABLE, EOC
+   * - VDD_COMP
+     - both clock gates on COMP_CLK, the gate synchroniser and CODE[0]
+   * - VDD_RIPPLE
+     - CODE[15:1] and overflow with their clock inverters
+
+A flip-flop belongs to the domain its clock is traced back to, and a counter stage clocked by another flip-flop counts as ripple. Clock inverters and clock gates go with the flip-flops they clock, other cells with the flip-flops they feed, and cells that drive only outputs with the driver of their first input.
+
+Every net carries the kit's ``cparasitic`` to VSS as its wire load. We take the value from the wire-load model that the Liberty's own selection table gives for the block's cell area. At 4547 um2 this is ``1k``: 0.2 fF/um over 9.9 um at a fanout of 1 and 59.6 um at a fanout of 5, linear in between and 10.9 um per fanout above 20. The fanout counts cell inputs plus one for an output port, so a net with one load gets 2.0 fF and CLK with 27 loads gets 54 fF. These tables are meant for larger blocks, so the figures below are likely on the high side until the routed block is extracted.
+
+``rubtsense.logic_current.domain_currents`` runs ``rubtsense_ctrl_domains`` as kit transistors through the signoff context (header and models of the corner) and returns the mean current of each supply between the opening and the closing of the gate. ``logic_current`` returns their sum in uA. The bench is set up as follows:
+
+- CLK runs at 10 MHz and PTAT_CLK and COMP_CLK at the given periods, each from a pulse source with 100 ps edges through an sg13g2_buf_2 on a supply of its own, which is not counted. Outputs carry 10 fF, as in the conversion deck.
+- The run starts three CLK cycles before SETTLED. ``.ic`` sets the slave latch of every CLK-domain flip-flop as a conversion leaves it at cycle 61 (START accepted, NSEL = 0), with both domain clears low until the first CLK edge, so every state node starts defined. The rings start 1.3 PTAT periods before SETTLED. In a real conversion the ring domains hold their clear values until SETTLED has crossed, so the logic sees the same sequence at the window.
+- The run fails when the code counted by the transistors is more than 2 away from 16 T_ptat / T_comp, or when the gate is not 16 PTAT periods wide.
+
+``python -m rubtsense.benches.logic_current`` takes both periods from the free-running rings of the corner and prints the figures. It is a command bench for trials and is not listed in ``signoff/rubtsense.toml``.
+
+Mean VDDD current of the logic over the n = 16 window, in uA, synthesised netlist as kit transistors with estimated wire loads. The first two rows were run by hand with the tt header of a ``signoff sim`` run and T_ptat = 19.53 ns, T_comp = 3.048 ns. The last rows are ``signoff sim`` runs of the command bench, which take the periods from the free-running rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - RTL
+     - CLK
+     - PTAT_CLK
+     - COMP_CLK
+     - Ripple
+     - Logic
+     - CPU
+   * - by hand, tt, trapezoidal steps
+     - first RTL: free-running synchroniser, synchronous prescaler
+     - 7.1
+     - 19.9
+     - 86.4
+     - 2.7
+     - 116.1
+     - 906 s
+   * - by hand, tt, trapezoidal steps
+     - synchroniser armed around the gate edges
+     - 6.3
+     - 22.1
+     - 81.5
+     - 2.6
+     - 112.6
+     - 896 s
+   * - ``signoff sim``, tt, gear
+     - armed synchroniser, counter rippled from CODE[0]
+     - 6.2
+     - 21.8
+     - 37.7
+     - 23.5
+     - 89.2
+     - 1202 s
+   * - ``signoff sim``, fast, gear
+     - armed synchroniser, counter rippled from CODE[0]
+     - 12.6
+     - 30.1
+     - 62.0
+     - 40.3
+     - 145.0
+     - 1469 s
+
+The ``signoff sim`` runs read T_ptat = 19.53 ns and T_comp = 3.048 ns at tt, and 20.89 ns and 2.226 ns at fast, and the transistors counted 102 (ratio 102.53) and 150 (ratio 150.17). The input drivers, which are not counted, drew 19.8 and 26.5 uA. The slow corner was not run.
+
+The logic is still over the 70 uA that the analog part leaves at tt. The largest shares left are:
+
+- the PTAT_CLK domain, whose eleven-bit synchronous period counter and seven control flip-flops are all clocked at about 51 MHz (a ripple period counter behind a clock gate would clock far fewer),
+- the counter stages and the CODE outputs, which toggle while counting (each output carries 10 fF here),
+- the two clock gates on the free-running COMP_CLK.
+
+The wire loads are estimates, and the run takes 20 to 25 CPU-minutes, against the 2 minutes aimed at. It has about 2800 PSP transistors at about 20 ms a Newton iteration, and every COMP_CLK cycle costs about 40 time points.
 
 Simulation
 ----------
 
 In the whole-circuit decks the RTL runs in ngspice through d_cosim. ``make cosim`` builds the Verilator model with ngspice's ``vlnggen`` script. ``rtl/rubtsense_cosim.sv`` packs the ports into one input and one output vector, because vlnggen reorders ports. ``spice/rubtsense.sp`` connects the vectors with adc_bridge and dac_bridge models whose delays are set to 10 ps, and each bridge output drives an sg13g2_buf_2 on VDDD.
 
-d_cosim draws no supply current. ``spice/logic_load.sp`` therefore repeats the kit cells on COMP_CLK (two synchroniser flip-flops, the clock gate and a four-bit synchronous prescaler) as transistors on VDDD, so the supply current of the conversion bench carries an estimate of the logic's share. The PTAT_CLK and CLK domains are left out of that estimate.
+d_cosim draws no supply current. ``spice/logic_load.sp`` repeats the kit cells that the first RTL had on COMP_CLK (two synchroniser flip-flops, the clock gate and a four-bit synchronous prescaler) as transistors on VDDD, so the supply current of the conversion bench carries an estimate of the logic's share. The PTAT_CLK and CLK domains are left out of that estimate, which the synthesised netlist below replaces.
 
-``tests/test_ctrl.py`` runs ``tests/rtl/tb_ctrl.sv`` in Icarus with behavioural rings that start and stop with their RUN inputs. It runs conversions back to back without a reset, checks that each gate opens at least 6.4 us after START and holds exactly n PTAT edges, closes the gate at each of the 16 prescaler phases, toggles NSEL during each conversion, and stalls each ring in turn to check the timeout and ERR. It checks that no output is unknown after each conversion. It is the project's own test and is not the self-checking bench around the model, which is not built yet.
+``tests/test_ctrl.py`` runs ``tests/rtl/tb_ctrl.sv`` in Icarus with behavioural rings that start and stop with their RUN inputs. It runs conversions back to back without a reset, checks that each gate opens at least 6.4 us after START and holds exactly n PTAT edges, closes the gate at each of the 16 states of CODE[3:0], toggles NSEL during each conversion, and stalls each ring in turn to check the timeout and ERR. It checks that no output is unknown after each conversion. It checks that SYNC_ENABLE changes exactly four times in each conversion, each change at least one PTAT period from both gate edges, and that the synchroniser sees no more COMP_CLK edges than four PTAT periods hold. It is the project's own test and is not the self-checking bench around the model, which is not built yet.
