@@ -128,7 +128,7 @@ def deck(ptat_period, comp_period, vddd, netlist=NETLIST, data="logic_current.da
         "",
         "* Trapezoidal steps need a third fewer points but stopped with 'timestep too small' on",
         "* a CLK edge of the driver.",
-        ".options method=gear",
+        ".options method=gear klu",
         f".tran 100p {stop:.6e} 0 2n",
         "",
         ".control",

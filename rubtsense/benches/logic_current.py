@@ -1,19 +1,18 @@
 import sys
 
-from rubtsense import logic_current, sim
-from rubtsense.benches import trim as trim_bench
+from rubtsense import freerun, logic_current, sim
 
 
 def main():
     try:
         context = sim.Context.from_env()
-        rings = trim_bench.free_running(context, [context.temp])[context.temp]
-        figures = logic_current.domain_currents(context, rings["ptat_period_ns"] * 1e-9, rings["comp_period_ns"] * 1e-9)
+        rings = freerun.at_temperatures(context, [context.temp])[context.temp]
+        figures = logic_current.domain_currents(context, rings.ptat_ns * 1e-9, rings.comp_ns * 1e-9)
     except (sim.SimulationError, ValueError) as error:
         print(f"logic_current: {error}", file=sys.stderr)
         return 1
-    figures["ptat_period_ns"] = rings["ptat_period_ns"]
-    figures["comp_period_ns"] = rings["comp_period_ns"]
+    figures["ptat_period_ns"] = rings.ptat_ns
+    figures["comp_period_ns"] = rings.comp_ns
     sim.report(figures)
     return 0
 
