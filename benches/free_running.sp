@@ -10,12 +10,14 @@ vref vref_source 0 {vref}
 rref vref_source vref 1k
 
 * ENABLES
-* REG_EN and both RUN inputs come from kit buffers on VDDD, as from the logic.
+* REG_EN and both RUN inputs come from kit buffers on VDDD, as from the logic. RUN rises
+* just after the start, so the operating point under .ic has both rings stopped, where
+* every node is defined.
 .param run_level = {vddd}
 ven en_source 0 {vddd}
 ren en_source en 50
 xdrive_en reg_en en vddd 0 sg13g2_buf_2
-vrun run_source 0 {run_level}
+vrun run_source 0 pwl(0 0 0.2n 0 0.3n {run_level})
 rrun run_source run_in 50
 xdrive_run run run_in vddd 0 sg13g2_buf_2
 
@@ -25,19 +27,23 @@ xload_ptat ptat_clk 0 cparasitic c=10f
 xload_comp comp_clk 0 cparasitic c=10f
 
 * OPERATING-POINT LOAD
-* Only the operating point with the rings stopped uses this sink, set to the running rings'
-* mean current, so that the loop settles where it will run. Every timed run has it at zero.
+* The operating point with the rings stopped sinks the running rings' mean current, so that
+* the loop settles where it will run. A timed run starts from that same circuit and drops
+* the sink as RUN rises, so its operating point under .ic is the one that converged.
 .param load = 0
-iload vreg 0 {load}
+.param load_after = 0
+iload vreg 0 pwl(0 {load} 0.2n {load} 0.3n {load_after})
 
 * START STATE
-* The PTAT ring starts with its one wrong node near the output, so its first edge comes within
-* a few stage delays and a period can be taken from the first and third crossings.
 .param vreg_start = {vref}
 .param gate_start = {vdd - 0.84}
+* The start-up detector sits near its trip point when VREG is at VREF, and without a
+* nodeset of its enabled, settled state the operating point can fail every stepping method.
 .nodeset v(vreg)={vref} v(xdut.xregulator.gate)={vdd - 0.84}
++ v(xdut.xregulator.enh)={vdd} v(xdut.xregulator.enbh)=0
++ v(xdut.xregulator.det)={vdd} v(xdut.xregulator.detb)=0 v(xdut.xregulator.clamp)={vdd}
++ v(xdut.xregulator.soft)=0.55 v(xdut.xregulator.tail)=0.5 v(xdut.xregulator.mir)={vdd - 0.8}
 .ic v(vreg)={vreg_start} v(xdut.xregulator.gate)={gate_start}
-+ v(xdut.xptat.n[14])=0 v(xdut.xcomp.xring.n[1])=0
 
 * INTEGRATION
 * The edges of the small stages are charge-limited: chgtol must sit well below their 5 fC swing,

@@ -42,6 +42,8 @@ The regulator takes microseconds to take up the running rings, far longer than a
 
 The sink is a bench element that sets the start only. No timed run has it. A run at a given VREG (the conversion bench's comparison) moves VREF by the difference, since the loop follows VREF one to one. The free-running circuit is the plain deck ``benches/free_running.sp``. It uses trapezoidal steps with ``chgtol=1e-16`` and ``reltol=5e-4``, because a ring node holds only about 5 fC.
 
+The error of these settings was taken once against ``reltol=1e-5``, at tt and 27 °C with all three oscillator cells extracted: the same start and window give a speed ratio of 6.8333 at ``reltol=5e-4`` and 6.8566 at ``reltol=1e-5``, 0.34 % low, with T_comp 0.33 % long. That is 1.6 °C at the slope of the trim. The first circuit's runs showed the error nearly linear in temperature (0.20, 0.30 and 0.40 % at -40, 27 and 120 °C), so the two-point trim takes most of it out. Both runs of the conversion bench's ratio row carry it alike.
+
 Whole-circuit runs
 ------------------
 

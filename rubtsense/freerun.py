@@ -21,11 +21,12 @@ GATE = "v(xdut.xregulator.gate)"
 DRIFT_LIMIT_MV = 0.3          # VREG change across the measured PTAT period
 VREG_TOLERANCE_V = 1e-4       # window mean against the loop's own VREG
 ROUNDS = 8
-VREG_CAPACITANCE = 30e-12     # load capacitors and the rings, as the drift answers a sink step
+VREG_CAPACITANCE = 42e-12     # load capacitors and the rings, as the drift answers a sink step
 JUMP_DRIFT_MV = 1.0
+OPERATING_POINT_NUDGES = (0.0, 0.01, -0.01, 0.02, -0.02)
 FIRST_LOAD = 90e-6
 FIRST_STOP = 70e-9
-FIRST_JUMP = 0.7e-3          # VREG steps up as the rings start from the .ic state
+FIRST_JUMP = 0.2e-3          # VREG steps by a few tenths of a millivolt as the rings start
 
 
 @dataclass
@@ -123,8 +124,9 @@ def circuit(context):
 def window(t, ptat, comp, level):
     """Second whole PTAT period of a run and the compensation period inside it.
 
-    The first period is left out, because the compensation ring runs about 0.05 % fast
-    while it settles from the start state.
+    The rings start from RUN, and the first PTAT edge comes after about half a period. The
+    first whole period is left out, because the compensation ring runs fast by a few
+    hundredths of a percent while it settles.
     """
     rises = measure.edges(t, ptat, level, rising=True)
     falls = measure.edges(t, ptat, level, rising=False)
@@ -198,20 +200,33 @@ class Search:
         return results
 
     def operating_point(self, spice, case, vref):
-        spice.command(f"alterparam vdd = {case.vdd:g}", f"alterparam vddd = {case.vddd:g}",
-                      f"alterparam vref = {vref:.6f}", "alterparam run_level = 0",
-                      f"alterparam load = {self.load:.6e}", "reset", f"option temp={case.temp:g}", "op")
-        values = spice.values(f"print v(vreg) {GATE}")
-        try:
-            return values["v(vreg)"], values[GATE]
-        except KeyError:
-            raise sim.SimulationError(f"{self.name}: no operating point for case {case.label}") from None
+        """Loop VREG and pass gate with the rings stopped and the sink at self.load.
+
+        At a few sinks the operating point fails every stepping method, while one a
+        percent away converges at once, so a failed one is tried again with the sink moved.
+        """
+        for nudge in OPERATING_POINT_NUDGES:
+            load = self.load * (1 + nudge)
+            try:
+                spice.command(f"alterparam vdd = {case.vdd:g}", f"alterparam vddd = {case.vddd:g}",
+                              f"alterparam vref = {vref:.6f}", "alterparam run_level = 0",
+                              f"alterparam load = {load:.6e}", f"alterparam load_after = {load:.6e}",
+                              "reset", f"option temp={case.temp:g}", "op")
+                values = spice.values(f"print v(vreg) {GATE}")
+            except sim.SimulationError as error:
+                spice.log.write(f"* search {case.label}: no operating point at {load * 1e6:.3f} uA ({error})\n")
+                continue
+            if "v(vreg)" in values and GATE in values:
+                self.load = load
+                return values["v(vreg)"], values[GATE]
+        raise sim.SimulationError(f"{self.name}: no operating point for case {case.label} "
+                                  f"at {len(OPERATING_POINT_NUDGES)} sinks near {self.load * 1e6:.2f} uA")
 
     def timed(self, spice, case, vreg_start, gate, vref):
         data_file = f"{self.name}.data"
         for _ in range(3):
             spice.command(f"alterparam vref = {vref:.6f}", f"alterparam run_level = {case.vddd:g}",
-                          "alterparam load = 0", f"alterparam vreg_start = {vreg_start:.7f}",
+                          "alterparam load_after = 0", f"alterparam vreg_start = {vreg_start:.7f}",
                           f"alterparam gate_start = {gate:.7f}", "reset", f"option temp={case.temp:g}",
                           f"tran 0.5n {self.stop:.4e}", f"wrdata {data_file} {VECTORS}")
             data = read_named(self.context.folder / data_file)

@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,12 +13,13 @@ STEP_V = 0.1
 STEP_EDGE = 1e-9
 SLOPE_SPAN_C = 20.0
 HOTTEST_C = 120.0
+TYPICAL = "tt"
 
 # SETTLED rises 66 CLK edges after START in the conversion deck, at 6.92 us, and the gate
-# opens two to three PTAT edges later. The step is aimed at the middle of the window from
+# opens three to four PTAT edges later. The step is aimed at the middle of the window from
 # the free-running PTAT period, so the quiet and stepped runs can go side by side.
 SETTLED_S = 6.92e-6
-OPENING_PERIODS = 2.5
+OPENING_PERIODS = 3.5
 AIM_TOLERANCE_PERIODS = 2.0
 
 
@@ -77,7 +79,12 @@ def main():
         ratio_error = abs(conversion.ratio_error_c(quiet["ratio"], matched.ratio, slope, PERIODS_IN_PULSE))
 
         # SUPPLY CURRENT: ANALOG SHARE OF THE QUIET RUN AND THE LOGIC'S OWN RUN
-        logic_ua = logic_current.logic_current(context, quiet["ptat_period_ns"] * 1e-9, quiet["comp_period_ns"] * 1e-9)
+        # The specification sets the active current at the typical corner only, so the
+        # logic's run of several CPU-minutes is made there alone.
+        logic_ua = None
+        if os.environ.get("SIGNOFF_CORNER") == TYPICAL:
+            logic_ua = logic_current.logic_current(context, quiet["ptat_period_ns"] * 1e-9,
+                                                   quiet["comp_period_ns"] * 1e-9)
     except (sim.SimulationError, ValueError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
@@ -89,8 +96,6 @@ def main():
         "ptat_period_ns": quiet["ptat_period_ns"],
         "comp_period_ns": quiet["comp_period_ns"],
         "analog_ua": quiet["supply_ua"],
-        "logic_ua": logic_ua,
-        "supply_ua": quiet["supply_ua"] + logic_ua,
         "vreg_peak_v": max(quiet["vreg_peak_v"], stepped["vreg_peak_v"]),
         "vreg_window_min_v": quiet["vreg_window_min_v"],
         "vreg_window_max_v": quiet["vreg_window_max_v"],
@@ -105,6 +110,8 @@ def main():
         "step_offset_ns": (aim - middle) * 1e9,
         "step_shift_c": step_shift,
     })
+    if logic_ua is not None:
+        sim.report({"logic_ua": logic_ua, "supply_ua": quiet["supply_ua"] + logic_ua})
     return 0
 
 
