@@ -46,18 +46,25 @@ def main():
         # CONVERSIONS AND FREE-RUNNING POINTS SIDE BY SIDE
         # The quiet conversion starts at once. The corner's own free-running point gives the
         # loop's VREG with both rings running and the PTAT period that aims the step, and a
-        # second point 20 °C towards mid-range gives the slope of the speed ratio.
+        # second point 20 °C towards mid-range gives the slope of the speed ratio. The
+        # specification sets the active current at the typical corner only, so the logic's
+        # own run of several CPU-minutes is made there alone, clocked at the free-running
+        # periods alongside the conversions.
         span = SLOPE_SPAN_C if context.temp + SLOPE_SPAN_C <= HOTTEST_C else -SLOPE_SPAN_C
         search = freerun.Search(context, "free_running")
-        with ThreadPoolExecutor(max_workers=3) as pool:
+        with ThreadPoolExecutor(max_workers=4) as pool:
             quiet_job = pool.submit(context.run, "quiet", body("quiet"))
             here = search.run([freerun.Case("here", context.temp, context.vdd, context.vddd, context.vref)])["here"]
             aim = SETTLED_S + (OPENING_PERIODS + PERIODS_IN_PULSE / 2) * here.ptat_ns * 1e-9
             stepped_job = pool.submit(context.run, "stepped", body("stepped", step_at=aim, vdd=context.vdd))
+            logic_job = None
+            if os.environ.get("SIGNOFF_CORNER") == TYPICAL:
+                logic_job = pool.submit(logic_current.logic_current, context, here.ptat_ns * 1e-9, here.comp_ns * 1e-9)
             there = freerun.Search(context, "slope").run(
                 [freerun.Case("there", context.temp + span, context.vdd, context.vddd, context.vref)])["there"]
             quiet_job.result()
             stepped_job.result()
+            logic_ua = logic_job.result() if logic_job else None
         slope = (there.ratio - here.ratio) / span
 
         quiet, stepped = (conversion.analyse(conversion.read_named(context.folder / f"{name}.data"),
@@ -77,14 +84,6 @@ def main():
         matched = search.run([freerun.Case("window", context.temp, context.vdd, context.vddd, context.vref,
                                            vreg=window_vreg)])["window"]
         ratio_error = abs(conversion.ratio_error_c(quiet["ratio"], matched.ratio, slope, PERIODS_IN_PULSE))
-
-        # SUPPLY CURRENT: ANALOG SHARE OF THE QUIET RUN AND THE LOGIC'S OWN RUN
-        # The specification sets the active current at the typical corner only, so the
-        # logic's run of several CPU-minutes is made there alone.
-        logic_ua = None
-        if os.environ.get("SIGNOFF_CORNER") == TYPICAL:
-            logic_ua = logic_current.logic_current(context, quiet["ptat_period_ns"] * 1e-9,
-                                                   quiet["comp_period_ns"] * 1e-9)
     except (sim.SimulationError, ValueError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
