@@ -19,7 +19,7 @@ GATE = "v(xdut.xregulator.gate)"
 
 # SEARCH LIMITS
 DRIFT_LIMIT_MV = 0.3          # VREG change across the measured PTAT period
-VREG_TOLERANCE_V = 1e-4       # window mean against the loop's own VREG
+VREG_TOLERANCE_V = 2e-4       # window mean against the loop's own VREG, 0.02 % of R
 ROUNDS = 8
 VREG_CAPACITANCE = 42e-12     # load capacitors and the rings, as the drift answers a sink step
 JUMP_DRIFT_MV = 1.0
