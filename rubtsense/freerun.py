@@ -38,6 +38,7 @@ class Case:
     vddd: float
     vref: float
     vreg: float | None = None
+    skip: int = 1                  # whole PTAT periods before the measured one
 
 
 @dataclass
@@ -121,8 +122,8 @@ def circuit(context):
                       f".include {os.path.expandvars(STDCELLS)}", *lines, ".end", ""])
 
 
-def window(t, ptat, comp, level):
-    """Second whole PTAT period of a run and the compensation period inside it.
+def window(t, ptat, comp, level, skip=1):
+    """A whole PTAT period after `skip` others, and the compensation period inside it.
 
     The rings start from RUN, and the first PTAT edge comes after about half a period. The
     first whole period is left out, because the compensation ring runs fast by a few
@@ -131,9 +132,9 @@ def window(t, ptat, comp, level):
     rises = measure.edges(t, ptat, level, rising=True)
     falls = measure.edges(t, ptat, level, rising=False)
     crossings = np.sort(np.concatenate([rises, falls]))
-    if crossings.size < 5:
-        raise ValueError(f"{crossings.size} PTAT crossings, need 5")
-    start, stop = crossings[2], crossings[4]
+    if crossings.size < 2 * skip + 3:
+        raise ValueError(f"{crossings.size} PTAT crossings, need {2 * skip + 3}")
+    start, stop = crossings[2 * skip], crossings[2 * skip + 2]
     comp_rises = measure.edges(t, comp, level, rising=True)
     inside = comp_rises[(comp_rises >= start) & (comp_rises <= stop)]
     if inside.size < 3:
@@ -148,10 +149,10 @@ def mean(t, v, start, stop):
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
-def analyse(data, vddd):
+def analyse(data, vddd, skip=1):
     """Periods, VREG and its drift, and the supply current over one PTAT period of a run."""
     t = data["time"]
-    start, stop, comp_period = window(t, data["v(ptat_clk)"], data["v(comp_clk)"], vddd / 2)
+    start, stop, comp_period = window(t, data["v(ptat_clk)"], data["v(comp_clk)"], vddd / 2, skip)
     ptat_period = stop - start
     if t[-1] < stop + comp_period:
         raise ValueError("the run ends before the last compensation period of the window")
@@ -190,6 +191,8 @@ class Search:
         self.jump = FIRST_JUMP
         self.temp = None
         self.vreg = None
+        self.skip = 1
+        self.period = FIRST_STOP / 3
 
     def run(self, cases):
         results = {}
@@ -231,7 +234,7 @@ class Search:
                           f"tran 0.5n {self.stop:.4e}", f"wrdata {data_file} {VECTORS}")
             data = read_named(self.context.folder / data_file)
             try:
-                return analyse(data, case.vddd)
+                return analyse(data, case.vddd, case.skip)
             except ValueError:
                 # A window sized at another temperature can end before the fifth crossing
                 self.stop *= 1.5
@@ -244,6 +247,9 @@ class Search:
             self.stop *= 1 + 4e-3 * abs(case.temp - self.temp)
             self.load *= 1 - 0.7e-3 * (case.temp - self.temp)
         self.temp = case.temp
+        if case.skip != self.skip:
+            self.stop += (case.skip - self.skip) * self.period
+            self.skip = case.skip
         aim = case.vreg if case.vreg is not None else case.vref
         if self.vreg is not None:
             # The rings' current goes roughly as VREG cubed
@@ -260,6 +266,7 @@ class Search:
             start = loop_vreg - self.jump
             run = self.timed(spice, case, start, gate, vref)
             self.stop = run["stop"] + 1.2 * run["comp_period"] + 0.03 * run["ptat_period"]
+            self.period = run["ptat_period"]
             jump = run["vreg"] - start - run["drift"] * (run["start"] + run["stop"]) / 2
             spice.log.write(f"* search {case.label} round {rounds}: load {self.load * 1e6:.3f} uA, "
                             f"drift {run['drift_mv']:.4f} mV, window {run['vreg']:.6f} V, "

@@ -84,3 +84,13 @@ def test_labels_are_distinct():
     assert freerun.label(-40) == "m40"
     assert freerun.label(27) == "p27"
     assert freerun.label(3.6) == "p3p6"
+
+
+def test_later_window_needs_a_longer_run():
+    data = run(length=70e-9)
+    second = freerun.analyse(data, VDDD)
+    third = freerun.analyse(data, VDDD, skip=2)
+    assert third["start"] == pytest.approx(second["start"] + 20e-9, rel=1e-3)
+    assert third["ptat_period"] == pytest.approx(20e-9, rel=1e-3)
+    with pytest.raises(ValueError):
+        freerun.analyse(run(length=55e-9), VDDD, skip=2)
