@@ -79,7 +79,7 @@ LOGIC := build/logic/rubtsense_ctrl.spice build/logic/rubtsense_ctrl_domains.spi
 
 logic: $(LOGIC)
 
-$(LOGIC) &: rtl/rubtsense_ctrl.sv flow/synth.tcl flow/clock_gate_map.v rubtsense/logic_netlist.py
+$(LOGIC) &: rtl/rubtsense_ctrl.sv flow/synth.tcl flow/cell_map.v rubtsense/logic_netlist.py
 	rm -rf build/logic && mkdir -p build/logic
 	yosys -c flow/synth.tcl > build/logic/yosys.log 2>&1 || { tail -20 build/logic/yosys.log; exit 1; }
 	$(PYTHON) -m rubtsense.logic_netlist build/logic/rubtsense_ctrl.json \

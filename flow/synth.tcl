@@ -5,14 +5,16 @@ set out build/logic
 
 # READ
 read_liberty -lib $liberty
-read_slang rtl/rubtsense_ctrl.sv --top rubtsense_ctrl --blackboxed-module rubtsense_clock_gate
-techmap -map flow/clock_gate_map.v
+read_slang rtl/rubtsense_ctrl.sv --top rubtsense_ctrl \
+  --blackboxed-module rubtsense_clock_gate --blackboxed-module rubtsense_clock_and --blackboxed-module rubtsense_toggle
+techmap -map flow/cell_map.v
 hierarchy -check -top rubtsense_ctrl
 
 # MAP
 synth -top rubtsense_ctrl -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
+opt_merge -share_all
 opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 splitnets

@@ -42,7 +42,10 @@ module rubtsense_ctrl (
   logic        opened;
   logic        gate;
   logic        eoc;
+  logic        control_enable;
+  logic        control_clock;
   logic [10:0] periods;          // PTAT periods since the gate opened
+  logic [10:0] periods_n;
   logic [10:0] close_period;
   logic [10:0] eoc_period;
 
@@ -50,10 +53,10 @@ module rubtsense_ctrl (
   logic        sync_clock;
   logic [1:0]  gate_sync;
   logic        count_clock;
-  logic        first_bit;
-  logic [14:0] upper;
-  logic [15:0] stage_clock;
+  logic [15:0] count;
+  logic [15:0] count_n;
   logic        overflow;
+  logic        code_valid;
 
   // START DETECTION
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -93,6 +96,7 @@ module rubtsense_ctrl (
       settled <= 1'b0;
       DONE <= 1'b1;
       // A running compensation ring never leaves a zero code, so zero means COMP_CLK stalled.
+      // CODE is unmasked by eoc_sync here, so the zero check sees the count.
       ERR <= !eoc_sync[1] || overflow || CODE == '0;
     end else if (busy) begin
       cycles <= cycles + 1'b1;
@@ -138,13 +142,20 @@ module rubtsense_ctrl (
   assign COMP_RUN = busy && !eoc;
 
   // GATE PULSE
-  // The gate synchroniser is clocked only from one PTAT period before each gate edge to one
-  // period after it. SYNC_ENABLE is asynchronous to COMP_CLK, so its clock gate can pass a
-  // runt pulse, and it is harmless only while the gate and both synchroniser flops agree.
+  // The control flops run on a gated PTAT_CLK: before the gate opens, at the first period,
+  // and from one period before the gate closes to EOC. In between they hold, and only the
+  // ripple period counter runs.
   assign close_period = long_count ? 11'd1023 : 11'd15;
   assign eoc_period = close_period + 11'd2;
+  assign control_enable = !opened || periods == '0 || (periods >= close_period - 11'd1 && !eoc);
 
-  always_ff @(posedge PTAT_CLK or negedge domain_clear_n) begin
+  rubtsense_clock_gate control_clock_gate (
+    .clock       (PTAT_CLK),
+    .enable      (control_enable),
+    .gated_clock (control_clock)
+  );
+
+  always_ff @(posedge control_clock or negedge domain_clear_n) begin
     if (!domain_clear_n) begin
       settled_sync <= '0;
       ready <= 1'b0;
@@ -152,7 +163,6 @@ module rubtsense_ctrl (
       opened <= 1'b0;
       gate <= 1'b0;
       eoc <= 1'b0;
-      periods <= '0;
     end else begin
       settled_sync <= {settled_sync[0], settled};
       if (settled_sync[1] && !ready) begin
@@ -163,11 +173,9 @@ module rubtsense_ctrl (
         opened <= 1'b1;
         gate <= 1'b1;
       end
-      if (opened && !eoc)
-        periods <= periods + 1'b1;
-      if (opened && (periods == '0 || periods == close_period + 11'd1))
+      if (opened && !eoc && (periods == '0 || periods == close_period + 11'd1))
         sync_enable <= 1'b0;
-      if (opened && periods == close_period - 11'd1)
+      if (opened && !eoc && periods == close_period - 11'd1)
         sync_enable <= 1'b1;
       if (opened && periods == close_period)
         gate <= 1'b0;
@@ -176,22 +184,45 @@ module rubtsense_ctrl (
     end
   end
 
+  // PERIOD COUNTER
+  // A ripple counter held clear until the gate opens. It settles within a few nanoseconds of
+  // each PTAT edge, well before the next edge samples it.
+  rubtsense_toggle period_first (
+    .clock   (PTAT_CLK),
+    .clear_n (opened),
+    .state   (periods[0]),
+    .state_n (periods_n[0])
+  );
+
+  for (genvar stage = 1; stage < 11; stage++) begin : period_ripple
+    rubtsense_toggle period_stage (
+      .clock   (periods_n[stage - 1]),
+      .clear_n (opened),
+      .state   (periods[stage]),
+      .state_n (periods_n[stage])
+    );
+  end
+
   // GATE SYNCHRONISER
-  // Both gate edges are delayed alike, so the counted width stays n PTAT periods.
-  rubtsense_clock_gate sync_clock_gate (
+  // SYNC_ENABLE is asynchronous to COMP_CLK, and a latch gate would pass a runt as readily as
+  // an AND gate, so a plain AND is used. A runt cannot change a flop whose D equals its Q, and
+  // SYNC_ENABLE only changes where the gate and both synchroniser flops agree. The flops take
+  // the falling edge, so gate_sync[1] changes only while COMP_CLK is low.
+  rubtsense_clock_and sync_clock_gate (
     .clock       (COMP_CLK),
     .enable      (sync_enable),
     .gated_clock (sync_clock)
   );
 
-  always_ff @(posedge sync_clock or negedge domain_clear_n) begin
+  always_ff @(negedge sync_clock or negedge domain_clear_n) begin
     if (!domain_clear_n)
       gate_sync <= '0;
     else
       gate_sync <= {gate_sync[0], gate};
   end
 
-  rubtsense_clock_gate clock_gate (
+  // Both gate edges are delayed alike, so the counted width stays n PTAT periods.
+  rubtsense_clock_and count_clock_gate (
     .clock       (COMP_CLK),
     .enable      (gate_sync[1]),
     .gated_clock (count_clock)
@@ -201,37 +232,33 @@ module rubtsense_ctrl (
   // CODE[0] toggles on the gated COMP_CLK and each bit above on the falling edge of the bit
   // below, so a flip-flop is clocked only when it changes and no carry is pending when the
   // gate closes.
-  always_ff @(posedge count_clock or negedge counter_clear_n) begin
-    if (!counter_clear_n)
-      first_bit <= 1'b0;
-    else
-      first_bit <= !first_bit;
+  rubtsense_toggle count_first (
+    .clock   (count_clock),
+    .clear_n (counter_clear_n),
+    .state   (count[0]),
+    .state_n (count_n[0])
+  );
+
+  for (genvar stage = 1; stage < 16; stage++) begin : count_ripple
+    rubtsense_toggle count_stage (
+      .clock   (count_n[stage - 1]),
+      .clear_n (counter_clear_n),
+      .state   (count[stage]),
+      .state_n (count_n[stage])
+    );
   end
 
-  assign stage_clock[0] = first_bit;
-
-  for (genvar stage = 0; stage < 15; stage++) begin : ripple
-    logic count_bit;
-
-    always_ff @(negedge stage_clock[stage] or negedge counter_clear_n) begin
-      if (!counter_clear_n)
-        count_bit <= 1'b0;
-      else
-        count_bit <= !count_bit;
-    end
-
-    assign upper[stage] = count_bit;
-    assign stage_clock[stage + 1] = count_bit;
-  end
-
-  always_ff @(negedge stage_clock[15] or negedge counter_clear_n) begin
+  always_ff @(posedge count_n[15] or negedge counter_clear_n) begin
     if (!counter_clear_n)
       overflow <= 1'b0;
     else
       overflow <= 1'b1;
   end
 
-  assign CODE = {upper, first_bit};
+  // CODE OUTPUTS
+  // CODE reads zero until EOC has crossed into CLK, so the outputs stay still while counting.
+  assign code_valid = eoc_sync[1] || DONE;
+  assign CODE = count & {16{code_valid}};
 
 endmodule
 
@@ -251,5 +278,37 @@ module rubtsense_clock_gate (
   end
 
   assign gated_clock = clock && enable_latched;
+
+endmodule
+
+// CLOCK AND
+// The flow maps this onto sg13g2_and2_1, with the clock on A.
+module rubtsense_clock_and (
+  input  logic clock,
+  input  logic enable,
+  output logic gated_clock
+);
+
+  assign gated_clock = clock && enable;
+
+endmodule
+
+// TOGGLE STAGE
+// The flow maps this onto sg13g2_dfrbp_1 with Q_N fed back to D, so no inverter is needed.
+module rubtsense_toggle (
+  input  logic clock,
+  input  logic clear_n,
+  output logic state,
+  output logic state_n
+);
+
+  always_ff @(posedge clock or negedge clear_n) begin
+    if (!clear_n)
+      state <= 1'b0;
+    else
+      state <= !state;
+  end
+
+  assign state_n = !state;
 
 endmodule

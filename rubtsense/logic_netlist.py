@@ -128,8 +128,13 @@ def domains(module):
     def sequential(cell):
         return any(pin in CLOCK_PINS for pin in cell["connections"])
 
-    def clock_source(bit, path):
-        """Domain reached by tracing a clock net back, and the cells on the way."""
+    def clock_pin(cell):
+        return next(pin for pin in ("CLK", "GATE", "GATE_N") if pin in cell["connections"])
+
+    def clock_source(bit, path, depth=0):
+        """Domain reached by tracing a clock net back, and the cells on the way. A stage
+        clocked by another flip-flop joins the domain its chain starts in, except that the
+        stages above COMP_CLK form the ripple domain."""
         for _ in range(len(cells) + 1):
             if bit in port_of:
                 port = port_of[bit]
@@ -143,11 +148,18 @@ def domains(module):
             if cell["type"].startswith(("sg13g2_inv", "sg13g2_buf")):
                 path.append(name)
                 bit = cell["connections"]["A"][0]
+            elif cell["type"].startswith("sg13g2_and2"):
+                # the flow's clock AND takes the clock on A
+                path.append(name)
+                bit = cell["connections"]["A"][0]
             elif cell["type"].startswith(("sg13g2_lgcp", "sg13g2_slgcp")):
                 path.append(name)
                 bit = cell["connections"]["CLK"][0]
             elif sequential(cell):
-                return "ripple"
+                if depth > len(cells):
+                    raise NetlistError("a ripple chain loops")
+                root = clock_source(cell["connections"][clock_pin(cell)][0], [], depth + 1)
+                return "ripple" if root in ("comp", "ripple") else root
             else:
                 raise NetlistError(f"clock net bit {bit} is driven by {cell['type']}")
         raise NetlistError("a clock net loops")
@@ -155,9 +167,8 @@ def domains(module):
     domain = {}
     for name, cell in cells.items():
         if sequential(cell):
-            pin = next(pin for pin in ("CLK", "GATE", "GATE_N") if pin in cell["connections"])
             path = []
-            found = clock_source(cell["connections"][pin][0], path)
+            found = clock_source(cell["connections"][clock_pin(cell)][0], path)
             domain[name] = found
             for step in path:
                 domain.setdefault(step, found)

@@ -106,3 +106,16 @@ def test_deck_refuses_periods_too_close(tmp_path):
 def test_deck_needs_the_netlist(tmp_path):
     with pytest.raises(SimulationError, match="make logic"):
         logic_current.deck(19.5e-9, 3e-9, 1.2, netlist=tmp_path / "none.spice")
+
+
+# COUNTER READ-OUT
+def test_code_read_at_the_counter_flip_flops():
+    data = {logic_current.COUNT.format(bit=bit): np.array([0.0, 1.2 * ((0x5A >> bit) & 1)]) for bit in range(16)}
+    assert logic_current.counted_code(data, 1.2) == 0x5A
+
+
+def test_counter_bit_between_levels_fails():
+    data = {logic_current.COUNT.format(bit=bit): np.array([0.0, 0.0]) for bit in range(16)}
+    data[logic_current.COUNT.format(bit=3)][-1] = 0.6
+    with pytest.raises(SimulationError, match="bit 3"):
+        logic_current.counted_code(data, 1.2)

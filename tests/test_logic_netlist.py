@@ -93,3 +93,37 @@ def test_split_supplies_follow_the_clock():
 def test_unknown_cell_fails():
     with pytest.raises(logic_netlist.NetlistError, match="no kit subcircuit"):
         logic_netlist.write_spice(design(("flop", "nand")), logic_netlist.cell_pins(CELLS), LIBERTY)
+
+
+def flop(clock, q, q_n):
+    return {"type": "sg13g2_dfrbp_1",
+            "port_directions": {"Q": "output", "Q_N": "output", "CLK": "input", "D": "input", "RESET_B": "input"},
+            "connections": {"Q": [q], "Q_N": [q_n], "CLK": [clock], "D": [q_n], "RESET_B": [4]}}
+
+
+def test_ripple_stages_join_the_domain_of_their_chain():
+    module = {
+        "ports": {
+            "PTAT_CLK": {"direction": "input", "bits": [2]},
+            "COMP_CLK": {"direction": "input", "bits": [3]},
+            "RST_N": {"direction": "input", "bits": [4]},
+            "ENABLE": {"direction": "input", "bits": [5]},
+        },
+        "cells": {
+            "period_first": flop(2, 10, 11),
+            "period_second": flop(11, 12, 13),
+            "clock_and": {"type": "sg13g2_and2_1", "port_directions": {"A": "input", "B": "input", "X": "output"},
+                          "connections": {"A": [3], "B": [5], "X": [20]}},
+            "count_first": flop(20, 21, 22),
+            "count_second": flop(22, 23, 24),
+            "count_third": flop(24, 25, 26),
+        },
+        "netnames": {},
+    }
+    domain = logic_netlist.domains(module)
+    assert domain["period_first"] == "ptat"
+    assert domain["period_second"] == "ptat"
+    assert domain["clock_and"] == "comp"
+    assert domain["count_first"] == "comp"
+    assert domain["count_second"] == "ripple"
+    assert domain["count_third"] == "ripple"

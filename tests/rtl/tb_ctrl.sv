@@ -56,7 +56,16 @@ module tb_ctrl;
 
   always @(dut.sync_enable) enable_edges.push_back($realtime);
   always @(dut.gate) gate_edges.push_back($realtime);
-  always @(posedge dut.sync_clock) sync_clock_edges++;
+  always @(negedge dut.sync_clock) sync_clock_edges++;
+
+  // QUIET WINDOW OBSERVER
+  // The PTAT control flops are clocked only at the first period and around the closing
+  // edge, and CODE must not move while the gate is open.
+  int      control_edges_in_gate, code_changes_in_gate;
+  logic [15:0] code_at_done;
+
+  always @(posedge dut.control_clock) if (dut.gate) control_edges_in_gate++;
+  always @(code) if (dut.gate) code_changes_in_gate++;
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -77,6 +86,8 @@ module tb_ctrl;
     enable_edges.delete();
     gate_edges.delete();
     sync_clock_edges = 0;
+    control_edges_in_gate = 0;
+    code_changes_in_gate = 0;
     @(negedge clk) start = 1'b1;
     wait (dut.busy === 1'b1);
     accepted_at = $realtime;
@@ -84,12 +95,15 @@ module tb_ctrl;
     start = 1'b0;
     nsel = !long_count;   // NSEL must be latched at START
     wait (done === 1'b1);
+    code_at_done = code;
     repeat (2) @(negedge clk);
     $display("%s: code %0d err %0d gate pulses %0d", name, code, err, gate_pulses);
     check(err === expect_err, {name, ": ERR"});
     // iverilog 13 mis-evaluates a negated $isunknown, so the reduction XOR is compared instead
     check((^{done, err, code, reg_en, ptat_run, comp_run}) !== 1'bx, {name, ": unknown output"});
     check(reg_en === 1'b0 && ptat_run === 1'b0 && comp_run === 1'b0, {name, ": enables still high"});
+    check(code === code_at_done, {name, ": CODE not held while DONE is high"});
+    check(code_changes_in_gate == 0, $sformatf("%s: CODE moved %0d times in the gate", name, code_changes_in_gate));
     if (!expect_err) begin
       settle_ns = (gate_rise - accepted_at) / 1000.0;
       expected = real'(n) * 2.0 * ptat_half_ps / (2.0 * comp_half_ps);
@@ -100,8 +114,11 @@ module tb_ctrl;
             $sformatf("%s: code %0d against %0.2f", name, code, expected));
       check(run_fall - gate_fall >= 2.0 * ptat_half_ps * 1.5, {name, ": EOC too soon after the gate"});
       check(enable_edges.size() == 4, $sformatf("%s: %0d SYNC_ENABLE edges", name, enable_edges.size()));
-      check(sync_clock_edges <= 4 * ptat_half_ps / comp_half_ps + 2,
+      // each change of SYNC_ENABLE while COMP_CLK is high adds one short pulse
+      check(sync_clock_edges <= $ceil(4.0 * ptat_half_ps / comp_half_ps) + 2,
             $sformatf("%s: %0d synchroniser clock edges", name, sync_clock_edges));
+      check(control_edges_in_gate == 3,
+            $sformatf("%s: %0d control clock edges in the gate", name, control_edges_in_gate));
     end
     foreach (enable_edges[i])
       foreach (gate_edges[j])
