@@ -1,7 +1,7 @@
 Conversion control
 ==================
 
-``rtl/rubtsense_ctrl.sv`` holds the conversion sequence in synthesisable SystemVerilog for sg13g2_stdcell. It has three clock domains: the bench clock CLK, the PTAT ring clock PTAT_CLK and the compensation clock COMP_CLK. The free-running COMP_CLK reaches only two latch clock gates (sg13g2_lgcp_1). One clocks the two-flop gate synchroniser around each gate edge, the other clocks the first bit of the output counter while the synchronised gate is high.
+``rtl/rubtsense_ctrl.sv`` holds the conversion sequence in synthesisable SystemVerilog for sg13g2_stdcell. It has three clock domains: the bench clock CLK, the PTAT ring clock PTAT_CLK and the compensation clock COMP_CLK. The free-running COMP_CLK reaches only two AND clock gates (sg13g2_and2_1). One clocks the two-flop gate synchroniser around each gate edge, the other clocks the first bit of the output counter while the synchronised gate is high. While the gate is open, only the period counter, the output counter and that clock gate run, and the outputs stay still.
 
 Sequence
 --------
@@ -10,19 +10,28 @@ Sequence
 - On acceptance REG_EN, PTAT_RUN and COMP_RUN rise together, so the rings load VREG for the whole settling time.
 - The settle counter waits 64 CLK cycles (6.4 us at 10 MHz) and then raises SETTLED.
 - SETTLED crosses into the PTAT_CLK domain through two flip-flops. The next PTAT edge raises SYNC_ENABLE, and the gate opens one edge later and stays high for exactly n PTAT periods.
-- The gate crosses into the COMP_CLK domain through two flip-flops and enables the counter's clock gate. Both gate edges see the same delay, so the counted width is still n PTAT periods.
+- The gate crosses into the COMP_CLK domain through two flip-flops on the falling COMP_CLK edge and enables the counter's clock gate. Both gate edges see the same delay, so the counted width is still n PTAT periods.
 - The synchroniser flip-flops are clocked only while SYNC_ENABLE is high: from one PTAT period before the gate opens to one period after, and again from one period before it closes to one period after. In between they hold the open gate, so the counter's clock gate stays enabled.
 - EOC rises two PTAT periods after the gate closes, so the closing edge reaches the counter at the slowest COMP_CLK. REG_EN, PTAT_RUN and COMP_RUN fall together on EOC.
-- EOC is synchronised into CLK. DONE rises and CODE is held until the next START.
+- EOC is synchronised into CLK. CODE reads zero until then, and shows the count from the cycle before DONE rises. DONE rises and CODE is held until the next START.
 
 Clocking the synchroniser
 -------------------------
 
-SYNC_ENABLE comes from the PTAT_CLK domain and is asynchronous to COMP_CLK, so its clock gate latch can go metastable and pass a runt clock when SYNC_ENABLE changes near a rising COMP_CLK edge. A runt clock cannot change a flip-flop whose D equals its Q. Every change of SYNC_ENABLE is therefore placed at least one PTAT period away from both gate edges, where the gate and both synchroniser flip-flops agree. Near a gate edge a runt could leave a synchroniser flip-flop metastable and corrupt the count.
+SYNC_ENABLE comes from the PTAT_CLK domain and is asynchronous to COMP_CLK, so any clock gate on it can pass a runt clock. A latch gate passes one when its latch goes metastable, and an AND gate passes a shortened pulse whenever SYNC_ENABLE changes while COMP_CLK is high. A runt clock cannot change a flip-flop whose D equals its Q. Every change of SYNC_ENABLE is therefore placed at least one PTAT period away from both gate edges, where the gate and both synchroniser flip-flops agree. Near a gate edge a runt could leave a synchroniser flip-flop metastable and corrupt the count.
+
+Since the latch buys nothing against an asynchronous enable, both COMP_CLK gates are AND gates, which draw almost nothing while their enable is low. The synchroniser flip-flops take the falling edge of the gated clock, so gate_sync[1] changes only while COMP_CLK is low and the counter's AND gate passes whole pulses. This holds while the clock-to-output delay of the synchroniser is below half a COMP_CLK period (1.1 ns at fast).
 
 A PTAT period must hold at least two COMP_CLK rising edges after a gate edge, so that the edge passes both flip-flops before SYNC_ENABLE falls. The rings row asks for a period ratio of at least 3, which covers it.
 
 SYNC_ENABLE makes the gate open one PTAT period later than with a free-running synchroniser, three to four PTAT edges after SETTLED. The settle count and the counted width are unchanged.
+
+Clocking the PTAT_CLK domain
+----------------------------
+
+The period counter is an eleven-bit ripple counter of toggle stages, held clear by ``opened`` until the gate opens. Its first stage runs on PTAT_CLK and each stage above on the falling edge of the stage below. It settles within a few nanoseconds of each PTAT edge, so the control flip-flops sample a settled count at the next edge.
+
+The seven control flip-flops (SETTLED synchroniser, ``ready``, ``opened``, SYNC_ENABLE, the gate and EOC) run on PTAT_CLK through a latch clock gate (sg13g2_lgcp_1). Its enable comes from the same domain and is high before the gate opens, at the first period of the gate (when SYNC_ENABLE falls) and from one period before the gate closes until EOC. In between every control flip-flop holds, so the control clock gives three edges while the gate is open, at either n.
 
 Clears and timeout
 ------------------
@@ -42,22 +51,27 @@ Output counter
    * - Bits
      - Clock
      - Structure
-   * - CODE[0]
+   * - count[0]
      - gated COMP_CLK
-     - toggle flip-flop
-   * - CODE[15:1]
+     - toggle stage
+   * - count[15:1]
      - falling edge of the bit below
      - ripple counter, so no carry is pending when the gate closes
    * - overflow
-     - falling edge of CODE[15]
+     - falling edge of count[15]
      - sticky, sets ERR
+   * - CODE[15:0]
+     - none
+     - count AND (EOC synchronised or DONE)
 
-Each flip-flop of the counter is clocked only when its bit changes. The counter was first a four-bit synchronous prescaler below the ripple stages, and its four flip-flops on the gated COMP_CLK drew most of the logic's current (see below). The ripple settles within a few nanoseconds of the gate closing, long before DONE.
+Each flip-flop of the counter is clocked only when its bit changes. A toggle stage (``rubtsense_toggle``) is one sg13g2_dfrbp_1 with Q_N fed back to D, and Q_N also clocks the stage above, so the counters need no inverters. The counter was first a four-bit synchronous prescaler below the ripple stages, and its four flip-flops on the gated COMP_CLK drew most of the logic's current (see below). The ripple settles within a few nanoseconds of the gate closing, long before DONE.
+
+CODE is masked until EOC has crossed into CLK, so the sixteen outputs and their loads do not toggle while counting. The zero check of ERR reads CODE one CLK cycle after the mask opens.
 
 Synthesis and supply current
 ----------------------------
 
-``make logic`` (part of ``make build``) runs ``flow/synth.tcl`` in Yosys. The RTL is read with read_slang, the clock gate module is mapped onto sg13g2_lgcp_1 by ``flow/clock_gate_map.v``, and the rest is mapped onto sg13g2_stdcell with the typical Liberty (1.20 V, 25 °C). Nothing is placed or routed. ``rubtsense/logic_netlist.py`` writes the mapped block under ``build/logic`` as kit cells twice: ``rubtsense_ctrl`` with one VDD for the conversion bench, and ``rubtsense_ctrl_domains`` with one supply for each clock domain.
+``make logic`` (part of ``make build``) runs ``flow/synth.tcl`` in Yosys. The RTL is read with read_slang, the clock gates and toggle stages are mapped onto sg13g2_lgcp_1, sg13g2_and2_1 and sg13g2_dfrbp_1 by ``flow/cell_map.v``, and the rest is mapped onto sg13g2_stdcell with the typical Liberty (1.20 V, 25 °C). Nothing is placed or routed. ``rubtsense/logic_netlist.py`` writes the mapped block under ``build/logic`` as kit cells twice: ``rubtsense_ctrl`` with one VDD for the conversion bench, and ``rubtsense_ctrl_domains`` with one supply for each clock domain.
 
 .. list-table::
    :header-rows: 1
@@ -67,21 +81,21 @@ Synthesis and supply current
    * - VDD_CLK
      - CLK domain: START detection, sequence, clears, EOC synchroniser
    * - VDD_PTAT
-     - PTAT_CLK domain: SETTLED synchroniser, period counter, gate, SYNC_ENABLE, EOC
+     - PTAT_CLK domain: control clock gate, SETTLED synchroniser, period counter, gate, SYNC_ENABLE, EOC
    * - VDD_COMP
-     - both clock gates on COMP_CLK, the gate synchroniser and CODE[0]
+     - both clock gates on COMP_CLK, the gate synchroniser and count[0]
    * - VDD_RIPPLE
-     - CODE[15:1] and overflow with their clock inverters
+     - count[15:1] and overflow
 
-A flip-flop belongs to the domain its clock is traced back to, and a counter stage clocked by another flip-flop counts as ripple. Clock inverters and clock gates go with the flip-flops they clock, other cells with the flip-flops they feed, and cells that drive only outputs with the driver of their first input.
+A flip-flop belongs to the domain its clock is traced back to. A counter stage clocked by another flip-flop joins the domain its chain starts in, except that the stages above count[0] form the ripple domain. Clock inverters and clock gates go with the flip-flops they clock, other cells with the flip-flops they feed, and cells that drive only outputs with the driver of their first input. The CODE mask gates feed the zero check of ERR, so they count in the CLK domain.
 
 Every net carries the kit's ``cparasitic`` to VSS as its wire load. We take the value from the wire-load model that the Liberty's own selection table gives for the block's cell area. At 4547 um2 this is ``1k``: 0.2 fF/um over 9.9 um at a fanout of 1 and 59.6 um at a fanout of 5, linear in between and 10.9 um per fanout above 20. The fanout counts cell inputs plus one for an output port, so a net with one load gets 2.0 fF and CLK with 27 loads gets 54 fF. These tables are meant for larger blocks, so the figures below are likely on the high side until the routed block is extracted.
 
 ``rubtsense.logic_current.domain_currents`` runs ``rubtsense_ctrl_domains`` as kit transistors through the signoff context (header and models of the corner) and returns the mean current of each supply between the opening and the closing of the gate. ``logic_current`` returns their sum in uA. The bench is set up as follows:
 
 - CLK runs at 10 MHz and PTAT_CLK and COMP_CLK at the given periods, each from a pulse source with 100 ps edges through an sg13g2_buf_2 on a supply of its own, which is not counted. Outputs carry 10 fF, as in the conversion deck.
-- The run starts three CLK cycles before SETTLED. ``.ic`` sets the slave latch of every CLK-domain flip-flop as a conversion leaves it at cycle 61 (START accepted, NSEL = 0), with both domain clears low until the first CLK edge, so every state node starts defined. The rings start 1.3 PTAT periods before SETTLED. In a real conversion the ring domains hold their clear values until SETTLED has crossed, so the logic sees the same sequence at the window.
-- The run fails when the code counted by the transistors is more than 2 away from 16 T_ptat / T_comp, or when the gate is not 16 PTAT periods wide.
+- The run starts three CLK cycles before SETTLED. ``.ic`` sets the slave latch of every CLK-domain flip-flop as a conversion leaves it at cycle 61 (START accepted, NSEL = 0), with both domain clears low until the first CLK edge, so every state node starts defined. PTAT_CLK starts 1.3 periods before SETTLED, so SYNC_ENABLE rises at its fourth edge and the gate opens at its fifth. COMP_CLK starts half a PTAT period before SYNC_ENABLE rises. In a real conversion the ring domains hold their clear values until SETTLED has crossed, so the logic sees the same sequence at the window.
+- The run fails when the code counted by the transistors is more than 2 away from 16 T_ptat / T_comp, or when the gate is not 16 PTAT periods wide. The code is read at the counter's flip-flops, because CODE is still masked when the run ends.
 
 ``python -m rubtsense.benches.logic_current`` takes both periods from the free-running rings of the corner and prints the figures. It is a command bench for trials and is not listed in ``signoff/rubtsense.toml``.
 
@@ -133,13 +147,57 @@ Mean VDDD current of the logic over the n = 16 window, in uA, synthesised netlis
 
 The ``signoff sim`` runs read T_ptat = 19.53 ns and T_comp = 3.048 ns at tt, and 20.89 ns and 2.226 ns at fast, and the transistors counted 102 (ratio 102.53) and 150 (ratio 150.17). The input drivers, which are not counted, drew 19.8 and 26.5 uA. The slow corner was not run.
 
-The logic is still over the 70 uA that the analog part leaves at tt. The largest shares left are:
+The rings have changed since those runs. At the present tt periods (T_ptat = 22.24 ns, T_comp = 3.257 ns, from the free-running rings) we ran the previous RTL and the present one on the same settings, so the two rows below compare like with like. The previous RTL was synthesised from the parent commit and run by hand with the tt header and cells of the ``signoff sim`` run folder. The present RTL is the ``signoff sim`` run of the command bench.
 
-- the PTAT_CLK domain, whose eleven-bit synchronous period counter and seven control flip-flops are all clocked at about 51 MHz (a ripple period counter behind a clock gate would clock far fewer),
-- the counter stages and the CODE outputs, which toggle while counting (each output carries 10 fF here),
-- the two clock gates on the free-running COMP_CLK.
+.. list-table::
+   :header-rows: 1
 
-The wire loads are estimates, and the run takes 20 to 25 CPU-minutes, against the 2 minutes aimed at. It has about 2800 PSP transistors at about 20 ms a Newton iteration, and every COMP_CLK cycle costs about 40 time points.
+   * - Run
+     - RTL
+     - CLK
+     - PTAT_CLK
+     - COMP_CLK
+     - Ripple
+     - Logic
+     - CPU
+   * - by hand, tt, gear
+     - armed synchroniser, counter rippled from CODE[0]
+     - 6.3
+     - 19.4
+     - 35.5
+     - 21.8
+     - 83.0
+     - 895 s
+   * - ``signoff sim``, tt, gear
+     - quiet window
+     - 7.0
+     - 8.1
+     - 23.0
+     - 14.5
+     - 52.6
+     - 764 s
+   * - by hand, tt, gear, COMP_CLK started late
+     - quiet window
+     - 6.8
+     - 8.1
+     - 23.1
+     - 14.5
+     - 52.5
+     - 604 s
+
+The transistors counted 109 (previous RTL) and 110 (present RTL) against a ratio of 109.26, and the gate was 16.00 PTAT periods wide in both. The input drivers, which are not counted, drew 18.5 and 11.1 uA. The CPU column is the ngspice run alone. Only tt was run for the present RTL, so the fast and slow corners are open.
+
+The quiet window takes 30.4 uA off the logic at tt, which is now 52.6 uA against the 70 uA that the analog part leaves. The savings come from:
+
+- the PTAT_CLK domain, where the ripple period counter and the gated control clock leave one flip-flop and one clock gate running on every PTAT edge,
+- the COMP_CLK domain, where the two latch clock gates became AND gates and count[0] lost its toggle inverter and its output buffer,
+- the ripple stages, which lost two inverters a stage and no longer drive CODE and its 10 fF load.
+
+The CLK domain rose by 0.7 uA, because the sixteen CODE mask gates (sg13g2_nor2b_1) invert count on their B_N input and so still switch inside while counting. An AND gate with count on A would not, and is left as a small further saving.
+
+The ngspice run of the present RTL took 764 CPU-seconds against 895 s for the previous one, because fewer nodes switch. The bench now starts COMP_CLK half a PTAT period before SYNC_ENABLE rises, since until then it reaches only the two AND gates. On the same deck otherwise, this cut the run to 604 s and moved the logic current over the window by 0.24 % (0.16 uA in the CLK domain, under 0.5 % elsewhere), and the code and the gate width were unchanged. The third row is that run, by hand with the tt header and cells of the ``signoff sim`` run folder.
+
+The wire loads are estimates. The run has about 2800 PSP transistors at about 20 ms a Newton iteration, and every COMP_CLK cycle costs about 40 time points.
 
 Simulation
 ----------
@@ -148,4 +206,4 @@ In the whole-circuit decks the RTL runs in ngspice through d_cosim. ``make cosim
 
 d_cosim draws no supply current. ``spice/logic_load.sp`` repeats the kit cells that the first RTL had on COMP_CLK (two synchroniser flip-flops, the clock gate and a four-bit synchronous prescaler) as transistors on VDDD, so the supply current of the conversion bench carries an estimate of the logic's share. The PTAT_CLK and CLK domains are left out of that estimate, which the synthesised netlist below replaces.
 
-``tests/test_ctrl.py`` runs ``tests/rtl/tb_ctrl.sv`` in Icarus with behavioural rings that start and stop with their RUN inputs. It runs conversions back to back without a reset, checks that each gate opens at least 6.4 us after START and holds exactly n PTAT edges, closes the gate at each of the 16 states of CODE[3:0], toggles NSEL during each conversion, and stalls each ring in turn to check the timeout and ERR. It checks that no output is unknown after each conversion. It checks that SYNC_ENABLE changes exactly four times in each conversion, each change at least one PTAT period from both gate edges, and that the synchroniser sees no more COMP_CLK edges than four PTAT periods hold. It is the project's own test and is not the self-checking bench around the model, which is not built yet.
+``tests/test_ctrl.py`` runs ``tests/rtl/tb_ctrl.sv`` in Icarus with behavioural rings that start and stop with their RUN inputs. It runs conversions back to back without a reset, checks that each gate opens at least 6.4 us after START and holds exactly n PTAT edges, closes the gate at each of the 16 states of CODE[3:0], toggles NSEL during each conversion, and stalls each ring in turn to check the timeout and ERR. It checks that no output is unknown after each conversion. It checks that SYNC_ENABLE changes exactly four times in each conversion, each change at least one PTAT period from both gate edges, and that the synchroniser sees no more falling clock edges than four PTAT periods hold plus one short pulse for each rise of SYNC_ENABLE. It checks that the PTAT control clock gives exactly three edges while the gate is open, that CODE does not move while the gate is open, and that CODE holds while DONE is high. It is the project's own test and is not the self-checking bench around the model, which is not built yet.

@@ -14,6 +14,7 @@ DOMAINS = ("clk", "ptat", "comp", "ripple")
 PERIODS_IN_PULSE = 16
 CODE_BITS = 16
 GATE = "v(xlogic.gate)"
+COUNT = "v(xlogic.count_{bit})"   # CODE reads zero until EOC has crossed into CLK
 
 # START STATE
 # A transistor run through the 64-cycle settle count would take most of the run time, so the
@@ -26,6 +27,10 @@ CLK_PERIOD = 100e-9
 FIRST_CLK_EDGE_S = 50e-9
 SETTLED_S = FIRST_CLK_EDGE_S + 2 * CLK_PERIOD
 RING_LEAD_PERIODS = 1.3
+# PTAT edge 1 falls just before SETTLED, so SYNC_ENABLE rises at edge 4 and the gate opens at
+# edge 5. COMP_CLK reaches nothing but the two clock ANDs before SYNC_ENABLE, so its source
+# starts half a PTAT period ahead of it, which saves about a sixth of the time points.
+COMP_START_PERIODS = 3.5
 TAIL_PERIODS = 21.5   # the gate opens three or four PTAT edges after SETTLED
 EDGE_S = 100e-12
 OUTPUT_LOAD = "10f"
@@ -89,7 +94,7 @@ def deck(ptat_period, comp_period, vddd, netlist=NETLIST, data="logic_current.da
     stop = SETTLED_S + TAIL_PERIODS * ptat_period
     sources = supplies()
     codes = " ".join(f"code{bit}" for bit in range(CODE_BITS))
-    saved = " ".join([GATE, "v(done)"] + [f"v(code{bit})" for bit in range(CODE_BITS)]
+    saved = " ".join([GATE, "v(done)"] + [COUNT.format(bit=bit) for bit in range(CODE_BITS)]
                      + [f"i(v{name})" for name in sources.values()])
 
     def clock(name, period, start, edge):
@@ -109,7 +114,7 @@ def deck(ptat_period, comp_period, vddd, netlist=NETLIST, data="logic_current.da
         f"vstart start_source 0 {vddd}",
         "vnsel nsel_source 0 0",
         clock("ptat_clk", ptat_period, ring_start, EDGE_S),
-        clock("comp_clk", comp_period, ring_start, EDGE_S),
+        clock("comp_clk", comp_period, ring_start + COMP_START_PERIODS * ptat_period, EDGE_S),
         "",
         "* DRIVERS",
         *(f"xdrive_{name} {name} {name}_source vdd_drivers 0 sg13g2_buf_2"
@@ -159,6 +164,17 @@ def window_currents(data, columns, gate=GATE):
     return currents, opening, closing
 
 
+def counted_code(data, vddd):
+    """The output counter read at its flip-flops at the last time point."""
+    code = 0
+    for bit in range(CODE_BITS):
+        level = conversion.column(data, COUNT.format(bit=bit))[-1]
+        if vddd * 0.1 < level < vddd * 0.9:
+            raise SimulationError(f"counter bit {bit} ends at {level:.3f} V, neither low nor high")
+        code |= int(level > vddd / 2) << bit
+    return code
+
+
 def domain_currents(context, ptat_period, comp_period, name="logic_current", netlist=NETLIST):
     """Mean VDDD current of each clock domain over one n = 16 counting window, in uA, with
     the code counted by the transistor netlist and the CPU time of its run."""
@@ -169,7 +185,7 @@ def domain_currents(context, ptat_period, comp_period, name="logic_current", net
     data = conversion.read_named(context.folder / f"{name}.data")
 
     currents, opening, closing = window_currents(data, {label: f"i(v{source})" for label, source in sources.items()})
-    code = conversion.final_code(data, context.vddd)
+    code = counted_code(data, context.vddd)
     ratio = PERIODS_IN_PULSE * ptat_period / comp_period
     if abs(code - ratio) > CODE_TOLERANCE:
         raise SimulationError(f"the synthesised logic counted {code} against a ratio of {ratio:.2f}")
