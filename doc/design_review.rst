@@ -81,8 +81,8 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
      - ``conversion`` bench at every corner (function, vreg_peak)
    * - The supply-current row left out most of the logic
      - serious
-     - The control synthesised onto sg13g2_stdcell with a wire load on every net, run as kit transistors over the counting window at the periods of the quiet conversion, added to the analog share
-     - ``conversion`` bench (supply_ua, analog_ua, logic_ua)
+     - The control synthesised onto sg13g2_stdcell with a wire load on every net, run as kit transistors over the counting window at the free-running periods, added to the analog share. The control clocks only what must run while counting: the gate synchroniser is armed around the gate edges, the counters ripple, the control flip-flops sit behind a clock gate, and CODE is masked until EOC (``doc/logic.rst``).
+     - ``conversion`` bench at tt (supply_ua, analog_ua, logic_ua)
    * - CI took 259 CPU-minutes and would not land on a 2-core machine
      - serious
      - Two whole-circuit runs a corner (quiet and stepped, side by side in one bench), outputs read at the bridges, no logic replica in the whole circuit, a ten-stage compensation ring, and the VREG sensitivity taken at 27 °C only
