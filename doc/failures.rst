@@ -46,6 +46,7 @@ Benches
 - With d_cosim in the deck ngspice cuts trtol to 1, and one n = 16 conversion took 181 000 time points and 17 minutes. ``set xtrtol=7`` restores the analog default and gives 71 000 points. The ratio then reads 3.4 % lower than with trtol = 1 and about 4.5 % lower than in the free-running benches, because the step control is looser on the compensation ring. The conversion figures compare the code with the ratio of the same run, so they are not affected, but a comparison across benches must allow for it.
 - The first transistor run of the synthesised logic started from a bench reset and ran the whole 64-cycle settle count. At about 20 ms a Newton iteration for 2800 PSP transistors and 50 to 65 time points a CLK cycle, it was stopped after 10 CPU-minutes, before the window. It now starts three CLK cycles before SETTLED, with the CLK-domain flip-flops set by ``.ic``. It still takes 20 CPU-minutes at tt and 24 at fast with gear, against 2 minutes planned, because every COMP_CLK cycle costs about 40 time points of four iterations each.
 - With trapezoidal steps that run stopped with 'timestep too small' on a falling CLK edge inside the input driver. It runs with gear.
+- With ``reltol=2e-3`` (gear, KLU, the quiet-window RTL at tt) the logic current run stopped with 'timestep too small' after 48 CPU-seconds, at 250.4 ns on the CLK edge that raises SETTLED, inside an a21o cell of the CLK domain. The run keeps the default reltol. Its cost was cut instead by starting COMP_CLK later, which moved the window current by 0.24 %.
 
 Layouts
 -------

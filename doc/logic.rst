@@ -29,7 +29,7 @@ SYNC_ENABLE makes the gate open one PTAT period later than with a free-running s
 Clocking the PTAT_CLK domain
 ----------------------------
 
-The period counter is an eleven-bit ripple counter of toggle stages, held clear by ``opened`` until the gate opens. Its first stage runs on PTAT_CLK and each stage above on the falling edge of the stage below. It settles within a few nanoseconds of each PTAT edge, so the control flip-flops sample a settled count at the next edge.
+The period counter is an eleven-bit ripple counter of toggle stages, held clear by ``opened`` until the gate opens. Its first stage runs on PTAT_CLK and each stage above on the falling edge of the stage below. It settles within a few nanoseconds of each PTAT edge, so the control flip-flops sample a settled count at the next edge. No timing tool checks this path yet, because the block is not placed.
 
 The seven control flip-flops (SETTLED synchroniser, ``ready``, ``opened``, SYNC_ENABLE, the gate and EOC) run on PTAT_CLK through a latch clock gate (sg13g2_lgcp_1). Its enable comes from the same domain and is high before the gate opens, at the first period of the gate (when SYNC_ENABLE falls) and from one period before the gate closes until EOC. In between every control flip-flop holds, so the control clock gives three edges while the gate is open, at either n.
 
@@ -176,26 +176,26 @@ The rings have changed since those runs. At the present tt periods (T_ptat = 22.
      - 14.5
      - 52.6
      - 764 s
-   * - by hand, tt, gear, COMP_CLK started late
+   * - ``signoff sim``, tt, gear, COMP_CLK started late
      - quiet window
      - 6.8
      - 8.1
      - 23.1
      - 14.5
      - 52.5
-     - 604 s
+     - 589 s
 
 The transistors counted 109 (previous RTL) and 110 (present RTL) against a ratio of 109.26, and the gate was 16.00 PTAT periods wide in both. The input drivers, which are not counted, drew 18.5 and 11.1 uA. The CPU column is the ngspice run alone. Only tt was run for the present RTL, so the fast and slow corners are open.
 
-The quiet window takes 30.4 uA off the logic at tt, which is now 52.6 uA against the 70 uA that the analog part leaves. The savings come from:
+On the same bench the quiet window takes 30.4 uA off the logic at tt (first two rows), and the bench as committed reads 52.5 uA. The savings come from:
 
 - the PTAT_CLK domain, where the ripple period counter and the gated control clock leave one flip-flop and one clock gate running on every PTAT edge,
-- the COMP_CLK domain, where the two latch clock gates became AND gates and count[0] lost its toggle inverter and its output buffer,
+- the COMP_CLK domain, where both latch clock gates became AND gates and count[0] lost its toggle inverter and its output buffer,
 - the ripple stages, which lost two inverters a stage and no longer drive CODE and its 10 fF load.
 
 The CLK domain rose by 0.7 uA, because the sixteen CODE mask gates (sg13g2_nor2b_1) invert count on their B_N input and so still switch inside while counting. An AND gate with count on A would not, and is left as a small further saving.
 
-The ngspice run of the present RTL took 764 CPU-seconds against 895 s for the previous one, because fewer nodes switch. The bench now starts COMP_CLK half a PTAT period before SYNC_ENABLE rises, since until then it reaches only the two AND gates. On the same deck otherwise, this cut the run to 604 s and moved the logic current over the window by 0.24 % (0.16 uA in the CLK domain, under 0.5 % elsewhere), and the code and the gate width were unchanged. The third row is that run, by hand with the tt header and cells of the ``signoff sim`` run folder.
+The ngspice run of the present RTL took 764 CPU-seconds against 895 s for the previous one, because fewer nodes switch. The bench now starts COMP_CLK half a PTAT period before SYNC_ENABLE rises, since until then it reaches only the two AND gates. This cut the run to 589 s and moved the logic current over the window by 0.24 % (0.16 uA in the CLK domain, under 0.5 % elsewhere), and the code and the gate width were unchanged. The third row is the ``signoff sim`` run of the bench as committed, and the whole ``signoff sim`` took 10.3 minutes including the free-running search. A looser reltol (2e-3) stopped with 'timestep too small' on the CLK edge that raises SETTLED, so the bench keeps the default.
 
 The wire loads are estimates. The run has about 2800 PSP transistors at about 20 ms a Newton iteration, and every COMP_CLK cycle costs about 40 time points.
 

@@ -29,7 +29,7 @@ SETTLED_S = FIRST_CLK_EDGE_S + 2 * CLK_PERIOD
 RING_LEAD_PERIODS = 1.3
 # PTAT edge 1 falls just before SETTLED, so SYNC_ENABLE rises at edge 4 and the gate opens at
 # edge 5. COMP_CLK reaches nothing but the two clock ANDs before SYNC_ENABLE, so its source
-# starts half a PTAT period ahead of it, which saves about a sixth of the time points.
+# starts half a PTAT period ahead of it, which saves about a fifth of the run time.
 COMP_START_PERIODS = 3.5
 TAIL_PERIODS = 21.5   # the gate opens three or four PTAT edges after SETTLED
 EDGE_S = 100e-12
