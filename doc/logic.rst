@@ -202,8 +202,8 @@ The wire loads are estimates. The run has about 2800 PSP transistors at about 20
 Simulation
 ----------
 
-In the whole-circuit decks the RTL runs in ngspice through d_cosim. ``make cosim`` builds the Verilator model with ngspice's ``vlnggen`` script. ``rtl/rubtsense_cosim.sv`` packs the ports into one input and one output vector, because vlnggen reorders ports. ``spice/rubtsense.sp`` connects the vectors with adc_bridge and dac_bridge models whose delays are set to 10 ps, and each bridge output drives an sg13g2_buf_2 on VDDD.
+In the whole-circuit decks the RTL runs in ngspice through d_cosim. ``make cosim`` builds the Verilator model with ngspice's ``vlnggen`` script. ``rtl/rubtsense_cosim.sv`` packs the ports into one input and one output vector, because vlnggen reorders ports. ``spice/rubtsense.sp`` connects the vectors with adc_bridge and dac_bridge models whose delays are set to 10 ps, REG_EN, PTAT_RUN and COMP_RUN drive the analog blocks through an sg13g2_buf_2 on VDDD each, while the gate pulse, DONE, ERR and CODE are read at their bridges.
 
-d_cosim draws no supply current. ``spice/logic_load.sp`` repeats the kit cells that the first RTL had on COMP_CLK (two synchroniser flip-flops, the clock gate and a four-bit synchronous prescaler) as transistors on VDDD, so the supply current of the conversion bench carries an estimate of the logic's share. The PTAT_CLK and CLK domains are left out of that estimate, which the synthesised netlist below replaces.
+d_cosim draws no supply current, so the conversion bench adds the logic's share from its own run of the synthesised netlist below. The transistor replica of the first RTL's COMP_CLK cells, which left the PTAT_CLK and CLK domains out and kept the whole circuit from starting at the slow corner, is no longer in the whole-circuit deck.
 
 ``tests/test_ctrl.py`` runs ``tests/rtl/tb_ctrl.sv`` in Icarus with behavioural rings that start and stop with their RUN inputs. It runs conversions back to back without a reset, checks that each gate opens at least 6.4 us after START and holds exactly n PTAT edges, closes the gate at each of the 16 states of CODE[3:0], toggles NSEL during each conversion, and stalls each ring in turn to check the timeout and ERR. It checks that no output is unknown after each conversion. It checks that SYNC_ENABLE changes exactly four times in each conversion, each change at least one PTAT period from both gate edges, and that the synchroniser sees no more falling clock edges than four PTAT periods hold plus one short pulse for each rise of SYNC_ENABLE. It checks that the PTAT control clock gives exactly three edges while the gate is open, that CODE does not move while the gate is open, and that CODE holds while DONE is high. It is the project's own test and is not the self-checking bench around the model, which is not built yet.
