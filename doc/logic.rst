@@ -202,7 +202,7 @@ The wire loads are estimates. The run has about 2800 PSP transistors at about 20
 Simulation
 ----------
 
-In the whole-circuit decks the RTL runs in ngspice through d_cosim. ``make cosim`` builds the Verilator model with ngspice's ``vlnggen`` script. ``rtl/rubtsense_cosim.sv`` packs the ports into one input and one output vector, because vlnggen reorders ports. ``spice/rubtsense.sp`` connects the vectors with adc_bridge and dac_bridge models whose delays are set to 10 ps, REG_EN, PTAT_RUN and COMP_RUN drive the analog blocks through an sg13g2_buf_2 on VDDD each, while the gate pulse, DONE, ERR and CODE are read at their bridges.
+In the whole-circuit decks the RTL runs in ngspice through d_cosim. ``make cosim`` builds the Verilator model with ngspice's ``vlnggen`` script. ``rtl/rubtsense_cosim.sv`` packs the ports into one input and one output vector, because vlnggen reorders ports. ``spice/rubtsense.sp`` connects the vectors with adc_bridge and dac_bridge models whose delays are set to 10 ps. REG_EN, PTAT_RUN and COMP_RUN drive the analog blocks through an sg13g2_buf_2 on VDDD each, while the gate pulse, DONE, ERR and CODE are read at their bridges.
 
 d_cosim draws no supply current, so the conversion bench adds the logic's share from its own run of the synthesised netlist below. The transistor replica of the first RTL's COMP_CLK cells, which left the PTAT_CLK and CLK domains out and kept the whole circuit from starting at the slow corner, is no longer in the whole-circuit deck.
 
