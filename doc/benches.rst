@@ -54,36 +54,18 @@ The step is aimed at the middle of the counting window from the free-running PTA
 Run times
 ---------
 
-The times below are wall times of the CI run named in the README, with eight cores shared by up to eleven ngspice processes. Alone, a rings run takes 26 to 36 s.
+The CI run named in the README took 31 minutes on eight cores and 196.1 CPU-minutes, against the 30 minutes aimed at and the 200 CPU-minutes that a 2-core machine allows. The benches run side by side, so their wall times overlap:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Runs
-     - Time a run
-   * - rings
-     - 9 (three temperatures at each corner)
-     - 41 to 63 s
-   * - regulator_ac
-     - 3
-     - about 1 s
-   * - trim
-     - 3 corners and 20 mismatch samples at tt
-     - 126 to 179 s
-   * - supply
-     - 3
-     - 113 to 152 s
-   * - startup
-     - 3
-     - 11 to 16 min
-   * - step
-     - 3, two conversions side by side in each
-     - 12 to 21 min
-   * - conversion
-     - 3
-     - about 31 min at tt and 37 min at fast; the slow run stops at its first time point
+   * - Configuration
+     - Wall time of its spec group
+   * - ``signoff/rubtsense.toml``, every bench at three corners and 20 mismatch samples of trim
+     - 27 minutes
+   * - each drawn cell's configuration (rings at three corners, DRC, LVS, extraction)
+     - about 1.5 minutes
 
-The free-running runs miss the 25 s planned when the machine is shared, and the whole-circuit runs miss the 2 minutes planned by a factor of 5 to 15. Both stand in ``signoff/pending``.
+A conversion bench run is the long pole. In single ``signoff sim`` runs it took 28 CPU-minutes at slow and 43 at fast for both conversions and the free-running points, and the logic's own run took about 10 CPU-minutes at tt (``doc/logic.rst``). A free-running point takes two to five runs of about 60 ns each.
 
 The regulator's transient rejection run (``benches/regulator_psrr_tran.sp``) is outside CI and is recorded in the regulator notes.
