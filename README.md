@@ -14,7 +14,7 @@ CLK, RST_N, START, NSEL ──► rubtsense_ctrl (VDDD, sg13g2_stdcell) ──�
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 4c39aca with the locked limits beside it and an empty HOME (2026-12-23, 31 minutes on eight cores, 196.1 CPU-minutes by bash's `times`, lock check passed). Its verdicts are SIGNOFF OPEN for `signoff/rubtsense.toml` and for the three drawn cells' configurations, with every open item in `signoff/pending`. ptat_ring, comp_bias and comp_ring are simulated from their Magic extraction and the regulator from its schematic, so signoff labels every row "schematic": a row counts as drawn only when every cell of its bench is. The conversion control is RTL through d_cosim, and the logic's current comes from its synthesised netlist as kit transistors. No figure comes from a model. Corners are tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C) and fast (ff, 3.6 V, 120 °C).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 4c39aca with the locked limits beside it and an empty HOME (2026-12-23, 31 minutes on eight cores, 196.1 CPU-minutes by bash's `times`, lock check passed). A second clean-clone run of a2b1196, whose later commits change only notes and one unused import, gave the same figures in 32 minutes and 190.3 CPU-minutes. Its verdicts are SIGNOFF OPEN for `signoff/rubtsense.toml` and for the three drawn cells' configurations, with every open item in `signoff/pending`. ptat_ring, comp_bias and comp_ring are simulated from their Magic extraction and the regulator from its schematic, so signoff labels every row "schematic": a row counts as drawn only when every cell of its bench is. The conversion control is RTL through d_cosim, and the logic's current comes from its synthesised netlist as kit transistors. No figure comes from a model. Corners are tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C) and fast (ff, 3.6 V, 120 °C).
 
 | Row | Limit | Bench | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
