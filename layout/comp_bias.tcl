@@ -1,13 +1,6 @@
 set top comp_bias
-set out [file normalize build/layout]
-file mkdir $out
-cellname create $top
-load $top
-units microns
-drc off
-
-# HELPERS
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
+start_layout
 
 # PLAN
 # Four NMOS at one pitch: dummy, N1, N2, dummy, all drawn the same way
@@ -82,46 +75,14 @@ via1 $xd $track(biasp)
 # RAILS AND TAPS
 # Substrate taps all round, with the bottom rail as the NMOS source rail,
 # and the n-well tap under VREG.
-foreach y [list $rail(vss) $rail(top)] {
-    box [grid [expr {$left - 0.08}]] [grid [expr {$y - 0.08}]] [grid [expr {$right + 0.08}]] [grid [expr {$y + 0.08}]]
-    sg13g2::subconn_draw
-    rect m1 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
-}
-foreach x [list $left $right] {
-    box [grid [expr {$x - 0.08}]] [grid [expr {$rail(vss) - 0.08}]] [grid [expr {$x + 0.08}]] [grid [expr {$rail(top) + 0.08}]]
-    sg13g2::subconn_draw
-    rect m1 [expr {$x - 0.3}] [expr {$rail(vss) - 0.3}] [expr {$x + 0.3}] [expr {$rail(top) + 0.3}]
-}
-set well_left [expr {$x1 - 2.4}]
-set well_right [expr {$x2 + 2.4}]
-rect nwell $well_left [expr {$rail(pmos) - 1.1}] $well_right [expr {$rail(vreg) + 0.55}]
-rect nsd [expr {$well_left + 0.4}] [expr {$rail(vreg) - 0.15}] [expr {$well_right - 0.4}] [expr {$rail(vreg) + 0.15}]
-rect nsc [expr {$well_left + 0.47}] [expr {$rail(vreg) - 0.08}] [expr {$well_right - 0.47}] [expr {$rail(vreg) + 0.08}]
-rect m1 [expr {$well_left + 0.3}] [expr {$rail(vreg) - 0.3}] [expr {$well_right - 0.3}] [expr {$rail(vreg) + 0.3}]
+substrate_taps $left $right $rail(vss) $rail(top) [list $rail(vss) $rail(top)]
+well_tap [expr {$x1 - 2.4}] [expr {$x2 + 2.4}] [expr {$rail(pmos) - 1.1}] $rail(vreg)
 
 # PORTS
-proc pin {name layer x y} {
-    box [grid $x] [grid $y] [grid $x] [grid $y]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 pin VREG m1 $x1 [expr {$rail(vreg) + 0.22}]
 pin VSS m1 $x1 [expr {$rail(vss) + 0.22}]
 pin BIASP m2 [expr {$right - 0.3}] $track(biasp)
 pin BIASN m2 [expr {$right - 0.3}] $track(biasn)
 
 # SAVE
-select top cell
-puts "$top: [box width] x [box height] um"
-cd $out
-writeall force
-gds write $top.gds
-drc on
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "Magic DRC: [llength $boxes] x $why, first at [lindex $boxes 0]"
-}
-quit -noprompt
+write_layout

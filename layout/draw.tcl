@@ -1,3 +1,14 @@
+# Opens the empty top cell, with the DRC off while drawing.
+proc start_layout {} {
+    global top out
+    set out [file normalize build/layout]
+    file mkdir $out
+    cellname create $top
+    load $top
+    units microns
+    drc off
+}
+
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
@@ -79,4 +90,109 @@ proc pad {layer x y {half 0.25}} {
 # Metal2 track from x1 to x2 at height y.
 proc track {x1 x2 y} {
     rect m2 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.13}]
+}
+
+# Folded ring nodes n[0] to n[last] on Metal2, each dropped to the cap_cmim
+# of its column. Every node runs 2 * pitch - 0.59 um from its driver's drain,
+# and n[turn] and n[last] turn round on their own track at that length.
+# Taps gives the x of further Via1 joins for some nodes, reach is how far
+# the Metal3 landing runs past the drain or column on the right, and
+# plate_bottom and strap_top end the TopMetal1 and Metal5 at each cap.
+proc ring_nodes {turn last taps reach cap_side plate_bottom strap_top} {
+    global drain gate column track rail pitch land capy
+    set length [expr {2 * $pitch - 0.59}]
+    for {set node 0} {$node <= $last} {incr node} {
+        set xd $drain($node)
+        if {$node < $turn} {
+            set y $track(rise)
+            set ends [list $xd $gate([expr {$node + 1}])]
+        } elseif {$node == $turn || $node == $last} {
+            set y $track(turn)
+            set ends [list $xd [expr {$xd - $length}]]
+        } else {
+            set y $track(fall)
+            set ends [list $xd $gate([expr {$node + 1}])]
+        }
+        track {*}$ends $y
+        via1 $xd $y
+        if {$node < $last} {
+            via1 $gate([expr {$node + 1}]) $y
+        }
+        if {[dict exists $taps $node]} {
+            foreach x [dict get $taps $node] {
+                via1 $x $y
+            }
+        }
+
+        # drop on Metal3 to the landing
+        set xc $column($node)
+        via via2 $xd $y
+        rect m3 [expr {$xd - 0.15}] [expr {$land - 0.15}] [expr {$xd + 0.15}] [expr {$y + 0.13}]
+        rect m3 [expr {min($xc, $xd) - 0.31}] [expr {$land - 0.31}] [expr {max($xc, $xd) + $reach}] [expr {$land + 0.31}]
+        via via3 $xc $land
+        pad m4 $xc $land
+        via via4 $xc $land
+        rect via5 [expr {$xc - 0.31}] [expr {$land - 0.31}] [expr {$xc + 0.31}] [expr {$land + 0.31}]
+        rect m6 [expr {$xc - 0.95}] $plate_bottom [expr {$xc + 0.95}] [expr {$land + 0.7}]
+
+        # cap_cmim, bottom plate tied down to the bottom rail
+        set cap [generate cap_cmim w $cap_side l $cap_side doports 0]
+        getcell $cap child 0 0 parent $xc $capy
+        identify c$node
+        rect m5 [expr {$xc - 0.3}] [expr {$rail(bottom) - 0.2}] [expr {$xc + 0.3}] $strap_top
+        foreach layer {m2 m3 m4} {
+            pad $layer $xc $rail(bottom)
+        }
+        foreach layer {via1 via2 via3 via4} {
+            via $layer $xc $rail(bottom)
+        }
+    }
+}
+
+# Substrate tap rails across from left to right at each height in ys, and up
+# both sides from bottom to top.
+proc substrate_taps {left right bottom top ys} {
+    foreach y $ys {
+        box [grid [expr {$left - 0.08}]] [grid [expr {$y - 0.08}]] [grid [expr {$right + 0.08}]] [grid [expr {$y + 0.08}]]
+        sg13g2::subconn_draw
+        rect m1 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+    }
+    foreach x [list $left $right] {
+        box [grid [expr {$x - 0.08}]] [grid [expr {$bottom - 0.08}]] [grid [expr {$x + 0.08}]] [grid [expr {$top + 0.08}]]
+        sg13g2::subconn_draw
+        rect m1 [expr {$x - 0.3}] [expr {$bottom - 0.3}] [expr {$x + 0.3}] [expr {$top + 0.3}]
+    }
+}
+
+# N-well from left to right and from bottom up past the tap row at y.
+proc well_tap {left right bottom y} {
+    rect nwell $left $bottom $right [expr {$y + 0.55}]
+    rect nsd [expr {$left + 0.4}] [expr {$y - 0.15}] [expr {$right - 0.4}] [expr {$y + 0.15}]
+    rect nsc [expr {$left + 0.47}] [expr {$y - 0.08}] [expr {$right - 0.47}] [expr {$y + 0.08}]
+    rect m1 [expr {$left + 0.3}] [expr {$y - 0.3}] [expr {$right - 0.3}] [expr {$y + 0.3}]
+}
+
+proc pin {name layer x y} {
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Writes the cell and its GDS, runs the DRC and quits.
+proc write_layout {} {
+    global top out
+    select top cell
+    puts "$top: [box width] x [box height] um"
+    cd $out
+    writeall force
+    gds write $top.gds
+    drc on
+    drc check
+    drc catchup
+    foreach {why boxes} [drc listall why] {
+        puts "Magic DRC: [llength $boxes] x $why, first at [lindex $boxes 0]"
+    }
+    quit -noprompt
 }

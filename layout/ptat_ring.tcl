@@ -1,13 +1,6 @@
 set top ptat_ring
-set out [file normalize build/layout]
-file mkdir $out
-cellname create $top
-load $top
-units microns
-drc off
-
-# HELPERS
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
+start_layout
 
 # An inverter: PMOS over NMOS, gate strip in the middle, drain strip on one
 # side (side = 1 right, -1 left) and sources to the rails.
@@ -112,58 +105,9 @@ set column(0) $x0
 set gate(17) [expr {$x0 + 0.9}]
 
 # RING NODES
-# Every node n[k] runs 2 * pitch - 0.59 um of Metal2 from its driver's
-# drain. n[8] and n[16] turn round on their own track and are drawn to the
-# same length.
-set length [expr {2 * $pitch - 0.59}]
-for {set node 0} {$node <= 16} {incr node} {
-    set xd $drain($node)
-    if {$node <= 7} {
-        set y $track(rise)
-        set ends [list $xd $gate([expr {$node + 1}])]
-    } elseif {$node == 8 || $node == 16} {
-        set y $track(turn)
-        set ends [list $xd [expr {$xd - $length}]]
-    } else {
-        set y $track(fall)
-        set ends [list $xd $gate([expr {$node + 1}])]
-    }
-    track {*}$ends $y
-    via1 $xd $y
-    if {$node < 16} {
-        via1 $gate([expr {$node + 1}]) $y
-    }
-    if {$node == 0} {
-        via1 $nx $y
-    }
-    if {$node == 16} {
-        via1 $gate(17) $y
-        via1 $out_gate $y
-    }
-
-    # drop on Metal3 to the landing beside the cap
-    set xc $column($node)
-    via via2 $xd $y
-    rect m3 [expr {$xd - 0.15}] [expr {$land - 0.15}] [expr {$xd + 0.15}] [expr {$y + 0.13}]
-    rect m3 [expr {min($xc, $xd) - 0.31}] [expr {$land - 0.31}] [expr {max($xc, $xd) + 0.15}] [expr {$land + 0.31}]
-    via via3 $xc $land
-    pad m4 $xc $land
-    via via4 $xc $land
-    rect via5 [expr {$xc - 0.31}] [expr {$land - 0.31}] [expr {$xc + 0.31}] [expr {$land + 0.31}]
-    rect m6 [expr {$xc - 0.95}] [expr {$capy + 0.95}] [expr {$xc + 0.95}] [expr {$land + 0.7}]
-
-    # cap_cmim, bottom plate tied down to the bottom rail
-    set cap [generate cap_cmim w 2.3 l 2.3 doports 0]
-    getcell $cap child 0 0 parent $xc $capy
-    identify c$node
-    rect m5 [expr {$xc - 0.3}] [expr {$rail(bottom) - 0.2}] [expr {$xc + 0.3}] [expr {$capy - 1.75}]
-    foreach layer {m2 m3 m4} {
-        pad $layer $xc $rail(bottom)
-    }
-    foreach layer {via1 via2 via3 via4} {
-        via $layer $xc $rail(bottom)
-    }
-}
+# n[8] and n[16] turn round, and n[16] closes the loop through the NAND.
+set taps [dict create 0 [list $nx] 16 [list $gate(17) $out_gate]]
+ring_nodes 8 16 $taps 0.15 2.3 [expr {$capy + 0.95}] [expr {$capy - 1.75}]
 
 # RUN WIRES
 track $run_a_drain $run_b_gate $track(run)
@@ -177,46 +121,14 @@ via1 $nand_run $track(run)
 # RAILS AND TAPS
 # Substrate taps on the bottom, middle and top rails and up both sides,
 # and the n-well tap under VREG.
-foreach y [list $rail(bottom) $rail(vss) $rail(top)] {
-    box [grid [expr {$ring_left - 0.08}]] [grid [expr {$y - 0.08}]] [grid [expr {$ring_right + 0.08}]] [grid [expr {$y + 0.08}]]
-    sg13g2::subconn_draw
-    rect m1 $ring_left [expr {$y - 0.3}] $ring_right [expr {$y + 0.3}]
-}
-foreach x [list $ring_left $ring_right] {
-    box [grid [expr {$x - 0.08}]] [grid [expr {$rail(bottom) - 0.08}]] [grid [expr {$x + 0.08}]] [grid [expr {$rail(top) + 0.08}]]
-    sg13g2::subconn_draw
-    rect m1 [expr {$x - 0.3}] [expr {$rail(bottom) - 0.3}] [expr {$x + 0.3}] [expr {$rail(top) + 0.3}]
-}
-set well_left [expr {$ring_left + 1.0}]
-set well_right [expr {$ring_right - 1.0}]
-rect nwell $well_left [expr {$rail(pmos) - 1.3}] $well_right [expr {$rail(vreg) + 0.55}]
-rect nsd [expr {$well_left + 0.4}] [expr {$rail(vreg) - 0.15}] [expr {$well_right - 0.4}] [expr {$rail(vreg) + 0.15}]
-rect nsc [expr {$well_left + 0.47}] [expr {$rail(vreg) - 0.08}] [expr {$well_right - 0.47}] [expr {$rail(vreg) + 0.08}]
-rect m1 [expr {$well_left + 0.3}] [expr {$rail(vreg) - 0.3}] [expr {$well_right - 0.3}] [expr {$rail(vreg) + 0.3}]
+substrate_taps $ring_left $ring_right $rail(bottom) $rail(top) [list $rail(bottom) $rail(vss) $rail(top)]
+well_tap [expr {$ring_left + 1.0}] [expr {$ring_right - 1.0}] [expr {$rail(pmos) - 1.3}] $rail(vreg)
 
 # PORTS
-proc pin {name layer x y} {
-    box [grid $x] [grid $y] [grid $x] [grid $y]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 pin VREG m1 [expr {$x0 + 2.0}] [expr {$rail(vreg) + 0.22}]
 pin VSS m1 [expr {$x0 + 2.0}] [expr {$rail(vss) + 0.22}]
 pin PTAT_RUN m1 $run_a_gate [expr {($track(run) + $track(rise)) / 2.0}]
 pin PTAT_OUT m1 $out_drain [expr {($track(run) + $track(rise)) / 2.0}]
 
 # SAVE
-select top cell
-puts "$top: [box width] x [box height] um"
-cd $out
-writeall force
-gds write $top.gds
-drc on
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "Magic DRC: [llength $boxes] x $why, first at [lindex $boxes 0]"
-}
-quit -noprompt
+write_layout
