@@ -45,6 +45,23 @@ iload vreg 0 pwl(0 {load} 0.2n {load} 0.3n {load_after})
 + v(xdut.xregulator.soft)=0.55 v(xdut.xregulator.tail)=0.5 v(xdut.xregulator.mir)={vdd - 0.8}
 .ic v(vreg)={vreg_start} v(xdut.xregulator.gate)={gate_start}
 
+* BIAS LINES HELD THROUGH THE START
+* The compensation ring's mirror gates put about 2 pF on BIASP, and the ring's start kicks
+* it by several millivolts, which the network's small current takes some 500 ns to restore.
+* Sources at the operating point's bias hold both lines until the ring runs, then let go, so
+* the measured periods are the settled ones. The top-level switches reach the lines by their
+* flattened node names.
+.param hold_level = 0
+.param hold_p = 0.5
+.param hold_n = 0.5
+.param release = 10n
+vhold_control hold_control 0 pwl(0 {hold_level} {release} {hold_level} {release + 1n} 0)
+vhold_p hold_p_source 0 {hold_p}
+shold_p hold_p_source xdut.xcomp.biasp hold_control 0 hold
+vhold_n hold_n_source 0 {hold_n}
+shold_n hold_n_source xdut.xcomp.biasn hold_control 0 hold
+.model hold sw vt=0.5 vh=0 ron=10 roff=1e12
+
 * INTEGRATION
 * The edges of the small stages are charge-limited: chgtol must sit well below their 5 fC swing,
 * otherwise the compensation period comes out 4 % long. Trapezoidal steps need half the points

@@ -37,7 +37,8 @@ Free-running runs
 The regulator takes microseconds to take up the running rings, far longer than a free-running measurement, so every free-running run starts from ``.ic`` of VREG and the pass gate. ``rubtsense/freerun.py`` finds that start for each case in one ngspice process, driven through a pipe:
 
 - An operating point with the rings stopped and a sink of the rings' mean current on VREG gives the loop's own VREG and pass gate at that corner, temperature, VDDA and VDDD. The OTA's offset and the loop's line and load error are therefore in it. At a few sinks this operating point fails every stepping method while one a percent away converges, so a failed one is tried again at up to four nearby sinks.
-- A timed run starts from the same circuit under ``.ic`` of VREG and the pass gate. RUN rises and the sink drops 0.2 ns into the run, so the rings start as they do in a conversion. The run measures the second whole PTAT period and the compensation periods inside it, since the compensation ring runs fast by a few hundredths of a percent in the first.
+- A timed run starts from the same circuit under ``.ic`` of VREG and the pass gate. RUN rises and the sink drops 0.2 ns into the run, so the rings start as they do in a conversion. The run measures the second whole PTAT period and the compensation periods inside it.
+- The compensation ring's start kicks BIASP by several millivolts, and the network takes about 500 ns to restore it, because the ring's mirror gates put about 2 pF on the line. The deck therefore holds BIASP and BIASN at their levels from the operating point through switches for the first 10 ns, while the ring takes up its running state, and then lets them go. The measured periods are then those of the settled lines, which a conversion sees after its settle count.
 - The sink is corrected from the VREG drift across the period, and the start from the jump that VREG makes when the rings start, until the drift is below 0.3 mV and the window's mean VREG is within 0.2 mV of the loop's own (0.02 % of R).
 
 The sink is a bench element that sets the start only. No measured period is taken while it is on. A run at a given VREG (the conversion bench's comparison) moves VREF by the difference, since the loop follows VREF one to one. The free-running circuit is the plain deck ``benches/free_running.sp``. It uses trapezoidal steps with ``chgtol=1e-16`` and ``reltol=5e-4``, because a ring node holds only about 5 fC.

@@ -64,7 +64,8 @@ Layouts
 - A quiet conversion at the free-running settings throughout (trap, ``chgtol=1e-16``, ``reltol=5e-4``, KLU, trtol 7) took 25 CPU-minutes at tt with the sixteen-stage compensation ring, against 2 minutes planned.
 
 - Free-running runs that started a ring node from ``.ic`` failed their operating point at two crossings ('Transient op failed'). The rings now start from RUN, 0.2 ns into the run, with the sink still on until then, so the operating point under ``.ic`` is the one that converged with the rings stopped. At ss with VDDA 3.6 V and VDDD 1.32 V the operating point with the rings stopped still fails at some sinks, and a sink one or two percent away converges, so the search retries there (``doc/crossings.rst``).
-- With the second PTAT period as its reference, the conversion bench's ratio error read 0.28 °C at fast (one ``signoff sim`` run, limit 0.3 °C). A free-running run of five periods at tt showed the speed ratio 0.02 % lower in the third period than in the second, and the third and fourth agreeing within the VREG drift. The counting window comes microseconds after the rings start, so the comparison run of that bench now measures the third period. In the CI run of 739c727, with the rings started from RUN, the ratio error read 0.39, 0.69 and 0.26 °C (tt, slow, fast) against 0.3 °C, where the start from ``.ic`` had read 0.08 °C at slow and 0.28 °C at fast. The compensation ring's bias lines move by tens of millivolts over the first few hundred nanoseconds after the ring starts (BIASP from 0.49 to about 0.43 V at slow and 27 °C, extrapolated over successive runs). Starting them at the extrapolated level moved the free-running ratio further from the whole circuit (4.9345 against 4.8946 at slow and -40 °C), so that extrapolation was not kept. The row stands in ``signoff/pending``.
+- With the second PTAT period as its reference, the conversion bench's ratio error read 0.28 °C at fast (one ``signoff sim`` run, limit 0.3 °C), and 0.39, 0.69 and 0.26 °C (tt, slow, fast) in the CI run of 739c727. Measuring the third period instead, and a start with the bias lines set to a level extrapolated from successive short runs (4.9345 against 4.8946 from the whole circuit at slow and -40 °C), both failed to close the gap.
+- The cause was the free-running reference, which measured the compensation ring before its bias lines had settled. A free-running run of 1.2 us at slow and -40 °C (scratch copy of the conversion bench's folder, extracted oscillators) showed BIASP kicked 6.5 mV below its operating-point level as the ring starts, and returning with a time constant of about 150 ns. The speed ratio read 4.9051 in the second period and settled at about 4.8961 after 400 ns, 0.18 % lower, at a VREG 0.25 mV above the whole circuit's window, where the whole circuit read 4.8946. The settled lines sit within 0.1 mV of their operating-point levels, so the free-running deck now holds both lines there for the first 10 ns and then releases them. The search at the window's VREG then read 4.89463 against the whole circuit's 4.89463 at slow, and the bench at tt read a ratio error of 0.074 °C (``signoff sim``). The same change moved the trimmed residual to 0.94, 1.39 and 1.65 °C (tt, slow, fast, ``trim``) from 0.95, 1.23 and 1.60 °C.
 - The cap_cmim of 9 fF that the schematic sizing gave every compensation node made the drawn ring 46 % slower, with R at 3.27 at slow, below the 4.3 that the resolution needs. The capacitor is now 4.5 fF, and the drawn wiring makes up the rest (``doc/comp_bias.rst``).
 - The first transistor run of the synthesised logic took 20 CPU-minutes at tt. KLU brought it to 15.
 

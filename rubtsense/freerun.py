@@ -16,6 +16,7 @@ READY = "@@ready"
 PRINTED = re.compile(rf"^\s*(\S+)\s*=\s*({sim.NUMBER})\s*$")
 VECTORS = "v(ptat_clk) v(comp_clk) v(vreg) i(vdda)"
 GATE = "v(xdut.xregulator.gate)"
+BIAS_LINES = ("v(xdut.xcomp.biasp)", "v(xdut.xcomp.biasn)")
 
 # SEARCH LIMITS
 DRIFT_LIMIT_MV = 0.3          # VREG change across the measured PTAT period
@@ -27,6 +28,7 @@ OPERATING_POINT_NUDGES = (0.0, 0.01, -0.01, 0.02, -0.02)
 FIRST_LOAD = 90e-6
 FIRST_STOP = 70e-9
 FIRST_JUMP = 0.2e-3          # VREG steps by a few tenths of a millivolt as the rings start
+RELEASE_S = 10e-9            # bias lines held this long, a few compensation periods
 
 
 @dataclass
@@ -38,7 +40,6 @@ class Case:
     vddd: float
     vref: float
     vreg: float | None = None
-    skip: int = 1                  # whole PTAT periods before the measured one
 
 
 @dataclass
@@ -126,8 +127,7 @@ def window(t, ptat, comp, level, skip=1):
     """A whole PTAT period after `skip` others, and the compensation period inside it.
 
     The rings start from RUN, and the first PTAT edge comes after about half a period. The
-    first whole period is left out, because the compensation ring runs fast by a few
-    hundredths of a percent while it settles.
+    first whole period holds the release of the bias lines and is left out.
     """
     rises = measure.edges(t, ptat, level, rising=True)
     falls = measure.edges(t, ptat, level, rising=False)
@@ -178,9 +178,10 @@ class Search:
     """Free-running runs on the loop's own VREG, all cases of a bench in one ngspice process.
 
     For each case an operating point with the rings stopped and a sink of the rings' mean
-    current gives the loop's VREG and pass gate. A timed run then starts there with the
-    sink off and the rings running. The sink is corrected from the VREG drift until VREG
-    holds still, and the start from the jump until the window mean is the loop's VREG.
+    current gives the loop's VREG, the pass gate and the bias lines. A timed run then starts
+    there with the sink off, the rings running and the bias lines held through the start.
+    The sink is corrected from the VREG drift until VREG holds still, and the start from the
+    jump until the window mean is the loop's VREG.
     """
 
     def __init__(self, context, name):
@@ -191,8 +192,6 @@ class Search:
         self.jump = FIRST_JUMP
         self.temp = None
         self.vreg = None
-        self.skip = 1
-        self.period = FIRST_STOP / 3
 
     def run(self, cases):
         results = {}
@@ -203,7 +202,7 @@ class Search:
         return results
 
     def operating_point(self, spice, case, vref):
-        """Loop VREG and pass gate with the rings stopped and the sink at self.load.
+        """Loop VREG, pass gate and bias lines with the rings stopped and the sink at self.load.
 
         At a few sinks the operating point fails every stepping method, while one a
         percent away converges at once, so a failed one is tried again with the sink moved.
@@ -214,27 +213,29 @@ class Search:
                 spice.command(f"alterparam vdd = {case.vdd:g}", f"alterparam vddd = {case.vddd:g}",
                               f"alterparam vref = {vref:.6f}", "alterparam run_level = 0",
                               f"alterparam load = {load:.6e}", f"alterparam load_after = {load:.6e}",
-                              "reset", f"option temp={case.temp:g}", "op")
-                values = spice.values(f"print v(vreg) {GATE}")
+                              "alterparam hold_level = 0", "reset", f"option temp={case.temp:g}", "op")
+                values = spice.values(f"print v(vreg) {GATE} {' '.join(BIAS_LINES)}")
             except sim.SimulationError as error:
                 spice.log.write(f"* search {case.label}: no operating point at {load * 1e6:.3f} uA ({error})\n")
                 continue
-            if "v(vreg)" in values and GATE in values:
+            if all(name in values for name in ("v(vreg)", GATE, *BIAS_LINES)):
                 self.load = load
-                return values["v(vreg)"], values[GATE]
+                return values["v(vreg)"], values[GATE], tuple(values[name] for name in BIAS_LINES)
         raise sim.SimulationError(f"{self.name}: no operating point for case {case.label} "
                                   f"at {len(OPERATING_POINT_NUDGES)} sinks near {self.load * 1e6:.2f} uA")
 
-    def timed(self, spice, case, vreg_start, gate, vref):
+    def timed(self, spice, case, vreg_start, gate, bias, vref):
         data_file = f"{self.name}.data"
         for _ in range(3):
             spice.command(f"alterparam vref = {vref:.6f}", f"alterparam run_level = {case.vddd:g}",
                           "alterparam load_after = 0", f"alterparam vreg_start = {vreg_start:.7f}",
-                          f"alterparam gate_start = {gate:.7f}", "reset", f"option temp={case.temp:g}",
+                          f"alterparam gate_start = {gate:.7f}", "alterparam hold_level = 1",
+                          f"alterparam hold_p = {bias[0]:.7f}", f"alterparam hold_n = {bias[1]:.7f}",
+                          f"alterparam release = {RELEASE_S:.4e}", "reset", f"option temp={case.temp:g}",
                           f"tran 0.5n {self.stop:.4e}", f"wrdata {data_file} {VECTORS}")
             data = read_named(self.context.folder / data_file)
             try:
-                return analyse(data, case.vddd, case.skip)
+                return analyse(data, case.vddd)
             except ValueError:
                 # A window sized at another temperature can end before the fifth crossing
                 self.stop *= 1.5
@@ -247,9 +248,6 @@ class Search:
             self.stop *= 1 + 4e-3 * abs(case.temp - self.temp)
             self.load *= 1 - 0.7e-3 * (case.temp - self.temp)
         self.temp = case.temp
-        if case.skip != self.skip:
-            self.stop += (case.skip - self.skip) * self.period
-            self.skip = case.skip
         aim = case.vreg if case.vreg is not None else case.vref
         if self.vreg is not None:
             # The rings' current goes roughly as VREG cubed
@@ -258,15 +256,14 @@ class Search:
 
         vref = case.vref
         for rounds in range(1, ROUNDS + 1):
-            loop_vreg, gate = self.operating_point(spice, case, vref)
+            loop_vreg, gate, bias = self.operating_point(spice, case, vref)
             if case.vreg is not None and abs(loop_vreg - case.vreg) > VREG_TOLERANCE_V / 4:
                 # The loop follows VREF one to one, so one more operating point lands on the target
                 vref += case.vreg - loop_vreg
-                loop_vreg, gate = self.operating_point(spice, case, vref)
+                loop_vreg, gate, bias = self.operating_point(spice, case, vref)
             start = loop_vreg - self.jump
-            run = self.timed(spice, case, start, gate, vref)
+            run = self.timed(spice, case, start, gate, bias, vref)
             self.stop = run["stop"] + 1.2 * run["comp_period"] + 0.03 * run["ptat_period"]
-            self.period = run["ptat_period"]
             jump = run["vreg"] - start - run["drift"] * (run["start"] + run["stop"]) / 2
             spice.log.write(f"* search {case.label} round {rounds}: load {self.load * 1e6:.3f} uA, "
                             f"drift {run['drift_mv']:.4f} mV, window {run['vreg']:.6f} V, "

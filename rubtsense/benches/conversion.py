@@ -80,11 +80,9 @@ def main():
         settle_error = abs(settled_vreg - here.vreg_v) * 1e3
 
         # WHOLE-CIRCUIT RATIO AGAINST A FREE-RUNNING RUN AT THE WINDOW'S VREG
-        # The counting window comes microseconds after the rings started, so the free-running
-        # run is measured a period later than the other benches' runs, in its third.
         window_vreg = quiet["vreg_window_mean_v"]
         matched = search.run([freerun.Case("window", context.temp, context.vdd, context.vddd, context.vref,
-                                           vreg=window_vreg, skip=2)])["window"]
+                                           vreg=window_vreg)])["window"]
         ratio_error = abs(conversion.ratio_error_c(quiet["ratio"], matched.ratio, slope, PERIODS_IN_PULSE))
     except (sim.SimulationError, ValueError) as error:
         print(f"conversion: {error}", file=sys.stderr)
