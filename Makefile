@@ -102,10 +102,21 @@ crossings: build
 	done; done
 
 # TESTS AND SIGN-OFF
+# The configurations run side by side, since the drawn cells' runs are short next to the
+# project's, and each log is printed whole once all have ended.
+SIGNOFF_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
+
 check: build
 	$(VENV)/bin/python -m pytest -q tests
-	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/check; pids=(); \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/check/$$name.log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; index=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  wait $${pids[$$index]} || status=1; index=$$((index + 1)); \
+	  echo "signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
 	done; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -29,8 +29,8 @@ xdut vdda vddd 0 vref clk rst_n start nsel done err
 * INTEGRATION
 * The free-running settings hold from START to DONE. A ring node holds about 5 fC, so a
 * looser chgtol passes over the compensation edges and the regulator settles to a wrong
-* ring current. The print step bounds the internal step, so it is kept at 1 ns. The run
-* ends after DONE at T_ptat = 40 ns.
+* ring current. The print step bounds the internal step, so it is kept at 1 ns. The stop
+* time leaves room for DONE at T_ptat = 40 ns, and the run ends 30 ns after DONE.
 .options method=trap chgtol=1e-16 reltol=5e-4 klu
 .tran 1n 8.2u
 
@@ -41,7 +41,15 @@ save v(start) v(done) v(err) v(vreg) v(xdut.gate) v(xdut.comp_clk) v(xdut.ptat_c
 * d_cosim would cut trtol to 1 and more than double the time points, so it is kept at the
 * analog default of 7, as in the free-running runs.
 set xtrtol=7
+stop when v(done) > 0.6
 run
+let last = length(time) - 1
+if v(done)[last] > 0.6
+  let finish = time[last] + 30n
+  delete all
+  stop when time > $&finish
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -65,7 +65,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
      - ``trim`` at every corner (residual_c, and the own row comp_period_min of at least 2.0 ns over -40 to 120 °C), ``rings`` (speed_ratio)
    * - Whole-circuit conversions ran gear at the default chgtol, so T_comp read 6 % long and the ratio 24 °C away from the free-running rings
      - serious
-     - The whole conversion runs the free-running settings (trap, ``chgtol=1e-16``, ``reltol=5e-4``, trtol 7) from START to DONE
+     - The whole conversion runs the free-running settings (trap, ``chgtol=1e-16``, ``reltol=5e-4``, trtol 7) from START to DONE. The free-running deck holds the compensation bias lines through the ring's start, so its periods are the settled ones that the conversion sees.
      - ``conversion`` bench, own row ratio_error (whole-circuit ratio against a free-running run at the window's VREG, at most 0.3 °C)
    * - The free-running search held VREG at VREF, so the regulator's line error and offset never reached the supply and settle figures
      - serious
@@ -85,7 +85,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
      - ``conversion`` bench at tt (supply_ua, analog_ua, logic_ua)
    * - CI took 259 CPU-minutes and would not land on a 2-core machine
      - serious
-     - Two whole-circuit runs a corner (quiet and stepped, side by side in one bench), outputs read at the bridges, no logic replica in the whole circuit, a ten-stage compensation ring, and the VREG sensitivity taken at 27 °C only
+     - Two whole-circuit runs a corner (quiet and stepped, side by side in one bench) that end 30 ns after DONE, outputs read at the bridges, no logic replica in the whole circuit, a ten-stage compensation ring, the VREG sensitivity taken at 27 °C only, and the four configurations run side by side
      - ``.ci/run`` prints its CPU time with bash's ``times``
    * - The regulator's AC replica loads were measured before the compensation ring's resize
      - moderate
