@@ -70,7 +70,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
    * - The free-running search held VREG at VREF, so the regulator's line error and offset never reached the supply and settle figures
      - serious
      - Every free-running run starts at the loop's own VREG, from an operating point with the rings stopped and a sink of their mean current
-     - ``supply`` (shift_c, line_mv), ``conversion`` (settle_error_mv against the loop's own VREG). The planted fault that cuts the loop gain is open (``signoff/pending``).
+     - ``supply`` (shift_c, line_mv), ``conversion`` (settle_error_mv against the loop's own VREG). The planted fault, M2 of the OTA pair at the minimum length, reads 4.1 to 5.7 °C on supply_shift at every corner (``doc/regulator.rst``).
    * - The ratio row's free-running reference carried its own convergence error of 0.2 to 0.4 %
      - serious
      - Both runs of the ratio row use the same settings and the same VREG. The error of those settings against ``reltol=1e-5`` is recorded in ``doc/benches.rst``.

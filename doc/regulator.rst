@@ -252,9 +252,77 @@ Open points
 Loop gain against the supply shift
 ----------------------------------
 
-The supply bench now runs every point on the loop's own VREG, so a cut in the loop gain reaches its shift. We tried two slips that cut the OTA's gain, in a copy of the schematic, at the slow corner:
+The supply bench runs every point on the loop's own VREG, so an error in the loop reaches its shift. A slip in the regulator must show there, and we looked for one that a designer could make, that the ``supply_shift`` row catches, and that still lets the free-running search read a figure.
 
-- The OTA mirror (M3, M4) drawn at the minimum length of 0.45 µm. The DC loop gain falls from 63.9 to 51.2 dB and the line sensitivity rises from 0.047 to 0.089 mV/V (``regulator_ac``), but the supply bench still reads 0.06 °C, far inside the 1.0 °C of the specification. The pass device drawn at the minimum length moves even less (66 dB, 0.05 to 0.14 mV/V over the corners).
-- M4 wired as a second diode. The loop gain collapses, VREG sits 84 mV below VREF, the start-up detector comes into play, and the free-running search does not hold VREG still within eight rounds, so the bench fails instead of reading a shift.
+With about 64 dB of loop gain the line error is 0.05 mV/V at slow. To move the shift past 1.0 °C at -40 °C the line error must reach about 2.5 mV over 3.0 to 3.6 V. If the slip only scales the loop gain, that needs less than about 25 dB. Sizing slips do not come near it:
 
-With about 64 dB of loop gain the line error is 0.05 mV/V at slow. To move the shift past 1.0 °C at -40 °C the line error must reach about 2.5 mV over 3.0 to 3.6 V, which needs the loop gain below about 25 dB. Neither sizing slip that we tried comes near that, so the planted circuit fault on the supply_shift row stays open in ``signoff/pending``.
+- The OTA mirror (M3, M4) at the minimum length of 0.45 µm. The DC loop gain falls from 63.9 to 51.2 dB and the line sensitivity rises from 0.047 to 0.089 mV/V at slow (``regulator_ac``), but the supply bench still reads 0.06 °C. The pass device at the minimum length moves even less (66 dB, 0.05 to 0.14 mV/V over the corners).
+- M4 wired as a second diode. The loop gain collapses (6.8 dB at fast), VREG sits 84 mV below VREF at slow, the start-up detector comes into play, and the free-running search does not hold VREG still within eight rounds, so the bench fails instead of reading a shift.
+
+A symmetric cut in the gain leaves the line error small because the drains of M1 and M2 both follow VDDA (MIR through the diode M3, GATE through the pass gate), and their drain conductances cancel. What VDDA really moves is the drain of each input device, so a slip that unbalances the pair turns the supply step straight into an input offset, whatever the loop gain.
+
+The planted fault is therefore M2, the VREF side of the pair, left at the minimum length of 0.45 µm while M1 keeps its 4 µm (``tests/faults/regulator_short_input.patch``, one ``[[fault]]`` on ``spec:supply_shift``). A designer who edits the length of one device of the pair and not the other makes exactly this. It cuts the loop gain by 24 dB and raises VREG by 70 to 150 mV over the corners and temperatures. VREG then sits above VREF, so the start-up detector stays out of the loop and the search converges at every corner. The rejection and margin rows of ``regulator_ac`` are still met, so only ``supply_shift`` catches it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M2 at 0.45 µm, schematic
+     - tt
+     - slow
+     - fast
+   * - loop_gain_dc_db (regulator_ac)
+     - 39.5
+     - 39.7
+     - 38.8
+   * - line_mv_per_v (regulator_ac)
+     - 26.3
+     - 25.0
+     - 28.6
+   * - phase_margin_deg, psrr_1mhz_db (regulator_ac)
+     - 82.5, 36.5
+     - 84.2, 37.7
+     - 80.4, 34.9
+   * - line_mv (supply)
+     - 16.64
+     - 16.09
+     - 17.20
+   * - shift_cold_c, shift_hot_c (supply)
+     - 4.61, 4.79
+     - 5.59, 5.66
+     - 4.03, 4.13
+   * - shift_c against 1.0 °C (supply)
+     - 4.79, missed
+     - 5.66, missed
+     - 4.13, missed
+   * - One supply run, CPU time
+     - 3.2 min
+     - 2.3 min
+     - 3.4 min
+
+The figures come from ``signoff sim`` runs of ``regulator_ac`` and ``supply`` in a copy of the project with the patch applied and the netlists rebuilt. The signoff fault check itself was not run. It reruns the supply row at all three corners, which costs about 9 CPU-minutes of each CI run. The CI runs named in the README took 190.3 and 196.1 CPU-minutes, so with the fault CI sits at or just over the 200 CPU-minutes allowed.
+
+We also tried other slips in a copy of the ``regulator_ac`` deck, with one more closed-loop regulator loaded by the network and a fixed sink of the rings' current, as the search's operating point is. The line error is VREG at VDDA 3.6 V less VREG at 3.0 V. The supply bench was not run on them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Loop gain (tt, slow, fast)
+     - Line error with the sink, -40 / 120 °C
+   * - M1 and M2 both at 0.45 µm
+     - 39.5, 39.9, 38.7 dB
+     - 0.43 / 0.67 mV at slow, 0.50 / 0.80 mV at fast
+   * - M5 gate on RTOP (tail in triode)
+     - 35.6, 50.6, 21.9 dB
+     - -0.35 / 1.64 mV at slow, 0.60 / 5.84 mV at fast
+   * - MQ2 gate on DETB (clamp always on)
+     - no operating point, no operating point, 10.4 dB
+     - 32.2 mV at 120 °C, fast
+   * - Pass device of 10 µm in ten fingers
+     - 53.5, 53.6, 52.6 dB
+     - 0.06 / 0.09 mV at slow
+   * - RB at 44 µm instead of 440 µm
+     - 60.1, 60.5, 56.4 dB
+     - 0.08 / 0.14 mV at slow, 0.10 / 0.19 mV at fast
+
+Pairing both input devices at the minimum length cuts the gain as much as the planted slip but leaves the line error under 1 mV, which confirms that the imbalance, not the gain, sets it. The tail on RTOP reaches 5.8 mV only at fast and 120 °C. The clamp slip loads the pass gate with a diode, as the diode-wired M4 does, and the deck found no operating point at tt and slow.
