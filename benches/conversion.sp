@@ -26,6 +26,50 @@ xdut vdda vddd 0 vref clk rst_n start nsel done err
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15
 + vreg rubtsense
 
+* RESET STATE
+* With REG_EN low the rings and the network sit unpowered at VREG = 0 V, and several
+* regulator nodes (TAIL, CT, BST, MIR, PB, CLAMP) are held only by leakage. At slow that
+* leaves the Newton matrix numerically singular, so every named node of the reset state
+* is seeded here and rshunt adds 10 fS to every node (12 fA at 1.2 V).
+.nodeset v(vreg)=0 v(xdut.comp_clk)=0 v(xdut.comp_run)=0 v(xdut.ptat_clk)=0 v(xdut.ptat_run)=0
++ v(xdut.reg_en)=0 v(xdut.xanalog.comp_out)=0 v(xdut.xanalog.ptat_out)=0
++ v(xdut.xanalog.xbuf_comp.net1)={vddd} v(xdut.xanalog.xbuf_ptat.net1)={vddd}
++ v(xdut.xdrive_comp_run.net1)={vddd} v(xdut.xdrive_ptat_run.net1)={vddd}
++ v(xdut.xdrive_reg_en.net1)={vddd}
+.nodeset v(xdut.xanalog.xregulator.bst)=0 v(xdut.xanalog.xregulator.clamp)={vdd}
++ v(xdut.xanalog.xregulator.det)={vdd} v(xdut.xanalog.xregulator.detb)=0
++ v(xdut.xanalog.xregulator.enb)={vddd} v(xdut.xanalog.xregulator.enbh)={vdd}
++ v(xdut.xanalog.xregulator.enh)=0 v(xdut.xanalog.xregulator.gate)={vdd}
++ v(xdut.xanalog.xregulator.nb)=0 v(xdut.xanalog.xregulator.rtop)=0
++ v(xdut.xanalog.xregulator.soft)=0
+.nodeset v(xdut.xanalog.xptat.n[0])=0 v(xdut.xanalog.xptat.n[1])=0 v(xdut.xanalog.xptat.n[2])=0
++ v(xdut.xanalog.xptat.n[3])=0 v(xdut.xanalog.xptat.n[4])=0 v(xdut.xanalog.xptat.n[5])=0
++ v(xdut.xanalog.xptat.n[6])=0 v(xdut.xanalog.xptat.n[7])=0 v(xdut.xanalog.xptat.n[8])=0
++ v(xdut.xanalog.xptat.n[9])=0 v(xdut.xanalog.xptat.n[10])=0 v(xdut.xanalog.xptat.n[11])=0
++ v(xdut.xanalog.xptat.n[12])=0 v(xdut.xanalog.xptat.n[13])=0 v(xdut.xanalog.xptat.n[14])=0
++ v(xdut.xanalog.xptat.n[15])=0 v(xdut.xanalog.xptat.n[16])=0 v(xdut.xanalog.xptat.nand_mid)=0
++ v(xdut.xanalog.xptat.run)=0 v(xdut.xanalog.xptat.run_n)=0
+.nodeset v(xdut.xanalog.xcomp.biasn)=0 v(xdut.xanalog.xcomp.biasp)=0
++ v(xdut.xanalog.xcomp.xring.n[0])=0 v(xdut.xanalog.xcomp.xring.n[1])=0
++ v(xdut.xanalog.xcomp.xring.n[2])=0 v(xdut.xanalog.xcomp.xring.n[3])=0
++ v(xdut.xanalog.xcomp.xring.n[4])=0 v(xdut.xanalog.xcomp.xring.n[5])=0
++ v(xdut.xanalog.xcomp.xring.n[6])=0 v(xdut.xanalog.xcomp.xring.n[7])=0
++ v(xdut.xanalog.xcomp.xring.n[8])=0 v(xdut.xanalog.xcomp.xring.n[9])=0
++ v(xdut.xanalog.xcomp.xring.n[10])=0 v(xdut.xanalog.xcomp.xring.nand_mid)=0
++ v(xdut.xanalog.xcomp.xring.nand_n)=0 v(xdut.xanalog.xcomp.xring.nand_p)=0
++ v(xdut.xanalog.xcomp.xring.p[1])=0 v(xdut.xanalog.xcomp.xring.p[2])=0
++ v(xdut.xanalog.xcomp.xring.p[3])=0 v(xdut.xanalog.xcomp.xring.p[4])=0
++ v(xdut.xanalog.xcomp.xring.p[5])=0 v(xdut.xanalog.xcomp.xring.p[6])=0
++ v(xdut.xanalog.xcomp.xring.p[7])=0 v(xdut.xanalog.xcomp.xring.p[8])=0
++ v(xdut.xanalog.xcomp.xring.p[9])=0 v(xdut.xanalog.xcomp.xring.p[10])=0
++ v(xdut.xanalog.xcomp.xring.q[1])=0 v(xdut.xanalog.xcomp.xring.q[2])=0
++ v(xdut.xanalog.xcomp.xring.q[3])=0 v(xdut.xanalog.xcomp.xring.q[4])=0
++ v(xdut.xanalog.xcomp.xring.q[5])=0 v(xdut.xanalog.xcomp.xring.q[6])=0
++ v(xdut.xanalog.xcomp.xring.q[7])=0 v(xdut.xanalog.xcomp.xring.q[8])=0
++ v(xdut.xanalog.xcomp.xring.q[9])=0 v(xdut.xanalog.xcomp.xring.q[10])=0
++ v(xdut.xanalog.xcomp.xring.run)=0 v(xdut.xanalog.xcomp.xring.run_n)=0
+.options rshunt=1e14
+
 * INTEGRATION
 * The free-running settings hold from START to DONE. A ring node holds about 5 fC, so a
 * looser chgtol passes over the compensation edges and the regulator settles to a wrong

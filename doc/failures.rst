@@ -59,6 +59,8 @@ Layouts
 - With comp_ring extracted the compensation period at tt and 27 °C is 4.88 ns against 3.34 ns on the schematic, and the speed ratio falls from 5.84 to 4.01 (``rings``). The ring is light (9 fF of cap_cmim and l = 0.13 µm inverters), so the 4.4 to 5.2 fF of wiring on every node weighs more than in ptat_ring. The speed ratio row is still met, but the trimmed residual and the smallest compensation period have not been run with the extracted ring. This is open.
 
 - The free-running search held VREG at VREF, so the regulator's offset and line error never reached the supply and settle figures. Every free-running run now starts at the loop's own VREG, from an operating point with the rings stopped and a sink of their mean current on VREG (``rubtsense/freerun.py``).
+- The operating point of the conversion bench, with REG_EN low, converged only by dynamic gmin stepping at tt and fast and by ngspice's transient fallback at slow, after gmin and source stepping failed. The fallback left the leakage-held regulator nodes where a short pseudo-transient put them (TAIL at 0.60 or 1.33 V at slow, depending on the nodesets). Nodesets of VREG, the pass gate and the level-shifter outputs did not help, and a complete set alone did not help at slow. The deck now seeds every named node of the reset state and adds a 10 fS shunt to every node, and the operating point converges directly at every corner (``doc/regulator.rst``).
+
 - The first Python search corrected the sink by a secant on the drift. The start moved by the re-read jump between rounds, so the secant read a capacitance of 9 pF instead of about 30 pF, and the steps shrank until eight rounds ran out at 120 °C. A bracket on the drift's sign then pinned the sink at the wrong value for the same reason. The sink is now corrected with a fixed 30 pF and with the rings' extra current for the moved start, and the jump is read back only from runs that drift by less than 1 mV. A point now takes one to five rounds.
 - The free-running ratio over the first PTAT period after the start read 0.05 % high against the second and later periods, because the compensation ring settles from the start state for a few periods. The window is now the second PTAT period.
 - A quiet conversion at the free-running settings throughout (trap, ``chgtol=1e-16``, ``reltol=5e-4``, KLU, trtol 7) took 25 CPU-minutes at tt with the sixteen-stage compensation ring, against 2 minutes planned.

@@ -88,6 +88,21 @@ REG_EN is inverted on VDDD and drives a cross-coupled level shifter on VDDA. Its
 
 When REG_EN falls, ENH is pulled low directly by the level shifter, which turns on the gate pull-up MPU (2 um by 0.45 um). ENBH rises only after that, through the weak PMOS of the latch, and turns on the VREG pull-down MPD (1 um by 2 um). The pass device is therefore off before VREG is discharged, so VREG never rises when the rings stop on the same edge. ENBH also turns off the bias and pulls the mirror gates to VSS. MBL helps to discharge VREG and draws nothing once VREG is below its threshold.
 
+Operating point in the reset state
+----------------------------------
+
+The conversion bench starts with REG_EN low, so its operating point is the reset state: VREG at 0 V, the pass gate at VDDA, DET at VDDA and ENH low. No node of that state is floating or bistable. The level shifter is held by ML2N once ENB is at VDDD, and every other node has at least a leakage path. Many nodes are held by nothing stronger, though:
+
+- the rings and the network, about 80 nodes at VREG = 0 V with every device at zero bias,
+- TAIL, CT and BST, between devices that are all off,
+- MIR, PB and CLAMP, on diode-connected PMOS devices that carry no current.
+
+At slow (-40 °C) their conductance is far below that of the rest of the matrix. With a 1 pS shunt on every node TAIL settles at 0.68 V and with 10 fS at 0.77 V, while the transient fallback left it at 0.60 or 1.33 V depending on the nodesets, so its own conductance is well below 10 fS. From the all-zero start the Newton iteration diverged at every corner. Dynamic gmin stepping recovered it at tt and fast, while at slow gmin and source stepping both failed and ngspice fell back to its transient operating point. Nodesets of VREG, the pass gate and the level-shifter outputs alone did not help, and a complete set of nodesets alone still needed the fallback at slow.
+
+The conversion deck (``benches/conversion.sp``) therefore seeds every named node of the reset state (0 V, VDDD or VDDA, no internal device nodes) and adds ``rshunt=1e14``, 10 fS from every node to ground. The Newton iteration then converges directly in 32, 46 and 29 iterations at tt, slow and fast, with no gmin, source or transient stepping (operating point of a copy of the deck with the corner header and cells of a ``signoff sim`` folder, the drawn rings extracted and the regulator from its schematic). The circuit is unchanged. The shunt draws 12 fA a node at 1.2 V, and it only moves the leakage-held nodes of the reset state (TAIL 0.90, 0.77 and 0.89 V at tt, slow and fast), which the bias charges within nanoseconds of enable.
+
+A 2 us transient of the same copy at tt gave VREG 0.4148, 1.1636 and 1.1029 V at 1.0, 1.5 and 2.0 us, against 0.4153, 1.1640 and 1.1021 V in the quiet conversion of the ``signoff sim`` run without the change. At slow VREG waits near 0.2 V after the kick and reaches 0.56 V at 2 us, as before. The whole conversion bench has not been run with the change.
+
 Start-up aid
 ------------
 
@@ -235,6 +250,8 @@ Transient rejection
      - 94
      - 36.0
      - 9.1 min
+
+The table is from the sixteen-stage compensation ring and the earlier replica widths. With the present replica the AC figure at fast is 36.8 dB (``regulator_ac``, schematic, ``signoff sim`` at fast), and the transient bench has not been run again with the ten-stage rings.
 
 The transient and AC figures agree within 1.1 dB at tt and slow. At fast the transient shows 4.5 dB more rejection than the AC bench, which is outside the 2 dB we expect. We have not found the cause. The deck runs at the default reltol (1e-3, about 1.2 mV on VREG against a ripple of 94 uV), and the ring replica matches the rings' dI/dVREG at DC but not necessarily at 1 MHz, where the faster comp_ring at this corner may respond differently.
 
