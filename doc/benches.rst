@@ -55,18 +55,22 @@ The step is aimed at the middle of the counting window from the free-running PTA
 Run times
 ---------
 
-The CI run named in the README took 31 minutes on eight cores and 196.1 CPU-minutes, against the 30 minutes aimed at and the 200 CPU-minutes that a 2-core machine allows. The benches run side by side, so their wall times overlap:
+The CI run named in the README took 33 minutes on eight cores and 197.0 CPU-minutes, against the 30 minutes aimed at and the 200 CPU-minutes that a 2-core machine allows. The four configurations run side by side, and so do the benches inside each:
 
 .. list-table::
    :header-rows: 1
 
-   * - Configuration
-     - Wall time of its spec group
-   * - ``signoff/rubtsense.toml``, every bench at three corners and 20 mismatch samples of trim
-     - 27 minutes
+   * - Run
+     - Wall time
+   * - ``signoff/rubtsense.toml`` spec group, every bench at three corners and 20 mismatch samples of trim
+     - 29 minutes
+   * - its planted regulator fault, the supply row at three corners
+     - 4 minutes, after the spec group
    * - each drawn cell's configuration (rings at three corners, DRC, LVS, extraction)
-     - about 1.5 minutes
+     - about 3.5 minutes, alongside
 
-A conversion bench run is the long pole. In single ``signoff sim`` runs it took 28 CPU-minutes at slow and 43 at fast for both conversions and the free-running points, and the logic's own run took about 10 CPU-minutes at tt (``doc/logic.rst``). A free-running point takes two to five runs of about 60 ns each.
+The conversion bench at fast is the long pole: it started about 4.5 minutes into the spec group, when a slot came free, and took 24 minutes with the other benches on the same cores (13 minutes alone, ``signoff sim``). Each whole-circuit run ends 30 ns after DONE, which saves about 7 % of the 8.2 us that the deck allows. A trim run of 7 temperatures takes 14 to 19 rounds of the search and about 4 minutes with the other runs alongside, so the 20 mismatch samples cost about 77 CPU-minutes.
+
+A window over the first PTAT period, with the bias lines released after 5 ns, was tried to shorten every free-running run. At slow and -40 °C it read the ratio 0.03 % below the second period's at the same VREG, and the search took five rounds instead of two, so the second period was kept (scratch runs, extracted oscillators).
 
 The regulator's transient rejection run (``benches/regulator_psrr_tran.sp``) is outside CI and is recorded in the regulator notes.

@@ -316,7 +316,7 @@ The planted fault is therefore M2, the VREF side of the pair, left at the minimu
      - 2.3 min
      - 3.4 min
 
-The figures come from ``signoff sim`` runs of ``regulator_ac`` and ``supply`` in a copy of the project with the patch applied and the netlists rebuilt. The signoff fault check itself was not run. It reruns the supply row at all three corners, which costs about 9 CPU-minutes of each CI run. The CI runs named in the README took 190.3 and 196.1 CPU-minutes, so with the fault CI sits at or just over the 200 CPU-minutes allowed.
+The figures come from ``signoff sim`` runs of ``regulator_ac`` and ``supply`` in a copy of the project with the patch applied and the netlists rebuilt. The signoff fault check reruns the supply row at all three corners. In the CI run named in the README it read 4.19 to 5.53 °C and took 227 s after the spec group, and the whole of CI took 197.0 CPU-minutes.
 
 We also tried other slips in a copy of the ``regulator_ac`` deck, with one more closed-loop regulator loaded by the network and a fixed sink of the rings' current, as the search's operating point is. The line error is VREG at VDDA 3.6 V less VREG at 3.0 V. The supply bench was not run on them.
 
