@@ -34,7 +34,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
    * - The AC bench loaded the regulator with the rings' DC balance point, 0.5 to 0.9 mS, so rejection read 14 dB too good
      - serious
      - Transistor replica loads matched to the running rings' current and dI/dVREG, and one for the network alone
-     - ``regulator_ac`` bench, and the transient 1 MHz rejection run ``benches/regulator_psrr_tran.sp`` (outside CI, recorded in ``doc/regulator.rst``). The replica widths were set again for the ten-stage compensation ring (``doc/regulator.rst``). The transient run was not repeated with it.
+     - ``regulator_ac`` bench, and the transient 1 MHz rejection run ``benches/regulator_psrr_tran.sp`` (outside CI, recorded in ``doc/regulator.rst``). The replica widths were set again for the ten-stage compensation ring (``doc/regulator.rst``). The transient run, repeated with it at tt and fast, agrees with the AC figure within 1.2 dB, and within 0.05 dB at fast with reltol 1e-4.
    * - A 32-cycle settle count was too short for the pass gate to slew at the slow corner
      - moderate
      - 64 cycles (6.4 us), and a pre-bias of the pass gate

@@ -251,18 +251,43 @@ Transient rejection
      - 36.0
      - 9.1 min
 
-The table is from the sixteen-stage compensation ring and the earlier replica widths. With the present replica the AC figure at fast is 36.8 dB (``regulator_ac``, schematic, ``signoff sim`` at fast), and the transient bench has not been run again with the ten-stage rings.
+The table is from the sixteen-stage compensation ring and the earlier replica widths. At fast the transient then showed 4.5 dB more rejection than the AC bench, outside the 2 dB we expect.
 
-The transient and AC figures agree within 1.1 dB at tt and slow. At fast the transient shows 4.5 dB more rejection than the AC bench, which is outside the 2 dB we expect. We have not found the cause. The deck runs at the default reltol (1e-3, about 1.2 mV on VREG against a ripple of 94 uV), and the ring replica matches the rings' dI/dVREG at DC but not necessarily at 1 MHz, where the faster comp_ring at this corner may respond differently.
+We ran the deck again with the ten-stage rings, in a scratch copy with the corner header and cells of the conversion bench's folder from the CI run named in the README (oscillators extracted, regulator from its schematic), against the AC figures of the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, reltol
+     - psrr_tran_1mhz_db
+     - vreg_ripple_uv
+     - psrr_1mhz_db (regulator_ac)
+     - Run time
+   * - tt, 1e-3
+     - 37.2
+     - 139
+     - 37.3
+     - 6.7 min
+   * - fast, 1e-3
+     - 35.6
+     - 166
+     - 36.8
+     - 8.0 min
+   * - fast, 1e-4
+     - 36.8
+     - 144
+     - 36.8
+     - 22.2 min
+
+The transient and AC figures now agree within 0.1 dB at tt, and within 1.2 dB at fast at the default reltol and 0.05 dB at reltol 1e-4. The gap of the earlier table does not appear with the present rings and replica, so we take it as an error of the default reltol (about 1.2 mV on VREG against a ripple of about 150 uV) with the old ring. The run at slow was not repeated.
 
 Open points
 -----------
 
 - The ``startup`` run time is 5 to 9 min per corner, against 2 min.
-- The transient rejection at fast (40.5 dB) differs from the AC figure (36.0 dB) by 4.5 dB. A run at reltol 1e-4 and an AC bench with the real rings' admittance at 1 MHz would tell which bench is off.
 - The settling time at the slow corner is 4.4 us, against the design target of 4 us. The settle count of 6.4 us is met with an error of 0.093 mV. A later release of the boost, or a boost that also lifts the normal loop bandwidth, would shorten the tail.
 - The regulator's own current is 18.6 uA at tt and 24.1 uA at fast, over the block budget of 15 uA, because of MBL.
-- The ``startup`` bench and the transient rejection have not been run with the ten-stage compensation ring.
+- The ``startup`` bench has not been run with the ten-stage compensation ring. The conversion bench covers start-up with the settle error and the peak VREG.
 - The kick of CD scales with VDDA rather than with the threshold of the pass device, which is what makes VREG wait near 0.2 V at the slow corner.
 - The operating point of ``regulator_ac`` needs nodesets on VREG and on the pass gates, and larger gmin and source stepping counts, to converge at tt.
 
