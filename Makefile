@@ -70,10 +70,13 @@ layout:
 	  test -f build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	done
 
-plots: layout
+# KLayout renders each cell, and matplotlib adds its name, a scale and its main groups.
+plots: layout venv
+	@mkdir -p build/plots
 	@for cell in $(DRAWN); do \
 	  klayout -zz -r doc/plot_layout.py -rd gds=build/layout/$$cell.gds \
-	    -rd png=doc/layout_$$cell.png || exit 1; \
+	    -rd png=build/plots/$$cell.png || exit 1; \
+	  $(VENV)/bin/python doc/plot_labels.py --image build/plots/$$cell.png --out doc/layout_$$cell.png || exit 1; \
 	done
 
 # DATASHEET

@@ -1,14 +1,16 @@
+import json
 import os
 
 import klayout.db as db
 import klayout.lay as lay
 
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+LONG_SIDE_PX = 1800
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", "false")
 view.load_layout(gds, True)
 view.load_layer_props(PROPERTIES)
 view.max_hier()
@@ -22,10 +24,13 @@ while not iterator.at_end():
     view.set_layer_properties(iterator, node)
     iterator.next()
 
-view.zoom_fit()
+# The picture is the cell's box exactly, so that labels can be placed in microns.
 layout = view.cellview(0).layout()
-box = layout.top_cell().bbox()
-# Tall cells are drawn narrower, so that every picture stays small.
-width = min(1600, int(820 * box.width() / box.height()))
-height = max(200, int(width * box.height() / box.width()))
+box = layout.top_cell().dbbox()
+scale = LONG_SIDE_PX / max(box.width(), box.height())
+width = int(round(box.width() * scale))
+height = int(round(box.height() * scale))
+view.zoom_box(box)
 view.save_image(png, width, height)
+with open(os.path.splitext(png)[0] + ".json", "w") as handle:
+    json.dump({"cell": layout.top_cell().name, "box_um": [box.left, box.bottom, box.right, box.top]}, handle)

@@ -273,3 +273,38 @@ def test_row_outside_the_configuration_fails(tmp_path, capsys):
     values.write_text(values.read_text() + "stray_row,tt,1.0,,schematic\n")
     assert plots.main(arguments(run, tmp_path / "out", tmp_path / "no_layout")) == 1
     assert "stray_row" in capsys.readouterr().err
+
+
+# LAYOUT PICTURES
+labels_spec = importlib.util.spec_from_file_location("plot_labels", ROOT / "doc" / "plot_labels.py")
+plot_labels = importlib.util.module_from_spec(labels_spec)
+labels_spec.loader.exec_module(plot_labels)
+
+
+def rendering(folder, cell, box):
+    image = folder / f"{cell}.png"
+    plot_labels.plt.imsave(image, np.ones((40, 80, 3)))
+    (folder / f"{cell}.json").write_text(f'{{"cell": "{cell}", "box_um": {list(box)}}}')
+    return image
+
+
+def test_layout_picture_is_written(tmp_path, monkeypatch):
+    image = rendering(tmp_path, "comp_ring", (1.3, 0.2, 55.3, 41.2))
+    out = tmp_path / "out.png"
+    monkeypatch.setattr("sys.argv", ["plot_labels", "--image", str(image), "--out", str(out)])
+    plot_labels.main()
+    width, height = png_size(out)
+    assert 600 < width < 1200 and height > 400
+
+
+def test_layout_picture_of_an_unknown_cell_fails(tmp_path, monkeypatch):
+    image = rendering(tmp_path, "nocell", (0, 0, 10, 10))
+    monkeypatch.setattr("sys.argv", ["plot_labels", "--image", str(image), "--out", str(tmp_path / "out.png")])
+    with pytest.raises(SystemExit, match="no groups for nocell"):
+        plot_labels.main()
+
+
+def test_scale_bar_is_about_an_eighth_of_the_width():
+    assert plot_labels.scale_length(77.6) == 10
+    assert plot_labels.scale_length(14.6) == 2
+    assert plot_labels.scale_length(300) == 50
