@@ -11,7 +11,7 @@ Regulator
 - A 3 pF kick capacitor fixed the slow corner but overdrove the gate by 0.3 V at fast (1.33 V peak). CD stays at 2 pF. The kick still scales with VDDA rather than with the pass threshold, which is open.
 - With the compensation network as the only load, the loop margin was 42.7° at tt and 35.9° at fast against ring stand-ins, and 29°, 34° and 24° (tt, slow, fast) once the real comp_bias cell was the load (``regulator_ac``, phase_margin_light_deg). The network gives 24 uS, not the 100 uS first assumed, so the output pole fell below the unity-gain frequency. A half-width tail, a doubled gate capacitor and a load capacitor moved to the gate each fell short. MBL, a diode-connected sg13_hv NMOS on VREG, adds conductance at 12 to 15 uA and gives 55.7°, 61.6° and 46.6°. It raises the regulator's own current to 18.6 uA at tt and 24.1 uA at fast, over the 15 uA planned, and start-up at the slow corner to 4.4 us, over the 4 us planned. Both are open, and the settle count of 6.4 us is still met.
 - The AC operating point at tt fell back to a transient operating point, which with the loop-breaking inductor gave VREG at 2.9 V and a loop gain of -6 dB. Whether it converged depended on the order of devices in the netlist. Nodesets on the pass gates and more gmin and source steps fixed it.
-- The transient rejection at 1 MHz with the real rings agrees with the AC figure within 1.1 dB at tt and 0.2 dB at slow, but reads 4.5 dB better at fast. The cause is not found and is open.
+- The transient rejection at 1 MHz with the real rings agrees with the AC figure within 1.1 dB at tt and 0.2 dB at slow, but reads 4.5 dB better at fast. Run again with the ten-stage ring and its replica widths, the two agree within 1.2 dB at fast at the default reltol and within 0.05 dB at reltol 1e-4, so the gap is taken as an error of the default reltol (``doc/regulator.rst``).
 
 Oscillators and network
 -----------------------
@@ -40,7 +40,7 @@ Benches
 - The first start-up run with the real rings was stopped after 16 minutes, at about 5 ms a time point with the step held near 0.1 ns by the compensation ring. A shorter deck with the default reltol and a 1 ns print step takes 5 to 9 minutes, still over the 2 minutes planned.
 - The first whole-circuit conversion deck used ``.tran 50p``. ngspice bounds the internal step by the print step, so 7.8 us took 156 000 points and about half an hour even before the rings started. The decks now give a 1 ns print step and let the truncation error set the step on ring edges.
 - A transistor replica of every flip-flop that the ring clocks reach (about 25 cells) multiplied the run time of a whole-circuit deck by five. The replica now covers the COMP_CLK cells only, which carry most of the logic's current while counting. It still doubles the run time, so the ``step`` bench, whose figure depends on VREG only, leaves it out.
-- With the first compensation ring the whole-circuit conversion at the fast corner stopped with 'timestep too small' 40 to 80 ns after the gate opened (7.016 us), with gear, with trapezoidal steps and with 50 ps bridge edges alike. With the resized ring the fast conversion finishes in CI, but the slow one now fails its first time point. The same conversions without the transistor replica of the logic's clocked load finish at every corner inside the step bench, so the replica (flip-flops that sample the gate asynchronously and start from an undefined state) is the first suspect. No fix is made yet: the function and vreg_peak rows are not measured at slow and stand in ``signoff/pending``.
+- With the first compensation ring the whole-circuit conversion at the fast corner stopped with 'timestep too small' 40 to 80 ns after the gate opened (7.016 us), with gear, with trapezoidal steps and with 50 ps bridge edges alike. With the resized ring the fast conversion finishes in CI, but the slow one now fails its first time point. The same conversions without the transistor replica of the logic's clocked load finish at every corner inside the step bench, so the replica (flip-flops that sample the gate asynchronously and start from an undefined state) was the first suspect. The replica was taken out of the whole circuit, the logic's current now comes from its own transistor run, and the conversion finishes at every corner.
 - The first step bench divided the change of the conversion ratio, which spans 16 PTAT periods, by the slope of the speed ratio, which spans one, so its shift read 16 times too large. ``conversion.shift_c`` now brings both to one period, and a test with a known answer catches a missing or doubled factor.
 - The Python benches first stopped any ngspice run after 10 minutes of wall time, and a quiet conversion on a loaded machine was cut off. A limit in seconds made the result depend on the load, so the benches set none of their own and rely on the bench's ``minutes`` in the signoff configuration.
 - With d_cosim in the deck ngspice cuts trtol to 1, and one n = 16 conversion took 181 000 time points and 17 minutes. ``set xtrtol=7`` restores the analog default and gives 71 000 points. The ratio then reads 3.4 % lower than with trtol = 1 and about 4.5 % lower than in the free-running benches, because the step control is looser on the compensation ring. The conversion figures compare the code with the ratio of the same run, so they are not affected, but a comparison across benches must allow for it.
@@ -56,9 +56,9 @@ Layouts
 - The first ptat_ring script gave 635 errors in Magic's own DRC before the kit deck saw it. Vias sat at the very ends of Metal2 tracks and strips with no end overlap, Via1 was wider than the 0.2 µm gate strips, Via3 and Via4 were stacked with no Metal4 of their own, and the tap strips stopped 0.08 µm short of each other at the ring corners. Vias are now 0.2 µm squares inside 0.26 µm strips and tracks that run 0.05 µm past them, the stacks get 0.5 µm pads, and the tap strips run through the corners. The kit's KLayout deck has found nothing since.
 - LVS first found run and n[16] merged (20 PMOS in the layout against 21, as two NAND PMOS fell in parallel). The script put the Via1 of n[16] on the NAND gate strip of run as well as on the one of n[16], through a wrong index. That via is gone.
 - With the Metal2 tracks of the two halves of the folded ring 0.34 µm apart, each ring node coupled about 3 fF to the others and carried 5.2 fF of wiring in all (``signoff extract``). The tracks are now 1.8 µm apart with the turn track between them, and the wiring is 4.5 fF per node, of which 2.3 fF is coupling.
-- The extracted PTAT period at tt and 27 °C is 22.24 ns against 19.53 ns on the schematic (``rings``). It stays within 10 to 40 ns at every corner, but the speed ratio at tt rises from 6.41 to 7.30, and the trimmed residual has not been checked with it.
+- The extracted PTAT period at tt and 27 °C is 22.24 ns against 19.53 ns on the schematic (``rings``). It stays within 10 to 40 ns at every corner, and the speed ratio at tt rose from 6.41 to 7.30. The trim bench has run on the extracted ring in CI since.
 - LVS of the first comp_ring found n[0] and n[10] merged, with two cap_cmim in parallel. The drain strip of MNN1 went straight up from its contact, 0.255 µm from the n[10] gate strip, and at l = 0.13 µm the two 0.26 µm strips overlapped (ptat_ring's NAND has l = 0.8 µm). Magic's DRC saw one wire and reported nothing. The drain now steps out 0.59 µm from the gate strip, as in the inverters.
-- With comp_ring extracted the compensation period at tt and 27 °C is 4.88 ns against 3.34 ns on the schematic, and the speed ratio falls from 5.84 to 4.01 (``rings``). The ring is light (9 fF of cap_cmim and l = 0.13 µm inverters), so the 4.4 to 5.2 fF of wiring on every node weighs more than in ptat_ring. The speed ratio row is still met, but the trimmed residual and the smallest compensation period have not been run with the extracted ring. This is open.
+- With comp_ring extracted the compensation period at tt and 27 °C is 4.88 ns against 3.34 ns on the schematic, and the speed ratio falls from 5.84 to 4.01 (``rings``). The ring is light (9 fF of cap_cmim and l = 0.13 µm inverters), so the 4.4 to 5.2 fF of wiring on every node weighs more than in ptat_ring. The speed ratio row was still met. The node's cap_cmim was then cut to 4.5 fF (below), and the trim bench has run on the extracted ring in CI since.
 
 - The free-running search held VREG at VREF, so the regulator's offset and line error never reached the supply and settle figures. Every free-running run now starts at the loop's own VREG, from an operating point with the rings stopped and a sink of their mean current on VREG (``rubtsense/freerun.py``).
 - The operating point of the conversion bench, with REG_EN low, converged only by dynamic gmin stepping at tt and fast and by ngspice's transient fallback at slow, after gmin and source stepping failed. The fallback left the leakage-held regulator nodes where a short pseudo-transient put them (TAIL at 0.60 or 1.33 V at slow, depending on the nodesets). Nodesets of VREG, the pass gate and the level-shifter outputs did not help, and a complete set alone did not help at slow. The deck now seeds every named node of the reset state and adds a 10 fS shunt to every node, and the operating point converges directly at every corner (``doc/regulator.rst``).

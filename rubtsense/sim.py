@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -71,6 +72,18 @@ def report(figures):
     """Print each figure as a `name = value` line, as signoff reads them."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report_cpu():
+    """The bench's CPU time with its simulators, for the run-time notes; no row judges it."""
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def parse(text):

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -168,3 +170,10 @@ def test_shift_in_degrees():
     assert trim.shift_c(5.0 * 1.0033, 5.0, slope) == pytest.approx(-0.99, rel=0.01)
     with pytest.raises(ValueError):
         trim.shift_c(5.0, 5.1, 0.0)
+
+
+# CPU TIME OF A BENCH
+def test_cpu_time_counts_a_waited_child():
+    before = sim.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(20_000_000))"], check=True)
+    assert sim.cpu_seconds() - before > 0.2

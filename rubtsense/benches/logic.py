@@ -1,6 +1,6 @@
 import sys
 
-from rubtsense import icarus
+from rubtsense import icarus, sim
 
 SOURCES = ["rtl/rubtsense_ctrl.sv", "model/rubtsense_core.sv", "benches/logic/tb_logic.sv"]
 
@@ -25,4 +25,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    sim.report_cpu()
+    sys.exit(status)

@@ -182,4 +182,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    sim.report_cpu()
+    sys.exit(status)

@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from rubtsense import icarus
+from rubtsense import icarus, sim
 
 TESTBENCH = "benches/logic/tb_reset.sv"
 RTL = "rtl/rubtsense_ctrl.sv"
@@ -49,4 +49,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    sim.report_cpu()
+    sys.exit(status)
