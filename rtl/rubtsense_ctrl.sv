@@ -15,10 +15,20 @@ module rubtsense_ctrl (
   output logic [15:0] CODE
 );
 
-  localparam int SETTLE_CYCLES = 64;
+  localparam int SETTLE_CYCLES = 32;
   localparam int TIMEOUT_SHORT = SETTLE_CYCLES + 64;    // n = 16
   localparam int TIMEOUT_LONG = SETTLE_CYCLES + 1024;   // n = 1024
-  localparam int COUNTER_CLEAR_CYCLES = 32;
+  localparam int COUNTER_CLEAR_CYCLES = SETTLE_CYCLES / 2;
+
+  // Plausible codes are n R_min to n R_max, with R in quarters. The rings measured R = 4.90
+  // to 9.70 over the corners and -40 to 120 °C, so R_min = 3.5 and R_max = 12.5 leave
+  // about a quarter below and a third above for mismatch and the untested corners.
+  localparam int RATIO_MIN_QUARTERS = 14;
+  localparam int RATIO_MAX_QUARTERS = 50;
+  localparam int CODE_MIN_SHORT = 16 * RATIO_MIN_QUARTERS / 4;
+  localparam int CODE_MAX_SHORT = 16 * RATIO_MAX_QUARTERS / 4;
+  localparam int CODE_MIN_LONG = 1024 * RATIO_MIN_QUARTERS / 4;
+  localparam int CODE_MAX_LONG = 1024 * RATIO_MAX_QUARTERS / 4;
 
   // CLK DOMAIN
   logic [1:0]  start_sync;
@@ -34,6 +44,7 @@ module rubtsense_ctrl (
   logic        accept;
   logic        timeout;
   logic        finish;
+  logic        implausible;      // CODE outside n R_min to n R_max
 
   // PTAT_CLK DOMAIN
   logic [1:0]  settled_sync;
@@ -59,10 +70,14 @@ module rubtsense_ctrl (
   logic        code_valid;
 
   // START DETECTION
+  // The START synchroniser and the edge detector reset high, so a START held high through
+  // RST_N is not taken as an edge. RST_N is released without a synchroniser: at its release
+  // every flop that it clears holds its reset value on D, or is a synchroniser's first stage,
+  // or is counter_clear_n, whose early or late release reaches only clear, unclocked flops.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      start_sync <= '0;
-      start_last <= 1'b0;
+      start_sync <= '1;
+      start_last <= 1'b1;
       nsel_sync <= '0;
     end else begin
       start_sync <= {start_sync[0], START};
@@ -74,6 +89,8 @@ module rubtsense_ctrl (
   assign accept = start_sync[1] && !start_last && !busy;
   assign timeout = busy && cycles == 11'((long_count ? TIMEOUT_LONG : TIMEOUT_SHORT) - 1);
   assign finish = busy && (eoc_sync[1] || timeout);
+  assign implausible = long_count ? (CODE < 16'(CODE_MIN_LONG) || CODE > 16'(CODE_MAX_LONG))
+                                  : (CODE < 16'(CODE_MIN_SHORT) || CODE > 16'(CODE_MAX_SHORT));
 
   // SEQUENCE
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -95,9 +112,10 @@ module rubtsense_ctrl (
       busy <= 1'b0;
       settled <= 1'b0;
       DONE <= 1'b1;
-      // A running compensation ring never leaves a zero code, so zero means COMP_CLK stalled.
-      // CODE is unmasked by eoc_sync here, so the zero check sees the count.
-      ERR <= !eoc_sync[1] || overflow || CODE == '0;
+      // gate_sync[1] is still high here when COMP_CLK stopped before the closing gate edge
+      // reached it. A ring that stops and restarts inside the gate leaves it clear, and only
+      // the range check on CODE can see that. CODE is unmasked by eoc_sync here.
+      ERR <= !eoc_sync[1] || overflow || gate_sync[1] || implausible;
     end else if (busy) begin
       cycles <= cycles + 1'b1;
       if (cycles == 11'(SETTLE_CYCLES - 1))
@@ -117,9 +135,8 @@ module rubtsense_ctrl (
       domain_clear_n <= busy;
   end
 
-  // The output counter is cleared for the first half of the settle count.
-  // The compensation ring runs by then, so the clock gate latch holds a
-  // defined value before the counter is released.
+  // The output counter is cleared for the first half of the settle count, so it is
+  // released at least half the count before the gate can open.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N)
       counter_clear_n <= 1'b0;

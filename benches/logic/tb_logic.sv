@@ -2,12 +2,15 @@
 
 module tb_logic;
 
-  localparam realtime CLK_PERIOD = 100.0;
-  localparam int SETTLE_CYCLES = 64;
+  localparam int SETTLE_CYCLES = 32;
   localparam int TIMEOUT_SHORT = SETTLE_CYCLES + 64;
   localparam int TIMEOUT_LONG = SETTLE_CYCLES + 1024;
+  localparam real RATIO_MIN = 3.5;
+  localparam real RATIO_MAX = 12.5;
 
   // BENCH CLOCK AND CONTROLS
+  // CLK runs at 10 MHz unless a case sets another period between conversions.
+  realtime clk_period = 100.0;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic start = 1'b0;
@@ -16,7 +19,7 @@ module tb_logic;
   logic [15:0] code;
   real vreg;
 
-  always #(CLK_PERIOD / 2) clk = !clk;
+  always #(clk_period / 2) clk = !clk;
 
   rubtsense_core core (
     .REG_EN (reg_en), .PTAT_RUN (ptat_run), .COMP_RUN (comp_run),
@@ -62,10 +65,11 @@ module tb_logic;
   endtask
 
   // CONVERSION OBSERVERS
-  realtime enable_rise, enable_fall, gate_rise, gate_fall, done_rise;
+  realtime enable_rise, enable_fall, gate_rise, gate_fall, done_rise, settled_rise, clear_release;
+  logic    clear_at_open;
   int      enable_rises, run_mismatches, accepts, gate_pulses, done_rises;
   int      ptat_edges, counted_edges, code_moves, control_edges, sync_clock_edges;
-  real     vreg_open, ptat_open_ns, comp_open_ns;
+  real     vreg_open, ptat_open_ns, comp_open_ns, ratio_sum;
   logic [15:0] code_at_close;
   realtime enable_edges[$];
   realtime gate_edges[$];
@@ -75,6 +79,8 @@ module tb_logic;
     enable_rises++;
   end
   always @(negedge reg_en) enable_fall = $realtime;
+  always @(posedge ctrl.settled) settled_rise = $realtime;
+  always @(posedge ctrl.counter_clear_n) clear_release = $realtime;
   always @(reg_en or ptat_run or comp_run)
     #0.001 if (!(ptat_run === reg_en && comp_run === reg_en)) run_mismatches++;
   always @(posedge clk) if (ctrl.accept) accepts++;
@@ -83,10 +89,11 @@ module tb_logic;
     done_rises++;
   end
 
-  // Both ring periods are taken from the laws at the VREG of the opening edge.
+  // Both ring periods are also taken from the laws at the VREG of the opening edge.
   always @(posedge ctrl.gate) begin
     gate_rise = $realtime;
     gate_pulses++;
+    clear_at_open = ctrl.counter_clear_n;
     vreg_open = core.vreg_at($realtime);
     ptat_open_ns = core.ptat_period(vreg_open) * 1e9;
     comp_open_ns = core.comp_period(vreg_open) * 1e9;
@@ -96,7 +103,12 @@ module tb_logic;
     code_at_close = code;
   end
 
-  always @(posedge ptat_clk) if (ctrl.gate) ptat_edges++;
+  // VREG still settles in a long gate, so the expected code sums the ratio of every period.
+  always @(posedge ptat_clk)
+    if (ctrl.gate) begin
+      ptat_edges++;
+      ratio_sum += core.ptat_period(core.vreg_at($realtime)) / core.comp_period(core.vreg_at($realtime));
+    end
 
   // gate_sync only moves on falling COMP_CLK edges, so each rising edge it covers is counted
   always @(posedge comp_clk) if (ctrl.gate_sync[1]) counted_edges++;
@@ -114,6 +126,7 @@ module tb_logic;
     gate_pulses = 0;
     done_rises = 0;
     ptat_edges = 0;
+    ratio_sum = 0.0;
     counted_edges = 0;
     code_moves = 0;
     control_edges = 0;
@@ -167,7 +180,7 @@ module tb_logic;
     bit          apart;
 
     timeout_cycles = n == 1024 ? TIMEOUT_LONG : TIMEOUT_SHORT;
-    while (done !== 1'b1 && $realtime - enable_rise < (timeout_cycles + 8) * CLK_PERIOD)
+    while (done !== 1'b1 && $realtime - enable_rise < (timeout_cycles + 8) * clk_period)
       @(posedge clk);
     #1;
     check(done === 1'b1, $sformatf("DONE within %0d CLK cycles", timeout_cycles));
@@ -178,7 +191,7 @@ module tb_logic;
     end
     code_at_done = code;
     err_at_done = err;
-    cycles = $rtoi((done_rise - enable_rise) / CLK_PERIOD + 0.5);
+    cycles = $rtoi((done_rise - enable_rise) / clk_period + 0.5);
 
     // ALL CONVERSIONS
     check(outputs_known(), "outputs known at DONE");
@@ -193,10 +206,15 @@ module tb_logic;
     // CONVERSIONS WITH A GATE
     if (expect_gate) begin
       ptat_ns = ptat_open_ns;
-      expected = n * ptat_open_ns / comp_open_ns;
+      expected = ratio_sum;
       check(gate_pulses == 1, $sformatf("%0d gate pulses", gate_pulses));
-      check(gate_rise - enable_rise >= SETTLE_CYCLES * CLK_PERIOD + 3.0 * ptat_ns - 0.01
-            && gate_rise - enable_rise <= SETTLE_CYCLES * CLK_PERIOD + 4.0 * ptat_ns + 0.01,
+      check($rtoi((settled_rise - enable_rise) / clk_period + 0.5) == SETTLE_CYCLES,
+            $sformatf("SETTLED %0.1f ns after the enables", settled_rise - enable_rise));
+      check(clear_at_open === 1'b1 && clear_release > enable_rise
+            && clear_release - enable_rise <= (SETTLE_CYCLES / 2 + 1) * clk_period + 1.0,
+            $sformatf("output counter released %0.1f ns after the enables, before the gate", clear_release - enable_rise));
+      check(gate_rise - enable_rise >= SETTLE_CYCLES * clk_period + 3.0 * ptat_ns - 0.01
+            && gate_rise - enable_rise <= SETTLE_CYCLES * clk_period + 4.0 * ptat_ns + 0.01,
             $sformatf("gate opened %0.1f ns after the enables", gate_rise - enable_rise));
       check($abs(vreg_open - core.vreg_loop()) < 1e-3,
             $sformatf("VREG %0.5f V at the opening edge", vreg_open));
@@ -206,7 +224,7 @@ module tb_logic;
       check(code_moves == 0 && code_at_close === 16'd0, "CODE held at zero while counting");
       check(enable_fall - gate_fall >= 1.5 * ptat_ns && enable_fall - gate_fall <= 2.5 * ptat_ns,
             $sformatf("EOC %0.1f ns after the gate closed", enable_fall - gate_fall));
-      check(done_rise - enable_fall <= 3 * CLK_PERIOD, $sformatf("DONE %0.1f ns after EOC", done_rise - enable_fall));
+      check(done_rise - enable_fall <= 3 * clk_period, $sformatf("DONE %0.1f ns after EOC", done_rise - enable_fall));
       check(enable_edges.size() == 4, $sformatf("%0d SYNC_ENABLE edges", enable_edges.size()));
       apart = 1'b1;
       foreach (enable_edges[i])
@@ -229,6 +247,25 @@ module tb_logic;
     case_name = name;
     begin_conversion(n);
     finish_conversion(n, 1'b0, 1'b1);
+  endtask
+
+  task automatic convert_with_err(input string name, input int n);
+    case_name = name;
+    begin_conversion(n);
+    finish_conversion(n, 1'b1, 1'b1);
+  endtask
+
+  // COMP_CLK held low from a number of PTAT periods into the gate until DONE
+  task automatic stop_comp(input string name, input int n, input int periods);
+    case_name = name;
+    begin_conversion(n);
+    wait_gate();
+    wait_ptat(periods);
+    force core.COMP_CLK = 1'b0;
+    finish_conversion(n, 1'b1, 1'b0);
+    release core.COMP_CLK;
+    check(gate_pulses == 1 && $abs(real'(code) - periods * ptat_open_ns / comp_open_ns) <= 2.0,
+          $sformatf("code %0d against %0.1f before the stop", code, periods * ptat_open_ns / comp_open_ns));
   endtask
 
   // SEQUENCE
@@ -339,20 +376,85 @@ module tb_logic;
     check(outputs_at_reset() && ptat_clk === 1'b0 && comp_clk === 1'b0, "rings still and no conversion without START");
     convert("after reset in the gate", 1024);
 
+    // START HELD THROUGH RESET
+    // START rises while RST_N is low and stays high after the release, so it is no edge.
+    case_name = "START held through RST_N";
+    arm();
+    @(negedge clk) rst_n = 1'b0;
+    @(negedge clk) start = 1'b1;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (30) @(negedge clk);
+    check(accepts == 0 && outputs_at_reset(), "START held high through RST_N starts nothing");
+    start = 1'b0;
+    convert("after START held through RST_N", 16);
+
+    // RST_N is released on a falling CLK edge and START rises on the next, so START is low
+    // over exactly one rising edge after the release.
+    case_name = "START one cycle after RST_N";
+    @(negedge clk) rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    begin_conversion(16);
+    finish_conversion(16, 1'b0, 1'b1);
+
+    // CLK RANGE
+    // At 2 MHz the counter clear lasts 8 us, and the gate opens about 40 ns after SETTLED at
+    // T_ptat = 11 ns, so a clear that outlasted the settle count would cut the code.
+    clk_period = 500.0;
+    set_rings(11.0, 2.0);
+    convert("2 MHz n16 T_ptat 11 ns", 16);
+    set_rings(40.0, 6.6);
+    convert("2 MHz n1024 T_ptat 40 ns", 1024);
+    clk_period = 100.0;
+    convert("10 MHz n1024 T_ptat 40 ns", 1024);
+    check(done_rise - enable_rise < TIMEOUT_LONG * clk_period - 4 * ptat_open_ns,
+          $sformatf("DONE %0.2f us after the enables, timeout %0.2f us",
+                    (done_rise - enable_rise) * 1e-3, TIMEOUT_LONG * clk_period * 1e-3));
+    convert("10 MHz n16 T_ptat 40 ns", 16);
+
+    // CODES AT THE EDGES OF THE PLAUSIBLE RANGE
+    // Codes inside n R_min to n R_max pass, and codes outside set ERR with a normal gate.
+    set_rings(36.0, 10.0);
+    convert("ratio 3.6 n16", 16);
+    convert("ratio 3.6 n1024", 1024);
+    set_rings(31.0, 2.5);
+    convert("ratio 12.4 n16", 16);
+    convert("ratio 12.4 n1024", 1024);
+    set_rings(32.0, 10.0);
+    convert_with_err("ratio 3.2 n16", 16);
+    convert_with_err("ratio 3.2 n1024", 1024);
+    set_rings(28.0, 2.0);
+    convert_with_err("ratio 14 n16", 16);
+    convert_with_err("ratio 14 n1024", 1024);
+
+    // OVERFLOW
+    // 1024 R = 72536 wraps to 7000, inside the plausible range, so only the sticky overflow
+    // can set ERR.
+    case_name = "overflow n1024";
+    set_rings(25.0, 25.0 * 1024.0 / 72536.0);
+    begin_conversion(1024);
+    finish_conversion(1024, 1'b1, 1'b0);
+    check(gate_pulses == 1 && ptat_edges == 1024 && $abs(real'(code) - 7000.0) <= 2.0
+          && code >= 16'($rtoi(1024 * RATIO_MIN)) && code <= 16'($rtoi(1024 * RATIO_MAX)),
+          $sformatf("code %0d wrapped from 72536 into the plausible range", code));
+    set_rings(22.0, 3.22);
+    convert("after overflow", 16);
+
     // STALLED RINGS
     // The core's clock is forced still from before START, as a ring that never starts.
     case_name = "PTAT stalled n16";
     force core.PTAT_CLK = 1'b0;
     begin_conversion(16);
     finish_conversion(16, 1'b1, 1'b0);
-    check($rtoi((done_rise - enable_rise) / CLK_PERIOD + 0.5) == TIMEOUT_SHORT && gate_pulses == 0,
-          "timeout ends the conversion at 128 CLK cycles without a gate");
+    check($rtoi((done_rise - enable_rise) / clk_period + 0.5) == TIMEOUT_SHORT && gate_pulses == 0,
+          $sformatf("timeout ends the conversion at %0d CLK cycles without a gate", TIMEOUT_SHORT));
 
     case_name = "PTAT stalled n1024";
     begin_conversion(1024);
     finish_conversion(1024, 1'b1, 1'b0);
-    check($rtoi((done_rise - enable_rise) / CLK_PERIOD + 0.5) == TIMEOUT_LONG && gate_pulses == 0,
-          "timeout ends the conversion at 1088 CLK cycles without a gate");
+    check($rtoi((done_rise - enable_rise) / clk_period + 0.5) == TIMEOUT_LONG && gate_pulses == 0,
+          $sformatf("timeout ends the conversion at %0d CLK cycles without a gate", TIMEOUT_LONG));
     release core.PTAT_CLK;
 
     case_name = "reset after a timeout";
@@ -363,7 +465,7 @@ module tb_logic;
     rst_n = 1'b1;
     convert("after PTAT stalled", 16);
 
-    // A stalled COMP_CLK still gets its gate, and the zero code sets ERR at EOC.
+    // A stalled COMP_CLK still gets its gate, and the zero code, below n R_min, sets ERR at EOC.
     case_name = "COMP stalled n16";
     force core.COMP_CLK = 1'b0;
     begin_conversion(16);
@@ -377,6 +479,28 @@ module tb_logic;
     release core.COMP_CLK;
 
     convert("after COMP stalled", 16);
+
+    // COMP_CLK STOPPED INSIDE THE GATE
+    // Stopped 8 periods into an n = 16 gate the code is also below n R_min. Stopped 14 periods
+    // in, or 900 periods into an n = 1024 gate, the code is inside the range, and only the
+    // synchronised gate, still high at the finish, can set ERR.
+    stop_comp("COMP stopped 8 periods into n16", 16, 8);
+    stop_comp("COMP stopped 14 periods into n16", 16, 14);
+    stop_comp("COMP stopped 900 periods into n1024", 1024, 900);
+    convert("after COMP stopped", 16);
+
+    // A stall of 100 ns that restarts inside the gate leaves the synchronised gate clear and
+    // the code 0.5 % short, inside the plausible range, so ERR is expected and not given.
+    case_name = "COMP stall and restart n1024";
+    begin_conversion(1024);
+    wait_gate();
+    wait_ptat(500);
+    #7 force core.COMP_CLK = 1'b0;
+    #100 release core.COMP_CLK;
+    finish_conversion(1024, 1'b1, 1'b0);
+    check($abs(real'(code) - ratio_sum + 100.0 / comp_open_ns) <= 2.0,
+          $sformatf("code %0d short by the stall against %0.1f", code, ratio_sum));
+    convert("after COMP stall", 16);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
