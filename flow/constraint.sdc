@@ -1,9 +1,9 @@
 # CLOCKS
-# The ring clocks are constrained below their shortest measured periods, T_comp 2.35 ns at the
-# fast corner (the compensation ring's own limit is 2.0 ns) and T_ptat 16.3 ns. CLK runs at
-# 10 MHz and is constrained at twice that rate.
+# The ring clocks are constrained at the shortest periods that their rows allow, T_ptat 10 ns
+# and T_comp 2.0 ns, below the measured 16.3 and 2.35 ns at the fast corner. CLK runs at up
+# to 10 MHz and is constrained at twice that rate.
 create_clock -name CLK -period 50.0 [get_ports CLK]
-create_clock -name PTAT_CLK -period 14.0 [get_ports PTAT_CLK]
+create_clock -name PTAT_CLK -period 10.0 [get_ports PTAT_CLK]
 create_clock -name COMP_CLK -period 2.0 [get_ports COMP_CLK]
 
 set clk_clocks {CLK}
@@ -62,16 +62,20 @@ set_input_delay -clock CLK -min 0.0 $inputs
 set_output_delay -clock CLK -max 10.0 [all_outputs]
 set_output_delay -clock CLK -min 0.0 [all_outputs]
 
-# START and NSEL are synchronised, and RST_N is asynchronous to CLK, so the three inputs are
-# bounded by their input delay and have no hold or removal check.
+# START and NSEL are synchronised, so they are bounded by their input delay and have no hold
+# check. RST_N may be released at any time: every flip-flop that it clears holds its reset
+# value on D at the release, or is a synchroniser's first stage, or is the output counter's
+# clear, which reaches only clear and unclocked flip-flops. It therefore has no recovery or
+# removal check.
 set_false_path -hold -from $inputs
+set_false_path -from [get_ports RST_N]
 
 # CROSSINGS
 # The domains are asynchronous. Every crossing is bounded by one period of the capturing
 # clock without latency and has no hold check. These are the synchronisers (SETTLED, EOC and
 # the gate), the domain clears and the quasi-static long_count, count and overflow.
 foreach {from to bound} [list \
-  $clk_clocks $ptat_clocks 14.0 \
+  $clk_clocks $ptat_clocks 10.0 \
   $clk_clocks $comp_clocks 2.0 \
   $ptat_clocks $clk_clocks 50.0 \
   $ptat_clocks $comp_clocks 2.0 \

@@ -31,8 +31,8 @@ module rubtsense_ctrl (
   localparam int CODE_MAX_LONG = 1024 * RATIO_MAX_QUARTERS / 4;
 
   // CLK DOMAIN
-  logic [1:0]  start_sync;
-  logic        start_last;
+  logic [1:0]  start_sync_n;     // START synchronised, inverted
+  logic        start_last_n;
   logic [1:0]  nsel_sync;
   logic        long_count;       // n = 1024
   logic        busy;
@@ -70,23 +70,25 @@ module rubtsense_ctrl (
   logic        code_valid;
 
   // START DETECTION
-  // The START synchroniser and the edge detector reset high, so a START held high through
-  // RST_N is not taken as an edge. RST_N is released without a synchroniser: at its release
-  // every flop that it clears holds its reset value on D, or is a synchroniser's first stage,
-  // or is counter_clear_n, whose early or late release reaches only clear, unclocked flops.
+  // The START synchroniser and the edge detector reset to START high, so a START held high
+  // through RST_N is not taken as an edge. They hold START inverted, so that every flop of
+  // the block resets low and keeps its name through synthesis.
+  // RST_N is released without a synchroniser: at its release every flop that it clears holds
+  // its reset value on D, or is a synchroniser's first stage, or is counter_clear_n, whose
+  // early or late release reaches only clear, unclocked flops.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      start_sync <= '1;
-      start_last <= 1'b1;
+      start_sync_n <= '0;
+      start_last_n <= 1'b0;
       nsel_sync <= '0;
     end else begin
-      start_sync <= {start_sync[0], START};
-      start_last <= start_sync[1];
+      start_sync_n <= {start_sync_n[0], !START};
+      start_last_n <= start_sync_n[1];
       nsel_sync <= {nsel_sync[0], NSEL};
     end
   end
 
-  assign accept = start_sync[1] && !start_last && !busy;
+  assign accept = !start_sync_n[1] && start_last_n && !busy;
   assign timeout = busy && cycles == 11'((long_count ? TIMEOUT_LONG : TIMEOUT_SHORT) - 1);
   assign finish = busy && (eoc_sync[1] || timeout);
   assign implausible = long_count ? (CODE < 16'(CODE_MIN_LONG) || CODE > 16'(CODE_MAX_LONG))

@@ -5,24 +5,25 @@ from pathlib import Path
 
 import numpy as np
 
-from rubtsense import conversion
+from rubtsense import control, conversion
 from rubtsense.sim import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "flow" / "rubtsense_ctrl_domains.spice"   # the routed block (make flow)
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 DOMAINS = ("clk", "ptat", "comp", "ripple")
+RING_CLOCKS = ("ptat_clk", "comp_clk")
 PERIODS_IN_PULSE = 16
 CODE_BITS = 16
 GATE = "v(xlogic.gate)"
 COUNT = "v(xlogic.count_{bit})"   # CODE reads zero until EOC has crossed into CLK
 
 # START STATE
-# A transistor run through the 64-cycle settle count would take most of the run time, so the
-# run starts three CLK cycles before SETTLED with the CLK domain set by .ic as a conversion
+# A transistor run through the settle count would take most of the run time, so the run
+# starts three CLK cycles before SETTLED with the CLK domain set by .ic as a conversion
 # leaves it there. The ring domains start cleared, since clears held low by .ic are released
 # at the first CLK edge, and a real conversion has them at their clear values until SETTLED.
-SETTLE_CYCLES = 64
+SETTLE_CYCLES = control.settle_cycles()
 CYCLES_AT_START = SETTLE_CYCLES - 3
 CLK_PERIOD = 100e-9
 FIRST_CLK_EDGE_S = 50e-9
@@ -42,7 +43,7 @@ FLIP_FLOPS = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
 def clk_state(cycles=CYCLES_AT_START):
     """Q of every CLK-domain flip-flop after START was accepted and before SETTLED, by net name."""
     state = {
-        "start_sync_0": 1, "start_sync_1": 1, "start_last": 1,
+        "start_sync_n_0": 0, "start_sync_n_1": 0, "start_last_n": 0,   # START high
         "nsel_sync_0": 0, "nsel_sync_1": 0,
         "busy": 1, "settled": 0, "DONE": 0, "ERR": 0,
         "eoc_sync_0": 0, "eoc_sync_1": 0,
@@ -87,10 +88,24 @@ def initial_conditions(netlist_text, vddd, state, supply="VDD_CLK", instance="xl
 
 
 def supplies():
-    """Bench source of each supply and its vector, the drivers' own last."""
+    """Bench source of each supply and its vector, the drivers' own last.
+
+    The ring clocks reach the logic through sg13g2_buf_2 on VDDD, as in the whole circuit,
+    and each has an unloaded twin on a supply of its own. The difference of the two supplies
+    is the charge of the logic's ring clock inputs and their wires, which the whole-circuit
+    run leaves out. The bench clock and controls come through drivers that are not counted.
+    """
     names = {domain: f"vdd_{domain}" for domain in DOMAINS}
+    names["clock_drivers"] = "vdd_clock_drivers"
+    names["clock_twins"] = "vdd_clock_twins"
     names["drivers"] = "vdd_drivers"
     return names
+
+
+def logic_share(currents):
+    """The ring clocks' input load and the logic's whole share, in uA, from supply currents."""
+    load = currents["clock_drivers"] - currents["clock_twins"]
+    return load, sum(currents[domain] for domain in DOMAINS) + load
 
 
 def deck(ptat_period, comp_period, vddd, netlist=NETLIST, data="logic_current.data"):
@@ -130,7 +145,9 @@ def deck(ptat_period, comp_period, vddd, netlist=NETLIST, data="logic_current.da
         "",
         "* DRIVERS",
         *(f"xdrive_{name} {name} {name}_source vdd_drivers 0 sg13g2_buf_2"
-          for name in ("clk", "rst_n", "start", "nsel", "ptat_clk", "comp_clk")),
+          for name in ("clk", "rst_n", "start", "nsel")),
+        *(f"xdrive_{name} {name} {name}_source vdd_clock_drivers 0 sg13g2_buf_2" for name in RING_CLOCKS),
+        *(f"xtwin_{name} {name}_twin {name}_source vdd_clock_twins 0 sg13g2_buf_2" for name in RING_CLOCKS),
         "",
         "* DEVICE UNDER TEST",
         f"xlogic clk rst_n start nsel ptat_clk comp_clk reg_en ptat_run comp_run done err {codes}",
@@ -206,13 +223,8 @@ def domain_currents(context, ptat_period, comp_period, name="logic_current", net
         raise SimulationError(f"the gate is {width:.2f} PTAT periods wide")
 
     figures = {f"{label}_ua": value for label, value in currents.items()}
-    figures["logic_ua"] = sum(currents[domain] for domain in DOMAINS)
+    figures["clock_load_ua"], figures["logic_ua"] = logic_share(currents)
     figures["code"] = code
     figures["ratio"] = ratio
     figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return figures
-
-
-def logic_current(context, ptat_period, comp_period):
-    """Mean VDDD current of the whole logic over the counting window, in uA."""
-    return domain_currents(context, ptat_period, comp_period)["logic_ua"]

@@ -120,6 +120,26 @@ def test_deck_needs_the_netlist(tmp_path):
         logic_current.deck(19.5e-9, 3e-9, 1.2, netlist=tmp_path / "none.spice")
 
 
+def test_ring_clocks_driven_from_a_counted_supply_with_unloaded_twins(tmp_path):
+    netlist = tmp_path / "logic.spice"
+    netlist.write_text("\n".join(f"x{index} {net} CLK n{index} RST_N VDD_CLK VSS sg13g2_dfrbpq_1"
+                                 for index, net in enumerate(logic_current.clk_state())))
+    lines = logic_current.deck(20e-9, 3e-9, 1.2, netlist=netlist).splitlines()
+    for name in logic_current.RING_CLOCKS:
+        assert f"xdrive_{name} {name} {name}_source vdd_clock_drivers 0 sg13g2_buf_2" in lines
+        assert f"xtwin_{name} {name}_twin {name}_source vdd_clock_twins 0 sg13g2_buf_2" in lines
+    assert not any(line.startswith(f"xdrive_{name} ") and "vdd_drivers" in line
+                   for name in logic_current.RING_CLOCKS for line in lines)
+
+
+def test_clock_load_counts_in_the_logic_share():
+    currents = {"clk": 10.0, "ptat": 8.0, "comp": 23.0, "ripple": 14.0,
+                "clock_drivers": 9.0, "clock_twins": 6.0, "drivers": 50.0}
+    load, logic = logic_current.logic_share(currents)
+    assert load == pytest.approx(3.0)
+    assert logic == pytest.approx(58.0)
+
+
 # COUNTER READ-OUT
 def test_code_read_at_the_counter_flip_flops():
     data = {logic_current.COUNT.format(bit=bit): np.array([0.0, 1.2 * ((0x5A >> bit) & 1)]) for bit in range(16)}

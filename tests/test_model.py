@@ -8,8 +8,10 @@ import pytest
 from rubtsense import model, records
 
 CASES = Path(__file__).parent / "cases"
+# tau_reg lets VREG settle within a part per million of the loop's value in the 32-cycle count,
+# so the known answers below hold at the loop's VREG.
 LAWS = {"v0": 1.2, "v1": 2e-6, "v2": -1e-8, "p0": 22e-9, "p1": 2.4e-3, "p2": -3e-7, "p3": -6e-9,
-        "c0": 3.26e-9, "c1": 1.6e-4, "c2": -4.7e-7, "c3": -1.9e-9, "kp": 1.25, "kc": 2.0, "tau_reg": 0.4e-6}
+        "c0": 3.26e-9, "c1": 1.6e-4, "c2": -4.7e-7, "c3": -1.9e-9, "kp": 1.25, "kc": 2.0, "tau_reg": 0.2e-6}
 
 
 @pytest.fixture(scope="module")
@@ -33,9 +35,10 @@ def test_code_is_n_times_the_law_ratio(compiled, temp, n):
     assert result["vreg_open"] == pytest.approx(model.evaluate(LAWS, temp)[2], abs=1e-5)
 
 
-def test_doubled_compensation_period_halves_the_code(compiled):
-    slower = LAWS | {"c0": 2 * LAWS["c0"]}
-    assert compiled.run(slower, 27.0, 1024)["code"] == pytest.approx(compiled.run(LAWS, 27.0, 1024)["code"] / 2, abs=1)
+# The ratio stays above the control's plausible minimum of 3.5, below which ERR is set.
+def test_longer_compensation_period_lowers_the_code(compiled):
+    slower = LAWS | {"c0": 1.5 * LAWS["c0"]}
+    assert compiled.run(slower, 27.0, 1024)["code"] == pytest.approx(compiled.run(LAWS, 27.0, 1024)["code"] / 1.5, abs=1)
 
 
 def test_runs_keep_their_order(compiled):

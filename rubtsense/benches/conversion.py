@@ -1,10 +1,9 @@
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from rubtsense import conversion, freerun, logic_current, sim
+from rubtsense import control, conversion, freerun, logic_current, sim
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "conversion.sp"
@@ -13,12 +12,11 @@ STEP_V = 0.1
 STEP_EDGE = 1e-9
 SLOPE_SPAN_C = 20.0
 HOTTEST_C = 120.0
-TYPICAL = "tt"
 
-# SETTLED rises 66 CLK edges after START in the conversion deck, at 6.92 us, and the gate
-# opens three to four PTAT edges later. The step is aimed at the middle of the window from
-# the free-running PTAT period, so the quiet and stepped runs can go side by side.
-SETTLED_S = 6.92e-6
+# SETTLED rises when the RTL's settle count ends after the deck's START, and the gate opens
+# three to four PTAT edges later. The step is aimed at the middle of the window from the
+# free-running PTAT period, so the quiet and stepped runs can go side by side.
+SETTLED_S = control.settled_time(DECK.read_text(), control.settle_cycles())
 OPENING_PERIODS = 3.5
 AIM_TOLERANCE_PERIODS = 2.0
 
@@ -46,10 +44,9 @@ def main():
         # CONVERSIONS AND FREE-RUNNING POINTS SIDE BY SIDE
         # The quiet conversion starts at once. The corner's own free-running point gives the
         # loop's VREG with both rings running and the PTAT period that aims the step, and a
-        # second point 20 °C towards mid-range gives the slope of the speed ratio. The
-        # specification sets the active current at the typical corner only, so the logic's
-        # own run of several CPU-minutes is made there alone, clocked at the free-running
-        # periods alongside the conversions.
+        # second point 20 °C towards mid-range gives the slope of the speed ratio. The logic's
+        # own run of several CPU-minutes is clocked at the free-running periods alongside the
+        # conversions, at every corner, although the current row is judged at tt alone.
         span = SLOPE_SPAN_C if context.temp + SLOPE_SPAN_C <= HOTTEST_C else -SLOPE_SPAN_C
         search = freerun.Search(context, "free_running")
         with ThreadPoolExecutor(max_workers=4) as pool:
@@ -57,14 +54,12 @@ def main():
             here = search.run([freerun.Case("here", context.temp, context.vdd, context.vddd, context.vref)])["here"]
             aim = SETTLED_S + (OPENING_PERIODS + PERIODS_IN_PULSE / 2) * here.ptat_ns * 1e-9
             stepped_job = pool.submit(context.run, "stepped", body("stepped", step_at=aim, vdd=context.vdd))
-            logic_job = None
-            if os.environ.get("SIGNOFF_CORNER") == TYPICAL:
-                logic_job = pool.submit(logic_current.logic_current, context, here.ptat_ns * 1e-9, here.comp_ns * 1e-9)
+            logic_job = pool.submit(logic_current.domain_currents, context, here.ptat_ns * 1e-9, here.comp_ns * 1e-9)
             there = freerun.Search(context, "slope").run(
                 [freerun.Case("there", context.temp + span, context.vdd, context.vddd, context.vref)])["there"]
             quiet_job.result()
             stepped_job.result()
-            logic_ua = logic_job.result() if logic_job else None
+            logic = logic_job.result()
         slope = (there.ratio - here.ratio) / span
 
         quiet, stepped = (conversion.analyse(conversion.read_named(context.folder / f"{name}.data"),
@@ -109,8 +104,11 @@ def main():
         "step_offset_ns": (aim - middle) * 1e9,
         "step_shift_c": step_shift,
     })
-    if logic_ua is not None:
-        sim.report({"logic_ua": logic_ua, "supply_ua": quiet["supply_ua"] + logic_ua})
+    sim.report({
+        "logic_ua": logic["logic_ua"],
+        "clock_load_ua": logic["clock_load_ua"],
+        "supply_ua": quiet["supply_ua"] + logic["logic_ua"],
+    })
     return 0
 
 
