@@ -72,6 +72,7 @@ SUPPLY_FIGURES = {
                  "the control through d_cosim drawing nothing)",
     "logic_ua": "conversion control synthesised onto sg13g2_stdcell (VDDD, its own transistor run "
                 "over the same window)",
+    "clock_load_ua": "ring clock inputs of the control and their wires (VDDD, part of logic_ua)",
     "supply_ua": "whole IP, VDDA and VDDD together",
 }
 
@@ -501,15 +502,21 @@ def load_startup(run):
     return {"data": data, "vreg_loop": vreg_loop}
 
 
-def load_supply(run):
-    path = spec_dir(run, "rubtsense") / "conversion" / "tt" / "command.log"
-    figures = read_figures(path)
-    currents = {name: value for name, value in figures.items() if name.endswith("_ua")}
-    if not currents:
-        raise InputError(f"{path} holds no supply current (no *_ua figure)")
+# The current row is judged at tt, so the other corners are shown where the run made them.
+def load_supply(run, corners):
+    folder = spec_dir(run, "rubtsense") / "conversion"
+
+    def currents(corner):
+        path = folder / corner / "command.log"
+        found = {name: value for name, value in read_figures(path).items() if name.endswith("_ua")}
+        if not found:
+            raise InputError(f"{path} holds no supply current (no *_ua figure)")
+        return found
+
+    shown = [corner for corner in corners if corner == "tt" or (folder / corner / "command.log").exists()]
     rings = spec_dir(run, "rubtsense") / "rings" / "tt_temp_27" / "command.log"
     free = need(read_figures(rings), ["supply_ua"], rings)[0]
-    return {"conversion": currents, "rings": free}
+    return {"conversion": per_corner(shown, currents), "rings": free}
 
 
 def load_rings(run, corners):
@@ -572,7 +579,7 @@ def gather(args):
                                        for bench in ("trim", "regulator_ac", "conversion", "rings")})
     inputs.attempt("regulator_ac", lambda: load_ac(args.run, corners))
     inputs.attempt("startup", lambda: load_startup(args.run))
-    inputs.attempt("supply", lambda: load_supply(args.run))
+    inputs.attempt("supply", lambda: load_supply(args.run, corners))
     inputs.attempt("rings", lambda: load_rings(args.run, corners))
     inputs.attempt("model", lambda: load_model(args.run, corners))
     inputs.attempt("areas", lambda: read_areas(args.layout, DRAWN, args.klayout))
@@ -857,14 +864,20 @@ def supply_text(inputs):
         return ["The supply current by block is not available from this run.", ""]
     supply = inputs.found["supply"]
     sources = inputs.found.get("sources", {})
+    corners = list(supply["conversion"])
+    names = []
+    for figures in supply["conversion"].values():
+        names += [name for name in figures if name not in names]
     rows = []
-    for name, value in supply["conversion"].items():
-        rows.append([f"``{name}``", SUPPLY_FIGURES.get(name, "figure of the conversion bench"),
-                     number(value), f"rubtsense, conversion, tt ({sources.get('conversion', '')})"])
-    rows.append(["``supply_ua``", "regulator, both rings and the network free running (VDDA)",
-                 number(supply["rings"]), f"rubtsense, rings, tt at 27 °C ({sources.get('rings', '')})"])
-    return list_table("Supply current at tt, mean over the counting window",
-                      ["Figure", "Block and supply", "uA", "Run"], rows)
+    for name in names:
+        rows.append([f"``{name}``", SUPPLY_FIGURES.get(name, "figure of the conversion bench")]
+                    + [number(supply["conversion"][corner].get(name)) for corner in corners]
+                    + [f"rubtsense, conversion ({sources.get('conversion', '')})"])
+    rows.append(["``supply_ua``", "regulator, both rings and the network free running (VDDA), 27 °C",
+                 *(number(supply["rings"]) if corner == "tt" else "" for corner in corners)]
+                + [f"rubtsense, rings ({sources.get('rings', '')})"])
+    return list_table("Supply current by corner in uA, mean over the counting window",
+                      ["Figure", "Block and supply", *corners, "Run"], rows)
 
 
 def rings_text(inputs):
