@@ -46,11 +46,11 @@ The ports are those of the ``rubtsense`` subcircuit. In SPICE the code is CODE0 
    * - CLK
      - input
      - VDDD
-     - clock of the control, 10 MHz nominal
+     - clock of the control, 2 to 10 MHz, 10 MHz nominal
    * - RST_N
      - input
      - VDDD
-     - asynchronous reset, active low, aborts a conversion
+     - asynchronous reset, active low, aborts a conversion, no timing rule against CLK
    * - START
      - input
      - VDDD
@@ -66,7 +66,7 @@ The ports are those of the ``rubtsense`` subcircuit. In SPICE the code is CODE0 
    * - ERR
      - output
      - VDDD
-     - high with DONE when the timeout ended the conversion, the counter overflowed or CODE is zero
+     - high with DONE when the conversion ended in error (see Errors)
    * - CODE[15:0]
      - output
      - VDDD
@@ -81,14 +81,23 @@ Inside the IP the control drives REG_EN, PTAT_RUN and COMP_RUN through sg13g2_bu
 Pin timing
 ----------
 
+CLK may run at any frequency from 2 to 10 MHz. The settle count of 32 CLK cycles gives VREG 3.2 µs to settle at 10 MHz, and the regulator is designed for that time, so CLK must not run faster. A slower CLK lengthens the settle count and the timeouts alike.
+
 A conversion runs as follows:
 
-- START is synchronised to CLK by two flip-flops. A rising edge is accepted only while the converter is idle, and NSEL is sampled at the same CLK edge as START. START must therefore be high over at least one rising CLK edge, and low over one before the next conversion. NSEL must be set at least one CLK cycle before START rises and held until the conversion is accepted.
+- START is synchronised to CLK by two flip-flops, and its rising edge is detected in the CLK domain. A rising edge is accepted only while the converter is idle, and NSEL is sampled at the same CLK edge as START.
 - On acceptance DONE, ERR and CODE clear, and REG_EN, PTAT_RUN and COMP_RUN rise together, so the rings load VREG from the start.
-- The control waits 64 CLK cycles for VREG to settle.
+- The control waits 32 CLK cycles for VREG to settle.
 - The gate opens three to four PTAT periods after the settle count and stays open for exactly n PTAT periods. The compensation ring is counted while it is open.
 - EOC rises two PTAT periods after the gate closes, and the three enables fall with it.
-- EOC is synchronised into CLK. CODE shows the count one CLK cycle before DONE rises, and both hold until the next START is accepted.
+- EOC is synchronised into CLK. CODE shows the count one CLK cycle before DONE rises, and DONE, ERR and CODE hold until the next START is accepted.
+
+The inputs must meet these rules:
+
+- START must be high over at least one rising CLK edge, and low over at least one before it rises again. A START that rises while a conversion runs, or stays high past DONE, starts nothing.
+- After RST_N is released, START must be low over at least one rising CLK edge before its rising edge is taken. A START held high through RST_N starts nothing until it falls and rises again.
+- NSEL must be set at least one CLK cycle before START rises and held until the conversion is accepted (REG_EN high). Later changes of NSEL do not affect the conversion.
+- RST_N has no timing rule against CLK. Its assertion clears the control at once, and its release may fall anywhere in the CLK cycle, because at the release every flip-flop that it clears holds its reset value on D, or is the first stage of a synchroniser, or is the output counter's clear, which then reaches only cleared flip-flops that no clock reaches. The flow leaves its recovery and removal untimed for the same reason. The logic testbench and the reset test hold RST_N low over two rising CLK edges.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +107,7 @@ A conversion runs as follows:
    * - START rising to REG_EN
      - 2 to 3 CLK cycles
    * - settle count
-     - 64 CLK cycles
+     - 32 CLK cycles
    * - settle count to gate open
      - 3 to 4 PTAT periods
    * - gate
@@ -108,7 +117,7 @@ A conversion runs as follows:
    * - EOC to DONE
      - 2 to 3 CLK cycles
    * - START to DONE
-     - 68 to 70 CLK cycles and n + 5 to n + 6 PTAT periods
+     - 36 to 38 CLK cycles and n + 5 to n + 6 PTAT periods
 
 The PTAT period ranges from 16.3 ns (fast, -40 °C) to 31.0 ns (slow, 120 °C) in the rings bench of the CI run named in the README (extracted oscillators). With CLK at 10 MHz a conversion takes:
 
@@ -122,25 +131,56 @@ The PTAT period ranges from 16.3 ns (fast, -40 °C) to 31.0 ns (slow, 120 °C) i
    * - 16
      - 16.3 ns
      - 0.261 µs
-     - 7.142 to 7.359 µs
+     - 3.942 to 4.159 µs
    * - 16
      - 31.0 ns
      - 0.496 µs
-     - 7.451 to 7.682 µs
+     - 4.251 to 4.482 µs
    * - 1024
      - 16.3 ns
      - 16.69 µs
-     - 23.573 to 23.789 µs
+     - 20.373 to 20.589 µs
    * - 1024
      - 31.0 ns
      - 31.74 µs
-     - 38.699 to 38.930 µs
+     - 35.499 to 35.730 µs
 
-In the quiet n = 16 conversion of the same run at tt (T_ptat 22.24 ns), DONE rose 7.37 µs after START in its waveform, inside the 7.27 to 7.49 µs that the durations above give.
+At 2 MHz the CLK part of a conversion is 18 to 19 µs instead of 3.6 to 3.8 µs.
 
-RST_N has no synchroniser, so it must be released away from a rising CLK edge, as the flow leaves its removal timing unchecked.
+Errors
+------
 
-A CLK timeout ends a conversion whose ring has stalled, 128 CLK cycles after acceptance at n = 16 and 1088 at n = 1024 (12.8 and 108.8 µs at 10 MHz), and sets ERR. A stalled compensation ring gives a zero code and ERR at the normal end of the gate. A compensation ring that stops during the gate gives a short code without ERR (an n = 16 code of 53 against 109 in a scratch run of the logic testbench), so ERR does not cover that case. RST_N low clears the outputs and the enables at once, and the rings stop within one period.
+ERR is decided once, at the CLK edge that raises DONE, and held with DONE. In a good conversion CODE lies between n R_min and n R_max, with R_min = 3.5 and R_max = 12.5 (56 to 200 at n = 16, 3584 to 12800 at n = 1024). The rings bench measured R from 4.90 (slow, -40 °C) to 9.70 (fast, 120 °C) in the CI run named in the README, so the range leaves about a quarter below and a third above for mismatch and the corners that CI does not run. A code that came with ERR must be discarded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - DONE
+     - ERR
+     - CODE
+   * - PTAT ring stalled (timeout)
+     - at the timeout, 96 CLK cycles after acceptance at n = 16 and 1056 at n = 1024 (9.6 and 105.6 µs at 10 MHz)
+     - high
+     - whatever was counted, often zero
+   * - counter overflow (n R ≥ 65536)
+     - as in a good conversion
+     - high
+     - the count modulo 65536
+   * - compensation ring stopped when the gate closes
+     - as in a good conversion
+     - high
+     - the edges counted before the stop
+   * - CODE outside n R_min to n R_max
+     - as in a good conversion
+     - high
+     - the count
+   * - RST_N low
+     - low at once
+     - low at once
+     - zero at once
+
+A stopped compensation ring is seen through the gate's copy in the COMP_CLK domain, which cannot follow the closing gate edge without COMP_CLK and is still high at DONE. A compensation ring that stalls and restarts inside the gate leaves that copy clear and gives a short code, which sets ERR only if it falls below n R_min. A stall of 100 ns in an n = 1024 gate gives a code 0.45 % short (about 1.4 °C at 27 °C) and no ERR, and the logic testbench records this case as failed. No error needs RST_N, since the next START runs a normal conversion, and the rings stop within one period of their RUN input falling.
 
 Electrical characteristics
 --------------------------
@@ -156,7 +196,7 @@ signoff labels a row as drawn only when every cell of its bench has a layout. Th
 Supply current by block
 -----------------------
 
-The whole-circuit conversion runs the control as RTL through d_cosim, which draws no current. The control's share comes from its own transistor run of the synthesised netlist over the same counting window, clocked at the periods that the quiet conversion measured. The specification sets the active current at tt only, so only tt is run.
+The whole-circuit conversion runs the control as RTL through d_cosim, which draws no current. The control's share comes from its own transistor run of the routed netlist over the same counting window, clocked at the free-running periods of the corner. PTAT_CLK and COMP_CLK reach it through the sg13g2_buf_2 cells on VDDD that the whole circuit has, so the charge of its ring clock inputs is counted (``clock_load_ua``, part of ``logic_ua``). The conversion bench gives the current at every corner it runs. The specification sets the active current at tt only, so the row is judged there, and a design should allow for the largest figure over the corners.
 
 .. include:: datasheet_figures.rst
    :start-after: .. figures-supply-current

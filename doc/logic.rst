@@ -8,7 +8,7 @@ Sequence
 
 - START is synchronised to CLK by two flip-flops. A rising edge is accepted only while the converter is idle, and NSEL is latched with it (0 selects n = 16, 1 selects n = 1024).
 - On acceptance REG_EN, PTAT_RUN and COMP_RUN rise together, so the rings load VREG for the whole settling time.
-- The settle counter waits 64 CLK cycles (6.4 us at 10 MHz) and then raises SETTLED.
+- The settle counter waits SETTLE_CYCLES = 32 CLK cycles (3.2 us at 10 MHz, 16 us at 2 MHz) and then raises SETTLED.
 - SETTLED crosses into the PTAT_CLK domain through two flip-flops. The next PTAT edge raises SYNC_ENABLE, and the gate opens one edge later and stays high for exactly n PTAT periods.
 - The gate crosses into the COMP_CLK domain through two flip-flops on the falling COMP_CLK edge and enables the counter's clock gate. Both gate edges see the same delay, so the counted width is still n PTAT periods.
 - The synchroniser flip-flops are clocked only while SYNC_ENABLE is high: from one PTAT period before the gate opens to one period after, and again from one period before it closes to one period after. In between they hold the open gate, so the counter's clock gate stays enabled.
@@ -38,9 +38,24 @@ Clears and timeout
 
 The PTAT_CLK and COMP_CLK domains are cleared asynchronously while the converter is idle and released one CLK cycle after the rings are enabled. A stopped ring therefore never carries SETTLED or EOC into the next conversion. Each cleared flip-flop holds its reset value on D until SETTLED rises, so the release needs no synchronisation to PTAT_CLK.
 
-The output counter is held clear for the first 32 CLK cycles of the settle count, while the compensation ring starts, and is released well before the gate can open.
+The output counter is held clear for the first half of the settle count (COUNTER_CLEAR_CYCLES = SETTLE_CYCLES / 2) and released 17 CLK cycles after the enables rise, half the count before the gate can open. With the clear kept as its own literal of 32 cycles, a 32-cycle settle count released the counter 3.3 us after the enables at 10 MHz, just after SETTLED, and at 2 MHz with T_ptat = 11 ns the gate opened about 0.46 us before the release, so the n = 16 code was 0 (logic testbench on a scratch copy of the RTL).
 
-A CLK-domain timeout (settle plus 64 cycles at n = 16, settle plus 1024 cycles at n = 1024) forces the end of the conversion if a ring stalls. ERR is set when the timeout ended the conversion, when the output counter overflowed, or when CODE is zero.
+A CLK-domain timeout forces the end of the conversion if a ring stalls. It comes SETTLE_CYCLES + 64 cycles (96) after acceptance at n = 16 and SETTLE_CYCLES + 1024 cycles (1056) at n = 1024. At 10 MHz and T_ptat = 40 ns, the top of the PTAT row, an n = 1024 conversion ends 44.6 us after the enables against a timeout of 105.6 us.
+
+ERR is decided at the CLK edge that ends the conversion. It is set when any of these holds:
+
+- the timeout ended the conversion,
+- the output counter overflowed,
+- gate_sync[1] is still high, because COMP_CLK stopped before the closing gate edge reached the COMP_CLK domain,
+- CODE lies outside n R_min to n R_max.
+
+R_min is 3.5 and R_max is 12.5 (RATIO_MIN_QUARTERS and RATIO_MAX_QUARTERS in the RTL), so CODE must lie within 56 to 200 at n = 16 and 3584 to 12800 at n = 1024. The rings bench of the CI run named in the README measured R from 4.90 (slow, -40 °C) to 9.70 (fast, 120 °C), the model's laws in ``model/laws`` give 4.89 to 9.70 at the same points, and the ``make crossings`` run gave 5.74 to 8.13 at 27 °C. The range leaves about a quarter below the lowest and a third above the highest for mismatch and the sf and fs corners, which no run has covered. A zero code from a stalled compensation ring lies below the range.
+
+A compensation ring that stalls and restarts inside the gate is seen only if the code leaves the range. The synchroniser is clocked around the gate edges alone, so a stall in the middle leaves gate_sync[1] clear. A stall of 100 ns in an n = 1024 gate costs 31 codes of 6996, which stays inside the range. The only COMP_CLK cells are the two clock gates and the first counter stage, and a watchdog on COMP_CLK would add flip-flops there, so this case is left open.
+
+RST_N clears the CLK domain asynchronously and is released without a synchroniser. At the release every flip-flop that RST_N clears holds its reset value on D (start_sync_n[1], start_last_n, nsel_sync[1] and the whole sequence, since no START can be accepted yet), or is the first stage of a synchroniser (start_sync_n[0] and nsel_sync[0]), or is counter_clear_n. An early or late release of counter_clear_n reaches only the output counter, whose flip-flops are clear and receive no clock while gate_sync[1] is low. The release may therefore fall anywhere in the CLK cycle, and the flow leaves RST_N untimed.
+
+The START synchroniser and edge detector reset to START high, so a START held high through RST_N is no edge. They hold START inverted (start_sync_n, start_last_n), so that every flip-flop of the block resets low. Synthesis maps a flip-flop that resets high onto a reset flip-flop between inverters and drops its name, and the transistor run of the logic sets its flip-flops by name.
 
 Output counter
 --------------
@@ -66,7 +81,7 @@ Output counter
 
 Each flip-flop of the counter is clocked only when its bit changes. A toggle stage (``rubtsense_toggle``) is one sg13g2_dfrbp_1 with Q_N fed back to D, and Q_N also clocks the stage above, so the counters need no inverters. The counter was first a four-bit synchronous prescaler below the ripple stages, and its four flip-flops on the gated COMP_CLK drew most of the logic's current (see below). The ripple settles within a few nanoseconds of the gate closing, long before DONE.
 
-CODE is masked until EOC has crossed into CLK, so the sixteen outputs and their loads do not toggle while counting. The zero check of ERR reads CODE one CLK cycle after the mask opens.
+CODE is masked until EOC has crossed into CLK, so the sixteen outputs and their loads do not toggle while counting. The range check of ERR reads CODE one CLK cycle after the mask opens.
 
 Synthesis and supply current
 ----------------------------
@@ -87,117 +102,26 @@ Synthesis and supply current
    * - VDD_RIPPLE
      - count[15:1] and overflow
 
-A flip-flop belongs to the domain its clock is traced back to. A counter stage clocked by another flip-flop joins the domain its chain starts in, except that the stages above count[0] form the ripple domain. Clock inverters and clock gates go with the flip-flops they clock, other cells with the flip-flops they feed, and cells that drive only outputs with the driver of their first input. The CODE mask gates feed the zero check of ERR, so they count in the CLK domain.
+A flip-flop belongs to the domain its clock is traced back to. A counter stage clocked by another flip-flop joins the domain its chain starts in, except that the stages above count[0] form the ripple domain. Clock inverters and clock gates go with the flip-flops they clock, other cells with the flip-flops they feed, and cells that drive only outputs with the driver of their first input. The CODE mask gates feed the range check of ERR, so they count in the CLK domain.
 
-Every net carries the kit's ``cparasitic`` to VSS as its wire load. We take the value from the wire-load model that the Liberty's own selection table gives for the block's cell area. At 4547 um2 this is ``1k``: 0.2 fF/um over 9.9 um at a fanout of 1 and 59.6 um at a fanout of 5, linear in between and 10.9 um per fanout above 20. The fanout counts cell inputs plus one for an output port, so a net with one load gets 2.0 fF and CLK with 27 loads gets 54 fF. These tables are meant for larger blocks. The routed block carries its extracted capacitance instead, and the rows below up to Placement and routing were run with the estimates.
+The synthesised netlist carries the kit's ``cparasitic`` to VSS on every net as its wire load, taken from the wire-load model that the Liberty's own selection table gives for the block's cell area (``1k``: 0.2 fF/um over 9.9 um at a fanout of 1 and 59.6 um at a fanout of 5, linear in between and 10.9 um per fanout above 20). These tables are meant for larger blocks, and the routed block carries its extracted capacitance instead. The present RTL synthesises to 219 cells and 4521 um2.
 
-``rubtsense.logic_current.domain_currents`` runs ``rubtsense_ctrl_domains`` as kit transistors through the signoff context (header and models of the corner) and returns the mean current of each supply between the opening and the closing of the gate. ``logic_current`` returns their sum in uA. The bench is set up as follows:
+``rubtsense.logic_current.domain_currents`` runs ``rubtsense_ctrl_domains`` of the routed block as kit transistors through the signoff context (header and models of the corner) and returns the mean current of each supply between the opening and the closing of the gate, and their sum as ``logic_ua``. The bench is set up as follows:
 
-- CLK runs at 10 MHz and PTAT_CLK and COMP_CLK at the given periods, each from a pulse source with 100 ps edges through an sg13g2_buf_2 on a supply of its own, which is not counted. Outputs carry 10 fF, as in the conversion deck.
-- The run starts three CLK cycles before SETTLED. ``.ic`` sets the slave latch of every CLK-domain flip-flop as a conversion leaves it at cycle 61 (START accepted, NSEL = 0), with both domain clears low until the first CLK edge, so every state node starts defined. PTAT_CLK starts 1.3 periods before SETTLED, so SYNC_ENABLE rises at its fourth edge and the gate opens at its fifth. COMP_CLK starts half a PTAT period before SYNC_ENABLE rises. In a real conversion the ring domains hold their clear values until SETTLED has crossed, so the logic sees the same sequence at the window.
+- CLK runs at 10 MHz from a pulse source with 100 ps edges through an sg13g2_buf_2 on a supply that is not counted, as do RST_N, START and NSEL. Outputs carry 10 fF, as in the conversion deck.
+- PTAT_CLK and COMP_CLK run at the given periods from pulse sources with 100 ps edges through the sg13g2_buf_2 on VDDD that the whole circuit has after each ring. These two buffers sit on one supply, and an unloaded twin of each, driven from the same source, sits on another. The difference of the two supplies is the charge of the control's ring clock inputs and their routed wires (``clock_load_ua``), which the whole-circuit run leaves out, and it is counted in ``logic_ua``.
+- The run starts three CLK cycles before SETTLED. ``.ic`` sets the slave latch of every CLK-domain flip-flop as a conversion leaves it at cycle SETTLE_CYCLES - 3 (START accepted and still high, NSEL = 0), with both domain clears low until the first CLK edge, so every state node starts defined. SETTLE_CYCLES is read from the RTL. PTAT_CLK starts 1.3 periods before SETTLED, so SYNC_ENABLE rises at its fourth edge and the gate opens at its fifth. COMP_CLK starts half a PTAT period before SYNC_ENABLE rises. In a real conversion the ring domains hold their clear values until SETTLED has crossed, so the logic sees the same sequence at the window.
 - The run fails when the code counted by the transistors is more than 2 away from 16 T_ptat / T_comp, or when the gate is not 16 PTAT periods wide. The code is read at the counter's flip-flops, because CODE is still masked when the run ends.
 
-``python -m rubtsense.benches.logic_current`` takes both periods from the free-running rings of the corner and prints the figures. It is a command bench for trials and is not listed in ``signoff/rubtsense.toml``.
+The conversion bench runs it at every corner, at the free-running periods of the corner, and prints ``logic_ua`` and ``clock_load_ua``. ``python -m rubtsense.benches.logic_current`` runs it alone for trials and prints every supply. It is not listed in ``signoff/rubtsense.toml``.
 
-Mean VDDD current of the logic over the n = 16 window, in uA, synthesised netlist as kit transistors with estimated wire loads. The first two rows were run by hand with the tt header of a ``signoff sim`` run and T_ptat = 19.53 ns, T_comp = 3.048 ns. The last rows are ``signoff sim`` runs of the command bench, which take the periods from the free-running rings.
+The first synthesised control drew 116.1 uA over the n = 16 window at tt (``doc/failures.rst``). The control reached about a half of that through these changes:
 
-.. list-table::
-   :header-rows: 1
+- a ripple period counter and a gated control clock, which leave one flip-flop and one clock gate running on every PTAT edge,
+- AND clock gates on COMP_CLK and a first counter stage without its toggle inverter and output buffer,
+- ripple stages that use Q_N and no longer drive CODE and its 10 fF load, because CODE is masked until EOC.
 
-   * - Run
-     - RTL
-     - CLK
-     - PTAT_CLK
-     - COMP_CLK
-     - Ripple
-     - Logic
-     - CPU
-   * - by hand, tt, trapezoidal steps
-     - first RTL: free-running synchroniser, synchronous prescaler
-     - 7.1
-     - 19.9
-     - 86.4
-     - 2.7
-     - 116.1
-     - 906 s
-   * - by hand, tt, trapezoidal steps
-     - synchroniser armed around the gate edges
-     - 6.3
-     - 22.1
-     - 81.5
-     - 2.6
-     - 112.6
-     - 896 s
-   * - ``signoff sim``, tt, gear
-     - armed synchroniser, counter rippled from CODE[0]
-     - 6.2
-     - 21.8
-     - 37.7
-     - 23.5
-     - 89.2
-     - 1202 s
-   * - ``signoff sim``, fast, gear
-     - armed synchroniser, counter rippled from CODE[0]
-     - 12.6
-     - 30.1
-     - 62.0
-     - 40.3
-     - 145.0
-     - 1469 s
-
-The ``signoff sim`` runs read T_ptat = 19.53 ns and T_comp = 3.048 ns at tt, and 20.89 ns and 2.226 ns at fast, and the transistors counted 102 (ratio 102.53) and 150 (ratio 150.17). The input drivers, which are not counted, drew 19.8 and 26.5 uA. The slow corner was not run.
-
-The rings have changed since those runs. At the present tt periods (T_ptat = 22.24 ns, T_comp = 3.257 ns, from the free-running rings) we ran the previous RTL and the present one on the same settings, so the two rows below compare like with like. The previous RTL was synthesised from the parent commit and run by hand with the tt header and cells of the ``signoff sim`` run folder. The present RTL is the ``signoff sim`` run of the command bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - RTL
-     - CLK
-     - PTAT_CLK
-     - COMP_CLK
-     - Ripple
-     - Logic
-     - CPU
-   * - by hand, tt, gear
-     - armed synchroniser, counter rippled from CODE[0]
-     - 6.3
-     - 19.4
-     - 35.5
-     - 21.8
-     - 83.0
-     - 895 s
-   * - ``signoff sim``, tt, gear
-     - quiet window
-     - 7.0
-     - 8.1
-     - 23.0
-     - 14.5
-     - 52.6
-     - 764 s
-   * - ``signoff sim``, tt, gear, COMP_CLK started late
-     - quiet window
-     - 6.8
-     - 8.1
-     - 23.1
-     - 14.5
-     - 52.5
-     - 589 s
-
-The transistors counted 109 (previous RTL) and 110 (present RTL) against a ratio of 109.26, and the gate was 16.00 PTAT periods wide in both. The input drivers, which are not counted, drew 18.5 and 11.1 uA. The CPU column is the ngspice run alone. Only tt was run for the present RTL, so the fast and slow corners are open.
-
-On the same bench the quiet window takes 30.4 uA off the logic at tt (first two rows), and the bench as committed reads 52.5 uA. The savings come from:
-
-- the PTAT_CLK domain, where the ripple period counter and the gated control clock leave one flip-flop and one clock gate running on every PTAT edge,
-- the COMP_CLK domain, where both latch clock gates became AND gates and count[0] lost its toggle inverter and its output buffer,
-- the ripple stages, which lost two inverters a stage and no longer drive CODE and its 10 fF load.
-
-The CLK domain rose by 0.7 uA, because the sixteen CODE mask gates (sg13g2_nor2b_1) invert count on their B_N input and so still switch inside while counting. An AND gate with count on A would not, and is left as a small further saving.
-
-The ngspice run of the present RTL took 764 CPU-seconds against 895 s for the previous one, because fewer nodes switch. The bench now starts COMP_CLK half a PTAT period before SYNC_ENABLE rises, since until then it reaches only the two AND gates. This cut the run to 589 s and moved the logic current over the window by 0.24 % (0.16 uA in the CLK domain, under 0.5 % elsewhere), and the code and the gate width were unchanged. The third row is the ``signoff sim`` run of the bench as committed, and the whole ``signoff sim`` took 10.3 minutes including the free-running search. A looser reltol (2e-3) stopped with 'timestep too small' on the CLK edge that raises SETTLED, so the bench keeps the default.
-
-The rows above use the estimated wire loads. The run has about 2800 PSP transistors at about 20 ms a Newton iteration, and every COMP_CLK cycle costs about 40 time points.
+The sixteen CODE mask gates (sg13g2_nor2b_1) invert count on their B_N input and so still switch inside while counting. An AND gate with count on A would not, and is left as a small further saving. A looser reltol (2e-3) stopped with 'timestep too small' on the CLK edge that raises SETTLED, so the bench keeps the default. The run has about 2800 PSP transistors at about 20 ms a Newton iteration, and every COMP_CLK cycle costs about 40 time points.
 
 Placement and routing
 ---------------------
@@ -218,7 +142,7 @@ Placement and routing
      - hold is repaired with some margin over the single-corner sign-off
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 35 %, 0.6
-     - a die of 146.75 um square, 39 % used after the flow
+     - a die of 148.66 um square, 39 % used after the flow
    * - MAKE_TRACKS (``flow/tracks.tcl``)
      - 0.48 um across and 0.42 um up on Metal1 to Metal5
      - the platform's tracks miss the cells' grid
@@ -261,11 +185,11 @@ Constraints
    * - CLK
      - port
      - 50 ns
-     - 10 MHz nominal, with twice the rate as margin
+     - 10 MHz at most, with twice the rate as margin
    * - PTAT_CLK
      - port
-     - 14 ns
-     - shortest measured T_ptat is 16.3 ns
+     - 10 ns
+     - the lower limit of the PTAT period row, against 16.3 ns measured at fast and -40 °C
    * - COMP_CLK
      - port
      - 2.0 ns
@@ -288,9 +212,9 @@ The exceptions and their reasons:
 - The ripple clocks are created only once the tree is built, since the tree builder fails on a generated clock at a divider's own output. Until then the ripple stages are unclocked.
 - count_clock sits on the first stage's clock pin. Without it OpenSTA traced the divided clocks' late latency through the synchroniser flip-flop on the AND gate's enable, 0.45 ns too long at slow on the synthesised netlist. A clock on the gate's output instead removed the gating check on the enable.
 - The inferred gating check on sync_clock_gate is disabled, because SYNC_ENABLE gates COMP_CLK asynchronously by design (see Clocking the synchroniser).
-- The three domains are asynchronous. Every crossing is bounded by one period of the capturing clock with ``set_max_delay -ignore_clock_latency`` and has no hold check. CLK to PTAT_CLK (14 ns) carries SETTLED, the domain clear and long_count, CLK to COMP_CLK (2.0 ns) the clears of the synchroniser and the output counter, PTAT_CLK to CLK (50 ns) EOC and the ring enables, PTAT_CLK to COMP_CLK (2.0 ns) the gate, and COMP_CLK to CLK (50 ns) the count and overflow into CODE and ERR, which are read after the counter has stopped.
+- The three domains are asynchronous. Every crossing is bounded by one period of the capturing clock with ``set_max_delay -ignore_clock_latency`` and has no hold check. CLK to PTAT_CLK (10 ns) carries SETTLED, the domain clear and long_count, CLK to COMP_CLK (2.0 ns) the clears of the synchroniser and the output counter, PTAT_CLK to CLK (50 ns) EOC and the ring enables, PTAT_CLK to COMP_CLK (2.0 ns) the gate, and COMP_CLK to CLK (50 ns) the count, overflow and gate_sync[1] into CODE and ERR, which are read after the counter has stopped.
 - The period counter's clear is released on the PTAT edge that opens the gate. Only its first stage sees a clock edge there, so the removal check is kept on that stage and dropped on the stages above.
-- START, NSEL and RST_N have an input delay of at most 10 ns against CLK and no hold or removal check, since the first two are synchronised and RST_N is asynchronous. Outputs have 10 ns against CLK and carry 10 fF, and every input is driven by an sg13g2_buf_2.
+- START and NSEL have an input delay of at most 10 ns against CLK and no hold check, since they are synchronised. RST_N has no recovery or removal check, since its release is harmless at any time (see Clears and timeout). Outputs have 10 ns against CLK and carry 10 fF, and every input is driven by an sg13g2_buf_2.
 - The sign-off timing has a derate of 0.95 early and 1.05 late.
 
 The relations that the design relies on stay timed within their domains: the period counter into the control flip-flops and the control clock gate through the ripple clocks (one PTAT period), the gate synchroniser from one falling COMP_CLK edge to the next, the synchroniser output against the counter's AND gate from a falling to the next rising edge (half a COMP_CLK period), and the release of the period counter's clear against its first stage.
@@ -300,7 +224,7 @@ Flow bench
 
 ``rubtsense/benches/flow.py`` is the command bench flow. It counts the violations in the detailed router's DRC report, which must agree with the last count in the routing log. It then runs OpenSTA (``sta``) twice on the routed Verilog with its SPEF, once with the slow and once with the fast Liberty of sg13g2_stdcell, reads the SDC with the tree built and sets the derate. It prints the worst setup and hold slack at each corner and their minimum as slack_slow_ns and slack_fast_ns. It fails on a missing report or netlist, an unparsed line, a tool error or warning, any output of ``check_setup`` (unclocked registers, unconstrained endpoints, loops, generated clocks), a slew, capacitance or fanout violation, a connected driver without parasitics, and on any of twelve named relations (those above and the crossings) that has no timed path. The SPEF is one extraction at the rules' nominal corner and serves both Liberty corners.
 
-Results of ``signoff sim signoff/rubtsense.toml flow`` on the block of ``make flow``:
+Results of ``signoff sim signoff/rubtsense.toml flow`` on the block of ``make flow`` for the RTL with the 32-cycle settle count and PTAT_CLK at 10 ns (2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -310,79 +234,44 @@ Results of ``signoff sim signoff/rubtsense.toml flow`` on the block of ``make fl
      - Fast
      - Worst path
    * - setup slack
-     - 0.529 ns
-     - 0.801 ns
+     - 0.508 ns
+     - 0.792 ns
      - gate_sync[1] to the enable of count_clock_gate, half a COMP_CLK period
    * - hold slack
-     - 0.277 ns
-     - 0.117 ns
-     - gate_sync[0] to gate_sync[1]
+     - 0.281 ns
+     - 0.116 ns
+     - eoc_sync[0] to eoc_sync[1]
    * - routing violations
      - 0
      -
      -
 
-The flow's own final report gave 0.53 ns of setup slack at slow. After the tree, with both corners loaded in one session, the flow saw a setup miss of -2.77 ns at the top output counter stage, which neither single-corner run shows, and it inserted one delay cell (sg13g2_dlygate4sd3_1) on periods[0] against a hold miss.
-
-With these settings the flow took 72 to 80 CPU-seconds in three runs on two threads (59 to 65 s elapsed), of which detailed routing takes about half, and its routed netlist and SPEF did not change between runs. The flow bench takes under 2 CPU-seconds.
+The flow inserted one delay cell (sg13g2_dlygate4sd3_1) on periods[0] against a hold miss, as before. It took 78 CPU-seconds on two threads (66 s elapsed), of which detailed routing takes about a third, and the flow bench takes under 2 CPU-seconds.
 
 Routed netlist and supply current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``flow/flow.sh`` reads the routed Verilog into Yosys and ``rubtsense/logic_netlist.py`` writes it as kit cells, with the total capacitance of each net from the SPEF as its ``cparasitic`` and with the same split into supplies. The routed block has 247 cells against the 203 of synthesis:
+``flow/flow.sh`` reads the routed Verilog into Yosys and ``rubtsense/logic_netlist.py`` writes it as kit cells, with the total capacitance of each net from the SPEF as its ``cparasitic`` and with the same split into supplies. The routed block has 262 cells against the 219 of synthesis:
 
-- 24 port buffers (sg13g2_buf_1), which replace the two synthesis buffers on REG_EN and PTAT_RUN,
-- 12 buffers from the flow's design repair, on the clears, RST_N and other loaded nets,
+- 33 more sg13g2_buf_1, the port buffers and the buffers of the flow's design repair on the clears, RST_N and other loaded nets, in place of the two synthesis buffers,
 - the CLK tree, five sg13g2_buf_4 and three dummy loads (sg13g2_inv_1 with an open output),
 - the delay cell on periods[0] and a second copy of the synchroniser's clock inverter, one for each flip-flop.
 
-The flow leaves its 2111 fill cells (100 sg13g2_fill_1, 2011 sg13g2_fill_2) out of the routed Verilog. The platform has no tap cells and no decap cells were placed. The routed nets carry 685 fF in all, against 1181 fF from the wire-load model.
+The flow leaves its fill cells out of the routed Verilog. The platform has no tap cells and no decap cells were placed.
 
-Mean VDDD current of the logic over the n = 16 window at tt, in uA, routed netlist as kit transistors with extracted wire loads, against the synthesised row above:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Netlist
-     - CLK
-     - PTAT_CLK
-     - COMP_CLK
-     - Ripple
-     - Logic
-     - CPU
-   * - ``signoff sim``, tt, gear, COMP_CLK started late
-     - synthesised, wire-load model
-     - 6.8
-     - 8.1
-     - 23.1
-     - 14.5
-     - 52.5
-     - 589 s
-   * - ``signoff sim`` of the logic_current command bench from a scratch configuration, tt
-     - routed, SPEF
-     - 9.9
-     - 8.5
-     - 23.3
-     - 13.9
-     - 55.5
-     - 655 s
-
-The routed run read T_ptat = 22.24 ns and T_comp = 3.257 ns, and the transistors counted 110 against a ratio of 109.23. The conversion bench as committed (``signoff sim signoff/rubtsense.toml conversion --corner tt --samples 0``, extracted oscillators, schematic regulator, routed logic) read the same 55.5 uA of logic and 173.4 uA in all, against the limit of 200 uA. With the synthesised netlist the CI figures were 52.5 uA and 170.3 uA. The analog part read 117.8 uA as before, and the code was 109 against a ratio of 109.21. The whole ``signoff sim`` took 2400 CPU-seconds and 14.4 minutes. Only tt was run.
-
-The CLK domain rose by 3.1 uA, mostly from the clock tree and its dummy loads, while the smaller wire loads took a little off the ripple stages. The ngspice run took 66 CPU-seconds more, since the routed block has 44 more cells.
+LOGIC_CURRENT_RESULTS
 
 Simulation
 ----------
 
 In the whole-circuit decks the RTL runs in ngspice through d_cosim. ``make cosim`` builds the Verilator model with ngspice's ``vlnggen`` script. ``rtl/rubtsense_cosim.sv`` packs the ports into one input and one output vector, because vlnggen reorders ports. ``spice/rubtsense.sp`` connects the vectors with adc_bridge and dac_bridge models whose delays are set to 10 ps. REG_EN, PTAT_RUN and COMP_RUN drive the analog blocks through an sg13g2_buf_2 on VDDD each, while the gate pulse, DONE, ERR and CODE are read at their bridges.
 
-d_cosim draws no supply current, so the conversion bench adds the logic's share from its own run of the synthesised netlist below. The transistor replica of the first RTL's COMP_CLK cells, which left the PTAT_CLK and CLK domains out and kept the whole circuit from starting at the slow corner, is no longer in the whole-circuit deck.
+d_cosim draws no supply current, so the conversion bench adds the logic's share from its own transistor run of the routed block (see Synthesis and supply current). The transistor replica of the first RTL's COMP_CLK cells, which left the PTAT_CLK and CLK domains out and kept the whole circuit from starting at the slow corner, is no longer in the whole-circuit deck.
 
 Testbench
 ---------
 
-The logic bench (``rubtsense/benches/logic.py``, row logic_bench) compiles the RTL, the real-number core ``model/rubtsense_core.sv`` and ``benches/logic/tb_logic.sv`` with ``iverilog -g2012`` and runs them in one vvp process. The core's rings run on VREG with their period laws, and the testbench sets the laws between conversions by writing p0 and c0 of the core, at 27 °C. The testbench prints ``checks = N`` and ``failures = N``, and the bench fails when compiling or running fails or either line is missing or unreadable. Every value is fixed, and nothing is random.
+The logic bench (``rubtsense/benches/logic.py``, row logic_bench) compiles the RTL, the real-number core ``model/rubtsense_core.sv`` and ``benches/logic/tb_logic.sv`` with ``iverilog -g2012`` and runs them in one vvp process. The core's rings run on VREG with their period laws, and the testbench sets the laws between conversions by writing p0 and c0 of the core, at 27 °C. CLK runs at 10 MHz, and at 2 MHz in the cases of the CLK range. The testbench prints ``checks = N`` and ``failures = N``, and the bench fails when compiling or running fails or either line is missing or unreadable. Every value is fixed, and nothing is random.
 
 Every conversion is checked for the following:
 
@@ -393,8 +282,9 @@ Every conversion is checked for the following:
 
 A conversion that opens its gate is also checked for the following:
 
-- There is one gate pulse, holding exactly n rising PTAT edges. It opens three to four PTAT periods after the 64-cycle settle count, and VREG is then within 1 mV of the loop's own value.
-- CODE equals the rising COMP_CLK edges inside the synchronised gate, and lies within 1 of n T_ptat / T_comp, with both periods taken from the core's laws at the VREG of the opening edge.
+- SETTLED rises exactly 32 CLK cycles after the enables, and the output counter is released within 17 CLK cycles of them and before the gate opens.
+- There is one gate pulse, holding exactly n rising PTAT edges. It opens three to four PTAT periods after the settle count, and VREG is then within 1 mV of the loop's own value.
+- CODE equals the rising COMP_CLK edges inside the synchronised gate, and lies within 1 of the sum of T_ptat / T_comp over the gate's PTAT periods, with both periods taken from the core's laws at the VREG of each period's edge. VREG still settles in a long gate, by 0.2 mV at the opening edge with the core's default laws, so n times the ratio at the opening edge read up to 2 codes off at n = 1024.
 - CODE reads zero while counting.
 - EOC follows the close by 1.5 to 2.5 PTAT periods, and DONE follows EOC within three CLK cycles.
 - SYNC_ENABLE changes four times, each at least one PTAT period from both gate edges. The synchroniser clock gives at most ceil(4 T_ptat / T_comp) + 2 falling edges, and the control clock gives exactly three edges while the gate is open.
@@ -426,16 +316,34 @@ A conversion that opens its gate is also checked for the following:
    * - reset mid-conversion
      - RST_N falls between CLK edges in the settle count (n = 16) and inside the gate (n = 1024) and is held over two CLK edges
      - outputs and enables at their reset values 1 ns after RST_N falls, rings still and no conversion for 30 cycles after the release, the next conversion good
-   * - PTAT stalled
-     - PTAT_CLK forced low from before START, at n = 16 and n = 1024
-     - DONE with ERR exactly at the timeout (128 and 1088 CLK cycles), no gate, then RST_N clears DONE and ERR, and the next conversion is good
    * - COMP stalled
      - COMP_CLK forced low from before START, at n = 16 and n = 1024
      - a gate of n PTAT periods, CODE zero, DONE with ERR before the timeout, the next conversion good
+   * - START held through RST_N
+     - START raised while RST_N is low and held for 30 CLK cycles after the release, then an n = 16 conversion started one CLK cycle after a release
+     - no conversion from the held START, and the START one cycle after the release taken
+   * - CLK range
+     - n = 16 at T_ptat = 11 ns and n = 1024 at 40 ns with CLK at 2 MHz, then n = 1024 and n = 16 at 40 ns with CLK at 10 MHz
+     - SETTLED after 32 cycles at either rate, the counter released before the gate, and the n = 1024 conversion ended by EOC 44.6 us after the enables against the timeout of 105.6 us
+   * - plausible range
+     - n = 16 and n = 1024 at R = 3.6 and 12.4, just inside, and at R = 3.2 and 14, outside
+     - ERR only outside, with normal gates
+   * - overflow
+     - n = 1024 at R = 70.84, so 72536 counts wrap to 7000, inside the plausible range
+     - a gate of 1024 PTAT periods, DONE with ERR from the overflow alone, the next conversion good
+   * - PTAT stalled
+     - PTAT_CLK forced low from before START, at n = 16 and n = 1024
+     - DONE with ERR exactly at the timeout (96 and 1056 CLK cycles), no gate, then RST_N clears DONE and ERR, and the next conversion is good
+   * - COMP stopped in the gate
+     - COMP_CLK forced low 8 and 14 PTAT periods into an n = 16 gate and 900 periods into an n = 1024 gate, until DONE
+     - DONE with ERR after a normal gate, and CODE within 2 of the ratio times the periods before the stop (53, 94 and 6148)
+   * - COMP stall and restart
+     - COMP_CLK forced low for 100 ns, 500 PTAT periods into an n = 1024 gate, and released, and for 12 us, 300 periods into an n = 1024 gate
+     - after the 100 ns stall ERR is expected and not given, a known miss, with CODE 31 short (6965 against 6996.3). After the 12 us stall CODE is 3269, below n R_min, and ERR is set
 
-A stalled compensation ring does not stall the sequence. The gate still runs for n PTAT periods, and ERR comes from the zero code at EOC, well before the timeout. A compensation ring that stops inside the gate leaves a short code without ERR. In a scratch run that stopped COMP_CLK eight PTAT periods into an n = 16 gate, the code was 53 against 109. The control does not flag this, and the testbench does not cover it.
+A stalled compensation ring does not stall the sequence. The gate still runs for n PTAT periods, and ERR comes from the zero code at EOC, well before the timeout. A ring that stops inside the gate leaves gate_sync[1] high at the finish, which sets ERR whatever the code. Stopped 14 periods into an n = 16 gate, the code of 94 lies inside the plausible range, so that case fails without the gate_sync[1] term of ERR, as the overflow case fails without the overflow term and the stalled and out-of-range cases fail without the range check (scratch copies of the RTL with each term removed).
 
-``signoff sim signoff/rubtsense.toml logic`` runs 39 conversions to DONE and two that RST_N ends, with 955 checks, none failed. It took 5 to 7 CPU-seconds in three runs, compiling included. The planted fault ``tests/faults/nsel_live_gate.patch`` reads the gate length from the synchronised NSEL instead of the latched n. On a patched copy the bench reported 10 failures, all in the two NSEL cases: the n = 16 gate stayed open until the timeout, and the n = 1024 gate closed after 16 periods.
+``signoff sim signoff/rubtsense.toml logic`` on the present RTL runs 62 conversions to DONE and two that RST_N ends, with 1564 checks. One check fails: ERR in the stall-and-restart case, which the control does not catch (see Clears and timeout). The run takes about 10 CPU-seconds, compiling included. The planted fault ``tests/faults/nsel_live_gate.patch`` reads the gate length from the synchronised NSEL instead of the latched n. On a patched copy the testbench reported 10 failures, the stall case and nine in the two NSEL cases: the n = 16 gate stayed open until the timeout, and the n = 1024 gate closed after 16 periods.
 
 Reset test
 ----------

@@ -500,6 +500,17 @@ module tb_logic;
     finish_conversion(1024, 1'b1, 1'b0);
     check($abs(real'(code) - ratio_sum + 100.0 / comp_open_ns) <= 2.0,
           $sformatf("code %0d short by the stall against %0.1f", code, ratio_sum));
+
+    // A stall over half the gate leaves the code below n R_min, which sets ERR.
+    case_name = "COMP stall of 12 us and restart n1024";
+    begin_conversion(1024);
+    wait_gate();
+    wait_ptat(300);
+    #7 force core.COMP_CLK = 1'b0;
+    #12000 release core.COMP_CLK;
+    finish_conversion(1024, 1'b1, 1'b0);
+    check(code < 16'($rtoi(1024 * RATIO_MIN)) && $abs(real'(code) - ratio_sum + 12000.0 / comp_open_ns) <= 2.0,
+          $sformatf("code %0d short by the stall against %0.1f", code, ratio_sum));
     convert("after COMP stall", 16);
 
     $display("checks = %0d", checks);
