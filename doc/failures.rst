@@ -28,6 +28,10 @@ Logic
 - The first synthesised control drew 116.1 uA from VDDD over the n = 16 window at tt, against the 70 uA that the analog part leaves (``logic_current`` run by hand, synthesised netlist as kit transistors with estimated wire loads). 86.4 uA of it was on the COMP_CLK side, in the four flip-flops of the synchronous prescaler on the gated COMP_CLK and the two synchroniser flip-flops on the free-running one. Arming the synchroniser's clock only around the gate edges gave 112.6 uA, because its new clock gate takes back most of what the two flip-flops saved. The output counter now ripples from CODE[0], so a single flip-flop runs on the gated COMP_CLK. It then drew 89.2 uA at tt (``signoff sim`` of the command bench, gear), still over the 70 uA. The rings have changed since, and at the present tt periods the same RTL drew 83.0 uA (run by hand, gear). The PTAT_CLK domain still clocked an eleven-bit synchronous counter and seven control flip-flops on every edge, the latch gate on the free-running COMP_CLK drew current with its enable low, and every counter stage drove an inverter pair, an output buffer and CODE's load. A ripple period counter, a gated control clock, AND clock gates, toggle stages that use Q_N and CODE masked until EOC bring it to 52.6 uA at tt (``signoff sim`` of the command bench, gear). Only tt was run.
 - With AND gates on COMP_CLK the testbench counted 22 synchroniser clock edges in a conversion against its bound of 21. The bound was four PTAT periods of COMP_CLK rounded down, plus two. An AND gate passes a short pulse when SYNC_ENABLE changes while COMP_CLK is high, where the latch gate waited for the next edge. The bound now rounds up and counts the falling edges that clock the flip-flops. Each short pulse falls where the gate and both flip-flops agree, so it changes nothing.
 - Yosys gave each negative-edge counter stage two inverters on the same net, one from dfflibmap for the clock and one from ABC for the toggle. The toggle stages now use the Q_N output of sg13g2_dfrbp_1 for both, and ``opt_merge -share_all`` after ABC merges the one duplicate left (the synchroniser's clock inverter).
+- With the settle count cut to 32 cycles, the output counter's clear, its own literal of 32 cycles, ended a cycle after SETTLED. At 2 MHz and T_ptat = 11 ns the gate opened about 0.46 us before the clear ended and the n = 16 code was 0 (logic testbench on a scratch copy). The clear is now half the settle count, derived from it.
+- A compensation ring stopped 8 PTAT periods into an n = 16 gate gave code 53 and no ERR, because ERR saw only the timeout, the overflow and a zero code, and removing the overflow term from ERR passed the testbench. ERR now also takes the gate's synchronised copy, which a stopped COMP_CLK leaves high, and a code outside n R_min to n R_max. A stall of 100 ns that restarts inside an n = 1024 gate still gives a code 0.45 % short without ERR, and that testbench case fails.
+- The START synchroniser reset low, so START held high through RST_N started a conversion at the release. Reset high, the synchroniser was mapped by Yosys onto reset flip-flops between inverters with unnamed outputs, and the transistor run of the logic could not set their state by name. The synchroniser now holds START inverted and resets low.
+- At 32 cycles the real-number core's VREG was still 0.2 mV below the loop's value at the gate's opening edge with the default laws, so the testbench's expected code, n times the ratio at that edge, was up to 2 codes off at n = 1024. The expected code is now the sum of the ratio over the gate's PTAT periods.
 
 Benches
 -------
