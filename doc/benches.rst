@@ -21,7 +21,7 @@ Every transistor bench is run by ``signoff`` at the tt, slow and fast corners of
    * - conversion
      - command
      - a quiet and a stepped n = 16 conversion of the whole circuit side by side (RTL through d_cosim), free-running points at the corner's temperature and 20 °C towards mid-range, a free-running point at the quiet window's VREG, and the logic's own transistor run over the counting window
-     - code, ratio, code_error, supply_ua (analog_ua and logic_ua), vreg_peak_v, settle_error_mv, step_shift_c, ratio_error_c
+     - code, ratio, code_error, supply_ua (analog_ua and logic_ua, with clock_load_ua in logic_ua), vreg_peak_v, settle_error_mv, step_shift_c, ratio_error_c
    * - trim
      - command
      - free-running rings on the loop's own VREG at -40, -10, 27, 50, 80, 100 and 120 °C in one ngspice process, trimmed at -40 and 80 °C
@@ -61,7 +61,7 @@ The error of these settings was taken once against ``reltol=1e-5``, at tt and 27
 Whole-circuit runs
 ------------------
 
-The conversion deck runs the RTL through d_cosim with 10 ps bridges. REG_EN and the RUN inputs drive the analog blocks through sg13g2_buf_2 cells. The gate pulse, DONE, ERR and CODE are read at their bridges, because they feed no analog block. The whole run uses the free-running integration settings and keeps trtol at 7 (``set xtrtol=7``), which d_cosim would otherwise cut to 1. d_cosim draws no current, so the logic's share of the supply current comes from its own transistor run of the synthesised control over the counting window, clocked at the periods that the quiet conversion measured.
+The conversion deck runs the RTL through d_cosim with 10 ps bridges. REG_EN and the RUN inputs drive the analog blocks through sg13g2_buf_2 cells. The gate pulse, DONE, ERR and CODE are read at their bridges, because they feed no analog block. The whole run uses the free-running integration settings and keeps trtol at 7 (``set xtrtol=7``), which d_cosim would otherwise cut to 1. d_cosim draws no current, so the logic's share of the supply current comes from its own transistor run of the routed control over the counting window, clocked at the free-running periods of the corner, with PTAT_CLK and COMP_CLK driven through the sg13g2_buf_2 cells on VDDD that the whole circuit has. It runs at every corner, and the supply current row is judged at tt. SETTLED_S, where the settle count ends in the deck, is computed from the RTL's SETTLE_CYCLES and the deck's START step and CLK pulse.
 
 The step is aimed at the middle of the counting window from the free-running PTAT period, so the quiet and stepped conversions run side by side. The bench fails when the window of the stepped run does not have the step within two PTAT periods of its middle. The settle error is VREG over the PTAT period before the end of the settle count against the loop's own VREG with both rings running. The ratio error compares the quiet conversion's unquantized ratio with 16 times the speed ratio of a free-running run at the window's mean VREG, converted to °C with the slope of the same bench.
 

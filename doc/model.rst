@@ -31,7 +31,7 @@ The coefficients come from the ``model`` bench, which runs at each corner with p
    * - tau_reg
      - VREG started 5 mV below the loop's own at 40 °C, in the same ngspice process, as the time to settle within 1 % of the step divided by ln 100
 
-The rings stop during the settling run. The load on VREG carries the rings' mean current at the loop's VREG, with the conductance of a current that goes as VREG cubed. An ideal sink of that current leaves the loop with no load conductance, and in a scratch run at tt it then overshot by about 40 % and rang for about 2 µs. With the conductance it overshoots by about 9 % and then settles with a tail of about 0.5 µs, which sets tau_reg. The added conductance is a zero-gain element in every other case. tau_reg is a small-signal figure. The transistor start-up from off is slower (a few microseconds). With the settle count of 32 cycles (3.2 µs), the model started from 0 V with the committed laws in ``model/laws`` opens the n = 16 gate with VREG 0.18 to 0.20 mV below the loop's own at tt, 2.0 to 2.1 mV at slow and 0.005 mV at fast (-40, 27 and 120 °C), which reads its ratio 0.008 to 0.011 %, 0.11 to 0.14 % and 0.0002 % low (scratch runs of the model, 2026-12-24). At slow that is about 0.6 °C, so the model's agreement at slow depends on a tau_reg of the faster regulator.
+The rings stop during the settling run. The load on VREG carries the rings' mean current at the loop's VREG, with the conductance of a current that goes as VREG cubed. An ideal sink of that current leaves the loop with no load conductance, and in a scratch run at tt it then overshot by about 40 % and rang for about 2 µs. With the conductance it overshoots by about 9 % and then settles with a tail of about 0.5 µs, which sets tau_reg. The added conductance is a zero-gain element in every other case. tau_reg is a small-signal figure. The transistor start-up from off is slower (a few microseconds). With the settle count of 32 cycles (3.2 µs), the model started from 0 V with the committed laws in ``model/laws`` opens the n = 16 gate with VREG 0.18 to 0.20 mV below the loop's own at tt, 2.0 to 2.1 mV at slow and 0.005 mV at fast (-40, 27 and 120 °C), which reads its ratio 0.008 to 0.011 %, 0.11 to 0.14 % and 0.0002 % low (scratch runs of the model, 2026-12-24). At slow that is about 0.55 °C, so the model's agreement at slow depends on a tau_reg of the faster regulator.
 
 Choice of laws
 --------------
