@@ -259,7 +259,25 @@ Routed netlist and supply current
 
 The flow leaves its fill cells out of the routed Verilog. The platform has no tap cells and no decap cells were placed.
 
-LOGIC_CURRENT_RESULTS
+Mean VDDD current of the routed control over the n = 16 window at tt, in uA, from one run of ``signoff sim signoff/rubtsense.toml conversion --corner tt --samples 0`` on 2026-12-24 (extracted oscillators, schematic regulator, the routed block as kit transistors with its SPEF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK
+     - PTAT_CLK
+     - COMP_CLK
+     - Ripple
+     - Ring clock load
+     - Logic
+   * - 9.6
+     - 8.8
+     - 22.2
+     - 14.5
+     - 5.95
+     - 61.0
+
+The transistors counted 110, and the gate was 16 PTAT periods wide. The ring clock load is the charge of about 14 fF on each ring clock at VDDD, which is more than the 2 to 4 uA first estimated, because COMP_CLK runs at about 300 MHz. The four domains alone draw 55.1 uA, against 55.5 uA in the CI run named in the README, which left the load out. The whole IP drew 177.6 uA in that run (116.6 uA analog), against the limit of 200 uA. Only tt was run, and the bench now runs the logic at slow and fast too.
 
 Simulation
 ----------

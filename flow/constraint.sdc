@@ -73,7 +73,7 @@ set_false_path -from [get_ports RST_N]
 # CROSSINGS
 # The domains are asynchronous. Every crossing is bounded by one period of the capturing
 # clock without latency and has no hold check. These are the synchronisers (SETTLED, EOC and
-# the gate), the domain clears and the quasi-static long_count, count and overflow.
+# the gate), the domain clears and the quasi-static long_count, count, overflow and gate_sync[1].
 foreach {from to bound} [list \
   $clk_clocks $ptat_clocks 10.0 \
   $clk_clocks $comp_clocks 2.0 \
