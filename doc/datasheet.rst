@@ -283,6 +283,7 @@ Open items
 
 - the drawn cells' own rows, which signoff cannot judge on a drawn circuit while the regulator has no layout,
 - the one-point trim, which is later work,
+- a compensation ring that stalls and restarts inside the gate with the code in its plausible range, which gives no ERR (see Errors),
 - the unmet crossings, the regulator's own current and start-up time against their plan, and the compensation ring's current,
 - the CPU time and the wall time of the project's CI.
 

@@ -61,6 +61,7 @@ Every row of the specification is met at every corner, and CI misses its time an
 
 - the drawn cells' own rows, which signoff cannot judge on a drawn circuit while the regulator has no layout ('tool:'),
 - the one-point trim, which the specification names as later work,
+- the logic testbench's case of a compensation ring that stalls for 100 ns and restarts inside an n = 1024 gate, which gives a short code without ERR,
 - the crossings that the search could not hold, the regulator's own current and start-up time and the compensation ring's current against their plan,
 - the wall time and the CPU time of CI against the 30 minutes aimed at and the 200 CPU-minutes allowed.
 
