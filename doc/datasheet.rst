@@ -182,7 +182,7 @@ ERR is decided once, at the CLK edge that raises DONE, and held with DONE. In a 
      - low at once
      - zero at once
 
-A stopped compensation ring is seen through the gate's copy in the COMP_CLK domain, which cannot follow the closing gate edge without COMP_CLK and is still high at DONE. A compensation ring that stalls and restarts inside the gate leaves that copy clear and gives a short code, which sets ERR only if it falls below n R_min. A stall of 100 ns in an n = 1024 gate gives a code 0.45 % short (about 1.4 °C at 27 °C) and no ERR, and the logic testbench records this case as failed. No error needs RST_N, since the next START runs a normal conversion, and the rings stop within one period of their RUN input falling.
+A stopped compensation ring is seen through the gate's copy in the COMP_CLK domain, which cannot follow the closing gate edge without COMP_CLK and is still high at DONE. A compensation ring that stalls and restarts inside the gate leaves that copy clear and gives a short code, which sets ERR only if it falls below n R_min. A stall of 100 ns in an n = 1024 gate gives a code 0.45 % short (about 1.4 °C at 27 °C) and no ERR, and the logic testbench keeps this case as a listed miss. No error needs RST_N, since the next START runs a normal conversion, and the rings stop within one period of their RUN input falling.
 
 Electrical characteristics
 --------------------------

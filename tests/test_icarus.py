@@ -45,8 +45,9 @@ def test_counts_do_not_read_a_longer_name():
 def test_logic_bench_prints_the_counts(monkeypatch, tmp_path, capsys):
     status, out = bench_output(monkeypatch, tmp_path, capsys, logic, "logic_failed.txt")
     assert status == 0
-    assert out.out.splitlines() == ["checks = 955", "failures = 2"]
+    assert out.out.splitlines() == ["checks = 955", "failures = 2", "misses = 1"]
     assert "code 109 against 6996.257" in out.err
+    assert "MISS COMP stall and restart n1024" in out.err
 
 
 @pytest.mark.parametrize("case", ["logic_garbled.txt", "logic_truncated.txt", "logic_twice.txt", "logic_no_checks.txt"])

@@ -9,7 +9,7 @@ def main():
     try:
         folder = icarus.folder("logic")
         text = icarus.simulate(folder, "tb_logic", [icarus.ROOT / source for source in SOURCES])
-        figures = icarus.counts(text, ["checks", "failures"])
+        figures = icarus.counts(text, ["checks", "failures", "misses"])
         if figures["checks"] == 0:
             raise icarus.BenchError("the testbench made no checks")
     except icarus.BenchError as error:
@@ -17,7 +17,7 @@ def main():
         return 1
 
     for line in text.splitlines():
-        if line.startswith("FAIL"):
+        if line.startswith(("FAIL", "MISS")):
             print(line, file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value}")
