@@ -41,7 +41,7 @@ iload vreg 0 pwl(0 {load} 0.2n {load} 0.3n {load_after})
 * nodeset of its enabled, settled state the operating point can fail every stepping method.
 .nodeset v(vreg)={vref} v(xdut.xregulator.gate)={vdd - 0.84}
 + v(xdut.xregulator.enh)={vdd} v(xdut.xregulator.enbh)=0
-+ v(xdut.xregulator.det)={vdd} v(xdut.xregulator.detb)=0 v(xdut.xregulator.clamp)={vdd}
++ v(xdut.xregulator.det)={vdd} v(xdut.xregulator.detb)=0
 + v(xdut.xregulator.soft)=0.55 v(xdut.xregulator.tail)=0.5 v(xdut.xregulator.mir)={vdd - 0.8}
 .ic v(vreg)={vreg_start} v(xdut.xregulator.gate)={gate_start}
 
