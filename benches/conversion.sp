@@ -27,21 +27,15 @@ xdut vdda vddd 0 vref clk rst_n start nsel done err
 + vreg rubtsense
 
 * RESET STATE
-* With REG_EN low the rings and the network sit unpowered at VREG = 0 V, and several
-* regulator nodes (TAIL, CT, BST, MIR, PB, CLAMP) are held only by leakage. At slow that
-* leaves the Newton matrix numerically singular, so every named node of the reset state
-* is seeded here and rshunt adds 10 fS to every node (12 fA at 1.2 V).
+* With REG_EN low the rings and the network sit unpowered at VREG = 0 V, where their nodes
+* are held only by leakage. At slow that leaves the Newton matrix numerically singular, so
+* the named nodes outside the regulator are seeded here and rshunt adds 10 fS to every node
+* (12 fA at 1.2 V). The regulator pulls its own nodes to a rail while disabled.
 .nodeset v(vreg)=0 v(xdut.comp_clk)=0 v(xdut.comp_run)=0 v(xdut.ptat_clk)=0 v(xdut.ptat_run)=0
 + v(xdut.reg_en)=0 v(xdut.xanalog.comp_out)=0 v(xdut.xanalog.ptat_out)=0
 + v(xdut.xanalog.xbuf_comp.net1)={vddd} v(xdut.xanalog.xbuf_ptat.net1)={vddd}
 + v(xdut.xdrive_comp_run.net1)={vddd} v(xdut.xdrive_ptat_run.net1)={vddd}
 + v(xdut.xdrive_reg_en.net1)={vddd}
-.nodeset v(xdut.xanalog.xregulator.bst)=0 v(xdut.xanalog.xregulator.clamp)={vdd}
-+ v(xdut.xanalog.xregulator.det)={vdd} v(xdut.xanalog.xregulator.detb)=0
-+ v(xdut.xanalog.xregulator.enb)={vddd} v(xdut.xanalog.xregulator.enbh)={vdd}
-+ v(xdut.xanalog.xregulator.enh)=0 v(xdut.xanalog.xregulator.gate)={vdd}
-+ v(xdut.xanalog.xregulator.nb)=0 v(xdut.xanalog.xregulator.rtop)=0
-+ v(xdut.xanalog.xregulator.soft)=0
 .nodeset v(xdut.xanalog.xptat.n[0])=0 v(xdut.xanalog.xptat.n[1])=0 v(xdut.xanalog.xptat.n[2])=0
 + v(xdut.xanalog.xptat.n[3])=0 v(xdut.xanalog.xptat.n[4])=0 v(xdut.xanalog.xptat.n[5])=0
 + v(xdut.xanalog.xptat.n[6])=0 v(xdut.xanalog.xptat.n[7])=0 v(xdut.xanalog.xptat.n[8])=0
