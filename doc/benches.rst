@@ -51,7 +51,7 @@ The regulator takes microseconds to take up the running rings, far longer than a
 - An operating point with the rings stopped and a sink of the rings' mean current on VREG gives the loop's own VREG and pass gate at that corner, temperature, VDDA and VDDD. The OTA's offset and the loop's line and load error are therefore in it. At a few sinks this operating point fails every stepping method while one a percent away converges, so a failed one is tried again at up to four nearby sinks.
 - A timed run starts from the same circuit under ``.ic`` of VREG and the pass gate. RUN rises and the sink drops 0.2 ns into the run, so the rings start as they do in a conversion. The run measures the second whole PTAT period and the compensation periods inside it.
 - The compensation ring's start kicks BIASP by several millivolts, and the network takes about 500 ns to restore it, because the ring's mirror gates put about 2 pF on the line. The deck therefore holds BIASP and BIASN at their levels from the operating point through switches for the first 10 ns, while the ring takes up its running state, and then lets them go. The measured periods are then those of the settled lines, which a conversion sees after its settle count.
-- The sink and the start are corrected together by a Newton step, until the drift is below 0.3 mV and the window's mean VREG is within 0.2 mV of the loop's own (0.02 % of R). The step uses a fixed response of drift and window offset to a sink step and a start step (0.55 and 1.45 mV per uA, -0.16 and 0.63 mV per mV), fitted over every round of the CI run of d28e114 at all three corners. The sink's row is scaled by the measured PTAT period, since a sink error charges VREG for one period.
+- The sink and the start are corrected together by a Newton step, until the drift is below 0.3 mV and the window's mean VREG is within 0.2 mV of the loop's own (0.02 % of R). The step uses a fixed response of drift and window offset to a sink step and a start step (-0.21 and 3.23 mV per uA, -0.05 and -0.10 mV per mV), measured with steps of 2 uA and 1 mV around the solved points at 27 °C at tt, slow and fast (scratch runs of the rings bench's deck, regulator from its schematic with 1.9 pF on VREG). With that little capacitance the window settles within nanoseconds where the fixed pass gate meets the rings' current, so the sink sets the offset and the start hardly matters. The sink's row is scaled by the measured PTAT period, since a sink error acts for one period.
 - Each new temperature starts from the sink and jump of the points already solved at the same supplies: a parabola through the last three, or, after two, a line with the curvature that the sink shows at every corner (2.9e-6 per K² of its value).
 
 The sink is a bench element that sets the start only. No measured period is taken while it is on. A run at a given VREG (the conversion bench's comparison) moves VREF by the difference, since the loop follows VREF one to one. The free-running circuit is the plain deck ``benches/free_running.sp``. It uses trapezoidal steps with ``chgtol=1e-16`` and ``reltol=5e-4``, because a ring node holds only about 5 fC.

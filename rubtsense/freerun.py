@@ -22,11 +22,13 @@ BIAS_LINES = ("v(xdut.xcomp.biasp)", "v(xdut.xcomp.biasn)")
 DRIFT_LIMIT_MV = 0.3          # VREG change across the measured PTAT period
 VREG_TOLERANCE_V = 2e-4       # window mean against the loop's own VREG, 0.02 % of R
 ROUNDS = 8
-# Drift and window offset (mV) against a step of the sink (uA) and of the start (mV), fitted
-# over the rounds of the CI run of d28e114 at tt, slow and fast alike. A sink step charges VREG
+# Drift and window offset (mV) against a step of the sink (uA) and of the start (mV), measured
+# by steps of 2 uA and 1 mV around the solved points at 27 °C at tt, slow and fast alike. With
+# 1.9 pF on VREG the window settles within a few nanoseconds where the fixed pass gate meets the
+# rings' current, so the sink sets the offset and the start hardly matters. A sink step acts
 # for a PTAT period, so its row goes with the period, here that of tt at 27 °C.
-RESPONSE = np.array([[0.55, 1.45],
-                     [-0.16, 0.63]])
+RESPONSE = np.array([[-0.21, 3.23],
+                     [-0.05, -0.10]])
 RESPONSE_PERIOD = 22e-9
 MOST_LOAD_STEP_UA = 30.0
 SINK_SLOPE = -1.0e-3          # per kelvin, the rings' current from -40 to -10 °C
