@@ -43,6 +43,22 @@ iload vreg 0 pwl(0 {load} 0.2n {load} 0.3n {load_after})
 + v(xdut.xregulator.enh)={vdd} v(xdut.xregulator.enbh)=0
 + v(xdut.xregulator.det)={vdd} v(xdut.xregulator.detb)=0
 + v(xdut.xregulator.soft)=0.55 v(xdut.xregulator.tail)=0.5 v(xdut.xregulator.mir)={vdd - 0.8}
+* With RUN low both rings rest with their nodes at alternate rails. Seeding that state lets
+* the operating point converge at every sink at ff, wcs and -40 °C, where it otherwise failed
+* every stepping method for sinks from about 105 to 250 uA.
+.nodeset v(xdut.xptat.n[0])={vref} v(xdut.xptat.n[1])=0 v(xdut.xptat.n[2])={vref} v(xdut.xptat.n[3])=0
++ v(xdut.xptat.n[4])={vref} v(xdut.xptat.n[5])=0 v(xdut.xptat.n[6])={vref} v(xdut.xptat.n[7])=0
++ v(xdut.xptat.n[8])={vref} v(xdut.xptat.n[9])=0 v(xdut.xptat.n[10])={vref} v(xdut.xptat.n[11])=0
++ v(xdut.xptat.n[12])={vref} v(xdut.xptat.n[13])=0 v(xdut.xptat.n[14])={vref} v(xdut.xptat.n[15])=0
++ v(xdut.xptat.n[16])={vref} v(xdut.xcomp.xring.n[0])={vref} v(xdut.xcomp.xring.n[1])=0 v(xdut.xcomp.xring.n[2])={vref}
++ v(xdut.xcomp.xring.n[3])=0 v(xdut.xcomp.xring.n[4])={vref} v(xdut.xcomp.xring.n[5])=0 v(xdut.xcomp.xring.n[6])={vref}
++ v(xdut.xcomp.xring.n[7])=0 v(xdut.xcomp.xring.n[8])={vref} v(xdut.xcomp.xring.n[9])=0 v(xdut.xcomp.xring.n[10])={vref}
++ v(xdut.xcomp.xring.p[1])={vref} v(xdut.xcomp.xring.q[1])=0 v(xdut.xcomp.xring.p[2])={vref} v(xdut.xcomp.xring.q[2])=0
++ v(xdut.xcomp.xring.p[3])={vref} v(xdut.xcomp.xring.q[3])=0 v(xdut.xcomp.xring.p[4])={vref} v(xdut.xcomp.xring.q[4])=0
++ v(xdut.xcomp.xring.p[5])={vref} v(xdut.xcomp.xring.q[5])=0 v(xdut.xcomp.xring.p[6])={vref} v(xdut.xcomp.xring.q[6])=0
++ v(xdut.xcomp.xring.p[7])={vref} v(xdut.xcomp.xring.q[7])=0 v(xdut.xcomp.xring.p[8])={vref} v(xdut.xcomp.xring.q[8])=0
++ v(xdut.xcomp.xring.p[9])={vref} v(xdut.xcomp.xring.q[9])=0 v(xdut.xcomp.xring.p[10])={vref} v(xdut.xcomp.xring.q[10])=0
++ v(xdut.xcomp.xring.nand_p)={vref} v(xdut.xcomp.xring.nand_n)=0
 .ic v(vreg)={vreg_start} v(xdut.xregulator.gate)={gate_start}
 
 * BIAS LINES HELD THROUGH THE START
