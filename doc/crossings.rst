@@ -52,58 +52,69 @@ The three corners of the specification pair slow devices with the low supply and
 Results
 -------
 
-All figures are from one run of ``make crossings`` on 2026-12-23, with ptat_ring, comp_bias and comp_ring extracted and the regulator from its schematic. The PTAT period is given at -40, 27 and 120 °C, and the speed ratio at 27 °C.
+All figures are from one run of each bench at each crossing on 2026-12-24, ``signoff sim crossings/crossings.toml BENCH --corner CROSSING`` one after another, at commit d5cbd42, with ptat_ring, comp_bias and comp_ring extracted and the regulator from its schematic. The PTAT period is given at -40, 27 and 120 °C, and the speed ratio at 27 °C. The margin with the network alone and the loop's own VREG with the rings stopped at -40 °C (from the search's operating point) are given too.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Phase margin
+     - Phase margin, rings and network alone
      - Rejection at 1 MHz
      - PTAT period (ns)
      - Compensation period (ns)
      - Speed ratio
+     - Loop's VREG at -40 °C
    * - slow_cold_high
-     - 84.6°
-     - 38.4 dB
-     - 21.46 / failed / 31.01
-     - 4.37 / failed / 4.48
-     - failed
-   * - slow_hot_low
-     - 80.7°
-     - 38.9 dB
-     - 21.46 / 25.60 / 31.01
+     - 86.1°, 72.1°
+     - 39.3 dB
+     - 21.46 / 25.61 / 31.01
      - 4.38 / 4.46 / 4.48
      - 5.74
+     - 1.2000 V
+   * - slow_hot_low
+     - 84.6°, 69.5°
+     - 37.5 dB
+     - 21.46 / 25.61 / 31.01
+     - 4.38 / 4.46 / 4.48
+     - 5.74
+     - 1.1999 V
    * - fast_hot_low
-     - 78.2°
-     - 36.0 dB
-     - 16.28 / 19.35 / 23.61
-     - 2.35 / 2.38 / 2.43
-     - 8.13
-   * - fast_cold_high
-     - 83.5°
+     - 82.8°, 64.2°
      - 37.2 dB
      - 16.28 / 19.35 / 23.61
      - 2.35 / 2.38 / 2.43
-     - 8.13
+     - 8.12
+     - 1.1999 V
+   * - fast_cold_high
+     - 85.0°, 68.3°
+     - 39.4 dB
+     - 16.28 / 19.35 / 23.61
+     - 2.35 / 2.38 / 2.43
+     - 8.12
+     - 1.2000 V
    * - fast_passives_high
-     - 83.1°
-     - 38.1 dB
-     - failed / failed / 24.76
-     - failed / failed / 2.64
-     - failed
+     - 85.4°, 68.2°
+     - 38.4 dB
+     - 17.11 / 20.32 / 24.76
+     - 2.54 / 2.58 / 2.64
+     - 7.88
+     - 1.1999 V
    * - slow_passives_low
-     - 80.9°
-     - 36.6 dB
+     - 84.2°, 68.8°
+     - 38.3 dB
      - 20.36 / 24.29 / 29.46
-     - 4.03 / 4.11 / 4.13
+     - 4.04 / 4.11 / 4.13
      - 5.91
+     - 1.2000 V
 
-Every measured figure meets its row: the phase margin (at least 45°), the rejection (at least 20 dB), the PTAT period (10 to 40 ns), the speed ratio (at least 3, and at least 4.3 for the resolution) and the smallest compensation period (at least 2.0 ns). Three runs failed, and they stand in ``signoff/pending``:
+Every run gave its figures and every figure meets its row: the phase margin (at least 45°, and the design target of 55° with the rings and 45° with the network alone), the rejection (at least 20 dB, design target 26 dB), the PTAT period (10 to 40 ns), the speed ratio (at least 3, and at least 4.3 for the resolution) and the smallest compensation period (at least 2.0 ns). The free-running search held VREG still within one to three rounds at every point.
 
-- slow_cold_high at 27 °C. The point at VREF 1.20 V was measured. The point at 1.21 V, which gives the VREG sensitivity, did not hold VREG still within eight rounds, because the operating point with the rings stopped failed every stepping method at several sinks and the retries moved the sink each time. The same case with VDDA at 3.0 V (slow_hot_low) runs.
-- fast_passives_high at -40 °C. The loop's own VREG is 1.1107 V, 89 mV below VREF, in the operating point with the rings stopped, so the regulator does not regulate with fast devices and high-resistance passives at the cold end. The cause is not found yet. The same devices with low-resistance passives (fast_cold_high) regulate.
-- fast_passives_high at 27 °C. The operating point gives VREG at VREF, but in the timed runs VREG falls by 13.7 mV across one PTAT period whatever the sink, so the loop does not hold the running rings there either.
+The earlier run of 2026-12-23, with the first drawn core's regulator, had three failures:
 
-The conversion, trim and supply benches were not run at the crossings.
+- fast_passives_high at -40 °C, where the loop's own VREG was 1.1107 V, 89 mV below VREF, with the rings stopped.
+- fast_passives_high at 27 °C, where VREG fell by 13.7 mV across one PTAT period whatever the sink.
+- slow_cold_high at 27 °C, where the point at VREF + 10 mV did not hold VREG still because the operating point failed at several sinks.
+
+The first two came from a second operating point of the regulator's start-up aid. With DET between the rails the gate clamp (MQ1, MQ2) and a partial tail boost let the detector regulate VREG at its own trip point, wherever the rings needed more current than the clamp passed with the OTA's normal tail (regulator notes). The clamp is removed, so the loop has one operating point. After that, the operating point with the rings stopped at fast_passives_high and -40 °C still failed every stepping method at sinks from about 105 to 250 uA. The free-running deck now seeds the stopped rings' nodes at their rails, and the operating point then converged at every sink tried. The third failure did not recur in this run.
+
+The start-up from off was run at every crossing and at -40, 27 and 120 °C in a scratch deck with the replica load of ``regulator_ac`` in place of the rings (regulator notes). VREG came within 0.3 mV of its own value 1.07 to 2.29 us after REG_EN, and its highest value was 1.213 V or less. The start-up with the real rings, and the conversion, trim and supply benches, were not run at the crossings.

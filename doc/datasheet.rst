@@ -241,7 +241,7 @@ Open items
 
 - the drawn cells' own rows, which signoff cannot judge on a drawn circuit while the regulator has no layout,
 - the one-point trim, which is later work,
-- the unmet crossings, the regulator's own current and start-up time against their plan, and the compensation ring's current,
+- the compensation ring's current against its plan,
 - the CPU time and the wall time of the project's CI.
 
 The PNGs and ``datasheet_figures.rst`` are made by ``make datasheet`` and are committed only when they come from a whole CI run.

@@ -12,6 +12,11 @@ Regulator
 - With the compensation network as the only load, the loop margin was 42.7° at tt and 35.9° at fast against ring stand-ins, and 29°, 34° and 24° (tt, slow, fast) once the real comp_bias cell was the load (``regulator_ac``, phase_margin_light_deg). The network gives 24 uS, not the 100 uS first assumed, so the output pole fell below the unity-gain frequency. A half-width tail, a doubled gate capacitor and a load capacitor moved to the gate each fell short. MBL, a diode-connected sg13_hv NMOS on VREG, adds conductance at 12 to 15 uA and gives 55.7°, 61.6° and 46.6°. It raises the regulator's own current to 18.6 uA at tt and 24.1 uA at fast, over the 15 uA planned, and start-up at the slow corner to 4.4 us, over the 4 us planned. Both are open, and the settle count of 6.4 us is still met.
 - The AC operating point at tt fell back to a transient operating point, which with the loop-breaking inductor gave VREG at 2.9 V and a loop gain of -6 dB. Whether it converged depended on the order of devices in the netlist. Nodesets on the pass gates and more gmin and source steps fixed it.
 - The transient rejection at 1 MHz with the real rings agrees with the AC figure within 1.1 dB at tt and 0.2 dB at slow, but reads 4.5 dB better at fast. The cause is not found and is open.
+- For a settle count of 32 cycles VREG had to be within 0.3 mV 3.2 us after REG_EN, and at slow it was still 8.3 mV low (scratch start-up deck with both rings, schematic). The kick left the gate short of the pass threshold, the boosted OTA ramped VREG at about 0.6 V/us into CD and the 7.4 pF gate, and the 0.17 MHz loop took about 0.7 us a decade for the rest. A three times stronger boost alone still left 2 mV at 3.2 us, because releasing the boost dips VREG and the slow loop has to recover it. Switching the DET inverter lower, so the boost ended before CD was released, made the dip worse (25 mV instead of 10 mV) because CD then acts as a Miller capacitor on the disturbance. The fix is a smaller gate capacitor (50 um square), one small load capacitor (35 um square), half the CD and a tail of 1 uA, which give a 0.57 to 1.09 MHz loop with more margin than before. VREG is now within 0.3 mV 2.0, 2.8 and 1.5 us after REG_EN at tt, slow and fast.
+- At ff devices, wcs passives and VDDA 3.6 V the loop held VREG 89 mV low with the rings stopped at -40 °C (``make crossings``). With DET between the rails the gate clamp passed about 200 times the OTA's pull-down current to the pass device, and DETB partly switched the tail boost, so the detector, the boost and the clamp formed a second regulation loop at the detector's trip point. It exists wherever the rings need more than the clamp passes with the normal tail. The clamp (MQ1, MQ2) is removed, and the start-up peak stays at 1.274 V or less without it.
+- With 1.9 pF on VREG the free-running search took up to seven of its eight rounds at slow and fast. Its fixed response still described the 22 pF regulator, where the start set the window's offset. With little capacitance the window settles within nanoseconds where the fixed pass gate meets the rings' current, so the sink sets the offset. The response was measured again, and the searches take one to three rounds.
+- The rings bench at fast_passives_high and -40 °C then found no operating point at five sinks near 115 uA, and a scratch operating point failed every stepping method at most sinks from 105 to 250 uA, with singular-matrix warnings in the stopped rings. Seeding the stopped rings' nodes at their rails in the free-running deck made it converge at every sink tried.
+- The regulator's own current of 18.6 uA at tt and the 4.4 us start-up, left open above, are resolved by the same resizing. MBL is now 1 um wide, and the regulator draws 15.8 uA of its own at tt.
 
 Oscillators and network
 -----------------------
@@ -61,7 +66,7 @@ Layouts
 - With comp_ring extracted the compensation period at tt and 27 °C is 4.88 ns against 3.34 ns on the schematic, and the speed ratio falls from 5.84 to 4.01 (``rings``). The ring is light (9 fF of cap_cmim and l = 0.13 µm inverters), so the 4.4 to 5.2 fF of wiring on every node weighs more than in ptat_ring. The speed ratio row is still met, but the trimmed residual and the smallest compensation period have not been run with the extracted ring. This is open.
 
 - The free-running search held VREG at VREF, so the regulator's offset and line error never reached the supply and settle figures. Every free-running run now starts at the loop's own VREG, from an operating point with the rings stopped and a sink of their mean current on VREG (``rubtsense/freerun.py``).
-- The operating point of the conversion bench, with REG_EN low, converged only by dynamic gmin stepping at tt and fast and by ngspice's transient fallback at slow, after gmin and source stepping failed. The fallback left the leakage-held regulator nodes where a short pseudo-transient put them (TAIL at 0.60 or 1.33 V at slow, depending on the nodesets). Nodesets of VREG, the pass gate and the level-shifter outputs did not help, and a complete set alone did not help at slow. The deck now seeds every named node of the reset state and adds a 10 fS shunt to every node, and the operating point converges directly at every corner (``doc/regulator.rst``).
+- The operating point of the conversion bench, with REG_EN low, converged only by dynamic gmin stepping at tt and fast and by ngspice's transient fallback at slow, after gmin and source stepping failed. The fallback left the leakage-held regulator nodes where a short pseudo-transient put them (TAIL at 0.60 or 1.33 V at slow, depending on the nodesets). Nodesets of VREG, the pass gate and the level-shifter outputs did not help, and a complete set alone did not help at slow. The deck now seeds every named node of the reset state and adds a 10 fS shunt to every node, and the operating point converges directly at every corner (``doc/regulator.rst``). The regulator's leakage-held nodes now have pulls from the enable signals, so the deck seeds only the nodes outside the regulator.
 
 - The first Python search corrected the sink by a secant on the drift. The start moved by the re-read jump between rounds, so the secant read a capacitance of 9 pF instead of about 30 pF, and the steps shrank until eight rounds ran out at 120 °C. A bracket on the drift's sign then pinned the sink at the wrong value for the same reason. The sink is now corrected with a fixed 30 pF and with the rings' extra current for the moved start, and the jump is read back only from runs that drift by less than 1 mV. A point now takes one to five rounds.
 - The free-running ratio over the first PTAT period after the start read 0.05 % high against the second and later periods, because the compensation ring settles from the start state for a few periods. The window is now the second PTAT period.

@@ -61,25 +61,57 @@ The conductance is dI/dVREG. The network alone is a light load with a low conduc
 Loop
 ----
 
-A five-transistor OTA drives the gate of an sg13_hv PMOS pass device. VREG goes to the non-inverting input (M1), because the pass stage inverts. The input pair runs in weak inversion at 1.2 V of common mode, so the tail keeps headroom at the slow corner (the tail node sits at 0.43 V there).
+A five-transistor OTA drives the gate of an sg13_hv PMOS pass device. VREG goes to the non-inverting input (M1), because the pass stage inverts. The input pair runs in weak inversion at 1.2 V of common mode, so the tail keeps headroom at the slow corner.
 
-- The dominant pole is at the pass gate, which carries CG (cap_cmim, 70 by 70 um, about 7.4 pF) to VDDA. Above the loop bandwidth the gate follows VDDA, so the rail reaches VREG only through the output conductance of the pass device.
-- The output pole is set by the load conductance and CL (three cap_cmim of 70 by 70 um, about 22 pF). With the rings running the load gives about 240 uS at tt, which puts the output pole near 1.7 MHz.
-- The OTA tail (M5) carries a quarter of the bias current, 0.5 uA at tt. That puts the unity-gain frequency at 0.26 MHz at tt, well below the output pole.
+- The dominant pole is at the pass gate, which carries CG (cap_cmim, 50 by 50 um, about 3.8 pF) to VDDA. Above the loop bandwidth the gate follows VDDA, so the rail reaches VREG only through the output conductance of the pass device.
+- The output pole is set by the load conductance and CL (cap_cmim, 35 by 35 um, about 1.9 pF) with the rings' own capacitance. With the rings running it lies far above the unity-gain frequency, and with the network alone it sets the light-load margin.
+- The OTA tail (M5, 4 um by 4 um) carries half the bias current, 1 uA at tt. That puts the unity-gain frequency at 0.79, 0.57 and 1.09 MHz at tt, slow and fast.
 - The pass device (100 um by 1 um in ten fingers) carries about 85 uA at tt. The 1 um channel keeps its output conductance low for line regulation and for rejection at 1 MHz.
-- The input pair (8 um by 4 um) and the mirror (2 um by 4 um) use long channels for gain and matching. The DC loop gain is 62 dB or more at every corner.
+- The input pair (8 um by 4 um) and the mirror (2 um by 4 um) use long channels for gain and matching. The DC loop gain is 60.5 dB or more at every corner.
 - The bias is an rhigh resistor (0.5 um by 440 um, about 1.3 Mohm) into an sg13_hv diode (8 um by 4 um), about 2 uA at tt. Every other current is a ratio of it.
+
+The first drawn core used a 7.4 pF gate capacitor, 22 pF on VREG and a tail of 0.5 uA, which gave 0.17 to 0.34 MHz. The small-signal settling then took about 0.7 us a decade at slow, too slow for a settle count of 32 cycles. A smaller load capacitor moves the light-load pole up, so the loop can be three times faster and keep more margin than before.
+
+Rejection and the gate node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1 MHz the loop gain is near one, so the rejection comes from the gate following VDDA through CG. Whatever capacitance the gate has to VSS divides that coupling, and the pass device turns the remainder into current. CL does not help much, because the load conductance of about 270 uS dominates at 1 MHz. The rejection is therefore sensitive to wiring on GATE. We added a capacitor from GATE to VSS in scratch copies of ``regulator_ac`` (schematic, same corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - GATE to VSS
+     - tt
+     - slow
+     - fast
+   * - none (schematic)
+     - 38.2 dB
+     - 38.2 dB
+     - 38.6 dB
+   * - 20 fF
+     - 32.9 dB
+     - 32.4 dB
+     - 34.0 dB
+   * - 50 fF
+     - 28.4 dB
+     - 27.6 dB
+     - 29.9 dB
+   * - 100 fF
+     - 24.0 dB
+     - 23.1 dB
+     - 25.6 dB
+
+The design target of 26 dB holds up to about 60 fF, and the 20 dB row up to well over 100 fF. GATE must be drawn short and away from VSS.
+
+Ripple on VREG
+~~~~~~~~~~~~~~
+
+The rings draw their current in pulses at every edge, and the regulator cannot follow them, so the capacitance on VREG alone smooths them. With 1.9 pF the ripple in the start-up runs below is 10.4, 9.9 and 17.8 mV peak to peak at tt, slow and fast once settled, against 1.2 mV with the 22 pF of the first drawn core. The ripple is locked to the PTAT ring and is the same in free-running and whole-circuit runs. The rings bench at tt gave speed ratios of 5.8188, 6.8301 and 8.2057 at -40, 27 and 120 °C against 5.8169, 6.8269 and 8.2036 with the first drawn core's regulator (``signoff sim``, regulator from its schematic, rings extracted), which is 0.03 to 0.05 % and removed by the trim. Whether the ripple pulls the two rings towards each other at some temperature has not been examined beyond the trim bench's seven points.
 
 Minimum load
 ~~~~~~~~~~~~
 
-If a ring stalls while REG_EN is high, only the network loads VREG, with 24 uS at 7.7 uA. The output pole then falls to about 0.17 MHz, below the unity-gain frequency, and the margin was 29, 34 and 24 deg at tt, slow and fast (``regulator_ac``, schematic, without MBL). MBL, a diode-connected sg13_hv NMOS of 1.5 um by 2 um, is therefore placed on VREG. It draws 13.5, 11.7 and 14.5 uA at tt, slow and fast, and its steep characteristic (about 3.5 uS per uA at tt) adds conductance at a low current. It raises the margin with the network alone to 46.6 deg or more, and it also raises the margin and the rejection with the rings running.
-
-We compared other ways before choosing MBL, all in ``regulator_ac`` at the schematic level.
-
-- A tail of half the width (M5 at 1 um) gives 39 and 32 deg at tt and fast, and the loop with the light load has no operating point at slow.
-- A second gate capacitor of 70 by 70 um gives 41 and 34 deg. Trading one load capacitor for it gives 48 and 41 deg, but both change the start-up kick, which was tuned against CG.
-- MBL at 1 um width (9.3 uA) gives 40 deg at fast.
+If a ring stalls while REG_EN is high, only the network loads VREG, with 24 uS at 7.7 uA. MBL, a diode-connected sg13_hv NMOS of 1 um by 2 um, adds conductance at a low current (about 9 uA at tt). With 1.9 pF on VREG the light-load pole lies well above the unity-gain frequency, and the margin with the network alone is 69.3, 74.2 and 61.5 deg at tt, slow and fast. MBL of 1.5 um, as in the first drawn core, gave 73.7, 77.1 and 67.2 deg for about 4 uA more.
 
 Enable and turn-off
 -------------------
@@ -88,36 +120,211 @@ REG_EN is inverted on VDDD and drives a cross-coupled level shifter on VDDA. Its
 
 When REG_EN falls, ENH is pulled low directly by the level shifter, which turns on the gate pull-up MPU (2 um by 0.45 um). ENBH rises only after that, through the weak PMOS of the latch, and turns on the VREG pull-down MPD (1 um by 2 um). The pass device is therefore off before VREG is discharged, so VREG never rises when the rings stop on the same edge. ENBH also turns off the bias and pulls the mirror gates to VSS. MBL helps to discharge VREG and draws nothing once VREG is below its threshold.
 
-Operating point in the reset state
-----------------------------------
+Reset state
+-----------
 
-The conversion bench starts with REG_EN low, so its operating point is the reset state: VREG at 0 V, the pass gate at VDDA, DET at VDDA and ENH low. No node of that state is floating or bistable. The level shifter is held by ML2N once ENB is at VDDD, and every other node has at least a leakage path. Many nodes are held by nothing stronger, though:
+With REG_EN low every node of the regulator is pulled to a rail by a device that the enable signals turn on:
 
-- the rings and the network, about 80 nodes at VREG = 0 V with every device at zero bias,
-- TAIL, CT and BST, between devices that are all off,
-- MIR, PB and CLAMP, on diode-connected PMOS devices that carry no current.
+.. list-table::
+   :header-rows: 1
 
-At slow (-40 °C) their conductance is far below that of the rest of the matrix. With a 1 pS shunt on every node TAIL settles at 0.68 V and with 10 fS at 0.77 V, while the transient fallback left it at 0.60 or 1.33 V depending on the nodesets, so its own conductance is well below 10 fS. From the all-zero start the Newton iteration diverged at every corner. Dynamic gmin stepping recovered it at tt and fast, while at slow gmin and source stepping both failed and ngspice fell back to its transient operating point. Nodesets of VREG, the pass gate and the level-shifter outputs alone did not help, and a complete set of nodesets alone still needed the fallback at slow.
+   * - Node
+     - Held by
+     - Level while disabled
+   * - GATE
+     - MPU, gate ENH
+     - VDDA
+   * - VREG
+     - MPD, gate ENBH
+     - VSS
+   * - NB
+     - MBO, gate ENBH
+     - VSS
+   * - DET
+     - MDU, gate ENH
+     - VDDA
+   * - SOFT
+     - MS2, gate ENBH
+     - VSS
+   * - MIR
+     - MOM, gate ENH
+     - VDDA
+   * - PB
+     - MOP, gate ENH
+     - VDDA
+   * - TAIL
+     - MOT, gate ENH
+     - VDDA
+   * - CT
+     - MOC, gate ENH
+     - VDDA
+   * - BST
+     - MOB, gate ENBH
+     - VSS
 
-The conversion deck (``benches/conversion.sp``) therefore seeds every named node of the reset state (0 V, VDDD or VDDA, no internal device nodes) and adds ``rshunt=1e14``, 10 fS from every node to ground. The Newton iteration then converges directly in 32, 46 and 29 iterations at tt, slow and fast, with no gmin, source or transient stepping (operating point of a copy of the deck with the corner header and cells of a ``signoff sim`` folder, the drawn rings extracted and the regulator from its schematic). The circuit is unchanged. The shunt draws 12 fA a node at 1.2 V, and it only moves the leakage-held nodes of the reset state (TAIL 0.90, 0.77 and 0.89 V at tt, slow and fast), which the bias charges within nanoseconds of enable.
+ENB, ENH and ENBH come from the inverter and the level shifter, DETB from the inverter on DET, and RTOP sits at NB through RB. TAIL and CT are pulled up, not down. With either at VSS the input device on VREF (M2 or MC2) would conduct from GATE or DET, which are at VDDA, and draw several microamperes while disabled. Pulled up, every device of both pairs has its drain and source at VDDA, and the pulls add no current. The new pulls are 0.5 um by 0.45 um sg13_hv devices that are off while enabled.
 
-A 2 us transient of the same copy at tt gave VREG 0.4148, 1.1636 and 1.1029 V at 1.0, 1.5 and 2.0 us, against 0.4153, 1.1640 and 1.1021 V in the quiet conversion of the ``signoff sim`` run without the change. At slow VREG waits near 0.2 V after the kick and reaches 0.56 V at 2 us, as before. The whole conversion bench has not been run with the change.
+The conversion deck no longer seeds any regulator node. We checked its operating point in scratch copies of ``benches/conversion.sp`` with the corner header and cells of a ``signoff sim`` folder (rings extracted, regulator from its schematic at 8ebc7d1), keeping the rings' nodesets and ``rshunt=1e14``. The Newton iteration converged directly in 49, 42 and 34 iterations at tt, slow and fast, with no gmin, source or transient stepping, and put TAIL, CT, MIR and PB at VDDA and BST at VSS. The VDDA current while disabled is 20 pA, 3 pA and 5 nA at tt, slow and fast, the same as with the first drawn core. Without any nodesets the regulator's nodes still land on their rails, but the unpowered rings need dynamic gmin stepping at tt and fast and the transient fallback at slow. Without ``rshunt`` the slow corner also falls back. Both stay in the deck for the rings.
 
 Start-up aid
 ------------
 
-Without help the OTA would slew the 7.4 pF gate by about 0.9 V with 0.5 uA, which takes more than 10 us. While VREG is low, three things act on the loop.
+While VREG is low, three things act on the loop.
 
 - A detector (MC1 to MC4) compares VREG with VREF. MC1 is 16 times wider than MC2 and the load is a quarter of the detector tail, so DET is low until VREG is within about 56 mV of VREF at tt. DET is held at VDDA while disabled.
-- While DET is low, CD (cap_cmim, 37 by 37 um, about 2 pF) is switched from VREG to the gate through MS1. It was held at VSS while disabled, so the gate is kicked down at once by about a fifth of VDDA. During the ramp CD acts as a Miller capacitor, and VREG rises at the rate set by the OTA current and CD whatever the load draws. The diode MQ1 clamps the gate, so the pass current stays near 200 times the clamp current if the kick goes too far.
-- While DET is low, MB3 adds MB2 (22 um by 4 um, 2.75 times the bias current) to the OTA tail. The loop stays closed during the ramp, so the OTA itself brakes VREG as it approaches VREF.
+- While DET is low, CD (cap_cmim, 26 by 26 um, about 1 pF) is switched from VREG to the gate through MS1. It was held at VSS while disabled, so the gate is kicked down at once by about a fifth of VDDA. During the ramp CD acts as a Miller capacitor, and VREG rises at the rate set by the OTA current and CD whatever the load draws.
+- While DET is low, MB3 adds MB2 (66 um by 4 um in six fingers, 8.25 times the bias current) to the OTA tail. The loop stays closed during the ramp, so the OTA itself brakes VREG as it approaches VREF.
 
-CDET (6 by 6 um) makes DET rise slowly. Falling is fast (the detector tail is the bias current, so DET falls within about 0.1 us at enable), but the rise is driven by the quarter-current load only. The boosted, Miller-compensated loop therefore settles before the boost and CD are released, and the release leaves a few mV (about 7 mV at the slow corner) for the normal loop.
+CDET (6 by 6 um) makes DET rise slowly, so the boosted loop settles before the boost and CD are released.
+
+Compared with the first drawn core, the boost is three times stronger and CD half as large, so the ramp is about six times faster, and the smaller CG takes less of the OTA current while the gate moves. At slow VREG now reaches about 1.19 V 1.0 us after REG_EN. Releasing the boost cuts the OTA tail by a factor of nine, and the mirror and the tail node take a moment to follow, so the gate is pulled up briefly and VREG dips by about 27 mV at slow. The faster small-signal loop removes that dip within about 1.3 us.
+
+The gate clamp of the first drawn core (MQ1, MQ2) is removed. It held the pass current at about 200 times the OTA current while DET was low, and it gave the loop a second operating point at the crossing described below.
+
+Start-up with both rings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch deck outside the tree includes the corner header and the cells of a ``signoff sim`` folder (rings extracted, regulator from its schematic), drives REG_EN and both RUN inputs from one bench source through sg13g2_buf_2 cells on VDDD, and runs 6 us with the free-running integration settings (trapezoidal, ``chgtol=1e-16``, ``reltol=5e-4``). REG_EN rises at 0.2 us. VREG is averaged over one PTAT period, and its own loaded value is the mean over the last 0.5 us. The rings' nodesets and ``rshunt`` are those of the conversion deck. Each run took 9 to 20 minutes of one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start-up deck, both rings, schematic
+     - tt
+     - slow
+     - fast
+   * - VREG 3.2 us after REG_EN against its own value
+     - -0.012 mV
+     - -0.040 mV
+     - +0.012 mV
+   * - Within 1 mV from
+     - 1.74 us
+     - 2.44 us
+     - 1.28 us
+   * - Within 0.3 mV from
+     - 1.98 us
+     - 2.78 us
+     - 1.49 us
+   * - Highest VREG
+     - 1.2111 V
+     - 1.2045 V
+     - 1.2742 V
+   * - VDDA current, settled
+     - 107.0 uA
+     - 89.2 uA
+     - 133.3 uA
+   * - First drawn core, VREG 3.2 us after REG_EN
+     - -6.9 mV
+     - -8.3 mV
+     - not run
+   * - First drawn core, within 0.3 mV from
+     - 4.79 us
+     - 5.20 us
+     - not run
+
+The highest VREG at fast comes from the ramp, 0.3 us after REG_EN, before the detector releases. The first drawn core's figures are against its mean over the last 0.5 us of the same 6 us run, where it had not quite settled.
+
+Attempts
+~~~~~~~~
+
+We chose the sizes with a faster deck that loads VREG with the replica diodes and the network of ``regulator_ac`` instead of the rings (about 3 s a run), and checked the choice with the rings above. Every row changes the one before it unless it says otherwise. The margins are from ``regulator_ac`` copies, the settling from the replica deck at slow, where it is slowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Within 0.3 mV at slow
+     - Margin with rings, light (fast)
+     - Rejection (slow)
+     - Highest VREG (fast)
+   * - First drawn core
+     - 4.64 us
+     - 80.2, 46.6 deg
+     - 37.9 dB
+     - 1.200 V
+   * - Boost three times stronger (MB2 66 um)
+     - 4.28 us
+     - 80.2, 46.6 deg
+     - 38.0 dB
+     - 1.284 V
+   * - CL one 70 um square (7.4 pF)
+     - 4.33 us
+     - 85.4, 66.9 deg
+     - 37.4 dB
+     - 1.200 V
+   * - CG 50 um square
+     - 3.10 us
+     - 81.6, 53.6 deg
+     - 32.8 dB
+     - 1.431 V
+   * - CD 26 um square
+     - 3.19 us
+     - 81.6, 53.6 deg
+     - 32.8 dB
+     - 1.247 V
+   * - Inverter on DET switching lower, so the boost ends before CD is released
+     - 3.56 us
+     - unchanged
+     - unchanged
+     - not run
+   * - Instead, M5 at 4 um and CL 50 um square
+     - 2.37 us
+     - 81.6, 55.2 deg
+     - 33.4 dB
+     - 1.213 V
+   * - M5 at 6 um
+     - 2.05 us
+     - 79.8, 49.4 deg
+     - 34.0 dB
+     - 1.215 V
+   * - M5 at 4 um, gate clamp removed
+     - 2.31 us
+     - 81.6, 55.2 deg
+     - 33.4 dB
+     - 1.222 V
+   * - M5 at 3 um, CG 40 um, CL 40 um square
+     - 2.06 us
+     - 81.1, 57.6 deg
+     - 30.8 dB
+     - 1.269 V
+   * - M5 at 4 um, CG 50 um, CL 35 um square
+     - 2.34 us
+     - 83.7, 66.3 deg
+     - 33.6 dB
+     - 1.213 V
+   * - Off-state pulls, no estimated wire loads
+     - 2.33 us
+     - 84.0, 67.2 deg
+     - 38.3 dB
+     - 1.211 V
+   * - MBL at 1 um (chosen)
+     - 2.29 us
+     - 83.8, 61.5 deg
+     - 38.2 dB
+     - 1.213 V
+   * - CL 50 um square with MBL at 1 um
+     - 2.26 us
+     - 81.5, 48.9 deg
+     - 38.0 dB
+     - not run
+
+M5 at 6 um left the DC loop gain at 59.7 dB at fast, under the 60 dB that the line budget needs. CG at 40 um gave more peak and less rejection for little speed. The rise in rejection from 33.6 to 38.3 dB with the off-state pulls comes from the removed estimate of 20 fF on GATE (see above), not from the pulls.
+
+The crossing fast_passives_high
+-------------------------------
+
+With ff devices, wcs passives and VDDA 3.6 V the first drawn core held VREG at 1.1107 V with the rings stopped at -40 °C, 89 mV low, and let it fall by 13.7 mV across one PTAT period at 27 °C (``make crossings``, 2026-12-23). We repeated the operating point of the free-running deck at that crossing in a scratch copy. With a sink of 60 uA VREG sat at 1.1999 V. With sinks of 100, 115 and 130 uA it sat at 1.1107 V every time, with DET at 1.46 V, DETB at 0.58 V and the clamp node 13 to 18 mV above the gate. At 27 °C the same happened at 130 uA, at 1.0928 V.
+
+This is a second operating point of the start-up aid. With DET between the rails, MQ2 connects the clamp diode MQ1 to the gate, so the pass current is about 200 times the current that the OTA pulls from the gate, and DETB is partly high, so MB3 sets how much boost the OTA tail gets. VREG, DET, DETB, the tail current and the pass current then close a loop of their own, and the detector regulates VREG at its own trip point instead of VREF. That loop exists wherever the rings need more than the clamp passes with the OTA's normal tail, which happens with fast devices, a high supply and the low bias that high-resistance passives give. At 27 °C the free-running search could not find a sink that held VREG still. Every sink large enough for the rings put the operating point on the detector's loop, and every smaller one let VREG fall once the rings ran.
+
+The clamp is removed. Without it the OTA pulls the gate down whenever VREG is below VREF, so the only operating point with the regulator enabled is VREG at VREF. The same scratch operating point with the final netlist (8ebc7d1) gave 1.2000, 1.1999 and 1.1998 V for sinks of 60, 100 and 160 uA at -40 °C, and 1.2000 to 1.1997 V for sinks of 60, 100, 130, 200 and 250 uA at 27 °C. The other sinks tried (115, 130, 200 and 250 uA at -40 °C, 115 and 160 uA at 27 °C) failed every stepping method, as a few sinks do at other corners, and the free-running search moves the sink by a percent or two when that happens. The highest VREG of the replica deck stays at or below 1.213 V at all six crossings and all three temperatures, so the clamp is not needed to limit the kick.
+
+The stepping failures at some sinks came from the stopped rings, and the free-running deck now seeds their nodes. Every crossing of ``make crossings`` then ran ``regulator_ac`` and ``rings`` without a failure, with the loop's own VREG within 0.1 mV of VREF at fast_passives_high and -40 °C (crossing notes).
 
 Results
 -------
 
-Every figure below is from the schematic, through ``signoff sim`` at each corner. The ``startup`` bench runs the regulator with both real rings, the network and the output buffers (``rubtsense_analog``), all enabled by one edge. The ``regulator_ac`` bench loads the regulator with the comp_bias cell itself and with a replica of the running rings. An enabled ring at its operating point sits at its switching point, so the replica is a pair of diodes (sg13_hv NMOS, l = 1 um, and sg13_lv NMOS, l = 2 um) whose widths are set per corner to the rings' current and dI/dVREG in the load table. The replica draws 83.6, 71.1 and 102.7 uA with 223, 220 and 235 uS at tt, slow and fast, within 0.2 % of both rings together. The ``startup`` figures are from the sixteen-stage compensation ring and from the first circuit's startup bench, which no longer exists. The conversion bench now takes the settle error from its quiet conversion, against the loop's own VREG with both rings running (``doc/benches.rst``).
+The AC figures come from ``signoff sim signoff/rubtsense.toml regulator_ac --corner CORNER`` at commit 8ebc7d1, regulator from its schematic and comp_bias extracted. The start-up figures are from the scratch start-up deck above with the same netlist. The regulator's own current is the settled VDDA current of the start-up deck less the loads of the load table.
 
 .. list-table::
    :header-rows: 1
@@ -129,101 +336,88 @@ Every figure below is from the schematic, through ``signoff sim`` at each corner
      - fast
    * - phase_margin_deg
      - regulator_ac, schematic
-     - 82.0
-     - 83.6
-     - 80.2
-   * - unity_gain_mhz
-     - regulator_ac, schematic
-     - 0.24
-     - 0.17
-     - 0.34
-   * - psrr_1mhz_db
-     - regulator_ac, schematic
-     - 37.3
-     - 37.9
-     - 36.8
-   * - loop_gain_dc_db
-     - regulator_ac, schematic
-     - 63.3
-     - 63.7
-     - 61.8
-   * - line_mv_per_v
-     - regulator_ac, schematic
-     - 0.057
-     - 0.046
-     - 0.098
+     - 84.8
+     - 85.7
+     - 83.8
    * - phase_margin_light_deg (network alone)
      - regulator_ac, schematic
-     - 55.7
-     - 61.6
-     - 46.6
-   * - settle_error_mv
-     - startup, schematic
-     - 0.001
-     - 0.093
-     - 0.011
-   * - settle_time_us
-     - startup, schematic
-     - 3.0
-     - 4.4
-     - 1.4
-   * - vreg_peak_v
-     - startup, schematic
-     - 1.2005
-     - 1.2003
-     - 1.2054
-   * - supply_current_ua (VDDA, settled)
-     - startup, schematic
-     - 89.6
-     - 75.7
-     - 109.3
+     - 69.3
+     - 74.2
+     - 61.5
+   * - unity_gain_mhz
+     - regulator_ac, schematic
+     - 0.79
+     - 0.57
+     - 1.09
+   * - psrr_1mhz_db
+     - regulator_ac, schematic
+     - 38.2
+     - 38.2
+     - 38.6
+   * - loop_gain_dc_db
+     - regulator_ac, schematic
+     - 62.4
+     - 62.6
+     - 60.5
+   * - line_mv_per_v
+     - regulator_ac, schematic
+     - 0.090
+     - 0.067
+     - 0.145
+   * - VREG 3.2 us after REG_EN against its own value
+     - start-up deck, schematic
+     - -0.012 mV
+     - -0.040 mV
+     - +0.012 mV
+   * - Highest VREG
+     - start-up deck, schematic
+     - 1.2111 V
+     - 1.2045 V
+     - 1.2742 V
+   * - Own current
+     - start-up deck, schematic
+     - 15.8 uA
+     - 12.7 uA
+     - 20.7 uA
 
-VREG moves by 0.034, 0.027 and 0.059 mV from VDDA 3.0 to 3.6 V at tt, slow and fast (line_mv_per_v times 0.6 V).
+By the same method the first drawn core drew 19.4 and 15.5 uA of its own at tt and slow. MBL makes up about 9 uA of it at tt. The capacitors take 4437 um² of cap_cmim (CG 2500, CL 1225, CD 676, CDET 36), against 21005 um² before.
 
-The replica widths were set again when the compensation ring went back to ten stages. The earlier widths matched a ring that drew about 20 uA less at tt. With the new widths the loop sees more conductance on VREG, which moves its output pole up, so the margin and the rejection both improve slightly:
+VREG moves by 0.054, 0.040 and 0.087 mV from VDDA 3.0 to 3.6 V at tt, slow and fast (line_mv_per_v times 0.6 V).
+
+The load replica of ``regulator_ac`` was set for the ten-stage compensation ring. It draws 83.6, 71.1 and 102.7 uA with 223, 220 and 235 uS at tt, slow and fast, within 0.2 % of both rings together.
+
+Whole conversion with 32 settle cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the conversion bench in a scratch copy of the project at d5cbd42 with SETTLE_CYCLES at 32 and the counter clear at 16 cycles in the control, and SETTLED_S of the bench at 3.72 us to match (``signoff sim signoff/rubtsense.toml conversion --corner CORNER``, rings extracted, regulator from its schematic). That change to the control is not part of this branch.
 
 .. list-table::
    :header-rows: 1
 
-   * - regulator_ac, schematic
-     - tt
+   * - conversion, 32 cycles, schematic
      - slow
-     - fast
-   * - replica (hv / lv width, um), before
-     - 1.733 / 0.395
-     - 1.593 / 0.317
-     - 1.877 / 0.645
-   * - replica (hv / lv width, um), after
-     - 2.196 / 0.563
-     - 2.075 / 0.429
-     - 2.601 / 0.881
-   * - replica current and conductance, before
-     - 63.3 uA, 170 uS
-     - 55.6 uA, 173 uS
-     - 75.2 uA, 170 uS
-   * - replica current and conductance, after
-     - 83.6 uA, 223 uS
-     - 71.1 uA, 220 uS
-     - 102.7 uA, 235 uS
-   * - phase_margin_deg, before / after
-     - 80.0 / 82.0
-     - 82.1 / 83.6
-     - 76.8 / 80.2
-   * - psrr_1mhz_db, before / after
-     - 36.9 / 37.3
-     - 37.6 / 37.9
-     - 36.0 / 36.8
+   * - settle_error_mv
+     - 0.033
+   * - vreg_peak_v
+     - 1.2054
+   * - step_shift_c
+     - 0.230
+   * - code_error (code, ratio)
+     - 0.35 (78, 78.35)
+   * - ratio_error_c
+     - 0.140
 
-The margin with the network alone does not depend on the replica and stays at 55.7, 61.6 and 46.6 deg.
+Every row is met. Against the CI run named in the README (64 cycles, first drawn core's regulator) the step shift rose from 0.17 °C and the ratio error from 0.0001 °C. We have not separated how much of that comes from the ripple on VREG and how much from the shorter count.
 
-The regulator's own current is the VDDA current less the measured loads, 18.6, 14.9 and 24.1 uA at tt, slow and fast. MBL makes up most of it (5.1, 3.2 and 9.6 uA without it). The block budget of 15 uA is therefore exceeded at tt and fast, while the active current of the whole IP stays far below the specification's 200 uA.
+Supply shift
+~~~~~~~~~~~~
 
-At the slow corner VREG waits near 0.2 V for about 0.5 us after the kick, ramps, and is about 7 mV low when DET releases the boost near 3 us. The normal loop then removes that error with a time constant of about 0.7 us, which sets the 4.4 us. Without MBL the same bench gave 3.6 us.
-
-A run of the first circuit's ``startup`` bench took 5 to 9 min of one core (tt 7.5, slow 5.1, fast 9.1), against 2 min for a whole-circuit run. Every time point costs about 5 ms with the PSP models, and the comp_ring edges hold the step near 0.1 ns once the rings run. The deck enables at 0.1 us, takes the final value over 8.1 to 9.1 us and uses the default reltol with gear, which is as short as the 6.4 us settle count allows.
+The supply bench at slow (``signoff sim``, d5cbd42) gave a shift of 0.011 °C and a line error of 0.055 mV, against 0.052 °C in the CI run named in the README. In a scratch copy with ``tests/faults/regulator_short_input.patch`` applied it gave 6.09 °C with a line error of 17.7 mV, so the planted fault is still caught at slow. ``regulator_ac`` found no operating point at slow in that faulty copy. The other corners were not run with the fault.
 
 Transient rejection
 -------------------
+
+The runs of this section were made with the first drawn core's regulator (22 pF on VREG, 7.4 pF on the gate).
 
 ``benches/regulator_psrr_tran.sp`` puts a 10 mV, 1 MHz sine on VDDA through 0.5 ohm, enables the regulator with both real rings, and takes the 1 MHz component of VDDA and VREG over four whole periods from 5 to 9 us with a Hann window. It is not part of CI, and it was run in a scratch copy with the same corner header and cells as ``signoff sim``.
 
@@ -284,15 +478,18 @@ The transient and AC figures now agree within 0.1 dB at tt, and within 1.2 dB at
 Open points
 -----------
 
-- The ``startup`` run time is 5 to 9 min per corner, against 2 min.
-- The settling time at the slow corner is 4.4 us, against the design target of 4 us. The settle count of 6.4 us is met with an error of 0.093 mV. A later release of the boost, or a boost that also lifts the normal loop bandwidth, would shorten the tail.
-- The regulator's own current is 18.6 uA at tt and 24.1 uA at fast, over the block budget of 15 uA, because of MBL.
-- The ``startup`` bench has not been run with the ten-stage compensation ring. The conversion bench covers start-up with the settle error and the peak VREG.
-- The kick of CD scales with VDDA rather than with the threshold of the pass device, which is what makes VREG wait near 0.2 V at the slow corner.
-- The operating point of ``regulator_ac`` needs nodesets on VREG and on the pass gates, and larger gmin and source stepping counts, to converge at tt.
+- The conversion bench with a settle count of 32 cycles was run only in a scratch copy (see Results). CI still runs it with 64 cycles until the control changes.
+- VREG carries 10 to 18 mV of ripple from the rings, against about 1 mV before. The rings bench moved the speed ratio by 0.03 to 0.05 % at tt. A larger CL would cut the ripple at the cost of light-load margin and settling.
+- The rejection depends on the capacitance of GATE to VSS, which only the extracted layout will give. 26 dB holds up to about 60 fF.
+- The highest VREG at fast is 1.274 V in the start-up deck with the rings, against 1.213 V with the replica load. The crossings were run for start-up with the replica load only.
+- Variants of ``regulator_ac`` with other capacitor sizes failed their operating point at tt and slow, so the deck's nodesets are tuned to the present sizes.
+- The model's settling law (tau_reg) in ``model/laws`` still comes from the first drawn core's regulator until the model bench runs again.
+- The transient rejection and the supply-shift tables below were made with the first drawn core's regulator and have not been repeated.
 
 Loop gain against the supply shift
 ----------------------------------
+
+The figures of this section were made with the first drawn core's regulator. The planted fault touches M2 only and still applies to the present schematic.
 
 The supply bench runs every point on the loop's own VREG, so an error in the loop reaches its shift. A slip in the regulator must show there, and we looked for one that a designer could make, that the ``supply_shift`` row catches, and that still lets the free-running search read a figure.
 

@@ -61,7 +61,7 @@ Every row of the specification is met at every corner, and CI misses its time an
 
 - the drawn cells' own rows, which signoff cannot judge on a drawn circuit while the regulator has no layout ('tool:'),
 - the one-point trim, which the specification names as later work,
-- the crossings that the search could not hold, the regulator's own current and start-up time and the compensation ring's current against their plan,
+- the compensation ring's current against its plan,
 - the wall time and the CPU time of CI against the 30 minutes aimed at and the 200 CPU-minutes allowed.
 
 The regulator has no layout, so no row is judged on a fully drawn circuit. The flow stops at the routed netlist and its SPEF and streams no GDS, and the SPEF is extracted at one corner. A compensation ring that stops during the gate gives a short code without ERR, and RST_N has no synchroniser (`doc/datasheet.rst`).
