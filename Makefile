@@ -58,7 +58,7 @@ build/cosim/rubtsense_cosim.so: $(RTL)
 # Every script is run on each call: it takes a second, and a patched script
 # must never leave an older layout behind.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := ptat_ring comp_bias comp_ring
+DRAWN := regulator ptat_ring comp_bias comp_ring
 
 layout:
 	@mkdir -p build/layout

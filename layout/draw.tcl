@@ -196,3 +196,353 @@ proc write_layout {} {
     }
     quit -noprompt
 }
+
+# ROWS AND CHANNELS
+# Used by the regulator. Devices and taps stand in rows on one baseline with
+# every gate contact on top. Under each row runs a channel with one Metal2
+# track for each net of the row. Sources and drains drop to it on Metal1,
+# gates and capacitor plates on Metal3, and a net that reaches more than one
+# channel joins them on a Metal3 spine at the left of the cell.
+
+set layout_dir [file dirname [file normalize [info script]]]
+set floor 0.0
+set lane_pitch 0.8
+set spine_pitch 0.9
+set channels {}
+
+# Box of all the paint of a layer in a cell, in the cell's own coordinates.
+proc cell_box {cell layer} {
+    load $cell
+    box -600 -600 600 600
+    select clear
+    select area $layer
+    set area [select bbox]
+    select clear
+    load $::top
+    return $area
+}
+
+# A kit MOSFET of nf fingers with the lower left corner of its diffusion at
+# x y. Stores the x of every source or drain contact, left to right, and of
+# every gate contact, with the height of the gate contacts.
+proc fet {name model w l nf x y} {
+    global dev
+    set prefix [expr {[string match sg13_hv_* $model] ? "hv" : ""}]
+    set kind [string index [lindex [split $model _] end] 0]
+    set cell [generate $model w $w l $l nf $nf m 1 guard 0 doports 0 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 polycov 50]
+    lassign [cell_box $cell ${prefix}${kind}diff] dx1 dy1 dx2 dy2
+    lassign [cell_box $cell ${prefix}${kind}diffc] cx1 cy1 cx2 cy2
+    lassign [cell_box $cell polycont] px1 py1 px2 py2
+    set ox [expr {$x - $dx1}]
+    set oy [expr {$y - $dy1}]
+    getcell $cell child 0 0 parent [grid $ox] [grid $oy]
+    identify $name
+    set first [expr {$cx1 + 0.08}]
+    set step [expr {($cx2 - 0.08 - $first) / $nf}]
+    set dev($name,contacts) {}
+    set dev($name,gates) {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend dev($name,contacts) [expr {$ox + $first + $k * $step}]
+        if {$k < $nf} {
+            lappend dev($name,gates) [expr {$ox + $first + ($k + 0.5) * $step}]
+        }
+    }
+    set dev($name,gy) [expr {$oy + ($py1 + $py2) / 2.0}]
+    set dev($name,top) [expr {$oy + $dy2}]
+    return [expr {$x + $dx2 - $dx1}]
+}
+
+# Tap column with its diffusion's lower left corner at x y. Kind is ptap or
+# ntap, with an hv prefix in thick-oxide rows. Returns the contact's center.
+proc tap_column {kind x y height} {
+    set type [string map {ptap p ntap n} [string range $kind end-3 end]]
+    set hv [expr {[string match hv* $kind] ? "hv" : ""}]
+    set width [expr {$type eq "n" ? 0.86 : 0.3}]
+    set x1 [expr {$x + 0.07}]
+    set x2 [expr {$x1 + $width}]
+    rect ${hv}${type}sd $x $y [expr {$x2 + 0.07}] [expr {$y + $height}]
+    rect ${hv}${type}sc $x1 [expr {$y + 0.07}] $x2 [expr {$y + $height - 0.07}]
+    rect m1 $x1 [expr {$y + 0.02}] $x2 [expr {$y + $height - 0.02}]
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {$x2 + 0.07}]]
+}
+
+# An rhigh segment of width w and length l, stretched from the kit's cell by
+# KLayout and read with its own GDS layers, since Magic's generator writes no
+# EXTBlock and no nSD. Its lower head's Metal1 is centered 0.28 um under the
+# body, at x = w / 2.
+proc rhigh_segment {w l} {
+    global out layout_dir top
+    set name [string map {. p} rhigh_w${w}_l${l}]
+    set gds [file join $out $name.gds]
+    exec klayout -zz -r [file join $layout_dir rhigh_segment.py] \
+        -rd w=$w -rd l=$l -rd name=$name -rd gds=$gds
+    gds readonly true
+    gds read $gds
+    load $top
+    return $name
+}
+
+# Nets of a row's items, in order of first use.
+proc item_nets {items} {
+    set nets {}
+    foreach item $items {
+        switch [lindex $item 0] {
+            fet {set found [lrange $item 6 8]}
+            tap {set found [lrange $item 2 2]}
+            cap {set found [lrange $item 4 5]}
+            res {set found [lrange $item 5 6]}
+            default {set found {}}
+        }
+        foreach net $found {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Opens a channel above the current floor for the nets of a row, and returns
+# the row's baseline above it.
+proc open_channel {name items} {
+    global floor lane_pitch channels lane
+    set nets [item_nets $items]
+    set y [expr {$floor + 0.9}]
+    foreach net $nets {
+        set lane($name,$net) $y
+        set y [expr {$y + $lane_pitch}]
+    }
+    lappend channels $name
+    set lane($name,nets) $nets
+    set lane($name,drops) {}
+    return [expr {max($y + 0.7, $floor + 3.0)}]
+}
+
+# Notes a drop onto a net's track, by layer, from the point x y.
+proc drop {channel net layer x y} {
+    global lane
+    lappend lane($channel,drops) [list $net $layer $x $y]
+}
+
+# A row of transistors and taps from x. Items:
+#   fet NAME MODEL W L NF GATE NET1 NET2   contacts alternate NET1, NET2
+#   tap KIND NET                           one tap column
+#   gap WIDTH
+# P-type runs between gaps get one n-well.
+proc device_row {name x items {tap_height 1.0}} {
+    global dev floor
+    set y [open_channel $name $items]
+    set top [expr {$y + $tap_height}]
+    set well_start {}
+    foreach item [concat $items [list {gap 0}]] {
+        lassign $item kind
+        if {$kind eq "gap"} {
+            if {$well_start ne ""} {
+                rect nwell [expr {$well_start - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + $well_top + 0.7}]
+                set well_start {}
+            }
+            set x [expr {$x + [lindex $item 1]}]
+            continue
+        }
+        if {$kind eq "tap"} {
+            lassign $item kind type net
+            lassign [tap_column $type $x $y $tap_height] cx right
+            drop $name $net m1 $cx [expr {$y + 0.1}]
+            if {[string match *ntap $type]} {
+                if {$well_start eq ""} {
+                    set well_start $x
+                    set well_top $tap_height
+                }
+            }
+            set x [expr {$right + 0.6}]
+            continue
+        }
+        lassign $item kind device model w l nf gate net1 net2
+        set right [fet $device $model $w $l $nf $x $y]
+        set index 0
+        foreach cx $dev($device,contacts) {
+            drop $name [expr {$index % 2 ? $net2 : $net1}] m1 $cx [expr {$y + 0.1}]
+            incr index
+        }
+
+        # gate contacts joined on Metal1, dropped from the middle one
+        set gates $dev($device,gates)
+        set gy $dev($device,gy)
+        rect m1 [expr {[lindex $gates 0] - 0.15}] [expr {$gy - 0.08}] [expr {[lindex $gates end] + 0.15}] [expr {$gy + 0.55}]
+        set gx [lindex $gates [expr {[llength $gates] / 2}]]
+        via1 $gx [expr {$gy + 0.4}]
+        pad m2 $gx [expr {$gy + 0.4}] 0.2
+        via via2 $gx [expr {$gy + 0.4}]
+        drop $name $gate m3 $gx [expr {$gy + 0.4}]
+        set top [expr {max($top, $gy + 0.7)}]
+
+        if {[string match *pmos $model]} {
+            if {$well_start eq ""} {
+                set well_start $x
+                set well_top $w
+            }
+            set well_top [expr {max($well_top, $w)}]
+        }
+        set x [expr {$right + 1.0}]
+    }
+    set floor [expr {$top + 0.6}]
+    return $x
+}
+
+# A row of cap_cmim arrays and rhigh resistors from x. Items:
+#   cap NAME SIDE COUNT TOP BOTTOM       COUNT square units, plates strapped
+#   res NAME W LENGTH COUNT END1 END2    COUNT segments in series, COUNT even
+#   gap WIDTH
+# Every plate drops from a landing under it on Metal3, and each resistor end
+# drops from the lower head of its segment on Metal1.
+proc cap_row {name x items} {
+    global floor
+    set y [open_channel $name $items]
+    set land [expr {$y + 0.5}]
+    set top $y
+    foreach item $items {
+        lassign $item kind
+        if {$kind eq "gap"} {
+            set x [expr {$x + [lindex $item 1]}]
+            continue
+        }
+        if {$kind eq "res"} {
+            lassign $item kind device w length count end1 end2
+            set cell [rhigh_segment $w $length]
+            set upper [expr {$land + $length + 0.56}]
+            set x [expr {$x + 0.5}]
+            for {set k 0} {$k < $count} {incr k} {
+                set sx [expr {$x + $k * 1.6}]
+                getcell $cell child 0 0 parent [grid [expr {$sx - $w / 2.0}]] [grid [expr {$land + 0.28}]]
+                identify ${device}_$k
+                if {$k + 1 < $count} {
+                    set hy [expr {$k % 2 ? $land : $upper}]
+                    rect m1 [expr {$sx - 0.23}] [expr {$hy - 0.145}] [expr {$sx + 1.83}] [expr {$hy + 0.145}]
+                }
+            }
+            drop $name $end1 m1 $x $land
+            drop $name $end2 m1 [expr {$x + ($count - 1) * 1.6}] $land
+            set top [expr {max($top, $upper + 0.5)}]
+            set x [expr {$x + $count * 1.6 + 0.5}]
+            continue
+        }
+        lassign $item kind device side count net_top net_bottom
+        set half [expr {$side / 2.0}]
+        set plate [expr {$half + 0.6}]
+        set cell [generate cap_cmim w $side l $side wmax $side lmax $side doports 0]
+        set cy [expr {$land + 1.2 + $plate}]
+        set unit [expr {2 * $plate + 2.0}]
+        for {set k 0} {$k < $count} {incr k} {
+            set cx [expr {$x + $plate + $k * $unit}]
+            getcell $cell child 0 0 parent [grid $cx] [grid $cy]
+            identify ${device}_$k
+
+            # top plate on TopMetal1 to its landing
+            set xt [expr {$cx - $half / 2.0}]
+            rect m6 [expr {$cx - $half - 0.125}] [expr {$cy - $half - 0.125}] [expr {$cx + $half + 0.125}] [expr {$cy + $half + 0.125}]
+            rect m6 [expr {$xt - 0.95}] [expr {$land - 0.7}] [expr {$xt + 0.95}] $cy
+            rect via5 [expr {$xt - 0.31}] [expr {$land - 0.31}] [expr {$xt + 0.31}] [expr {$land + 0.31}]
+
+            # bottom plate on a Metal5 tab to its landing
+            set xb [expr {$cx + $half / 2.0}]
+            rect m5 [expr {$xb - 0.3}] [expr {$land - 0.31}] [expr {$xb + 0.3}] $cy
+
+            foreach xl [list $xt $xb] net [list $net_top $net_bottom] {
+                via via4 $xl $land
+                pad m4 $xl $land
+                via via3 $xl $land
+                pad m3 $xl $land 0.31
+                drop $name $net m3 $xl $land
+            }
+
+            # straps to the next unit
+            if {$k + 1 < $count} {
+                rect m5 [expr {$cx + $plate - 0.1}] [expr {$cy - 1.5}] [expr {$cx + $plate + 2.1}] [expr {$cy + 1.5}]
+                rect m6 [expr {$cx + $half}] [expr {$cy - 1.5}] [expr {$cx + $unit - $half}] [expr {$cy + 1.5}]
+            }
+        }
+        set top [expr {max($top, $cy + $plate)}]
+        set x [expr {$x + $count * $unit + 1.0}]
+    }
+    set floor [expr {$top + 0.6}]
+    return $x
+}
+
+# Draws every drop and track, and the spines at the left of x for nets in
+# more than one channel. Returns the spine x of each such net.
+proc route {x} {
+    global channels lane spine_pitch
+    set spine [dict create]
+    set seen [dict create]
+    foreach channel $channels {
+        foreach net $lane($channel,nets) {
+            dict lappend seen $net $channel
+        }
+    }
+    set sx [expr {$x - 1.0}]
+    dict for {net list} $seen {
+        if {[llength $list] > 1} {
+            dict set spine $net $sx
+            set sx [expr {$sx - $spine_pitch}]
+        }
+    }
+
+    foreach channel $channels {
+        foreach net $lane($channel,nets) {
+            set ty $lane($channel,$net)
+            set xs {}
+            foreach item $lane($channel,drops) {
+                lassign $item dnet layer dx dy
+                if {$dnet ne $net} continue
+                lappend xs $dx
+                if {$layer eq "m1"} {
+                    rect m1 [expr {$dx - 0.13}] [expr {$ty - 0.16}] [expr {$dx + 0.13}] $dy
+                    via1 $dx $ty
+                } else {
+                    rect m3 [expr {$dx - 0.15}] [expr {$ty - 0.15}] [expr {$dx + 0.15}] [expr {$dy + 0.15}]
+                    via via2 $dx $ty
+                }
+            }
+            if {[dict exists $spine $net]} {
+                set px [dict get $spine $net]
+                lappend xs $px
+                via via2 $px $ty
+            }
+            track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty
+        }
+    }
+
+    dict for {net px} $spine {
+        set ys {}
+        foreach channel [dict get $seen $net] {
+            lappend ys $lane($channel,$net)
+        }
+        rect m3 [expr {$px - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$px + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    }
+    return $spine
+}
+
+# Port label on a net's spine, between two tracks, or on its track where it
+# has none.
+proc port_label {net spine} {
+    global channels lane
+    if {[dict exists $spine $net]} {
+        set ys {}
+        foreach channel $channels {
+            if {[info exists lane($channel,$net)]} {
+                lappend ys $lane($channel,$net)
+            }
+        }
+        pin $net m3 [dict get $spine $net] [expr {[tcl::mathfunc::max {*}$ys] - $::lane_pitch / 2.0}]
+        return
+    }
+    foreach channel $channels {
+        foreach item $lane($channel,drops) {
+            if {[lindex $item 0] eq $net} {
+                pin $net m2 [lindex $item 2] $lane($channel,$net)
+                return
+            }
+        }
+    }
+}
