@@ -283,6 +283,15 @@ proc rhigh_segment {w l} {
     return $name
 }
 
+# Tap strip from x1 to x2 centered at y, half as high as its diffusion.
+proc tap_strip {kind x1 x2 y half} {
+    set type [string map {ptap p ntap n} [string range $kind end-3 end]]
+    set hv [expr {[string match hv* $kind] ? "hv" : ""}]
+    rect ${hv}${type}sd $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    rect ${hv}${type}sc [expr {$x1 + 0.07}] [expr {$y - $half + 0.07}] [expr {$x2 - 0.07}] [expr {$y + $half - 0.07}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$y - $half + 0.07}] [expr {$x2 - 0.02}] [expr {$y + $half - 0.07}]
+}
+
 # Nets of a row's items, in order of first use.
 proc item_nets {items} {
     set nets {}
@@ -334,26 +343,24 @@ proc device_row {name x items {tap_height 1.0}} {
     global dev floor
     set y [open_channel $name $items]
     set top [expr {$y + $tap_height}]
-    set well_start {}
+    set segments {}
+    set segment [dict create start $x taps {} well 0]
     foreach item [concat $items [list {gap 0}]] {
         lassign $item kind
         if {$kind eq "gap"} {
-            if {$well_start ne ""} {
-                rect nwell [expr {$well_start - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + $well_top + 0.7}]
-                set well_start {}
-            }
+            dict set segment end $x
+            lappend segments $segment
             set x [expr {$x + [lindex $item 1]}]
+            set segment [dict create start $x taps {} well 0]
             continue
         }
         if {$kind eq "tap"} {
             lassign $item kind type net
             lassign [tap_column $type $x $y $tap_height] cx right
             drop $name $net m1 $cx [expr {$y + 0.1}]
+            dict lappend segment taps [list $type $cx]
             if {[string match *ntap $type]} {
-                if {$well_start eq ""} {
-                    set well_start $x
-                    set well_top $tap_height
-                }
+                dict set segment well 1
             }
             set x [expr {$right + 0.6}]
             continue
@@ -376,17 +383,33 @@ proc device_row {name x items {tap_height 1.0}} {
         via via2 $gx [expr {$gy + 0.4}]
         drop $name $gate m3 $gx [expr {$gy + 0.4}]
         set top [expr {max($top, $gy + 0.7)}]
-
-        if {[string match *pmos $model]} {
-            if {$well_start eq ""} {
-                set well_start $x
-                set well_top $w
-            }
-            set well_top [expr {max($well_top, $w)}]
-        }
         set x [expr {$right + 1.0}]
     }
-    set floor [expr {$top + 0.6}]
+
+    # tap strip along the top of each segment, joined to its tap columns,
+    # and one n-well over a segment with n-taps
+    set ceiling $top
+    foreach segment $segments {
+        set taps [dict get $segment taps]
+        if {$taps eq ""} continue
+        set type [lindex $taps 0 0]
+        set half [expr {[string match *ntap $type] ? 0.5 : 0.22}]
+        set ys [expr {$top + $half + 0.4}]
+        set x1 [expr {[dict get $segment start] - 0.3}]
+        set x2 [expr {[dict get $segment end] - 0.3}]
+        tap_strip $type $x1 $x2 $ys $half
+        foreach tap $taps {
+            set cx [lindex $tap 1]
+            rect m1 [expr {$cx - 0.15}] [expr {$y + $tap_height - 0.1}] [expr {$cx + 0.15}] $ys
+        }
+        set edge [expr {$ys + $half}]
+        if {[dict get $segment well]} {
+            set edge [expr {$edge + 0.7}]
+            rect nwell [expr {$x1 - 0.7}] [expr {$y - 0.7}] [expr {$x2 + 0.7}] $edge
+        }
+        set ceiling [expr {max($ceiling, $edge)}]
+    }
+    set floor [expr {$ceiling + 0.6}]
     return $x
 }
 
