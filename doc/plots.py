@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BOX_SCRIPT = Path(__file__).resolve().parent / "layout_box.py"
 
 CONFIGURATIONS = ("rubtsense", "ptat_ring", "comp_bias", "comp_ring")
-DRAWN = ("ptat_ring", "comp_bias", "comp_ring")
-OSCILLATORS = frozenset(DRAWN)
+DRAWN = ("regulator", "ptat_ring", "comp_bias", "comp_ring")
+OSCILLATORS = frozenset(("ptat_ring", "comp_bias", "comp_ring"))
 RECORD_COLUMNS = ("corner", "temp_c", "code", "ratio", "trimmed_error_c", "inl_codes", "inl_c")
 AC_VECTORS = ("frequency", "loop_db", "loop_phase", "rejection")
 STARTUP_VECTORS = ("time", "v(start)", "v(done)", "v(vreg)", "v(xdut.gate)")

@@ -27,13 +27,13 @@ def png_size(path):
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    """GDS of the three drawn cells as plain boxes of known size, written by klayout."""
+    """GDS of the four drawn cells as plain boxes of known size, written by klayout."""
     folder = tmp_path_factory.mktemp("layout")
     script = folder / "boxes.py"
     script.write_text(
         "import klayout.db as db\n"
-        "for name, width, height in [('ptat_ring', 77600, 16000), ('comp_bias', 14600, 7400),"
-        " ('comp_ring', 54000, 41000)]:\n"
+        "for name, width, height in [('regulator', 235000, 253500), ('ptat_ring', 77600, 16000),"
+        " ('comp_bias', 14600, 7400), ('comp_ring', 54000, 41000)]:\n"
         "    layout = db.Layout()\n"
         "    layout.dbu = 0.001\n"
         "    cell = layout.create_cell(name)\n"
@@ -189,6 +189,7 @@ def test_areas_from_the_gds(layout):
     boxes = plots.read_areas(layout, plots.DRAWN)
     assert boxes["comp_ring"] == pytest.approx((54.0, 41.0))
     assert boxes["ptat_ring"] == pytest.approx((77.6, 16.0))
+    assert boxes["regulator"] == pytest.approx((235.0, 253.5))
 
 
 def test_missing_gds_fails_as_missing(tmp_path):
