@@ -56,11 +56,14 @@ xring_closed vreg_closed 0 ring_replica
 xnetwork_closed vreg_closed 0 network_load
 
 * The start-up detector leaves a capacitor node without a DC path, so the operating point needs a hint.
-* The pass gates get one too, because with the light network load gmin and source stepping
-* otherwise give up at tt.
-.options itl1=3000 gminsteps=50 srcsteps=50
+* The pass gates and mirror nodes get one too, because with the light network load gmin and source
+* stepping otherwise give up, at tt on the schematic and at slow on the extracted regulator.
+* SOFT floats while DET is high, so rshunt gives every node 10 fS to ground, as in the conversion
+* deck. Without it the AC solution of the extracted regulator scattered above 0.2 MHz at tt.
+.options itl1=3000 gminsteps=50 srcsteps=50 rshunt=1e14
 .nodeset v(vreg_loop)=1.2 v(vfb_loop)=1.2 v(vreg_closed)=1.2 v(vreg_light)=1.2 v(vfb_light)=1.2
-+ v(xloop.gate)={vdd-1.35} v(xlight.gate)={vdd-1.05} v(xclosed.gate)={vdd-1.35}
++ v(xloop.gate)={vdd-0.95} v(xlight.gate)={vdd-0.85} v(xclosed.gate)={vdd-0.95}
++ v(xloop.mir)={vdd-0.9} v(xlight.mir)={vdd-0.9} v(xclosed.mir)={vdd-0.9}
 
 .control
 op
@@ -95,7 +98,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata regulator_ac.data loop_db loop_phase rejection
 
-dc vdda_line 3.0 3.6 0.6
+* The sweep runs down from 3.6 V, because its first point at 3.0 V found no operating
+* point with the extracted regulator at tt.
+dc vdda_line 3.6 3.0 -0.6
 let line_mv_per_v = abs(v(vreg_closed)[1] - v(vreg_closed)[0])/0.6*1000
 echo "line_mv_per_v = $&line_mv_per_v"
 .endc

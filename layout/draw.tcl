@@ -207,7 +207,7 @@ proc write_layout {} {
 set layout_dir [file dirname [file normalize [info script]]]
 set floor 0.0
 set lane_pitch 0.8
-set spine_pitch 0.9
+set spine_pitch 0.6
 set channels {}
 
 # Box of all the paint of a layer in a cell, in the cell's own coordinates.
@@ -493,11 +493,15 @@ proc cap_row {name x items} {
 }
 
 # Draws every drop and track, and the spines at the left of x for nets in
-# more than one channel. Returns the spine x of each such net.
-proc route {x} {
+# more than one channel, the nets of first nearest to the rows. Returns the
+# spine x of each such net.
+proc route {x {first {}}} {
     global channels lane spine_pitch
     set spine [dict create]
     set seen [dict create]
+    foreach net $first {
+        dict set seen $net {}
+    }
     foreach channel $channels {
         foreach net $lane($channel,nets) {
             dict lappend seen $net $channel
