@@ -19,11 +19,11 @@ set w(mp) 10.0 ;# per finger
 set nf(mp) 10
 set l(mp) 1.0
 
-set cap(side,cl) 70.0
-set cap(count,cl) 3
-set cap(side,cg) 70.0
+set cap(side,cl) 35.0
+set cap(count,cl) 1
+set cap(side,cg) 50.0
 set cap(count,cg) 1
-set cap(side,cd) 37.0
+set cap(side,cd) 26.0
 set cap(count,cd) 1
 set cap(side,cdet) 6.0
 set cap(count,cdet) 1
@@ -44,11 +44,12 @@ device_row logic $x0 [list \
     [list fet mbo $hv_n 1.0 0.45 1 ENBH NB VSS] \
     [list fet ms2 $hv_n 1.0 0.45 1 ENBH SOFT VSS] \
     [list fet mpd $hv_n 1.0 2.0 1 ENBH VREG VSS] \
-    [list fet mbl $hv_n 1.5 2.0 1 VREG VREG VSS] \
+    [list fet mbl $hv_n 1.0 2.0 1 VREG VREG VSS] \
     [list fet mdin $hv_n 0.5 0.45 1 DET DETB VSS] \
     [list fet mb3 $hv_n 1.0 0.45 1 DETB TAIL BST] \
     [list fet mc2 $hv_n 1.0 2.0 1 VREF DET CT] \
     [list fet mc1 $hv_n 8.0 2.0 2 VREG CT VDDA] \
+    [list fet mob $hv_n 0.5 0.45 1 ENBH BST VSS] \
     {tap hvptap VSS} \
     {gap 5.0} \
     {tap ptap VSS} \
@@ -60,10 +61,10 @@ device_row bias $x0 [list \
     {tap hvptap VSS} \
     [list fet dummy_b1 $hv_n 4.0 $l(bias) 1 VSS VSS VSS] \
     [list fet mbd $hv_n 4.0 $l(bias) 2 NB VSS NB] \
-    [list fet m5 $hv_n 2.0 $l(bias) 1 NB VSS TAIL] \
+    [list fet m5 $hv_n 4.0 $l(bias) 1 NB VSS TAIL] \
     [list fet mpbn $hv_n 4.0 $l(bias) 1 NB VSS PB] \
     [list fet mc3 $hv_n 4.0 $l(bias) 2 NB VSS CT] \
-    [list fet mb2 $hv_n 5.5 $l(bias) 4 NB VSS BST] \
+    [list fet mb2 $hv_n 11.0 $l(bias) 6 NB VSS BST] \
     [list fet dummy_b2 $hv_n 4.0 $l(bias) 1 VSS VSS VSS] \
     {tap hvptap VSS}]
 
@@ -90,7 +91,7 @@ device_row mirror $x0 [list \
     [list fet dummy_m2 $hv_p $w(mirror) $l(mirror) 1 VDDA VDDA VDDA] \
     {tap hvntap VDDA}]
 
-# LATCH, START-UP AND GATE PULLS
+# LATCH, START-UP AND OFF-STATE PULLS
 device_row switches $x0 [list \
     {tap hvntap VDDA} \
     [list fet ml1p $hv_p 0.5 1.0 1 ENH ENBH VDDA] \
@@ -99,9 +100,11 @@ device_row switches $x0 [list \
     [list fet mdu $hv_p 1.0 0.45 1 ENH VDDA DET] \
     [list fet mdip $hv_p 0.5 0.45 1 DET DETB VDDA] \
     [list fet ms1 $hv_p 1.0 0.45 1 DET SOFT GATE] \
-    [list fet mq1 $hv_p 1.0 2.0 1 CLAMP CLAMP VDDA] \
-    [list fet mq2 $hv_p 1.0 0.45 1 DET GATE CLAMP] \
     [list fet mpu $hv_p 2.0 0.45 1 ENH VDDA GATE] \
+    [list fet mom $hv_p 0.5 0.45 1 ENH VDDA MIR] \
+    [list fet mop $hv_p 0.5 0.45 1 ENH VDDA PB] \
+    [list fet mot $hv_p 0.5 0.45 1 ENH VDDA TAIL] \
+    [list fet moc $hv_p 0.5 0.45 1 ENH VDDA CT] \
     {tap hvntap VDDA} \
     {gap 5.0} \
     {tap ntap VDDD} \
@@ -115,16 +118,19 @@ device_row pass $x0 [list \
     {tap hvntap VDDA}] 4.0
 
 # CAPACITORS AND BIAS RESISTOR
-cap_row load $x0 [list \
-    [list cap cl $cap(side,cl) $cap(count,cl) VREG VSS]]
+# CG sits right over the pass device to keep GATE short.
 cap_row loop $x0 [list \
     [list cap cg $cap(side,cg) $cap(count,cg) GATE VDDA] \
-    [list cap cd $cap(side,cd) $cap(count,cd) VREG SOFT] \
     [list cap cdet $cap(side,cdet) $cap(count,cdet) DET VSS] \
     [list res rb $rb(w) $rb(segment) $rb(count) RTOP NB]]
+cap_row load $x0 [list \
+    [list cap cl $cap(side,cl) $cap(count,cl) VREG VSS] \
+    [list cap cd $cap(side,cd) $cap(count,cd) VREG SOFT]]
 
 # WIRING AND PORTS
-set spine [route $x0]
+# GATE takes the spine next to the rows with VDDA beside it, which keeps
+# its capacitance to VSS low, because that sets the rejection against CG.
+set spine [route $x0 {GATE VDDA}]
 foreach net {VDDA VDDD VSS VREF REG_EN VREG VFB} {
     port_label $net $spine
 }

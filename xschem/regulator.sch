@@ -96,12 +96,12 @@ C {lab_pin.sym} 760 600 0 0 {name=l52 lab=MIR}
 C {lab_pin.sym} 800 630 0 0 {name=l53 lab=GATE}
 C {lab_pin.sym} 800 600 0 0 {name=l54 lab=VDDA}
 T {long L for gain} 740 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 600 0 0 {name=M5 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 600 0 0 {name=M5 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 0 {name=l55 lab=TAIL}
 C {lab_pin.sym} 1020 600 0 0 {name=l56 lab=NB}
 C {lab_pin.sym} 1060 630 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 1060 600 0 0 {name=l58 lab=VSS}
-T {0.5 uA sets UGF 0.33 MHz} 1000 650 0 0 0.2 0.2 {}
+T {1 uA at tt, UGF 0.56 to 1.1 MHz} 1000 650 0 0 0.2 0.2 {}
 T {START-UP DETECTOR} 0 780 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MPBN l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l59 lab=PB}
@@ -170,30 +170,18 @@ C {lab_pin.sym} 240 1200 0 0 {name=l92 lab=ENBH}
 C {lab_pin.sym} 280 1230 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 280 1200 0 0 {name=l94 lab=VSS}
 T {switch} 220 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1200 0 0 {name=MQ1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1170 0 0 {name=l95 lab=VDDA}
-C {lab_pin.sym} 500 1200 0 0 {name=l96 lab=CLAMP}
-C {lab_pin.sym} 540 1230 0 0 {name=l97 lab=CLAMP}
-C {lab_pin.sym} 540 1200 0 0 {name=l98 lab=VDDA}
-T {about 1/200 of the pass device} 480 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 1200 0 0 {name=MQ2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 0 {name=l99 lab=GATE}
-C {lab_pin.sym} 760 1200 0 0 {name=l100 lab=DET}
-C {lab_pin.sym} 800 1230 0 0 {name=l101 lab=CLAMP}
-C {lab_pin.sym} 800 1200 0 0 {name=l102 lab=VDDA}
-T {switch} 740 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1200 0 0 {name=MB3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 0 {name=l103 lab=TAIL}
 C {lab_pin.sym} 1020 1200 0 0 {name=l104 lab=DETB}
 C {lab_pin.sym} 1060 1230 0 0 {name=l105 lab=BST}
 C {lab_pin.sym} 1060 1200 0 0 {name=l106 lab=VSS}
 T {switch into the OTA tail} 1000 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1200 0 0 {name=MB2 l=4u w=22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1200 0 0 {name=MB2 l=4u w=66u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 0 {name=l107 lab=BST}
 C {lab_pin.sym} 1280 1200 0 0 {name=l108 lab=NB}
 C {lab_pin.sym} 1320 1230 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 1320 1200 0 0 {name=l110 lab=VSS}
-T {tail boost 2.75x bias, ramp 0.6 to 3 V/us} 1260 1250 0 0 0.2 0.2 {}
+T {tail boost 8.25x bias} 1260 1250 0 0 0.2 0.2 {}
 T {PASS DEVICE AND OFF STATE} 0 1380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MP l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l111 lab=VDDA}
@@ -213,46 +201,57 @@ C {lab_pin.sym} 500 1500 0 0 {name=l120 lab=ENBH}
 C {lab_pin.sym} 540 1530 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 540 1500 0 0 {name=l122 lab=VSS}
 T {weak, acts after MPU} 480 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 1500 0 0 {name=MBL l=2u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1500 0 0 {name=MBL l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1470 0 0 {name=l151 lab=VREG}
 C {lab_pin.sym} 760 1500 0 0 {name=l152 lab=VREG}
 C {lab_pin.sym} 800 1530 0 0 {name=l153 lab=VSS}
 C {lab_pin.sym} 800 1500 0 0 {name=l154 lab=VSS}
-T {minimum load 13 uA, 45 deg with rings stopped} 740 1550 0 0 0.2 0.2 {}
+T {minimum load 9 uA, margin with rings stopped} 740 1550 0 0 0.2 0.2 {}
 T {CAPACITORS} 0 1680 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CG model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CG model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l123 lab=GATE}
 C {lab_pin.sym} 0 1830 0 0 {name=l124 lab=VDDA}
-T {7.4 pF dominant pole} -40 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1800 0 0 {name=CD model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
+T {3.8 pF dominant pole} -40 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1800 0 0 {name=CD model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1770 0 0 {name=l125 lab=VREG}
 C {lab_pin.sym} 260 1830 0 0 {name=l126 lab=SOFT}
-T {2 pF kick and ramp limit} 220 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1800 0 0 {name=CL1 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+T {1 pF kick and ramp limit} 220 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1800 0 0 {name=CL model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1770 0 0 {name=l127 lab=VREG}
 C {lab_pin.sym} 520 1830 0 0 {name=l128 lab=VSS}
-T {22 pF load in three} 480 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1800 0 0 {name=CL2 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 780 1770 0 0 {name=l129 lab=VREG}
-C {lab_pin.sym} 780 1830 0 0 {name=l130 lab=VSS}
-T {22 pF load in three} 740 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1800 0 0 {name=CL3 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 1770 0 0 {name=l131 lab=VREG}
-C {lab_pin.sym} 1040 1830 0 0 {name=l132 lab=VSS}
-T {22 pF load in three} 1000 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 1800 0 0 {name=CW1 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1300 1770 0 0 {name=l133 lab=VREG}
-C {lab_pin.sym} 1300 1830 0 0 {name=l134 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1560 1800 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1560 1770 0 0 {name=l135 lab=GATE}
-C {lab_pin.sym} 1560 1830 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1820 1800 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1820 1770 0 0 {name=l137 lab=MIR}
-C {lab_pin.sym} 1820 1830 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2080 1800 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2080 1770 0 0 {name=l139 lab=DET}
-C {lab_pin.sym} 2080 1830 0 0 {name=l140 lab=VSS}
+T {1.8 pF load} 480 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2340 1800 0 0 {name=CDET model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2340 1770 0 0 {name=l149 lab=DET}
 C {lab_pin.sym} 2340 1830 0 0 {name=l150 lab=VSS}
 T {60 fF, DET rises slowly so the boosted loop settles first} 2300 1850 0 0 0.2 0.2 {}
+T {RESET STATE} 0 1980 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MOM l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l155 lab=VDDA}
+C {lab_pin.sym} -20 2100 0 0 {name=l156 lab=ENH}
+C {lab_pin.sym} 20 2130 0 0 {name=l157 lab=MIR}
+C {lab_pin.sym} 20 2100 0 0 {name=l158 lab=VDDA}
+T {mirror gate to VDDA} -40 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 2100 0 0 {name=MOP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2070 0 0 {name=l159 lab=VDDA}
+C {lab_pin.sym} 240 2100 0 0 {name=l160 lab=ENH}
+C {lab_pin.sym} 280 2130 0 0 {name=l161 lab=PB}
+C {lab_pin.sym} 280 2100 0 0 {name=l162 lab=VDDA}
+T {detector load gate to VDDA} 220 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2100 0 0 {name=MOT l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2070 0 0 {name=l163 lab=VDDA}
+C {lab_pin.sym} 500 2100 0 0 {name=l164 lab=ENH}
+C {lab_pin.sym} 540 2130 0 0 {name=l165 lab=TAIL}
+C {lab_pin.sym} 540 2100 0 0 {name=l166 lab=VDDA}
+T {OTA tail to VDDA, pair off} 480 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 2100 0 0 {name=MOC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2070 0 0 {name=l167 lab=VDDA}
+C {lab_pin.sym} 760 2100 0 0 {name=l168 lab=ENH}
+C {lab_pin.sym} 800 2130 0 0 {name=l169 lab=CT}
+C {lab_pin.sym} 800 2100 0 0 {name=l170 lab=VDDA}
+T {detector tail to VDDA} 740 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2100 0 0 {name=MOB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2070 0 0 {name=l171 lab=BST}
+C {lab_pin.sym} 1020 2100 0 0 {name=l172 lab=ENBH}
+C {lab_pin.sym} 1060 2130 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 1060 2100 0 0 {name=l174 lab=VSS}
+T {boost node to VSS} 1000 2150 0 0 0.2 0.2 {}
