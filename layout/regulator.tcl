@@ -2,130 +2,130 @@ set top regulator
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 start_layout
 
-# SIZES
-# Widths and lengths in um, as in the schematic. A device split into
-# fingers or pieces keeps its total width.
-set hv_n sg13_hv_nmos
-set hv_p sg13_hv_pmos
-set lv_n sg13_lv_nmos
-set lv_p sg13_lv_pmos
+# DEVICES
+# Model, width of one finger and length in um, fingers, gate, and the nets
+# of the source and drain contacts from the left, which alternate. A device
+# drawn as fingers or pieces keeps the total width of its schematic.
+set devices {
+    ml1n      hv_n  4.0  0.45  1  REG_EN  ENBH  VSS
+    ml2n      hv_n  4.0  0.45  1  ENB     ENH   VSS
+    mbo       hv_n  1.0  0.45  1  ENBH    NB    VSS
+    ms2       hv_n  1.0  0.45  1  ENBH    SOFT  VSS
+    mpd       hv_n  1.0  2.0   1  ENBH    VREG  VSS
+    mbl       hv_n  1.0  2.0   1  VREG    VREG  VSS
+    mdin      hv_n  0.5  0.45  1  DET     DETB  VSS
+    mb3       hv_n  1.0  0.45  1  DETB    TAIL  BST
+    mc2       hv_n  1.0  2.0   1  VREF    DET   CT
+    mc1       hv_n  8.0  2.0   2  VREG    CT    VDDA
+    mob       hv_n  0.5  0.45  1  ENBH    BST   VSS
+    mi1n      lv_n  0.5  0.13  1  REG_EN  ENB   VSS
 
-set w(pair) 4.0 ;# M1 and M2 each drawn as two pieces
-set l(pair) 4.0
-set w(mirror) 2.0
-set l(mirror) 4.0
-set l(bias) 4.0
-set w(mp) 10.0 ;# per finger
-set nf(mp) 10
-set l(mp) 1.0
+    mbd       hv_n  4.0  4.0   2  NB      VSS   NB
+    m5        hv_n  4.0  4.0   1  NB      VSS   TAIL
+    mpbn      hv_n  4.0  4.0   1  NB      VSS   PB
+    mc3       hv_n  4.0  4.0   2  NB      VSS   CT
+    mb2       hv_n  11.0 4.0   6  NB      VSS   BST
+    dummy_b1  hv_n  4.0  4.0   1  VSS     VSS   VSS
+    dummy_b2  hv_n  4.0  4.0   1  VSS     VSS   VSS
 
-set cap(side,cl) 35.0
-set cap(count,cl) 1
-set cap(side,cg) 50.0
-set cap(count,cg) 1
-set cap(side,cd) 26.0
-set cap(count,cd) 1
-set cap(side,cdet) 6.0
-set cap(count,cdet) 1
+    m1a       hv_n  4.0  4.0   1  VFB     MIR   TAIL
+    m2a       hv_n  4.0  4.0   1  VREF    TAIL  GATE
+    m2b       hv_n  4.0  4.0   1  VREF    GATE  TAIL
+    m1b       hv_n  4.0  4.0   1  VFB     TAIL  MIR
+    dummy_p1  hv_n  4.0  4.0   1  VSS     VSS   VSS
+    dummy_p2  hv_n  4.0  4.0   1  VSS     VSS   VSS
 
+    m3        hv_p  2.0  4.0   1  MIR     MIR   VDDA
+    m4        hv_p  2.0  4.0   1  MIR     VDDA  GATE
+    mpbp      hv_p  2.0  4.0   1  PB      PB    VDDA
+    mc4       hv_p  1.0  4.0   1  PB      VDDA  DET
+    dummy_m1  hv_p  2.0  4.0   1  VDDA    VDDA  VDDA
+    dummy_m2  hv_p  2.0  4.0   1  VDDA    VDDA  VDDA
+
+    ml1p      hv_p  0.5  1.0   1  ENH     ENBH  VDDA
+    ml2p      hv_p  0.5  1.0   1  ENBH    VDDA  ENH
+    mbs       hv_p  1.0  0.5   1  ENBH    RTOP  VDDA
+    mdu       hv_p  1.0  0.45  1  ENH     VDDA  DET
+    mdip      hv_p  0.5  0.45  1  DET     DETB  VDDA
+    ms1       hv_p  1.0  0.45  1  DET     SOFT  GATE
+    mpu       hv_p  2.0  0.45  1  ENH     VDDA  GATE
+    mom       hv_p  0.5  0.45  1  ENH     VDDA  MIR
+    mop       hv_p  0.5  0.45  1  ENH     VDDA  PB
+    mot       hv_p  0.5  0.45  1  ENH     VDDA  TAIL
+    moc       hv_p  0.5  0.45  1  ENH     VDDA  CT
+    mi1p      lv_p  1.0  0.13  1  REG_EN  ENB   VDDD
+
+    mp        hv_p  10.0 1.0   10 GATE    VDDA  VREG
+}
+
+# CAPACITORS AND RESISTOR
+# Side of one square unit in um, units, and the nets of the top and bottom
+# plates. RB is drawn as segments in series.
+set capacitors {
+    cg    50.0  1  GATE  VDDA
+    cdet  6.0   1  DET   VSS
+    cl    35.0  1  VREG  VSS
+    cd    26.0  1  VREG  SOFT
+}
 set rb(w) 0.5
 set rb(segment) 55.0
 set rb(count) 8 ;# 440 um in series
 
 set x0 10.0
 
+# Row items from device and capacitor names, with taps and gaps as given.
+proc items {args} {
+    global devices capacitors
+    set models {hv_n sg13_hv_nmos hv_p sg13_hv_pmos lv_n sg13_lv_nmos lv_p sg13_lv_pmos}
+    foreach {name model w l nf gate net1 net2} $devices {
+        set fet($name) [list fet $name [dict get $models $model] $w $l $nf $gate $net1 $net2]
+    }
+    foreach {name side count top bottom} $capacitors {
+        set fet($name) [list cap $name $side $count $top $bottom]
+    }
+    set result {}
+    foreach item $args {
+        if {[info exists fet($item)]} {
+            lappend result $fet($item)
+        } else {
+            lappend result $item
+        }
+    }
+    return $result
+}
+
 # LEVEL SHIFTER, PULLS AND DETECTOR
 # The REG_EN inverter stands apart at the right, so the thick-oxide marker
 # of the row stays clear of its thin-oxide devices.
-device_row logic $x0 [list \
-    {tap hvptap VSS} \
-    [list fet ml1n $hv_n 4.0 0.45 1 REG_EN ENBH VSS] \
-    [list fet ml2n $hv_n 4.0 0.45 1 ENB ENH VSS] \
-    [list fet mbo $hv_n 1.0 0.45 1 ENBH NB VSS] \
-    [list fet ms2 $hv_n 1.0 0.45 1 ENBH SOFT VSS] \
-    [list fet mpd $hv_n 1.0 2.0 1 ENBH VREG VSS] \
-    [list fet mbl $hv_n 1.0 2.0 1 VREG VREG VSS] \
-    [list fet mdin $hv_n 0.5 0.45 1 DET DETB VSS] \
-    [list fet mb3 $hv_n 1.0 0.45 1 DETB TAIL BST] \
-    [list fet mc2 $hv_n 1.0 2.0 1 VREF DET CT] \
-    [list fet mc1 $hv_n 8.0 2.0 2 VREG CT VDDA] \
-    [list fet mob $hv_n 0.5 0.45 1 ENBH BST VSS] \
-    {tap hvptap VSS} \
-    {gap 5.0} \
-    {tap ptap VSS} \
-    [list fet mi1n $lv_n 0.5 0.13 1 REG_EN ENB VSS] \
-    {tap ptap VSS}]
+device_row logic $x0 [items {tap hvptap VSS} \
+    ml1n ml2n mbo ms2 mpd mbl mdin mb3 mc2 mc1 mob {tap hvptap VSS} \
+    {gap 5.0} {tap ptap VSS} mi1n {tap ptap VSS}]
 
 # NB MIRRORS
-device_row bias $x0 [list \
-    {tap hvptap VSS} \
-    [list fet dummy_b1 $hv_n 4.0 $l(bias) 1 VSS VSS VSS] \
-    [list fet mbd $hv_n 4.0 $l(bias) 2 NB VSS NB] \
-    [list fet m5 $hv_n 4.0 $l(bias) 1 NB VSS TAIL] \
-    [list fet mpbn $hv_n 4.0 $l(bias) 1 NB VSS PB] \
-    [list fet mc3 $hv_n 4.0 $l(bias) 2 NB VSS CT] \
-    [list fet mb2 $hv_n 11.0 $l(bias) 6 NB VSS BST] \
-    [list fet dummy_b2 $hv_n 4.0 $l(bias) 1 VSS VSS VSS] \
-    {tap hvptap VSS}]
+device_row bias $x0 [items {tap hvptap VSS} \
+    dummy_b1 mbd m5 mpbn mc3 mb2 dummy_b2 {tap hvptap VSS}]
 
 # INPUT PAIR
 # M1 and M2 in ABBA order, each source on the outer side of its piece.
-device_row pair $x0 [list \
-    {tap hvptap VSS} \
-    [list fet dummy_p1 $hv_n $w(pair) $l(pair) 1 VSS VSS VSS] \
-    [list fet m1a $hv_n $w(pair) $l(pair) 1 VFB MIR TAIL] \
-    [list fet m2a $hv_n $w(pair) $l(pair) 1 VREF TAIL GATE] \
-    [list fet m2b $hv_n $w(pair) $l(pair) 1 VREF GATE TAIL] \
-    [list fet m1b $hv_n $w(pair) $l(pair) 1 VFB TAIL MIR] \
-    [list fet dummy_p2 $hv_n $w(pair) $l(pair) 1 VSS VSS VSS] \
-    {tap hvptap VSS}]
+device_row pair $x0 [items {tap hvptap VSS} \
+    dummy_p1 m1a m2a m2b m1b dummy_p2 {tap hvptap VSS}]
 
 # OTA MIRROR AND PB
-device_row mirror $x0 [list \
-    {tap hvntap VDDA} \
-    [list fet dummy_m1 $hv_p $w(mirror) $l(mirror) 1 VDDA VDDA VDDA] \
-    [list fet m3 $hv_p $w(mirror) $l(mirror) 1 MIR MIR VDDA] \
-    [list fet m4 $hv_p $w(mirror) $l(mirror) 1 MIR VDDA GATE] \
-    [list fet mpbp $hv_p $w(mirror) $l(mirror) 1 PB PB VDDA] \
-    [list fet mc4 $hv_p 1.0 $l(mirror) 1 PB VDDA DET] \
-    [list fet dummy_m2 $hv_p $w(mirror) $l(mirror) 1 VDDA VDDA VDDA] \
-    {tap hvntap VDDA}]
+device_row mirror $x0 [items {tap hvntap VDDA} \
+    dummy_m1 m3 m4 mpbp mc4 dummy_m2 {tap hvntap VDDA}]
 
 # LATCH, START-UP AND OFF-STATE PULLS
-device_row switches $x0 [list \
-    {tap hvntap VDDA} \
-    [list fet ml1p $hv_p 0.5 1.0 1 ENH ENBH VDDA] \
-    [list fet ml2p $hv_p 0.5 1.0 1 ENBH VDDA ENH] \
-    [list fet mbs $hv_p 1.0 0.5 1 ENBH RTOP VDDA] \
-    [list fet mdu $hv_p 1.0 0.45 1 ENH VDDA DET] \
-    [list fet mdip $hv_p 0.5 0.45 1 DET DETB VDDA] \
-    [list fet ms1 $hv_p 1.0 0.45 1 DET SOFT GATE] \
-    [list fet mpu $hv_p 2.0 0.45 1 ENH VDDA GATE] \
-    [list fet mom $hv_p 0.5 0.45 1 ENH VDDA MIR] \
-    [list fet mop $hv_p 0.5 0.45 1 ENH VDDA PB] \
-    [list fet mot $hv_p 0.5 0.45 1 ENH VDDA TAIL] \
-    [list fet moc $hv_p 0.5 0.45 1 ENH VDDA CT] \
-    {tap hvntap VDDA} \
-    {gap 5.0} \
-    {tap ntap VDDD} \
-    [list fet mi1p $lv_p 1.0 0.13 1 REG_EN ENB VDDD] \
-    {tap ntap VDDD}]
+device_row switches $x0 [items {tap hvntap VDDA} \
+    ml1p ml2p mbs mdu mdip ms1 mpu mom mop mot moc {tap hvntap VDDA} \
+    {gap 5.0} {tap ntap VDDD} mi1p {tap ntap VDDD}]
 
 # PASS DEVICE
-device_row pass $x0 [list \
-    {tap hvntap VDDA} \
-    [list fet mp $hv_p $w(mp) $l(mp) $nf(mp) GATE VDDA VREG] \
-    {tap hvntap VDDA}] 4.0
+device_row pass $x0 [items {tap hvntap VDDA} mp {tap hvntap VDDA}] 4.0
 
 # CAPACITORS AND BIAS RESISTOR
 # CG sits right over the pass device to keep GATE short.
-cap_row loop $x0 [list \
-    [list cap cg $cap(side,cg) $cap(count,cg) GATE VDDA] \
-    [list cap cdet $cap(side,cdet) $cap(count,cdet) DET VSS] \
-    [list res rb $rb(w) $rb(segment) $rb(count) RTOP NB]]
-cap_row load $x0 [list \
-    [list cap cl $cap(side,cl) $cap(count,cl) VREG VSS] \
-    [list cap cd $cap(side,cd) $cap(count,cd) VREG SOFT]]
+cap_row loop $x0 [items cg cdet [list res rb $rb(w) $rb(segment) $rb(count) RTOP NB]]
+cap_row load $x0 [items cl cd]
 
 # WIRING AND PORTS
 # GATE takes the spine next to the rows with VDDA beside it, which keeps
