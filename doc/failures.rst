@@ -59,6 +59,11 @@ Layouts
 - The extracted PTAT period at tt and 27 °C is 22.24 ns against 19.53 ns on the schematic (``rings``). It stays within 10 to 40 ns at every corner, but the speed ratio at tt rises from 6.41 to 7.30, and the trimmed residual has not been checked with it.
 - LVS of the first comp_ring found n[0] and n[10] merged, with two cap_cmim in parallel. The drain strip of MNN1 went straight up from its contact, 0.255 µm from the n[10] gate strip, and at l = 0.13 µm the two 0.26 µm strips overlapped (ptat_ring's NAND has l = 0.8 µm). Magic's DRC saw one wire and reported nothing. The drain now steps out 0.59 µm from the gate strip, as in the inverters.
 - With comp_ring extracted the compensation period at tt and 27 °C is 4.88 ns against 3.34 ns on the schematic, and the speed ratio falls from 5.84 to 4.01 (``rings``). The ring is light (9 fF of cap_cmim and l = 0.13 µm inverters), so the 4.4 to 5.2 fF of wiring on every node weighs more than in ptat_ring. The speed ratio row is still met, but the trimmed residual and the smallest compensation period have not been run with the extracted ring. This is open.
+- The first regulator layout had no resistor in LVS. Magic's rhigh generator writes neither EXTBlock nor nSD to the GDS, so the kit's deck saw plain poly. The segments of RB are now the kit's own rhigh cell, stretched by KLayout and read into Magic with ``gds readonly true``, which keeps its layers.
+- LVS of the same layout then found 63 nets against 22, with every gate on a net of its own. The gate stacks had Via1 and a Metal2 pad but no Via2 up to the Metal3 drop. The Via2 is now part of every gate stack.
+- The row procedures first kept their track pitch in a global array named ``pitch``, which ptat_ring's script also uses as a number, so ``make layout`` stopped at ptat_ring. The globals of the rows now have names of their own.
+- With the regulator extracted, ``regulator_ac`` found no operating point at tt for the first point of its line sweep (3.0 V). After the capacitors were moved, its AC solution at tt scattered above 0.2 MHz (the phase jumped by hundreds of degrees) and the operating point at slow failed on the mirror node of the light loop. SOFT floats while DET is high, and the nodesets of the pass gates were 0.4 V from the present levels at slow. The deck now gives every node 10 fS (``rshunt``), sets the gates and mirror nodes near their levels and sweeps the line from 3.6 V down. On the schematic the rejection moved by 0.01 dB or less and the margins by 0.3° or less.
+- The first drawing of the smaller capacitors gave 36.1 dB of rejection at 1 MHz at tt against 38.2 dB on the schematic (``regulator_ac``, extracted). GATE ran on a spine among the others, beside VSS wiring, and CG sat over CL, so GATE carried 15 fF to VSS against 3.8 pF of CG. The GATE spine is now the one next to the rows, with VDDA beside it, and CG sits right over the pass device. GATE then carries 12 fF to VSS and the rejection is 38.4 dB.
 
 - The free-running search held VREG at VREF, so the regulator's offset and line error never reached the supply and settle figures. Every free-running run now starts at the loop's own VREG, from an operating point with the rings stopped and a sink of their mean current on VREG (``rubtsense/freerun.py``).
 - The operating point of the conversion bench, with REG_EN low, converged only by dynamic gmin stepping at tt and fast and by ngspice's transient fallback at slow, after gmin and source stepping failed. The fallback left the leakage-held regulator nodes where a short pseudo-transient put them (TAIL at 0.60 or 1.33 V at slow, depending on the nodesets). Nodesets of VREG, the pass gate and the level-shifter outputs did not help, and a complete set alone did not help at slow. The deck now seeds every named node of the reset state and adds a 10 fS shunt to every node, and the operating point converges directly at every corner (``doc/regulator.rst``).

@@ -1,18 +1,21 @@
 Layouts
 =======
 
-ptat_ring, comp_bias and comp_ring are drawn in Magic. Each has one Tcl script in
-``layout/`` that places the kit's device generators (``sg13g2::sg13_lv_pmos``, ``sg13_lv_nmos`` and
-``cap_cmim`` from ``libs.tech/magic``) and paints the wires, rails and taps between them.
-``make layout`` runs the three scripts in Magic without a display and writes
+All four analog leaves are drawn in Magic. Each has one Tcl script in ``layout/`` that
+places the kit's device generators (``sg13g2::sg13_lv_pmos``, ``sg13_lv_nmos``,
+``sg13_hv_pmos``, ``sg13_hv_nmos`` and ``cap_cmim`` from ``libs.tech/magic``) and paints the
+wires, rails and taps between them, with the shared procedures of ``layout/draw.tcl``.
+``make layout`` runs the four scripts in Magic without a display and writes
 ``build/layout/CELL.mag`` (with one ``.mag`` for every generated device) and
-``build/layout/CELL.gds``. ``make plots`` redraws the three pictures in ``doc/`` with
+``build/layout/CELL.gds``. ``make plots`` redraws the four pictures in ``doc/`` with
 ``klayout -zz`` and ``doc/plot_layout.py``.
 
-Every device has the size of its schematic in ``xschem/``, one finger each, as the
-schematics have ``ng=1``.
+Every device has the total width and the length of its schematic in ``xschem/``, where
+every device has ``ng=1``. Some are drawn as several fingers or pieces in parallel, and the
+regulator's bias resistor as rhigh segments in series. LVS merges them back, adding the
+widths of parallel devices and the lengths of series resistors.
 
-The cells share one style:
+ptat_ring, comp_bias and comp_ring share one style:
 
 - PMOS in one row over NMOS in another, each gate contacted on the side that faces the
   other row.
@@ -20,6 +23,8 @@ The cells share one style:
   substrate tap under the NMOS row, and a substrate tap ring with Metal1 all round.
 - Metal1 for device wiring and rails, Metal2 for tracks along the cell, Metal3 for
   drops across the rows.
+
+The regulator has its own style, described in its section.
 
 ptat_ring
 ---------
@@ -53,14 +58,19 @@ comp_bias
 
 .. image:: layout_comp_bias.png
 
-The NMOS row holds four devices at a pitch of 3.2 µm: a dummy, N1, N2 and a dummy, all
-with the drain on the right. With one finger each, interdigitating the mirror pair comes
-down to this order. The dummies have gate, source and drain on VSS. P3 stands over N1
-and P1 over N2, so each branch is one column: the diode P3 over the diode N1 on BIASN,
-and the diode P1 over N2 on BIASP. N2's gate takes BIASN on Metal2 from N1's gate strip.
-BIASN and BIASP leave on Metal2 at the right edge.
+Each device is drawn as two fingers of 0.5 by 2 µm, and both pairs are common-centroid.
+The NMOS row holds six columns at a pitch of 3.2 µm: a dummy, N1, N2, N2, N1 and a dummy.
+P3, P1, P1 and P3 stand over the four inner columns, and a PMOS dummy over each NMOS dummy.
+The left half has its drains on the right and the right half on the left, so the NMOS and
+PMOS drains of a column line up. The NMOS dummies have every terminal on VSS and the PMOS
+dummies on VREG.
 
-Magic gives the left dummy the area of the substrate tap ring as its source area
+Two Metal2 tracks run between the rows, BIASN under BIASP. Every gate and drain reaches its
+track on its own Metal1 strip. In the outer columns the N1 and P3 strips meet on BIASN. In
+the inner columns the N2 drains and the P1 strips meet on BIASP, and the N2 gates stop at
+BIASN underneath. Both tracks leave at the right edge.
+
+Magic gives the left NMOS dummy the area of the substrate tap ring as its source area
 (``as`` of about 28 pF in the extraction). All four terminals of that device are on VSS,
 so it has no effect in simulation.
 
@@ -110,6 +120,82 @@ half of the fold (n[6], n[7] and n[8]), 0.3 fF to BIASN, which its drop crosses,
 10 fF that each line was estimated at in ``spice/comp_osc.sp``. Those estimates are
 removed, since the extraction now carries the lines.
 
+regulator
+---------
+
+.. image:: layout_regulator.png
+
+The regulator is built from rows of devices stacked from the bottom up, with a channel of
+Metal2 tracks under every row and the capacitors on top. Every device in a row sits with its
+diffusion on one baseline and its gate contacted on top. Sources and drains drop straight
+down to their tracks on Metal1, and each gate drops on Metal3 from a Via1 and Via2 stack
+over its contact. A channel has one track for each net of its row. A net that reaches more
+than one channel runs up a Metal3 spine at the left edge, where it meets each of its tracks
+with one Via2. There is no other routing, so a device is added by adding it to a row.
+
+From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - logic (NMOS)
+     - ML1N, ML2N, MBO, MS2, MPD, MBL, MDIN, MB3, MC2, MC1 (two fingers of 8 µm), MOB,
+       and the thin-oxide MI1N 5 µm apart at the right end
+   * - bias (NMOS)
+     - dummy, MBD (two fingers), M5, MPBN, MC3 (two fingers), MB2 (six fingers of
+       11 µm), dummy, all at l = 4 µm with their gates on NB
+   * - pair (NMOS)
+     - dummy, M1, M2, M2, M1, dummy, each piece 4 by 4 µm
+   * - mirror (PMOS)
+     - dummy, M3, M4, MPBP, MC4, dummy, all at l = 4 µm
+   * - switches (PMOS)
+     - ML1P, ML2P, MBS, MDU, MDIP, MS1, MPU, MOM, MOP, MOT, MOC, and the thin-oxide
+       MI1P on VDDD in its own n-well at the right end
+   * - pass (PMOS)
+     - MP, one device of ten fingers of 10 by 1 µm
+   * - loop
+     - CG (50 by 50 µm), CDET (6 by 6 µm) and RB
+   * - load
+     - CL (35 by 35 µm) and CD (26 by 26 µm)
+
+The input pair is common-centroid. M1 and M2 are each two pieces of 4 by 4 µm in the order
+M1, M2, M2, M1, with the sources of each piece on the outer side, and a dummy of the same
+size at each end. The NB mirrors share one row at l = 4 µm with a dummy at each end, and so
+do the OTA mirror and the PMOS mirrors of PB. Dummies have every terminal on VSS or VDDA.
+
+Every row has a tap column at each end and a tap strip along its top, joined on Metal1:
+thick-oxide substrate taps on VSS over the NMOS rows and thick-oxide n-taps on VDDA over
+the PMOS rows, each PMOS row in one n-well. The REG_EN inverter has thin-oxide taps of its
+own, on VSS and on VDDD. It stands 5 µm from the thick-oxide devices so that the
+thick-oxide marker that Magic grows around them in the GDS does not reach it.
+
+GATE is the node that sets the rejection, since its capacitance to VSS works against CG.
+CG therefore sits right over the pass device, and GATE has the spine next to the rows with
+VDDA beside it. GATE carries 12 fF to VSS and 32 fF to VDDA in the extraction.
+
+Each cap_cmim unit has TopMetal1 over its whole top plate and a TopMetal1 strip down to
+a landing under the unit, and its bottom plate has a Metal5 tab down to a second
+landing. Both landings drop on Metal3 to the channel under the capacitor row. The units of
+one capacitor are placed 2 µm apart, and the side and the number of units of each
+capacitor are variables at the top of the script.
+A capacitor of several units is strapped on Metal5 and TopMetal1, and LVS adds the units'
+areas and perimeters, so the schematic must hold the same units (today every capacitor
+is one unit). Magic's generator limits a cap_cmim to 30 µm, so the script raises that
+limit to the unit's size. The kit's KLayout deck checks no upper size of a MIM.
+
+RB is eight rhigh segments of 0.5 by 55 µm in series, joined on Metal1 at alternate ends,
+with both ends at the bottom. Magic's rhigh generator writes no EXTBlock and no nSD to the
+GDS, so LVS finds no resistor in it. The script has KLayout stretch the kit's own rhigh
+cell from ``sg13g2_pr.gds`` to the segment's size (``layout/rhigh_segment.py``) and reads it
+into Magic with ``gds readonly true``, which keeps the kit's layers.
+
+The cell measures 88.3 by 209.3 µm (18520 µm²), of which the MIM takes 4437 µm². The
+extracted wiring on VREG, GATE, MIR and DET is 86, 60, 30 and 59 fF (``signoff extract
+signoff/regulator.toml regulator``), against the 100, 20, 5 and 5 fF of the wire loads
+that the schematic carried before it was drawn. The wiring of the whole cell is 659 fF.
+
 Ports
 -----
 
@@ -144,15 +230,21 @@ Every port is a label in the top cell, named as in the schematic.
      - COMP_RUN, COMP_OUT
      - Metal1, the gate strip of the first run inverter and the drain strip of the
        output buffer
+   * - regulator
+     - VDDA, VSS, VREF, REG_EN, VREG
+     - Metal3, each net's spine at the left edge
+   * - regulator
+     - VDDD, VFB
+     - Metal2, their tracks under the switches row and under the input pair
 
 Results
 -------
 
-Every cell has its own configuration of kind analog (``signoff/ptat_ring.toml``,
-``signoff/comp_bias.toml``, ``signoff/comp_ring.toml``) with the ``rings`` bench. The
-other leaves are listed there with ``layout = ""`` and are simulated from their
-schematics. ``signoff/rubtsense.toml`` now gives the three drawn cells their layout, so
-the whole project simulates their extraction.
+Every cell has its own configuration of kind analog with one row: ``signoff/ptat_ring.toml``,
+``signoff/comp_bias.toml`` and ``signoff/comp_ring.toml`` with the ``rings`` bench, and
+``signoff/regulator.toml`` with ``regulator_ac``. Each lists all four leaves with their
+layouts, so its row is judged on the drawn and extracted circuit, and
+``signoff/rubtsense.toml`` gives all four cells their layout too.
 
 .. list-table::
    :header-rows: 1
@@ -162,14 +254,19 @@ the whole project simulates their extraction.
      - Area
      - DRC (KLayout deck)
      - LVS
+   * - regulator
+     - 88.3 by 209.3 µm
+     - 18520 µm²
+     - 0 errors
+     - match (40 devices after merging, 7 ports)
    * - ptat_ring
      - 77.6 by 16.0 µm
      - 1241.6 µm²
      - 0 errors
      - match
    * - comp_bias
-     - 14.6 by 7.4 µm
-     - 108.0 µm²
+     - 21.0 by 7.4 µm
+     - 155.4 µm²
      - 0 errors
      - match
    * - comp_ring
@@ -179,8 +276,58 @@ the whole project simulates their extraction.
      - match
 
 DRC, LVS and the areas (``CELL.area_um2``) come from ``signoff run -j 2
-signoff/CELL.toml`` for each cell, whose verdict is SIGNOFF OPEN with only the spec row
-open. Antenna and density rules are not run by that check.
+signoff/CELL.toml`` for each cell on 2026-12-24, at commit 713186a. ptat_ring, comp_bias
+and comp_ring ran in a copy of it with the free-running deck and search that go with the
+present regulator schematic. Every verdict is SIGNOFF PASS. Antenna and density rules are
+not run by that check.
+
+The regulator's row and the other figures of ``regulator_ac`` come from ``signoff run -j 2
+signoff/regulator.toml`` with all four cells extracted, and from ``signoff sim
+signoff/regulator.toml regulator_ac --schematic`` at each corner for the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic / extracted
+     - slow, schematic / extracted
+     - fast, schematic / extracted
+   * - phase_margin_deg (row, at least 45)
+     - 84.8 / 83.4
+     - 85.7 / 84.5
+     - 83.8 / 82.2
+   * - phase_margin_light_deg
+     - 69.3 / 67.0
+     - 74.2 / 72.1
+     - 61.1 / 58.5
+   * - psrr_1mhz_db
+     - 38.2 / 38.4
+     - 38.2 / 38.3
+     - 38.6 / 38.9
+   * - unity_gain_mhz
+     - 0.79 / 0.80
+     - 0.57 / 0.58
+     - 1.09 / 1.09
+   * - loop_gain_dc_db
+     - 62.4 / 62.1
+     - 62.6 / 62.3
+     - 60.5 / 60.3
+   * - line_mv_per_v
+     - 0.089 / 0.092
+     - 0.067 / 0.070
+     - 0.145 / 0.150
+
+The extracted loop keeps its margin within 1.5° and its gain within 0.3 dB of the
+schematic, and its rejection is 0.1 to 0.3 dB higher. The margin with the network alone
+loses 2.1 to 2.7°, and it is lowest at fast (58.5°).
+
+With every leaf drawn, the same runs read a PTAT period of 16.28 to 31.01 ns over the
+corners at -40 to 120 °C (ptat_ring, limit 10 to 40 ns) and a speed ratio at 27 °C of
+6.84, 5.75 and 8.13 at tt, slow and fast (comp_bias and comp_ring, limit at least 3).
+These rows are now judged on the drawn circuit, so they have left ``signoff/pending``.
+
+The tables below are from earlier drawings and schematics, with the regulator from its
+schematic, and are kept for the history of the oscillator layouts.
 
 Extracted against schematic, ``rings`` bench at tt (3.3 V) and 27 °C. The extracted
 figures come from ``signoff sim -j 2 signoff/CELL.toml rings --corner tt``, and the
@@ -263,10 +410,6 @@ and 3.29 ns at tt (-40, 27 and 120 °C) and a speed ratio at 27 °C of 6.83 at t
 at slow. DRC and LVS of the smaller capacitor pass (``signoff run
 signoff/comp_ring.toml --only drc,lvs,pex``).
 
-No spec row of the drawn cells is signed off. signoff judges a row on a drawn circuit
-only when every cell of its bench has a layout, and the regulator is not drawn. The three
-rows are listed in ``signoff/pending``.
-
 Planted fault
 -------------
 
@@ -275,3 +418,12 @@ gate strip of MNP2 and MNN1 in the NAND. The ``[[fault]]`` of
 ``signoff/ptat_ring.toml`` rebuilds the layout with ``make layout`` and expects ``lvs``
 to fail. It does: the layout then has one net more than the schematic, with the two
 floating gates on it.
+
+``tests/faults/regulator_short_input.patch`` (a ``[[fault]]`` of ``signoff/rubtsense.toml``
+on ``supply_shift``) shortens M2 of the regulator's input pair to 0.45 µm in the schematic
+and in ``layout/regulator.tcl`` alike, so LVS still matches and the extracted regulator
+carries the slip. Its build is ``make netlists layout``. We ran the supply bench at slow
+by hand on 2026-12-24, in copies of this branch at the frozen device list, with the
+free-running deck and search that go with the present regulator schematic. With the regulator extracted it read a
+shift of 6.20 °C with the patch and 0.096 °C without it (limit 1.0 °C). The fault has not
+been run through ``signoff run`` on the drawn regulator.

@@ -49,22 +49,21 @@ Other figures of the same run (tt, slow, fast): T_comp's coefficient at 27 °C i
 
 The four planted faults were caught in the same run. In `signoff/rubtsense.toml`: M2 of the OTA's input pair left at the minimum length of 0.45 µm (`tests/faults/regulator_short_input.patch`) read a supply shift of 4.16, 5.61 and 4.81 °C; the compensation ring's node capacitors drawn at 2.3 µm a side (`comp_ring_node_caps.patch`) moved the model's resolution to 0.079, 0.112 and 0.093 °C, over the limit at slow; and the gate length read from the synchronised NSEL instead of the n latched at START (`nsel_live_gate.patch`) gave 9 failed checks of the logic testbench. In `signoff/ptat_ring.toml` a missing Via1 at the PTAT ring's NAND input (`ptat_ring_missing_via.patch`) failed LVS.
 
-The drawn cells' areas are 1241.6 µm² (ptat_ring, 77.6 by 16.0 µm), 108.0 µm² (comp_bias, 14.6 by 7.4 µm) and 2214 µm² (comp_ring, 54.0 by 41.0 µm), 3564 µm² for the drawn core. The routed control's cells take 4728 µm² at 39 % utilisation (flow log). The drawn cells' own configurations run the rings bench with all three cells extracted and the regulator from its schematic, and give the same figures as the table. signoff judges those rows on a drawn circuit only when the regulator is drawn too, so they stand in `signoff/pending` with a reason that starts with 'tool:'.
+The drawn cells' areas in that run were 1241.6 µm² (ptat_ring, 77.6 by 16.0 µm), 108.0 µm² (comp_bias, 14.6 by 7.4 µm) and 2214 µm² (comp_ring, 54.0 by 41.0 µm), 3564 µm² for the drawn core. The routed control's cells take 4728 µm² at 39 % utilisation (flow log). The regulator has since been drawn too (18520 µm², 88.3 by 209.3 µm) and comp_bias redrawn common-centroid (155.4 µm², 21.0 by 7.4 µm), so every leaf is simulated from its extraction. The four drawn cells' own configurations then pass with their rows judged on the drawn circuit (`doc/layout.rst`). The table above and the rest of this section are from the CI run before that change.
 
 CI took 39 minutes against the 30 aimed at, and 203.4 CPU-minutes against the 200 that a 2-core machine allows, so both stand unmet in `signoff/pending`. A second run of `.ci/run` on a clean clone of 4ecc84d gave the same figures and verdicts in 39.5 minutes and 207.5 CPU-minutes. The longest run is the fast corner's conversion bench, whose quiet and stepped conversions take about 20 minutes each on a core of their own, and the planted faults run after the spec group. Runs of CI that started the three conversions at once took 28.5 and 29.2 minutes but 211.0 and 213.5 CPU-minutes (`doc/benches.rst`, `doc/failures.rst`).
 
 ## Status
 
-The whole IP is built. The regulator is an xschem schematic, and ptat_ring, comp_bias and comp_ring are drawn in Magic and simulated from their extraction (`doc/layout.rst`). The conversion control is RTL in the whole-circuit runs (d_cosim), and it is synthesised by Yosys and placed and routed by the kit's stock OpenROAD flow on sg13g2_stdcell (`doc/logic.rst`). The real-number model of the analog core runs the unchanged RTL in Icarus with period laws fitted to the transistor runs at each corner (`doc/model.rst`). The self-checking logic testbench, the reset test and the flow are benches of `signoff/rubtsense.toml`. `rubtsense/calibration.py` holds the user's two-point trim, and `doc/datasheet.rst` is the datasheet.
+The whole IP is built. The regulator, ptat_ring, comp_bias and comp_ring are xschem schematics drawn in Magic and simulated from their extraction (`doc/layout.rst`). The conversion control is RTL in the whole-circuit runs (d_cosim), and it is synthesised by Yosys and placed and routed by the kit's stock OpenROAD flow on sg13g2_stdcell (`doc/logic.rst`). The real-number model of the analog core runs the unchanged RTL in Icarus with period laws fitted to the transistor runs at each corner (`doc/model.rst`). The self-checking logic testbench, the reset test and the flow are benches of `signoff/rubtsense.toml`. `rubtsense/calibration.py` holds the user's two-point trim, and `doc/datasheet.rst` is the datasheet.
 
 Every row of the specification is met at every corner, and CI misses its time and CPU budgets. `signoff/pending` lists what is still open, each with its reason, and CI prints it at the end of every run:
 
-- the drawn cells' own rows, which signoff cannot judge on a drawn circuit while the regulator has no layout ('tool:'),
 - the one-point trim, which the specification names as later work,
 - the crossings that the search could not hold, the regulator's own current and start-up time and the compensation ring's current against their plan,
 - the wall time and the CPU time of CI against the 30 minutes aimed at and the 200 CPU-minutes allowed.
 
-The regulator has no layout, so no row is judged on a fully drawn circuit. The flow stops at the routed netlist and its SPEF and streams no GDS, and the SPEF is extracted at one corner. A compensation ring that stops during the gate gives a short code without ERR, and RST_N has no synchroniser (`doc/datasheet.rst`).
+The project's rows have not been run in CI on the drawn regulator yet. The flow stops at the routed netlist and its SPEF and streams no GDS, and the SPEF is extracted at one corner. A compensation ring that stops during the gate gives a short code without ERR, and RST_N has no synchroniser (`doc/datasheet.rst`).
 
 ## Set-up
 
@@ -83,7 +82,7 @@ The commands:
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: regulator, ptat_ring, comp_bias, comp_ring |
-| `layout/` | Magic scripts that draw ptat_ring, comp_bias and comp_ring |
+| `layout/` | Magic scripts that draw the regulator, ptat_ring, comp_bias and comp_ring, and their shared procedures |
 | `spice/` | hand-written levels above them: comp_osc, rubtsense_analog and rubtsense |
 | `rtl/` | conversion control and its d_cosim wrapper |
 | `model/` | real-number model of the analog core, its testbench, and the laws of each corner |
