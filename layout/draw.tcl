@@ -249,7 +249,6 @@ proc fet {name model w l nf x y} {
         }
     }
     set dev($name,gy) [expr {$oy + ($py1 + $py2) / 2.0}]
-    set dev($name,top) [expr {$oy + $dy2}]
     return [expr {$x + $dx2 - $dx1}]
 }
 

@@ -1,7 +1,5 @@
-# KLayout script: the kit's rhigh cell from sg13g2_pr.gds stretched to a
-# width w and length l (um), written as one cell to gds. Magic's own rhigh
-# generator leaves out EXTBlock and nSD, so the regulator reads this cell.
 import os
+
 import pya
 
 width = float(w)
@@ -10,12 +8,15 @@ source = pya.Layout()
 source.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
 kit = source.cell("rhigh")
 
-# kit body: x 0 to 0.5, y 0 to 0.96
+# The kit's cell has its body at x 0 to 0.5 um and y 0 to 0.96 um, so every
+# edge past the body's middle moves out by the difference.
 grow_x = width - 0.5
 grow_y = length - 0.96
 
+
 def stretch(value, middle, grow):
     return value + grow if value > middle else value
+
 
 layout = pya.Layout()
 layout.dbu = source.dbu
