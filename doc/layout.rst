@@ -129,7 +129,7 @@ The regulator is built from rows of devices stacked from the bottom up, with a c
 Metal2 tracks under every row and the capacitors on top. Every device in a row sits with its
 diffusion on one baseline and its gate contacted on top. Sources and drains drop straight
 down to their tracks on Metal1, and each gate drops on Metal3 from a Via1 and Via2 stack
-over its contact. A channel has one track for each net of its row. A net that reaches more
+just above its contact. A channel has one track for each net of its row. A net that reaches more
 than one channel runs up a Metal3 spine at the left edge, where it meets each of its tracks
 with one Via2. There is no other routing, so a device is added by adding it to a row.
 
