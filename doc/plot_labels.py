@@ -20,12 +20,32 @@ GROUPS = {
         ("cap_cmim node loads", 10.2, 1.2, 78.6, 5.2),
     ],
     "comp_bias": [
-        ("dummy", -0.6, 0.5, 2.2, 2.7),
-        ("N1", 2.6, 0.5, 5.4, 2.7),
-        ("N2", 5.8, 0.5, 8.6, 2.7),
-        ("dummy", 9.0, 0.5, 11.8, 2.7),
-        ("P3", 2.6, 3.6, 5.4, 5.8),
-        ("P1", 5.8, 3.6, 8.6, 5.8),
+        ("dummy", -0.65, 0.9, 2.25, 2.6),
+        ("N1", 2.55, 0.9, 5.45, 2.6),
+        ("N2", 5.75, 0.9, 8.65, 2.6),
+        ("N2", 8.95, 0.9, 11.85, 2.6),
+        ("N1", 12.15, 0.9, 15.05, 2.6),
+        ("dummy", 15.35, 0.9, 18.25, 2.6),
+        ("dummy", -0.65, 3.8, 2.25, 5.6),
+        ("P3", 2.55, 3.8, 5.45, 5.6),
+        ("P1", 5.75, 3.8, 8.65, 5.6),
+        ("P1", 8.95, 3.8, 11.85, 5.6),
+        ("P3", 12.15, 3.8, 15.05, 5.6),
+        ("dummy", 15.35, 3.8, 18.25, 5.6),
+    ],
+    "regulator": [
+        ("spines", -1.9, 1.0, 9.8, 209.8),
+        ("level shifter, detector, pulls", 10.3, 12.6, 52.0, 24.5),
+        ("NB mirrors with dummies", 10.3, 29.5, 81.3, 44.0),
+        ("input pair, ABBA with dummies", 10.3, 49.3, 45.0, 57.0),
+        ("OTA mirror and PB", 10.5, 60.9, 46.0, 67.0),
+        ("latch, start-up, off-state pulls", 10.5, 80.1, 46.0, 86.5),
+        ("pass device MP", 10.5, 89.7, 27.0, 104.0),
+        ("CG", 9.5, 112.0, 61.8, 164.4),
+        ("CDET", 63.7, 112.0, 72.0, 120.4),
+        ("RB", 74.0, 110.5, 87.0, 168.0),
+        ("CL", 9.5, 173.3, 46.8, 209.8),
+        ("CD", 48.7, 173.3, 77.0, 201.6),
     ],
     "comp_ring": [
         ("buffers", 1.8, 16.2, 10.2, 24.0),
@@ -37,7 +57,7 @@ GROUPS = {
     ],
 }
 
-# A second panel enlarges part of a flat cell, so that its devices can be read.
+# A second panel enlarges part of a cell, so that its devices can be read.
 DETAIL = {
     "ptat_ring": (1.3, 0.2, 30.0, 16.2),
 }
@@ -65,7 +85,7 @@ def draw_panel(axes, image, box, groups, window):
         if (min(x2, window[2]) - max(x1, window[0])) < len(label) * 0.011 * (window[2] - window[0]):
             continue
         axes.text(max(x1, window[0]) + 0.2, y2 - 0.2, label, color="#c00000", fontsize=9,
-                  verticalalignment="top", bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.85, "pad": 1})
+                  verticalalignment="top", clip_on=True, bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.85, "pad": 1})
     length = scale_length(window[2] - window[0])
     x = window[0] + 0.02 * (window[2] - window[0])
     y = window[1] - 0.06 * (window[3] - window[1])
@@ -93,11 +113,19 @@ def main():
     windows = [box]
     if cell in DETAIL:
         windows.append(DETAIL[cell])
-    figure_width = 9.0
-    heights = [figure_width * (w[3] - w[1]) / (w[2] - w[0]) + 0.8 for w in windows]
-    figure, axes_list = plt.subplots(len(windows), 1, figsize=(figure_width, sum(heights) + 0.5),
-                                     gridspec_kw={"height_ratios": heights}, squeeze=False)
-    for axes, window in zip(axes_list[:, 0], windows):
+    aspects = [(w[3] - w[1]) / (w[2] - w[0]) for w in windows]
+    if height > width:
+        figure_height = 12.0
+        figure, axes_list = plt.subplots(1, 1, squeeze=False,
+                                         figsize=(figure_height / aspects[0] + 0.6, figure_height + 1.0))
+        panels = axes_list[0, :]
+    else:
+        figure_width = 9.0
+        heights = [figure_width * aspect + 0.8 for aspect in aspects]
+        figure, axes_list = plt.subplots(len(windows), 1, figsize=(figure_width, sum(heights) + 0.5),
+                                         gridspec_kw={"height_ratios": heights}, squeeze=False)
+        panels = axes_list[:, 0]
+    for axes, window in zip(panels, windows):
         draw_panel(axes, image, box, GROUPS[cell], window)
     figure.suptitle(f"{cell}, {width:.1f} by {height:.1f} µm, drawn in Magic", fontsize=11)
     figure.tight_layout()
