@@ -266,17 +266,20 @@ class Search:
         key = (case.vdd, case.vddd, aim)
         same = [(temp, load, jump) for temp, load, jump, other in self.solved if other == key]
         temps = [temp for temp, _, _ in same[-3:]]
+        # The jump is taken from the last solved case alone. With the small load capacitor the
+        # start hardly moves the window, so solved jumps scatter by a millivolt or so, and a line
+        # through two cases 2 °C apart put the next start 30 mV off.
         if len(same) >= 3 and len(set(temps)) == 3:
-            # Both change smoothly with temperature, so a parabola through the last three serves
+            # The sink changes smoothly with temperature, so a parabola through the last three serves
             history = np.array(same[-3:])
             self.load = float(np.polyval(np.polyfit(history[:, 0], history[:, 1], 2), case.temp))
-            self.jump = float(np.polyval(np.polyfit(history[:, 0], history[:, 2], 2), case.temp))
+            self.jump = same[-1][2]
         elif len(same) == 2 and temps[0] != temps[1]:
             # The sink's slope flattens as it warms, by about the same share at every corner
-            (t1, load1, jump1), (t2, load2, jump2) = same
+            (t1, load1, _), (t2, load2, jump2) = same
             share = (case.temp - t2) / (t2 - t1)
             self.load = load2 + share * (load2 - load1) + SINK_CURVATURE * load2 * (case.temp - t1) * (case.temp - t2)
-            self.jump = jump2 + share * (jump2 - jump1)
+            self.jump = jump2
         elif same:
             self.load = same[-1][1] * (1 + SINK_SLOPE * (case.temp - same[-1][0]))
             self.jump = same[-1][2]

@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from rubtsense import freerun
+from rubtsense import freerun, sim
 
 VDDD = 1.2
 STEP = 10e-12
@@ -94,3 +96,29 @@ def test_later_window_needs_a_longer_run():
     assert third["ptat_period"] == pytest.approx(20e-9, rel=1e-3)
     with pytest.raises(ValueError):
         freerun.analyse(run(length=55e-9), VDDD, skip=2)
+
+
+# FIRST GUESS OF A NEW CASE
+def search_with(solved):
+    context = sim.Context(Path("h"), Path("n"), Path("."), 27.0, 3.0, 1.08, 1.2, "ss")
+    search = freerun.Search(context, "guess")
+    search.solved = [(temp, load, jump, (3.0, 1.08, 1.2)) for temp, load, jump in solved]
+    search.temp, search.vreg = solved[-1][0], 1.2
+    return search
+
+
+def test_jump_is_not_carried_along_a_line_from_close_cases():
+    # The model bench's order: -40 and -38 °C solved, then a jump to 0 °C
+    search = search_with([(-40.0, 72.198e-6, 2.07e-3), (-38.0, 71.981e-6, 2.35e-3)])
+    search.guess(freerun.Case("p0", 0.0, 3.0, 1.08, 1.2), 1.2)
+    assert search.jump == pytest.approx(2.35e-3)
+    assert 60e-6 < search.load < 72e-6
+
+
+def test_sink_follows_a_parabola_through_three_cases():
+    loads = [90e-6, 85e-6, 82e-6]
+    search = search_with([(-40.0, loads[0], 1e-3), (27.0, loads[1], 2e-3), (80.0, loads[2], 3e-3)])
+    search.guess(freerun.Case("p120", 120.0, 3.0, 1.08, 1.2), 1.2)
+    fit = np.polyfit([-40.0, 27.0, 80.0], loads, 2)
+    assert search.load == pytest.approx(np.polyval(fit, 120.0))
+    assert search.jump == pytest.approx(3e-3)
