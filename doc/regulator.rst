@@ -184,7 +184,7 @@ The gate clamp of the first drawn core (MQ1, MQ2) is removed. It held the pass c
 Start-up with both rings
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A scratch deck outside the tree includes the corner header and the cells of a ``signoff sim`` folder (rings extracted, regulator from its schematic), drives REG_EN and both RUN inputs from one bench source through sg13g2_buf_2 cells on VDDD, and runs 6 us with the free-running integration settings (trapezoidal, ``chgtol=1e-16``, ``reltol=5e-4``). REG_EN rises at 0.2 us. VREG is averaged over one PTAT period, and its own loaded value is the mean over the last 0.5 us. The rings' nodesets and ``rshunt`` are those of the conversion deck. Each run took 9 to 20 minutes of one core.
+A scratch deck outside the tree includes the corner header and the cells of a ``signoff sim`` folder (rings extracted, regulator from its schematic), drives REG_EN and both RUN inputs from one bench source through sg13g2_buf_2 cells on VDDD, and runs 6 us with the free-running integration settings (trapezoidal, ``chgtol=1e-16``, ``reltol=5e-4``). REG_EN rises at 0.2 us. VREG is averaged over one PTAT period, and its own loaded value is the mean over the last 0.5 us. The rings' nodesets and ``rshunt`` are those of the conversion deck. Each run took 9 to 17 minutes of one core.
 
 .. list-table::
    :header-rows: 1
@@ -395,19 +395,28 @@ We ran the conversion bench in a scratch copy of the project at d5cbd42 with SET
    :header-rows: 1
 
    * - conversion, 32 cycles, schematic
+     - tt
      - slow
    * - settle_error_mv
+     - 0.201
      - 0.033
    * - vreg_peak_v
+     - 1.2111
      - 1.2054
    * - step_shift_c
+     - 0.177
      - 0.230
    * - code_error (code, ratio)
+     - 0.24 (109, 109.24)
      - 0.35 (78, 78.35)
    * - ratio_error_c
+     - 0.182
      - 0.140
+   * - supply_ua (analog, logic)
+     - 169.6 (114.1, 55.5)
+     - not measured
 
-Every row is met. Against the CI run named in the README (64 cycles, first drawn core's regulator) the step shift rose from 0.17 °C and the ratio error from 0.0001 °C. We have not separated how much of that comes from the ripple on VREG and how much from the shorter count.
+Every row is met. The settle error at tt is 0.201 mV, against the window mean of the free-running run at the loop's own VREG (1.2002 V). The search accepts a window within 0.2 mV of the loop's VREG, and the start-up deck at tt shows VREG 3.2 us after REG_EN within 0.012 mV of its own later value, so most of the 0.2 mV is the reference's tolerance and not settling. Against the CI run named in the README (64 cycles, first drawn core's regulator) the step shift rose from 0.14 and 0.17 °C at tt and slow, and the ratio error from 0.079 and 0.0001 °C. We have not separated how much of that comes from the ripple on VREG and how much from the shorter count. The supply current at tt fell from 173.3 to 169.6 uA.
 
 Supply shift
 ~~~~~~~~~~~~
@@ -483,7 +492,7 @@ Open points
 - The rejection depends on the capacitance of GATE to VSS, which only the extracted layout will give. 26 dB holds up to about 60 fF.
 - The highest VREG at fast is 1.274 V in the start-up deck with the rings, against 1.213 V with the replica load. The crossings were run for start-up with the replica load only.
 - Variants of ``regulator_ac`` with other capacitor sizes failed their operating point at tt and slow, so the deck's nodesets are tuned to the present sizes.
-- The model's settling law (tau_reg) in ``model/laws`` still comes from the first drawn core's regulator until the model bench runs again.
+- The model's settling law (tau_reg) in ``model/laws`` still comes from the first drawn core's regulator until the records are collected again. The model bench at slow (``signoff sim``, 97b69cb, no mismatch samples) gave tau_reg 0.122 us against 0.52 us, a resolution of 0.076 °C and an agreement of 0.22 °C. tt and fast were not run.
 - The transient rejection and the supply-shift tables below were made with the first drawn core's regulator and have not been repeated.
 
 Loop gain against the supply shift
