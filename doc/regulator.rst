@@ -397,26 +397,33 @@ We ran the conversion bench in a scratch copy of the project at d5cbd42 with SET
    * - conversion, 32 cycles, schematic
      - tt
      - slow
+     - fast
    * - settle_error_mv
      - 0.201
      - 0.033
+     - 0.167
    * - vreg_peak_v
      - 1.2111
      - 1.2054
+     - 1.2742
    * - step_shift_c
      - 0.177
      - 0.230
+     - 0.157
    * - code_error (code, ratio)
      - 0.24 (109, 109.24)
      - 0.35 (78, 78.35)
+     - 0.19 (155, 155.19)
    * - ratio_error_c
      - 0.182
      - 0.140
+     - 0.106
    * - supply_ua (analog, logic)
      - 169.6 (114.1, 55.5)
      - not measured
+     - not measured
 
-Every row is met. The settle error at tt is 0.201 mV, against the window mean of the free-running run at the loop's own VREG (1.2002 V). The search accepts a window within 0.2 mV of the loop's VREG, and the start-up deck at tt shows VREG 3.2 us after REG_EN within 0.012 mV of its own later value, so most of the 0.2 mV is the reference's tolerance and not settling. Against the CI run named in the README (64 cycles, first drawn core's regulator) the step shift rose from 0.14 and 0.17 °C at tt and slow, and the ratio error from 0.079 and 0.0001 °C. We have not separated how much of that comes from the ripple on VREG and how much from the shorter count. The supply current at tt fell from 173.3 to 169.6 uA.
+Every row is met. The settle error is 0.201 and 0.167 mV at tt and fast, against the window mean of the free-running run at the loop's own VREG. The search accepts a window within 0.2 mV of the loop's VREG, and the start-up deck at tt shows VREG 3.2 us after REG_EN within 0.012 mV of its own later value, so most of the 0.2 mV is the reference's tolerance and not settling. Against the CI run named in the README (64 cycles, first drawn core's regulator) the step shift moved from 0.14, 0.17 and 0.14 °C at tt, slow and fast, and the ratio error from 0.079, 0.0001 and 0.041 °C. We have not separated how much of that comes from the ripple on VREG and how much from the shorter count. The supply current at tt fell from 173.3 to 169.6 uA.
 
 Supply shift
 ~~~~~~~~~~~~
