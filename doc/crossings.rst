@@ -117,4 +117,4 @@ The earlier run of 2026-12-23, with the first drawn core's regulator, had three 
 
 The first two came from a second operating point of the regulator's start-up aid. With DET between the rails the gate clamp (MQ1, MQ2) and a partial tail boost let the detector regulate VREG at its own trip point, wherever the rings needed more current than the clamp passed with the OTA's normal tail (regulator notes). The clamp is removed, so the loop has one operating point. After that, the operating point with the rings stopped at fast_passives_high and -40 °C still failed every stepping method at sinks from about 105 to 250 uA. The free-running deck now seeds the stopped rings' nodes at their rails, and the operating point then converged at every sink tried. The third failure did not recur in this run.
 
-The start-up from off was run at every crossing and at -40, 27 and 120 °C in a scratch deck with the replica load of ``regulator_ac`` in place of the rings (regulator notes). VREG came within 0.3 mV of its own value 1.07 to 2.29 us after REG_EN, and its highest value was 1.213 V or less. The start-up with the real rings, and the conversion, trim and supply benches, were not run at the crossings.
+The start-up from off was run at every crossing and at -40, 27 and 120 °C in a scratch deck with the replica load of ``regulator_ac`` in place of the rings (regulator notes). VREG came within 0.3 mV of its own value 1.07 to 2.29 us after REG_EN, and its highest value was 1.213 V or less. The same scratch start-up deck with both real rings (regulator notes) ran at three crossings at -40 °C. VREG 3.2 us after REG_EN was within 0.010 mV of its own value, it came within 0.3 mV after 2.52, 1.38 and 1.94 us, and its highest value was 1.2045, 1.2157 and 1.2048 V at slow_cold_high, fast_cold_high and fast_passives_high. The start-up with the real rings at the other crossings and temperatures, and the conversion, trim and supply benches, were not run at the crossings.

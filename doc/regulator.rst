@@ -497,7 +497,7 @@ Open points
 - The conversion bench with a settle count of 32 cycles was run only in a scratch copy (see Results). CI still runs it with 64 cycles until the control changes.
 - VREG carries 10 to 18 mV of ripple from the rings, against about 1 mV before. The rings bench moved the speed ratio by 0.03 to 0.05 % at tt. A larger CL would cut the ripple at the cost of light-load margin and settling.
 - The rejection depends on the capacitance of GATE to VSS, which only the extracted layout will give. 26 dB holds up to about 60 fF.
-- The highest VREG at fast is 1.274 V in the start-up deck with the rings, against 1.213 V with the replica load. The crossings were run for start-up with the replica load only.
+- The highest VREG at fast is 1.274 V in the start-up deck with the rings, against 1.213 V with the replica load. With the rings, start-up was run at three crossings at -40 °C only (crossing notes).
 - Variants of ``regulator_ac`` with other capacitor sizes failed their operating point at tt and slow, so the deck's nodesets are tuned to the present sizes.
 - The model's settling law (tau_reg) in ``model/laws`` still comes from the first drawn core's regulator until the records are collected again. The model bench at slow (``signoff sim``, 97b69cb, no mismatch samples) gave tau_reg 0.122 us against 0.52 us, a resolution of 0.076 °C and an agreement of 0.22 °C. tt and fast were not run.
 - The transient rejection and the supply-shift tables below were made with the first drawn core's regulator and have not been repeated.
