@@ -60,13 +60,24 @@ class Search(freerun.Search):
         it then rings far more than it does with the rings running. The load here carries the same current at the loop's
         VREG with the conductance of a current that goes as VREG cubed.
         """
-        conductance = RING_CURRENT_POWER * self.load / case.vref
-        offset = self.load - conductance * case.vref
-        spice.command(f"alterparam vdd = {case.vdd:g}", f"alterparam vddd = {case.vddd:g}",
-                      f"alterparam vref = {case.vref:.6f}", "alterparam run_level = 0", "alterparam hold_level = 0",
-                      f"alterparam load = {offset:.6e}", f"alterparam load_after = {offset:.6e}",
-                      f"alterparam settle_g = {conductance:.6e}", "reset", f"option temp={case.temp:g}", "op")
-        values = spice.values(f"print v(vreg) {freerun.GATE}")
+        # As in the search, an operating point that fails every stepping method is tried again
+        # with the load moved by a percent or two.
+        values = {}
+        for nudge in freerun.OPERATING_POINT_NUDGES:
+            load = self.load * (1 + nudge)
+            conductance = RING_CURRENT_POWER * load / case.vref
+            offset = load - conductance * case.vref
+            try:
+                spice.command(f"alterparam vdd = {case.vdd:g}", f"alterparam vddd = {case.vddd:g}",
+                              f"alterparam vref = {case.vref:.6f}", "alterparam run_level = 0", "alterparam hold_level = 0",
+                              f"alterparam load = {offset:.6e}", f"alterparam load_after = {offset:.6e}",
+                              f"alterparam settle_g = {conductance:.6e}", "reset", f"option temp={case.temp:g}", "op")
+                values = spice.values(f"print v(vreg) {freerun.GATE}")
+            except sim.SimulationError as error:
+                spice.log.write(f"* settling: no operating point at {load * 1e6:.3f} uA ({error})\n")
+                continue
+            if "v(vreg)" in values and freerun.GATE in values:
+                break
         if "v(vreg)" not in values or freerun.GATE not in values:
             raise sim.SimulationError(f"{self.name}: no operating point for the settling run")
         loop_vreg = values["v(vreg)"]
