@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, with no simulation, before design work. The first circuit was then read as netlists, decks and waveforms, its CI was run once, and the changed plan was reviewed again by reading. The table keeps each fault that held for the plan, its fix, and the bench, test or run that covers it now. Where the cover is not built yet, the item stands in ``signoff/pending``.
+The plan was reviewed twice by reading and hand calculation, with no simulation, before design work. The first circuit was then read as netlists, decks and waveforms, its CI was run once, and the changed plan was reviewed again by reading. The drawn core was read the same way with one CI run, and the plan for a faster regulator and for the trims was reviewed by reading. The table keeps each fault that held for the plan, its fix, and the bench, test or run that covers it now. Where the cover is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +91,55 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
      - moderate
      - Replica widths set again from the ten-stage rings' current and dI/dVREG at each corner
      - ``regulator_ac`` at every corner
+   * - The regulator took 5.2 us to come within 1 mV at slow, so the settle count was 64 cycles, 95 % of an n = 16 conversion and half of CI's CPU time
+     - serious
+     - Smaller gate, load and kick capacitors (CG 50 µm, CL 35 µm, CD 26 µm squares), a tail of 1 µA and a boost three times stronger, for a 0.57 to 1.09 MHz loop. The settle count is 32 cycles, and VREG is within 0.3 mV 2.0, 2.8 and 1.5 µs after REG_EN at tt, slow and fast (``doc/regulator.rst``).
+     - ``conversion`` bench at every corner (settle_error_mv at the end of the 32-cycle count), CI's ``times``
+   * - A faster loop would lose its margin with a stalled ring, where only the network loads VREG
+     - serious
+     - The load capacitor shrank with the loop's speed, which raises the output pole, so the margin with the network alone rose to 58.5° or more
+     - ``regulator_ac`` at every corner, extracted (phase_margin_deg and phase_margin_light_deg)
+   * - At ff devices, wcs passives and VDDA 3.6 V the loop held VREG 89 mV low
+     - serious
+     - The gate clamp (MQ1, MQ2) made the detector, the boost and the clamp a second regulation loop at the detector's trip point. The clamp is removed, so VREG at VREF is the only enabled operating point.
+     - ``make crossings`` (every crossing passes, ``doc/crossings.rst``), own row loop_vreg (the loop's VREG with both rings running within 1 mV of VREF at -40, 27 and 120 °C at every corner)
+   * - The drawn cells' rows could not be judged on a drawn circuit, since the regulator had no layout
+     - serious
+     - The regulator is drawn in Magic (``layout/regulator.tcl``) and has its own configuration, so every row runs with all four cells extracted
+     - ``signoff/regulator.toml`` (DRC, LVS, phase_margin), the drawn cells' configurations and ``signoff/rubtsense.toml``
+   * - A compensation ring that stops during the gate gave a short code without ERR, and removing the overflow term from ERR passed the testbench
+     - serious
+     - ERR also takes the gate's synchronised copy, still high at the finish when COMP_CLK has stopped, and a code outside n R_min to n R_max (R from 3.5 to 12.5)
+     - ``logic`` testbench: a ring stopped 8, 14 and 900 periods into the gate, a 12 µs stall that restarts, an overflow and codes at the range's edges, each failing on a copy of the RTL without its ERR term. A 100 ns stall that restarts stays a listed miss.
+   * - The model's agreement was partly a check of its own fit, and its VREG law and settling constant fed no figure
+     - serious
+     - Not changed in this step. The fit points, the 16-period transistor ratios and the settling run with replica loads come with the trims.
+     - ``signoff/pending`` (one_point_trim); the model bench still runs at every corner
+   * - Bench assumptions were checked once or not at all (integration error at tt only, the bias-line hold at one temperature, trim points off the slow worst)
+     - moderate
+     - Not changed in this step
+     - recorded in ``doc/benches.rst`` at tt and 27 °C only
+   * - The datasheet lacked the CLK range, the VREF requirement, the code step at n = 16, a code-to-temperature formula, energy and power-down current, and the largest supply current
+     - moderate
+     - The CLK range, the pin rules, the error cases and the supply current at every corner are in. The VREF requirement, energy and the trims' accuracy come with the trims.
+     - ``doc/datasheet.rst``
+   * - comp_bias's mirror was side by side, and P3 and P1 had no dummies
+     - minor
+     - Each device is two fingers, N1 N2 N2 N1 and P3 P1 P1 P3 with dummies in both rows
+     - ``signoff/comp_bias.toml`` (DRC, LVS), trim's 20 mismatch samples
+   * - The counter clear was its own literal of 32, so with a 32-cycle settle it was released after the gate could open
+     - serious
+     - The clear lasts half the settle count, derived from it
+     - ``logic`` testbench at CLK 2 MHz, n = 16 and T_ptat 11 ns
+   * - START held high through RST_N started a conversion
+     - minor
+     - The START synchroniser and edge detector reset to START high
+     - ``logic`` testbench (START held through RST_N)
+   * - The logic's current left out the ring clocks' input load
+     - minor
+     - PTAT_CLK and COMP_CLK drive the control through the sg13g2_buf_2 cells of the whole circuit in the logic's own run, and their charge is counted
+     - ``conversion`` bench (clock_load_ua, logic_ua) at every corner
+   * - CI took 39.5 minutes and 207.5 CPU-minutes
+     - serious
+     - The 32-cycle settle count halves the conversions, and the drawn cells' configurations run only what their rows need
+     - ``.ci/run`` prints its CPU time; ``doc/benches.rst`` gives each bench's
