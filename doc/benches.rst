@@ -61,7 +61,7 @@ The error of these settings was taken once against ``reltol=1e-5``, at tt and 27
 Whole-circuit runs
 ------------------
 
-The conversion deck runs the RTL through d_cosim with 10 ps bridges. REG_EN and the RUN inputs drive the analog blocks through sg13g2_buf_2 cells. The gate pulse, DONE, ERR and CODE are read at their bridges, because they feed no analog block. The whole run uses the free-running integration settings and keeps trtol at 7 (``set xtrtol=7``), which d_cosim would otherwise cut to 1. d_cosim draws no current, so the logic's share of the supply current comes from its own transistor run of the routed control over the counting window, clocked at the free-running periods of the corner, with PTAT_CLK and COMP_CLK driven through the sg13g2_buf_2 cells on VDDD that the whole circuit has. It runs at every corner, and the supply current row is judged at tt. SETTLED_S, where the settle count ends in the deck, is computed from the RTL's SETTLE_CYCLES and the deck's START step and CLK pulse.
+The conversion deck runs the RTL through d_cosim with 10 ps bridges. REG_EN and the RUN inputs drive the analog blocks through sg13g2_buf_2 cells. The gate pulse, DONE, ERR and CODE are read at their bridges, because they feed no analog block. The whole run uses the free-running integration settings and keeps trtol at 7 (``set xtrtol=7``), which d_cosim would otherwise cut to 1. d_cosim draws no current, so the logic's share of the supply current comes from its own transistor run of the routed control over the counting window, clocked at the free-running periods of the corner, with PTAT_CLK and COMP_CLK driven through the sg13g2_buf_2 cells on VDDD that the whole circuit has. It runs at tt alone, where the supply current row is judged, since at slow and fast it would add about 30 CPU-minutes to CI. The CI run of 48d0fba, which ran it at every corner, gave the logic 60.95 and 96.89 µA at tt and fast (slow ended early in that run). SETTLED_S, where the settle count ends in the deck, is computed from the RTL's SETTLE_CYCLES and the deck's START step and CLK pulse.
 
 The step is aimed at the middle of the counting window from the free-running PTAT period, so the quiet and stepped conversions run side by side. The bench fails when the window of the stepped run does not have the step within two PTAT periods of its middle. The settle error is VREG over the PTAT period before the end of the settle count against the loop's own VREG with both rings running. The ratio error compares the quiet conversion's unquantized ratio with 16 times the speed ratio of a free-running run at the window's mean VREG, converted to °C with the slope of the same bench.
 

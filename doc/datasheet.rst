@@ -198,7 +198,7 @@ signoff labels a row as drawn only when every cell of its bench has a layout. Th
 Supply current by block
 -----------------------
 
-The whole-circuit conversion runs the control as RTL through d_cosim, which draws no current. The control's share comes from its own transistor run of the routed netlist over the same counting window, clocked at the free-running periods of the corner. PTAT_CLK and COMP_CLK reach it through the sg13g2_buf_2 cells on VDDD that the whole circuit has, so the charge of its ring clock inputs is counted (``clock_load_ua``, part of ``logic_ua``). The conversion bench gives the current at every corner it runs. The specification sets the active current at tt only, so the row is judged there, and a design should allow for the largest figure over the corners.
+The whole-circuit conversion runs the control as RTL through d_cosim, which draws no current. The control's share comes from its own transistor run of the routed netlist over the same counting window, clocked at the free-running periods of the corner. PTAT_CLK and COMP_CLK reach it through the sg13g2_buf_2 cells on VDDD that the whole circuit has, so the charge of its ring clock inputs is counted (``clock_load_ua``, part of ``logic_ua``). The specification sets the active current at tt only, so CI runs the logic there alone. One run of ``.ci/run`` on commit 48d0fba ran it at every corner, with the same circuit: the whole IP drew 175.6 µA at tt (61.0 µA of logic) and 242.5 µA at fast (145.6 µA analog, 96.9 µA logic), all extracted but the logic, which is the routed netlist with its SPEF. The slow conversion of that run ended early, in a free-running search, so slow has no figure. A design should allow for the fast figure, which is over the 200 µA that the specification sets at tt.
 
 .. include:: datasheet_figures.rst
    :start-after: .. figures-supply-current

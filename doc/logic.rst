@@ -113,7 +113,7 @@ The synthesised netlist carries the kit's ``cparasitic`` to VSS on every net as 
 - The run starts three CLK cycles before SETTLED. ``.ic`` sets the slave latch of every CLK-domain flip-flop as a conversion leaves it at cycle SETTLE_CYCLES - 3 (START accepted and still high, NSEL = 0), with both domain clears low until the first CLK edge, so every state node starts defined. SETTLE_CYCLES is read from the RTL. PTAT_CLK starts 1.3 periods before SETTLED, so SYNC_ENABLE rises at its fourth edge and the gate opens at its fifth. COMP_CLK starts half a PTAT period before SYNC_ENABLE rises. In a real conversion the ring domains hold their clear values until SETTLED has crossed, so the logic sees the same sequence at the window.
 - The run fails when the code counted by the transistors is more than 2 away from 16 T_ptat / T_comp, or when the gate is not 16 PTAT periods wide. The code is read at the counter's flip-flops, because CODE is still masked when the run ends.
 
-The conversion bench runs it at every corner, at the free-running periods of the corner, and prints ``logic_ua`` and ``clock_load_ua``. ``python -m rubtsense.benches.logic_current`` runs it alone for trials and prints every supply. It is not listed in ``signoff/rubtsense.toml``.
+The conversion bench runs it at tt, at the free-running periods of the corner, and prints ``logic_ua`` and ``clock_load_ua``. At slow and fast it would add about 30 CPU-minutes to CI, so the largest figure over the corners comes from one run of ``.ci/run`` on 48d0fba that ran it at every corner: 96.9 µA of logic and 242.5 µA in all at fast, against 61.0 and 175.6 µA at tt. ``python -m rubtsense.benches.logic_current`` runs it alone for trials and prints every supply. It is not listed in ``signoff/rubtsense.toml``.
 
 The first synthesised control drew 116.1 uA over the n = 16 window at tt (``doc/failures.rst``). The control reached about a half of that through these changes:
 

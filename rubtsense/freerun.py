@@ -34,7 +34,11 @@ MOST_LOAD_STEP_UA = 30.0
 SINK_SLOPE = -1.0e-3          # per kelvin, the rings' current from -40 to -10 °C
 SINK_CURVATURE = 2.9e-6       # per kelvin squared
 MOST_START_STEP_MV = 1.5
-OPERATING_POINT_NUDGES = (0.0, 0.01, -0.01, 0.02, -0.02)
+# Shares of the sink tried in turn when an operating point fails. With the regulator extracted
+# the chain of rhigh segments of its bias makes convergence fail at scattered sinks at slow
+# (two of seven sinks from 71.4 to 73.6 uA in a scratch run), while a sink a tenth of a percent
+# away mostly converges, so the small steps come first and the search stays close to its aim.
+OPERATING_POINT_NUDGES = (0.0, 0.001, -0.001, 0.002, -0.002, 0.004, -0.004, 0.01, -0.01, 0.02, -0.02)
 FIRST_LOAD = 90e-6
 FIRST_STOP = 70e-9
 FIRST_JUMP = 0.7e-3          # VREG steps by about a millivolt as the rings start

@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +13,7 @@ STEP_V = 0.1
 STEP_EDGE = 1e-9
 SLOPE_SPAN_C = 20.0
 HOTTEST_C = 120.0
+TYPICAL = "tt"
 
 # SETTLED rises when the RTL's settle count ends after the deck's START, and the gate opens
 # three to four PTAT edges later. The step is aimed at the middle of the window from the
@@ -44,9 +46,11 @@ def main():
         # CONVERSIONS AND FREE-RUNNING POINTS SIDE BY SIDE
         # The quiet conversion starts at once. The corner's own free-running point gives the
         # loop's VREG with both rings running and the PTAT period that aims the step, and a
-        # second point 20 °C towards mid-range gives the slope of the speed ratio. The logic's
-        # own run of several CPU-minutes is clocked at the free-running periods alongside the
-        # conversions, at every corner, although the current row is judged at tt alone.
+        # second point 20 °C towards mid-range gives the slope of the speed ratio. The
+        # specification sets the active current at the typical corner only, so the logic's own
+        # run of about 15 CPU-minutes is made there alone, clocked at the free-running periods
+        # alongside the conversions. It would add about 30 CPU-minutes at slow and fast, which
+        # CI's budget does not hold.
         span = SLOPE_SPAN_C if context.temp + SLOPE_SPAN_C <= HOTTEST_C else -SLOPE_SPAN_C
         search = freerun.Search(context, "free_running")
         with ThreadPoolExecutor(max_workers=4) as pool:
@@ -54,12 +58,14 @@ def main():
             here = search.run([freerun.Case("here", context.temp, context.vdd, context.vddd, context.vref)])["here"]
             aim = SETTLED_S + (OPENING_PERIODS + PERIODS_IN_PULSE / 2) * here.ptat_ns * 1e-9
             stepped_job = pool.submit(context.run, "stepped", body("stepped", step_at=aim, vdd=context.vdd))
-            logic_job = pool.submit(logic_current.domain_currents, context, here.ptat_ns * 1e-9, here.comp_ns * 1e-9)
+            logic_job = None
+            if os.environ.get("SIGNOFF_CORNER") == TYPICAL:
+                logic_job = pool.submit(logic_current.domain_currents, context, here.ptat_ns * 1e-9, here.comp_ns * 1e-9)
             there = freerun.Search(context, "slope").run(
                 [freerun.Case("there", context.temp + span, context.vdd, context.vddd, context.vref)])["there"]
             quiet_job.result()
             stepped_job.result()
-            logic = logic_job.result()
+            logic = logic_job.result() if logic_job else None
         slope = (there.ratio - here.ratio) / span
 
         quiet, stepped = (conversion.analyse(conversion.read_named(context.folder / f"{name}.data"),
@@ -104,11 +110,12 @@ def main():
         "step_offset_ns": (aim - middle) * 1e9,
         "step_shift_c": step_shift,
     })
-    sim.report({
-        "logic_ua": logic["logic_ua"],
-        "clock_load_ua": logic["clock_load_ua"],
-        "supply_ua": quiet["supply_ua"] + logic["logic_ua"],
-    })
+    if logic is not None:
+        sim.report({
+            "logic_ua": logic["logic_ua"],
+            "clock_load_ua": logic["clock_load_ua"],
+            "supply_ua": quiet["supply_ua"] + logic["logic_ua"],
+        })
     return 0
 
 
