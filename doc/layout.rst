@@ -46,8 +46,8 @@ bottom plate is tied down to the bottom VSS rail. The run buffer and the output 
 (l = 0.13 µm) stand to the left of the NAND. The output buffer is one pitch away, which
 is where the 7.41 µm of n[16] ends.
 
-The extracted wiring per ring node, from the extraction of ``signoff extract
-signoff/ptat_ring.toml ptat_ring``, is 4.47 to 4.56 fF for n[1] to n[15], 4.58 to 4.69 fF
+The extracted wiring per ring node, from ``signoff extract signoff/ptat_ring.toml
+ptat_ring`` and the same in the rings bench's netlist of the CI run of 48d0fba, is 4.47 to 4.56 fF for n[1] to n[15], 4.58 to 4.69 fF
 for n[0], n[7], n[8] and n[9], and 5.38 fF for n[16], which also reaches the output
 buffer. About half of it is coupling to other ring nodes: about 1.1 fF between the gate
 and drain strips inside the stage that drives the node and the stage that it drives, and
@@ -70,9 +70,9 @@ track on its own Metal1 strip. In the outer columns the N1 and P3 strips meet on
 the inner columns the N2 drains and the P1 strips meet on BIASP, and the N2 gates stop at
 BIASN underneath. Both tracks leave at the right edge.
 
-Magic gives the left NMOS dummy the area of the substrate tap ring as its source area
-(``as`` of about 28 pF in the extraction). All four terminals of that device are on VSS,
-so it has no effect in simulation.
+Magic gives the two NMOS dummies the area of the substrate tap ring as their source area
+(``as`` of 14.6 and 35.6 µm² in the extraction of the CI run of 48d0fba). All their
+terminals are on VSS, so this has no effect in simulation.
 
 comp_ring
 ---------
@@ -108,17 +108,16 @@ gate is where the 7.41 µm of n[10] ends.
 The cell measures 54.0 by 41.0 µm. The substrate tap ring and the bottom rail carry VSS,
 and the n-well tap under VREG runs over the whole PMOS half. There is no substrate tap
 between the NMOS mirrors and the inverter NMOS. The inverter NMOS lie about 17 µm from the
-bottom rail, within the 20 µm of the kit's latch-up rule.
+bottom rail, within the 20 µm that the kit's latch-up rule LU.b allows between N+ active
+in the p-well and a substrate tie. LU.a sets the same distance for P+ active in the n-well
+and its tie, which the n-well tap under VREG meets.
 
-The extracted wiring per ring node, from ``signoff extract signoff/comp_ring.toml
-comp_ring``, is 4.39 to 4.61 fF for n[0] to n[9] and 5.20 fF for n[10], which also
-reaches the output buffer. For n[3] it splits into 1.3 fF to VSS, 1.1 fF to n[2] and
-n[4] (the gate and drain strips inside the stages), 1.2 fF to the nodes of the other
-half of the fold (n[6], n[7] and n[8]), 0.3 fF to BIASN, which its drop crosses, and
-0.5 fF to VREG, p and q. The p[k] and q[k] nodes carry 1.7 to 1.9 fF. BIASP carries
-49 fF of wiring, 39 fF of it to VREG, and BIASN 54 fF, 43 fF of it to VSS, against the
-10 fF that each line was estimated at in ``spice/comp_osc.sp``. Those estimates are
-removed, since the extraction now carries the lines.
+The extracted wiring per ring node, summed from the extracted netlist of the rings bench at
+tt in the CI run of 48d0fba (1.65 µm capacitors), is 4.25 to 4.48 fF for n[0] to n[9] and
+5.07 fF for n[10], which also reaches the output buffer. About half of it is coupling to
+the neighbouring stages and to the other half of the fold. The p[k] and q[k] nodes carry
+1.7 to 1.9 fF. BIASP carries 49 fF of wiring and BIASN 53 fF, mostly to VREG and VSS, so
+the extraction carries the bias lines and ``spice/comp_osc.sp`` has no estimate of them.
 
 regulator
 ---------
@@ -325,90 +324,6 @@ With every leaf drawn, the same runs read a PTAT period of 16.28 to 31.01 ns ove
 corners at -40 to 120 °C (ptat_ring, limit 10 to 40 ns) and a speed ratio at 27 °C of
 6.84, 5.75 and 8.13 at tt, slow and fast (comp_bias and comp_ring, limit at least 3).
 These rows are now judged on the drawn circuit, so they have left ``signoff/pending``.
-
-The tables below are from earlier drawings and schematics, with the regulator from its
-schematic, and are kept for the history of the oscillator layouts.
-
-Extracted against schematic, ``rings`` bench at tt (3.3 V) and 27 °C. The extracted
-figures come from ``signoff sim -j 2 signoff/CELL.toml rings --corner tt``, and the
-schematic ones from the same command with ``--schematic``:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Schematic
-     - ptat_ring extracted
-     - comp_bias extracted
-     - both extracted
-   * - ptat_period_ns
-     - 19.53
-     - 22.24
-     - 19.53
-     - 22.24
-   * - comp_period_ns
-     - 3.048
-     - 3.048
-     - 3.048
-     - 3.048
-   * - speed_ratio
-     - 6.408
-     - 7.295
-     - 6.407
-     - 7.296
-
-The last column is ``signoff sim -j 2 signoff/rubtsense.toml rings --corner tt``. This
-table was run with the sixteen-stage compensation ring, before comp_ring went back to ten
-stages with 9 fF a node, so its compensation figures are not those of the current
-schematic. The extracted PTAT period is 13.9 % longer than the schematic one, which is
-the wiring above added to 8 fF of cap_cmim on every node. Over the corners of ``signoff run
-signoff/ptat_ring.toml``, with ptat_ring extracted, the period is 18.72, 22.24 and
-26.98 ns at tt, 21.46, 25.59 and 31.00 ns at slow, and 16.27, 19.35 and 23.61 ns at fast
-(-40, 27 and 120 °C), all within 10 to 40 ns. ``signoff run signoff/comp_bias.toml``
-gives a speed ratio of 6.41, 5.24 and 7.81 at tt, slow and fast with comp_bias
-extracted, the same as the schematic to three digits.
-
-The ten-stage comp_ring was run the same way, ``signoff sim -j 2
-signoff/comp_ring.toml rings --corner tt`` with and without ``--schematic``, after the
-estimated bias wire loads were taken out of ``spice/comp_osc.sp``. The last column is
-``signoff sim -j 2 signoff/rubtsense.toml rings --corner tt`` with all three cells
-extracted and the regulator from its schematic:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Schematic
-     - comp_ring extracted
-     - all three extracted
-   * - ptat_period_ns
-     - 19.54
-     - 19.54
-     - 22.24
-   * - comp_period_ns
-     - 3.344
-     - 4.875
-     - 4.874
-   * - speed_ratio
-     - 5.843
-     - 4.008
-     - 4.563
-
-The extracted compensation period is 45.8 % longer than the schematic one. The ring is
-light (9 fF of cap_cmim and inverters at l = 0.13 µm), so the 4.4 to 5.2 fF of wiring on
-every node weighs far more than in ptat_ring. ``signoff run -j 2 signoff/comp_ring.toml``
-gives a speed ratio of 4.01, 3.27 and 4.91 at tt, slow and fast (27 °C) with comp_ring
-extracted, against a limit of 3. With all three cells extracted at tt the compensation
-period is 4.80, 4.87 and 4.93 ns at -40, 27 and 120 °C.
-
-These figures are from the first drawing, with 9 fF of cap_cmim a node. The cap_cmim
-was then cut to 1.65 by 1.65 µm (4.5 fF), so the node carries about the total of the
-schematic sizing again (``doc/comp_bias.rst``), and the layout script draws the smaller
-capacitor at the same pitch, so the area is unchanged. With all three cells extracted,
-``signoff sim signoff/rubtsense.toml rings`` gives a compensation period of 3.21, 3.25
-and 3.29 ns at tt (-40, 27 and 120 °C) and a speed ratio at 27 °C of 6.83 at tt and 5.73
-at slow. DRC and LVS of the smaller capacitor pass (``signoff run
-signoff/comp_ring.toml --only drc,lvs,pex``).
 
 Planted fault
 -------------
