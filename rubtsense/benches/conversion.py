@@ -1,5 +1,5 @@
 import os
-import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "conversion.sp"
 PERIODS_IN_PULSE = 16
 STEP_V = 0.1
-STEP_EDGE = 1e-9
 SLOPE_SPAN_C = 20.0
 HOTTEST_C = 120.0
 TYPICAL = "tt"
@@ -23,20 +22,39 @@ OPENING_PERIODS = 3.5
 AIM_TOLERANCE_PERIODS = 2.0
 
 
-def body(name, step_at=None, vdd=None):
-    """The conversion deck writing its own waveform file, with a step on VDDA if asked."""
+def body():
+    """The conversion deck without its title and end lines."""
     lines = [line for line in sim.expand(DECK, ROOT)[1:] if line.strip().lower() != ".end"]
-    text = "\n".join(lines)
-    if text.count("conversion.data") != 1:
-        raise sim.SimulationError(f"{DECK} must write conversion.data exactly once")
-    text = text.replace("conversion.data", f"{name}.data")
-    if step_at is not None:
-        source = re.compile(r"(?im)^vdda\s+vdda_source\s+0\s+.*$")
-        pwl = f"pwl(0 {vdd} {step_at:.6e} {vdd} {step_at + STEP_EDGE:.6e} {vdd + STEP_V})"
-        text, count = source.subn(f"vdda vdda_source 0 {pwl}", text)
-        if count != 1:
-            raise sim.SimulationError(f"no single VDDA source in {DECK}")
-    return text
+    return "\n".join(lines)
+
+
+class Conversions:
+    """The quiet and stepped conversions as one run that forks before the step (rubtsense.forked)."""
+
+    def __init__(self, context):
+        self.folder = context.folder
+        deck = self.folder / "conversion.sp"
+        deck.write_text(f"* conversion\n.include {context.header}\n.include {context.netlist}\n"
+                        f"{body().strip()}\n.end\n")
+        self.errors = open(self.folder / "forked.err", "w")
+        self.process = subprocess.Popen(
+            [sys.executable, "-m", "rubtsense.forked", deck.name, f"{context.vdd:g}", f"{STEP_V:g}", f"{SETTLED_S:.6e}"],
+            cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.DEVNULL, stderr=self.errors, text=True,
+            env=os.environ | {"PYTHONPATH": str(ROOT)})
+
+    def step_at(self, time):
+        try:
+            self.process.stdin.write(f"{time:.9e}\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+
+    def wait(self):
+        status = self.process.wait()
+        self.errors.close()
+        if status != 0:
+            text = (self.folder / "forked.err").read_text().strip()
+            raise sim.SimulationError(f"the forked conversions failed: {text or f'exit {status}'}")
 
 
 def main():
@@ -54,17 +72,16 @@ def main():
         span = SLOPE_SPAN_C if context.temp + SLOPE_SPAN_C <= HOTTEST_C else -SLOPE_SPAN_C
         search = freerun.Search(context, "free_running")
         with ThreadPoolExecutor(max_workers=4) as pool:
-            quiet_job = pool.submit(context.run, "quiet", body("quiet"))
+            conversions = Conversions(context)
             here = search.run([freerun.Case("here", context.temp, context.vdd, context.vddd, context.vref)])["here"]
             aim = SETTLED_S + (OPENING_PERIODS + PERIODS_IN_PULSE / 2) * here.ptat_ns * 1e-9
-            stepped_job = pool.submit(context.run, "stepped", body("stepped", step_at=aim, vdd=context.vdd))
+            conversions.step_at(aim)
             logic_job = None
             if os.environ.get("SIGNOFF_CORNER") == TYPICAL:
                 logic_job = pool.submit(logic_current.domain_currents, context, here.ptat_ns * 1e-9, here.comp_ns * 1e-9)
             there = freerun.Search(context, "slope").run(
                 [freerun.Case("there", context.temp + span, context.vdd, context.vddd, context.vref)])["there"]
-            quiet_job.result()
-            stepped_job.result()
+            conversions.wait()
             logic = logic_job.result() if logic_job else None
         slope = (there.ratio - here.ratio) / span
 
