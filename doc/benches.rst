@@ -20,7 +20,7 @@ Every transistor bench is run by ``signoff`` at the tt, slow and fast corners of
      - phase_margin_deg, psrr_1mhz_db, loop_gain_dc_db, line_mv_per_v, phase_margin_light_deg
    * - conversion
      - command
-     - a quiet and a stepped n = 16 conversion of the whole circuit side by side (RTL through d_cosim), free-running points at the corner's temperature and 20 °C towards mid-range, a free-running point at the quiet window's VREG, and the logic's own transistor run over the counting window
+     - a quiet and a stepped n = 16 conversion of the whole circuit, forked from one run before the step (RTL through d_cosim), free-running points at the corner's temperature and 20 °C towards mid-range, a free-running point at the quiet window's VREG, and the logic's own transistor run over the counting window
      - code, ratio, code_error, supply_ua (analog_ua and logic_ua, with clock_load_ua in logic_ua), vreg_peak_v, settle_error_mv, step_shift_c, ratio_error_c
    * - trim
      - command
@@ -63,7 +63,7 @@ Whole-circuit runs
 
 The conversion deck runs the RTL through d_cosim with 10 ps bridges. REG_EN and the RUN inputs drive the analog blocks through sg13g2_buf_2 cells. The gate pulse, DONE, ERR and CODE are read at their bridges, because they feed no analog block. The whole run uses the free-running integration settings and keeps trtol at 7 (``set xtrtol=7``), which d_cosim would otherwise cut to 1. d_cosim draws no current, so the logic's share of the supply current comes from its own transistor run of the routed control over the counting window, clocked at the free-running periods of the corner, with PTAT_CLK and COMP_CLK driven through the sg13g2_buf_2 cells on VDDD that the whole circuit has. It runs at tt alone, where the supply current row is judged, since at slow and fast it would add about 30 CPU-minutes to CI. The CI run of 48d0fba, which ran it at every corner, gave the logic 60.95 and 96.89 µA at tt and fast (slow ended early in that run). SETTLED_S, where the settle count ends in the deck, is computed from the RTL's SETTLE_CYCLES and the deck's START step and CLK pulse.
 
-The step is aimed at the middle of the counting window from the free-running PTAT period, so the quiet and stepped conversions run side by side. The bench fails when the window of the stepped run does not have the step within two PTAT periods of its middle. The settle error is VREG over the PTAT period before the end of the settle count against the loop's own VREG with both rings running. The ratio error compares the quiet conversion's unquantized ratio with 16 times the speed ratio of a free-running run at the window's mean VREG, converted to °C with the slope of the same bench.
+The quiet and stepped conversions are one run up to the step. ``rubtsense/forked.py`` loads ngspice as a library in a process of its own, runs the deck to the end of the settle count, takes the step time from the bench, runs on to 2 ns before it, and forks. The child alters the VDDA source's pulse to a 100 mV, 1 ns step at that time and runs on to DONE, and the parent runs on quietly. Each writes its own waveform and log. The step is aimed at the middle of the counting window from the free-running PTAT period, which the bench finds while the shared part runs. At tt the forked bench read the same code, ratio and stepped ratio as two separate runs of the same deck in the CI run of 48d0fba (109.37 against 109.365, 109.41 against 109.41), and took 1632 CPU-seconds against 2132. The bench fails when the window of the stepped run does not have the step within two PTAT periods of its middle. The settle error is VREG over the PTAT period before the end of the settle count against the loop's own VREG with both rings running. The ratio error compares the quiet conversion's unquantized ratio with 16 times the speed ratio of a free-running run at the window's mean VREG, converted to °C with the slope of the same bench.
 
 Run times
 ---------
