@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from rubtsense import control
 from rubtsense.sim import NUMBER, SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +23,13 @@ WORKERS = 2
 PRINTED_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
 FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at ")
 
+
+
+def plausible(code, n):
+    """Whether a code lies within n R_min to n R_max, as the control's RTL sets them."""
+    low = n * control.parameter("RATIO_MIN_QUARTERS") / 4
+    high = n * control.parameter("RATIO_MAX_QUARTERS") / 4
+    return low <= code <= high
 
 class ModelError(SimulationError):
     pass
@@ -59,7 +67,12 @@ class Model:
             raise ModelError(f"iverilog exited with {done.returncode}: {' '.join(first)}")
 
     def run(self, laws, temp_c, n):
-        """One conversion: code, err, ratio and vreg_open. ERR set is a failure."""
+        """One conversion: code, err, ratio and vreg_open.
+
+        ERR set is a failure, unless the code lies outside the control's plausible range, which
+        sets ERR by itself. The ratio of such a conversion is still the model's, and the caller
+        counts it.
+        """
         command = [self.vvp, "-n", str(self.image), *plusargs(laws, temp_c, n)]
         try:
             done = subprocess.run(command, capture_output=True, text=True)
@@ -69,7 +82,8 @@ class Model:
         if done.returncode != 0:
             raise ModelError(f"vvp exited with {done.returncode} at {temp_c:g} °C, n = {n}: {text.strip()[:300]}")
         result = parse(text)
-        if result["err"]:
+        result["implausible"] = not plausible(result["code"], n)
+        if result["err"] and not result["implausible"]:
             raise ModelError(f"ERR set at {temp_c:g} °C, n = {n} (code {result['code']})")
         return result
 

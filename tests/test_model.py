@@ -202,3 +202,10 @@ def test_laws_must_be_whole_and_finite():
         model.plusargs(LAWS | {"p1": float("nan")}, 27.0, 16)
     with pytest.raises(model.ModelError):
         model.plusargs(LAWS, 27.0, 64)
+
+
+# PLAUSIBLE CODES
+@pytest.mark.parametrize("code, n, inside", [(55, 16, False), (56, 16, True), (200, 16, True), (201, 16, False),
+                                             (3583, 1024, False), (3584, 1024, True), (12801, 1024, False)])
+def test_plausible_range_is_the_controls(code, n, inside):
+    assert model.plausible(code, n) is inside

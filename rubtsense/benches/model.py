@@ -188,6 +188,7 @@ def main():
         f"code_{freerun.label(RESOLUTION_C[1])}": long[RESOLUTION_C[1]]["code"],
         "resolution_c": resolution,
         "agreement_c": max(figures[f"agreement_{freerun.label(temp)}_c"] for temp in CHECK_TEMPS_C),
+        "implausible_codes": sum(result["implausible"] for result in results),
     })
     return 0
 
