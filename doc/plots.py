@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 BOX_SCRIPT = Path(__file__).resolve().parent / "layout_box.py"
 
-CONFIGURATIONS = ("rubtsense", "ptat_ring", "comp_bias", "comp_ring")
+CONFIGURATIONS = ("rubtsense", "regulator", "ptat_ring", "comp_bias", "comp_ring")
 DRAWN = ("regulator", "ptat_ring", "comp_bias", "comp_ring")
 OSCILLATORS = frozenset(("ptat_ring", "comp_bias", "comp_ring"))
 RECORD_COLUMNS = ("corner", "temp_c", "code", "ratio", "trimmed_error_c", "inl_codes", "inl_c")
