@@ -55,8 +55,8 @@ of R. What we found:
 - The ring has ten inverters after the NAND, as in the paper. The node capacitor, not a
   weaker drive, holds the period above 2.3 ns at the fast corner.
 
-On the regulator the compensation period rises by 224, 195 and 253 ppm/K at 27 °C in the
-slow, tt and fast corners, against about 2400 ppm/K for the PTAT period. The paper asks
+On the drawn core the compensation period rises by 212, 176 and 252 ppm/K at 27 °C in the
+slow, tt and fast corners (trim bench, CI run named in the README), against about 2400 ppm/K for the PTAT period. The paper asks
 for a compensation period that falls slightly with temperature. Here it rises slowly,
 and the residual that is left comes from the bend of the PTAT period (see Results).
 
@@ -293,99 +293,49 @@ faster than its extraction, and only the extraction is simulated in the project.
 Results
 -------
 
-All figures are from the schematic, with VREG on the regulator, and come from one run
-of ``signoff sim`` a bench and corner (one core, no mismatch samples). Residuals are
-after the trim at -40 and 80 °C. The supply shifts are converted to degrees with the
-trim slope at the corner's own supplies. The supply bench and the mismatch samples of
-the trim bench have not been run with the ten-stage ring yet. Their figures below and
-the 3-sigma residual of 0.82 °C over 10 mismatch samples at tt are from the
-sixteen-stage ring.
+All figures below are from the clean-clone CI run named in the README, with all four leaves extracted and every point on the loop's own VREG. Residuals are after the trim at -40 and 80 °C, and the supply shifts are converted to degrees with the trim slope at the corner's own supplies.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Corner
-     - Figure
-     - Value
-     - Source
-   * - rings
-     - tt, -40 / 27 / 120 °C
-     - ptat_period_ns
-     - 16.42 / 19.53 / 23.78
-     - schematic
-   * - rings
-     - slow, -40 / 27 / 120 °C
-     - ptat_period_ns
-     - 18.75 / 22.40 / 27.23
-     - schematic
-   * - rings
-     - fast, -40 / 27 / 120 °C
-     - ptat_period_ns
-     - 14.34 / 17.06 / 20.90
-     - schematic
-   * - rings
-     - tt / slow / fast, 27 °C
-     - comp_period_ns
-     - 3.34 / 4.75 / 2.35
-     - schematic
-   * - rings
-     - tt / slow / fast, 27 °C
-     - speed_ratio
-     - 5.84 / 4.71 / 7.26
-     - schematic
-   * - rings
-     - tt / slow / fast, 27 °C
-     - vreg_sensitivity_per_v
-     - 0.79 / 0.95 / 0.68
-     - schematic
-   * - rings
-     - tt / slow / fast, -40 °C
-     - vreg_sensitivity_per_v
-     - 0.90 / 1.12 / 0.81
-     - schematic
-   * - rings
-     - every run
-     - vreg_drift_mv
-     - 0.09 to 0.18
-     - schematic
-   * - trim
-     - tt / slow / fast
-     - residual_c
-     - 0.57 / 1.42 / 1.02
-     - schematic
-   * - trim
-     - tt / slow / fast
-     - slope_per_c
-     - 0.0129 / 0.0104 / 0.0157
-     - schematic
-   * - trim
-     - tt / slow / fast
-     - comp_tc_ppm_per_k
-     - 195 / 224 / 253
-     - schematic
-   * - trim
-     - tt / slow / fast
-     - comp_period_min_ns
-     - 3.30 / 4.66 / 2.31
-     - schematic
-   * - trim
-     - tt / slow / fast
-     - vreg_drift_mv, largest
-     - 0.37 / 0.19 / 0.32
-     - schematic
-   * - supply
-     - tt / slow / fast
-     - shift_c
-     - 0.040 / 0.024 / 0.021
-     - schematic, sixteen-stage ring
-   * - supply
-     - tt / slow / fast
-     - vddd_shift_c
-     - 0.001 / 0.065 / 0.114
-     - schematic, sixteen-stage ring
+   * - Figure (bench)
+     - tt
+     - slow
+     - fast
+   * - speed_ratio at 27 °C (rings)
+     - 6.84
+     - 5.75
+     - 8.13
+   * - ratio at -40 / 120 °C (trim)
+     - 5.83 / 8.21
+     - 4.91 / 6.92
+     - 6.94 / 9.70
+   * - residual_c (trim)
+     - 1.00
+     - 1.20
+     - 1.49
+   * - slope_per_c (trim)
+     - 0.0150
+     - 0.0126
+     - 0.0174
+   * - comp_tc_ppm_per_k at 27 °C (trim)
+     - 176
+     - 212
+     - 252
+   * - comp_period_min_ns (trim)
+     - 3.21
+     - 4.37
+     - 2.34
+   * - shift_c, VDDA 3.0 to 3.6 V (supply)
+     - 0.067
+     - 0.050
+     - 0.093
+   * - vddd_shift_c (supply)
+     - 0.110
+     - 0.049
+     - 0.055
 
-The residual at each temperature, in °C (trim bench, schematic):
+The residual at each temperature, in °C (trim bench):
 
 .. list-table::
    :header-rows: 1
@@ -397,29 +347,24 @@ The residual at each temperature, in °C (trim bench, schematic):
      - 100 °C
      - 120 °C
    * - tt
-     - -0.57
-     - -0.10
-     - -0.03
-     - -0.13
-     - -0.23
+     - -0.30
+     - 0.29
+     - 0.36
+     - -0.24
+     - -1.00
    * - slow
-     - -1.42
-     - -0.79
-     - -0.39
-     - 0.42
-     - 0.72
+     - -1.20
+     - -0.73
+     - -0.37
+     - 0.06
+     - 0.00
    * - fast
-     - 0.38
-     - 0.81
-     - 0.63
-     - -0.44
-     - -1.02
+     - 0.71
+     - 1.01
+     - 0.80
+     - -0.66
+     - -1.49
 
-The residual meets 2 °C at every corner and 1 °C at tt. R is still slightly convex at
-slow, where the PTAT period alone would leave -0.38 to -2.73 °C, and slightly concave
-at fast, where the compensation period rises fastest.
+The residual meets 2 °C at every corner and 1 °C at tt, and its 3σ over the 20 mismatch samples at tt is 1.29 °C. R bends one way at slow, where the cold end sits below the trim line, and the other way at fast, where the compensation period rises fastest.
 
-The compensation ring draws 52.1 µA at tt, 27 °C (stiff 1.2 V source), the same as the
-sixteen-stage ring in the same deck (52.2 µA) and against about 30 µA planned. The
-network draws 7.6 µA. A smaller ring with the same shape missed the slow corner (see
-Sizing the compensation ring).
+The compensation ring drew 52.1 µA at tt and 27 °C from a stiff 1.2 V source in the sizing runs above, against about 30 µA planned, and the network 7.6 µA. A smaller ring with the same shape missed the slow corner (see Sizing the compensation ring).

@@ -335,10 +335,7 @@ to fail. It does: the layout then has one net more than the schematic, with the 
 floating gates on it.
 
 ``tests/faults/regulator_short_input.patch`` (a ``[[fault]]`` of ``signoff/rubtsense.toml``
-on ``supply_shift``) shortens M2 of the regulator's input pair to 0.45 µm in the schematic
-and in ``layout/regulator.tcl`` alike, so LVS still matches and the extracted regulator
-carries the slip. Its build is ``make netlists layout``. We ran the supply bench at slow
-by hand on 2026-12-24, in copies of this branch at the frozen device list, with the
-free-running deck and search that go with the present regulator schematic. With the regulator extracted it read a
-shift of 6.20 °C with the patch and 0.096 °C without it (limit 1.0 °C). The fault has not
-been run through ``signoff run`` on the drawn regulator.
+on the project's row ``line_regulation``) shortens M2 of the regulator's input pair to
+0.45 µm in the schematic and in ``layout/regulator.tcl`` alike, so LVS still matches and
+the extracted regulator carries the slip. Its build is ``make netlists layout``
+(``doc/regulator.rst``).

@@ -505,7 +505,9 @@ Open points
 Loop gain against the supply shift
 ----------------------------------
 
-The figures of this section were made with the first drawn core's regulator. The planted fault touches M2 only and still applies to the present schematic.
+The figures of this section were made with the first drawn core's regulator. The planted fault touches M2 only and still applies to the present schematic and layout.
+
+The fault is now judged by the project's own row line_regulation on ``regulator_ac`` (at most 0.5 mV/V, the VDDA share of the accuracy budget, 0.3 mV over 3.0 to 3.6 V). With the present regulator extracted and the patch applied, ``regulator_ac`` read 29.6, 28.0 and 33.5 mV/V at tt, slow and fast (``signoff sim`` in a patched copy of fb05d7e, layouts rebuilt), against 0.09 to 0.15 mV/V without it. That check takes seconds, where the supply bench at three corners took about 10 CPU-minutes, and in the CI run of 91a665f the supply run at fast with the patch ended in its search rather than in a shift, which signoff does not count as a catch. The supply bench still reads the slip as a shift: 5.28 and 6.22 °C at tt and slow in that run.
 
 The supply bench runs every point on the loop's own VREG, so an error in the loop reaches its shift. A slip in the regulator must show there, and we looked for one that a designer could make, that the ``supply_shift`` row catches, and that still lets the free-running search read a figure.
 
@@ -516,7 +518,7 @@ With about 64 dB of loop gain the line error is 0.05 mV/V at slow. To move the s
 
 A symmetric cut in the gain leaves the line error small because the drains of M1 and M2 both follow VDDA (MIR through the diode M3, GATE through the pass gate), and their drain conductances cancel. What VDDA really moves is the drain of each input device, so a slip that unbalances the pair turns the supply step straight into an input offset, whatever the loop gain.
 
-The planted fault is therefore M2, the VREF side of the pair, left at the minimum length of 0.45 µm while M1 keeps its 4 µm (``tests/faults/regulator_short_input.patch``, one ``[[fault]]`` on ``spec:supply_shift``). A designer who edits the length of one device of the pair and not the other makes exactly this. It cuts the loop gain by 24 dB and raises VREG by 70 to 150 mV over the corners and temperatures. VREG then sits above VREF, so the start-up detector stays out of the loop and the search converges at every corner. The rejection and margin rows of ``regulator_ac`` are still met, so only ``supply_shift`` catches it.
+The planted fault is therefore M2, the VREF side of the pair, left at the minimum length of 0.45 µm while M1 keeps its 4 µm (``tests/faults/regulator_short_input.patch``, one ``[[fault]]``, first on ``spec:supply_shift`` and now on ``spec:line_regulation``). A designer who edits the length of one device of the pair and not the other makes exactly this. It cuts the loop gain by 24 dB and raises VREG by 70 to 150 mV over the corners and temperatures. VREG then sits above VREF, so the start-up detector stays out of the loop and the search converges at every corner. The rejection and margin rows of ``regulator_ac`` are still met, so of the specification's rows only ``supply_shift`` catches it.
 
 .. list-table::
    :header-rows: 1
