@@ -190,7 +190,7 @@ GDS, so LVS finds no resistor in it. The script has KLayout stretch the kit's ow
 cell from ``sg13g2_pr.gds`` to the segment's size (``layout/rhigh_segment.py``) and reads it
 into Magic with ``gds readonly true``, which keeps the kit's layers.
 
-The cell measures 88.3 by 209.3 µm (18520 µm²), of which the MIM takes 4437 µm². The
+The cell measures 88.5 by 209.3 µm (18520 µm²), of which the MIM takes 4437 µm². The
 extracted wiring on VREG, GATE, MIR and DET is 86, 60, 30 and 59 fF (``signoff extract
 signoff/regulator.toml regulator``), against the 100, 20, 5 and 5 fF of the wire loads
 that the schematic carried before it was drawn. The wiring of the whole cell is 659 fF.
@@ -254,7 +254,7 @@ layouts, so its row is judged on the drawn and extracted circuit, and
      - DRC (KLayout deck)
      - LVS
    * - regulator
-     - 88.3 by 209.3 µm
+     - 88.5 by 209.3 µm
      - 18520 µm²
      - 0 errors
      - match (40 devices after merging, 7 ports)
