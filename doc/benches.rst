@@ -68,23 +68,45 @@ The quiet and stepped conversions are one run up to the step. ``rubtsense/forked
 Run times
 ---------
 
-The CI run named in the README took 39 minutes on eight cores and 203.4 CPU-minutes, against the 30 minutes aimed at and the 200 CPU-minutes that a 2-core machine allows, and both stand unmet in the pending list. The four configurations run side by side, and so do the benches inside each. signoff starts a configuration's runs in the order of the specification's rows, so the conversions start after the trim, supply and regulator runs, when slots come free. The planted faults run after the spec group.
+The CI run named in the README (1452509) took 33.3 minutes on eight cores and 195.0 CPU-minutes by bash's ``times``, against the 30 minutes aimed at and the 180 CPU-minutes that keep a 2-core machine within its 120 minutes, and both stand unmet in the pending list. Every command bench prints its own CPU time with its simulators (``cpu_s``), and the table adds them up by bench and configuration. The rest, about 9 CPU-minutes, is the build, pytest, the deck bench ``regulator_ac`` and signoff's own DRC, LVS and extraction.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Wall time
-   * - ``signoff/rubtsense.toml`` spec group, every bench at three corners and 20 mismatch samples of trim
-     - 31 minutes
-   * - its three planted faults
-     - 6.7 minutes, after the spec group
-   * - each drawn cell's configuration (rings at three corners, DRC, LVS, extraction)
-     - about 2 minutes, alongside
+   * - Configuration, bench
+     - Runs
+     - CPU-minutes
+   * - rubtsense, trim (three corners and 20 mismatch samples at tt)
+     - 23
+     - 73.9
+   * - rubtsense, conversion (tt 29.9 with the logic's transistor run, slow 11.7, fast 18.5)
+     - 3
+     - 60.2
+   * - rubtsense, model
+     - 3
+     - 15.5
+   * - rubtsense, supply
+     - 3
+     - 13.9
+   * - rubtsense, fault comp_ring_node_caps (model at three corners)
+     - 3
+     - 9.5
+   * - ptat_ring, rings
+     - 9
+     - 5.4
+   * - rubtsense, rings
+     - 9
+     - 4.2
+   * - comp_bias and comp_ring, rings
+     - 6
+     - 3.0
+   * - rubtsense, logic, reset, flow and the other two faults
+     - 5
+     - 0.3
 
-The conversion bench at fast is the long pole. It started 4.5 minutes into the spec group, and its quiet conversion took 27.4 minutes sharing the cores, against 19.7 minutes on a core of its own (309 002 time points for 7.75 us, ``signoff sim``). The stepped conversion repeats the quiet one up to its step, about 93 % of its run, and from their run times the quiet and stepped conversions of the three corners take about half the CPU time of CI. Each whole-circuit run ends 30 ns after DONE, which saves about 7 % of the 8.2 us that the deck allows.
+The same code without the line regulation row (91a665f) took 32.8 minutes and 188.9 CPU-minutes with the same figures, so the CPU time of identical work moves by several percent from run to run. The five configurations run side by side, and so do the benches inside each, so the spec group is bound by the CPU time of all its runs on eight cores. The planted faults run after the spec group, and the model fault's three runs take about 5 minutes there.
 
-Three runs of CI tried to bring the wall time under 30 minutes after that of 2891e75, which took 37 minutes and 186.4 CPU-minutes (``doc/failures.rst``). Starting the three conversions at once, with the runs off their path niced, took 28.5 to 34.6 minutes but 211.0 to 219.4 CPU-minutes, so CI keeps signoff's own order and equal priorities. Each search now starts from the sink and jump that its process showed in CI, so a rings run at one temperature takes one round instead of two or three, and a trim run of 7 temperatures took 8 or 9 rounds at the corners and 185 rounds over the 20 mismatch samples.
+The first run with the regulator drawn (48d0fba) took 50.5 minutes and 251.5 CPU-minutes. The 32-cycle settle count shortened every conversion, and three changes followed (``doc/failures.rst``): the logic's transistor run at tt alone and a search that no longer extrapolates its start (212.5 CPU-minutes spent on benches at a0ca6cb, whose run was stopped in its faults), the quiet and stepped conversions forked from one run (188.9 at 91a665f), and the input-pair fault judged on ``regulator_ac`` instead of three supply runs. A round of the free-running search costs about 15 CPU-seconds, mostly its timed run, and a trim run of seven temperatures takes 10 to 14 rounds, so the 20 mismatch samples are now the largest share.
 
 A window over the first PTAT period, with the bias lines released after 5 ns, was tried to shorten every free-running run. At slow and -40 °C it read the ratio 0.03 % below the second period's at the same VREG, and the search took five rounds instead of two, so the second period was kept (scratch runs, extracted oscillators).
 

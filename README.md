@@ -14,7 +14,7 @@ CLK, RST_N, START, NSEL ──► rubtsense_ctrl (VDDD, sg13g2_stdcell) ──�
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit CI_COMMIT with the locked limits beside it and an empty HOME (2026-12-24, CI_WALL minutes on eight cores, CI_CPU CPU-minutes by bash's `times`, lock check passed). Its verdicts are SIGNOFF PASS for `signoff/rubtsense.toml` and for the four drawn cells' own configurations. All four analog leaves (regulator, ptat_ring, comp_bias, comp_ring) are drawn in Magic and simulated from their extraction. The conversion control is RTL through d_cosim in the whole-circuit runs, and its current comes from the routed netlist as kit transistors. Resolution and agreement come from the real-number model. Corners are tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C, wcs passives) and fast (ff, 3.6 V, 120 °C, bcs passives).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1452509 with the locked limits beside it and an empty HOME (2026-12-24, 33.3 minutes on eight cores, 195.0 CPU-minutes by bash's `times`, lock check passed). Its verdicts are SIGNOFF PASS for `signoff/rubtsense.toml` and for the four drawn cells' own configurations. All four analog leaves (regulator, ptat_ring, comp_bias, comp_ring) are drawn in Magic and simulated from their extraction. The conversion control is RTL through d_cosim in the whole-circuit runs, and its current comes from the routed netlist as kit transistors. Resolution and agreement come from the real-number model. Corners are tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C, wcs passives) and fast (ff, 3.6 V, 120 °C, bcs passives).
 
 | Row | Limit | Bench | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The four planted faults were caught in the same run. In `signoff/rubtsense.toml`
 
 The drawn cells take 18520 µm² (regulator, 88.5 by 209.3 µm, 4437 µm² of it cap_cmim), 1241.6 µm² (ptat_ring, 77.6 by 16.0 µm), 155.4 µm² (comp_bias, 21.0 by 7.4 µm) and 2214 µm² (comp_ring, 54.0 by 41.0 µm). The routed control's cells take 4872 µm² at 39 % utilisation (flow log).
 
-CI_TIMES_SENTENCE
+CI took 33.3 minutes against the 30 aimed at and 195.0 CPU-minutes against the 180 that keep a 2-core machine within its 120 minutes, so both stay in `signoff/pending`. A run of the same code but the line regulation row (91a665f) took 32.8 minutes and 188.9 CPU-minutes with the same figures, so CPU time varies by several percent from run to run. The 32-cycle settle count, the logic's transistor run at tt alone and the quiet and stepped conversions forked from one run brought the conversions from about 113 to 60 CPU-minutes. The trim bench's 20 mismatch samples now take 74 CPU-minutes, the largest share (`doc/benches.rst`). Commits after 1452509 change only documents, the pending list and the datasheet's generated tables.
 
 ## Status
 
@@ -62,7 +62,10 @@ The whole IP is built and every analog leaf is drawn. The regulator, ptat_ring, 
 
 Every row of the specification is met at every corner. `signoff/pending` lists what is still open, each with its reason, and CI prints it at the end of every run:
 
-PENDING_BULLETS
+- the one-point trim, which the specification names as later work,
+- the logic testbench's listed miss: a compensation ring that stalls for 100 ns and restarts inside an n = 1024 gate gives a short code without ERR,
+- the compensation ring's current against its plan,
+- the wall time and the CPU time of CI against the 30 minutes aimed at and the 180 CPU-minutes allowed.
 
 The flow stops at the routed netlist and its SPEF and streams no GDS, and the SPEF is extracted at one corner. A compensation ring that stalls and restarts inside the gate gives a short code, with ERR only when the code leaves its plausible range, and RST_N's release is left free of timing because it is harmless (`doc/datasheet.rst`). The model's committed laws in `model/laws` and its records are still those of the first drawn core.
 
