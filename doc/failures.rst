@@ -60,6 +60,7 @@ Benches
 - The first CI run with the regulator drawn (48d0fba) took 50.5 minutes and 251.5 CPU-minutes. The logic's transistor run at every corner cost about 30 CPU-minutes more than at tt alone, and the free-running searches took up to 21 rounds for a trim sample. Their first guess drew the start's jump along a line through earlier cases, and with 1.9 pF on VREG the solved jumps scatter by a millivolt or more, so a line through -40 and -38 °C put the model bench's 0 °C start 30 mV off, and the model bench failed at every corner. The jump is now the last solved one, and the logic runs at tt alone.
 - In the same run the conversion at slow failed in its free-running search at the window's VREG. With the regulator extracted, the operating point with the rings stopped failed every stepping method at scattered sinks (two of seven from 71.4 to 73.6 uA in a scratch run), with singular-matrix warnings inside the rhigh segments of RB. The search stepped to a sink 1 % away each time and never reached the one it aimed at. A 1 pS ``rshunt`` or tighter tolerances moved the failures to other sinks. The search now tries steps of 0.1 to 0.4 % first, and the model bench's settling run does the same.
 - The stepped conversion repeated the quiet one up to its step, about 90 % of its run. The two now share that part: ngspice runs as a library and the process forks just before the step (``rubtsense/forked.py``). The library reads no ``.spiceinit``, so the first try found no PSP models and crashed. The runner now issues the init file's lines itself.
+- With the conversions forked, CI of 91a665f took 32.8 minutes and 188.9 CPU-minutes, still over the 30 minutes and 180 CPU-minutes aimed at. Its only failure was the input-pair fault, whose supply run at fast ended in the search instead of reading a shift. The fault is now judged on the line regulation row of ``regulator_ac``, which takes seconds, and CI of 1452509 passed every configuration in 33.3 minutes and 195.0 CPU-minutes with the same figures. The run-to-run spread of the CPU time is several percent, and the trim bench's 20 mismatch samples (74 CPU-minutes) are the next lever. Both budgets stay open.
 - A scratch ``signoff sim`` of the trim bench at fast with its 20 mismatch samples failed at sample 7, whose search at -40 °C swung between sinks of 84.9 and 114.9 uA. Above about 103 uA the operating point with the rings stopped sat at a VREG of 1.108 V, and at 101.6 uA the rings drew more than the sink. The step bound now halves when a step reverses, and the search still ended 5.5 mV off after eight rounds. Mismatch is run at tt only, as its row sets, so this sample is outside CI. Whether the loop holds VREG with the rings running at that sample was not simulated.
 
 Layouts
