@@ -16,7 +16,7 @@ TYPICAL = "tt"
 
 # SETTLED rises when the RTL's settle count ends after the deck's START, and the gate opens
 # three to four PTAT edges later. The step is aimed at the middle of the window from the
-# free-running PTAT period, so the quiet and stepped runs can go side by side.
+# free-running PTAT period, which the bench finds while the shared part of the run goes on.
 SETTLED_S = control.settled_time(DECK.read_text(), control.settle_cycles())
 OPENING_PERIODS = 3.5
 AIM_TOLERANCE_PERIODS = 2.0
@@ -62,7 +62,7 @@ def main():
         context = sim.Context.from_env()
 
         # CONVERSIONS AND FREE-RUNNING POINTS SIDE BY SIDE
-        # The quiet conversion starts at once. The corner's own free-running point gives the
+        # The forked conversions start at once. The corner's own free-running point gives the
         # loop's VREG with both rings running and the PTAT period that aims the step, and a
         # second point 20 °C towards mid-range gives the slope of the speed ratio. The
         # specification sets the active current at the typical corner only, so the logic's own
