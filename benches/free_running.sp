@@ -39,10 +39,16 @@ iload vreg 0 pwl(0 {load} 0.2n {load} 0.3n {load_after})
 .param gate_start = {vdd - 0.84}
 * The start-up detector sits near its trip point when VREG is at VREF, and without a
 * nodeset of its enabled, settled state the operating point can fail every stepping method.
-.nodeset v(vreg)={vref} v(xdut.xregulator.gate)={vdd - 0.84}
-+ v(xdut.xregulator.enh)={vdd} v(xdut.xregulator.enbh)=0
-+ v(xdut.xregulator.det)={vdd} v(xdut.xregulator.detb)=0
-+ v(xdut.xregulator.soft)=0.55 v(xdut.xregulator.tail)=0.5 v(xdut.xregulator.mir)={vdd - 0.8}
+* Every other node of the bias and the OTA is seeded too, near its level at every corner from
+* -40 to 120 °C: with only the detector and the pass gate seeded, Newton's first pass failed
+* from -40 to 27 °C at ss and at -40 °C at tt, and gmin stepping then took 2 to 6 s or failed
+* (scratch runs of the extracted regulator; the seeded points converge at once).
+.nodeset v(vreg)={vref} v(xdut.xregulator.gate)={vdd - 0.9}
++ v(xdut.xregulator.enh)={vdd} v(xdut.xregulator.enbh)=0 v(xdut.xregulator.enb)=0
++ v(xdut.xregulator.det)={vdd} v(xdut.xregulator.detb)=0 v(xdut.xregulator.bst)=0
++ v(xdut.xregulator.soft)=1.0 v(xdut.xregulator.tail)=0.4 v(xdut.xregulator.ct)=0.4
++ v(xdut.xregulator.mir)={vdd - 0.9} v(xdut.xregulator.pb)={vdd - 1.0}
++ v(xdut.xregulator.rtop)={vdd} v(xdut.xregulator.nb)=0.7
 * With RUN low both rings rest with their nodes at alternate rails. Seeding that state lets
 * the operating point converge at every sink at ff, wcs and -40 °C, where it otherwise failed
 * every stepping method for sinks from about 105 to 250 uA.
