@@ -31,25 +31,32 @@ RESPONSE = np.array([[-0.21, 3.23],
                      [-0.05, -0.10]])
 RESPONSE_PERIOD = 22e-9
 MOST_LOAD_STEP_UA = 30.0
-SINK_SLOPE = -1.0e-3          # per kelvin, the rings' current from -40 to -10 °C
-SINK_CURVATURE = 2.9e-6       # per kelvin squared
 MOST_START_STEP_MV = 1.5
 # Shares of the sink tried in turn when an operating point fails. With the regulator extracted
 # the chain of rhigh segments of its bias makes convergence fail at scattered sinks at slow
 # (two of seven sinks from 71.4 to 73.6 uA in a scratch run), while a sink a tenth of a percent
 # away mostly converges, so the small steps come first and the search stays close to its aim.
 OPERATING_POINT_NUDGES = (0.0, 0.001, -0.001, 0.002, -0.002, 0.004, -0.004, 0.01, -0.01, 0.02, -0.02)
-FIRST_LOAD = 90e-6
 FIRST_STOP = 70e-9
 FIRST_JUMP = 0.7e-3          # VREG steps by about a millivolt as the rings start
-# First sink (uA) and jump (mV) of a search by process, at -40, 27 and 120 °C: the solved
-# points of the CI run of e3ea029 at each corner's own supplies, extracted oscillators.
-# Between them the guess is a straight line; any other process starts from the values above.
+
+# SINK AGAINST TEMPERATURE
+# ln(sink) = ln(s27) + a (T - 27) + b (T - 27)^2 by process, fitted to the solved sinks of the
+# trim bench at tt, slow and fast in the CI run of 1452509 (extracted core, each corner's own
+# supplies). A new case scales the law by the solved case nearest in temperature, and on that
+# run's 20 mismatch samples the first round would land 0.16 mV rms from the loop's VREG against
+# 0.30 mV with a parabola through the cases already solved. Any other process starts from tt's law.
+SINK_LAW = {
+    "tt": (84.51e-6, -8.239e-4, 2.717e-6),
+    "ss": (66.58e-6, -9.796e-4, 3.473e-6),
+    "ff": (108.05e-6, -7.728e-4, 2.455e-6),
+}
+# First jump (mV) by process at -40, 27 and 120 °C: the solved points of the CI run of e3ea029
 FIRST_TEMPS_C = (-40.0, 27.0, 120.0)
-FIRST_GUESS = {
-    "tt": ((90.3, 84.6, 80.1), (0.73, 1.02, 1.28)),
-    "ss": ((72.1, 66.6, 62.7), (0.57, 0.69, 0.88)),
-    "ff": ((114.9, 108.1, 102.8), (0.96, 1.38, 1.72)),
+FIRST_JUMPS_MV = {
+    "tt": (0.73, 1.02, 1.28),
+    "ss": (0.57, 0.69, 0.88),
+    "ff": (0.96, 1.38, 1.72),
 }
 RELEASE_S = 10e-9            # bias lines held this long, a few compensation periods
 
@@ -210,11 +217,10 @@ class Search:
     def __init__(self, context, name):
         self.context = context
         self.name = name
-        self.load = FIRST_LOAD
+        self.load = None
         self.stop = FIRST_STOP
         self.jump = FIRST_JUMP
         self.temp = None
-        self.vreg = None
         self.solved = []   # (temperature, sink, jump, (vdd, vddd, aim)) of each case that held still
 
     def run(self, cases):
@@ -265,45 +271,36 @@ class Search:
                 self.stop *= 1.5
         raise sim.SimulationError(f"{self.name}: no whole PTAT period within {self.stop * 1e9:.0f} ns for {case.label}")
 
+    def law(self, temp):
+        s27, slope, curvature = SINK_LAW.get(self.context.process, SINK_LAW["tt"])
+        return s27 * np.exp(slope * (temp - 27.0) + curvature * (temp - 27.0) ** 2)
+
     def guess(self, case, aim):
-        """Sink and jump for a new case, from the cases solved before it at its supplies and VREG aim."""
+        """Sink and jump for a new case, from the solved case nearest in temperature.
+
+        A case at the same supplies and VREG aim is preferred. The sink follows the process's
+        law from that case, and as VREG cubed between aims.
+        """
         key = (case.vdd, case.vddd, aim)
-        same = [(temp, load, jump) for temp, load, jump, other in self.solved if other == key]
-        temps = [temp for temp, _, _ in same[-3:]]
-        # The jump is taken from the last solved case alone. With the small load capacitor the
-        # start hardly moves the window, so solved jumps scatter by a millivolt or so, and a line
-        # through two cases 2 °C apart put the next start 30 mV off.
-        if len(same) >= 3 and len(set(temps)) == 3:
-            # The sink changes smoothly with temperature, so a parabola through the last three serves
-            history = np.array(same[-3:])
-            self.load = float(np.polyval(np.polyfit(history[:, 0], history[:, 1], 2), case.temp))
-            self.jump = same[-1][2]
-        elif len(same) == 2 and temps[0] != temps[1]:
-            # The sink's slope flattens as it warms, by about the same share at every corner
-            (t1, load1, _), (t2, load2, jump2) = same
-            share = (case.temp - t2) / (t2 - t1)
-            self.load = load2 + share * (load2 - load1) + SINK_CURVATURE * load2 * (case.temp - t1) * (case.temp - t2)
-            self.jump = jump2
-        elif same:
-            self.load = same[-1][1] * (1 + SINK_SLOPE * (case.temp - same[-1][0]))
-            self.jump = same[-1][2]
-        elif self.temp is not None:
-            self.load *= 1 + SINK_SLOPE * (case.temp - self.temp)
-        elif self.context.process in FIRST_GUESS:
-            loads, jumps = FIRST_GUESS[self.context.process]
-            self.load = float(np.interp(case.temp, FIRST_TEMPS_C, loads)) * 1e-6
-            self.jump = float(np.interp(case.temp, FIRST_TEMPS_C, jumps)) * 1e-3
+        same = [item for item in self.solved if item[3] == key]
+        if same or self.solved:
+            # The jump is taken from the last solved case alone. With the small load capacitor the
+            # start hardly moves the window, so solved jumps scatter by a millivolt or so.
+            pool = same or self.solved
+            temp, load, _, (_, _, other_aim) = min(pool, key=lambda item: abs(item[0] - case.temp))
+            self.load = load * self.law(case.temp) / self.law(temp) * (aim / other_aim) ** 3
+            self.jump = pool[-1][2]
+        else:
+            self.load = self.law(case.temp) * (aim / case.vref) ** 3
+            jumps = FIRST_JUMPS_MV.get(self.context.process)
+            self.jump = float(np.interp(case.temp, FIRST_TEMPS_C, jumps)) * 1e-3 if jumps else FIRST_JUMP
         if self.temp is not None:
             self.stop *= 1 + 4e-3 * abs(case.temp - self.temp)
-        if self.vreg is not None and not same:
-            # The rings' current goes roughly as VREG cubed
-            self.load *= (aim / self.vreg) ** 3
 
     def point(self, spice, case):
         aim = case.vreg if case.vreg is not None else case.vref
         self.guess(case, aim)
         self.temp = case.temp
-        self.vreg = aim
 
         vref = case.vref
         load_limit, start_limit, last_steps = MOST_LOAD_STEP_UA, MOST_START_STEP_MV, (0.0, 0.0)

@@ -99,26 +99,60 @@ def test_later_window_needs_a_longer_run():
 
 
 # FIRST GUESS OF A NEW CASE
-def search_with(solved):
-    context = sim.Context(Path("h"), Path("n"), Path("."), 27.0, 3.0, 1.08, 1.2, "ss")
+def search_with(solved, process="ss"):
+    context = sim.Context(Path("h"), Path("n"), Path("."), 27.0, 3.0, 1.08, 1.2, process)
     search = freerun.Search(context, "guess")
-    search.solved = [(temp, load, jump, (3.0, 1.08, 1.2)) for temp, load, jump in solved]
-    search.temp, search.vreg = solved[-1][0], 1.2
+    search.solved = [(temp, load, jump, (3.0, 1.08, aim)) for temp, load, jump, aim in solved]
+    if solved:
+        search.temp = solved[-1][0]
     return search
 
 
-def test_jump_is_not_carried_along_a_line_from_close_cases():
-    # The model bench's order: -40 and -38 °C solved, then a jump to 0 °C
-    search = search_with([(-40.0, 72.198e-6, 2.07e-3), (-38.0, 71.981e-6, 2.35e-3)])
+def law_ratio(process, temp, other):
+    s27, slope, curvature = freerun.SINK_LAW[process]
+    return np.exp(slope * (temp - other) + curvature * ((temp - 27.0) ** 2 - (other - 27.0) ** 2))
+
+
+def test_first_case_follows_the_process_law():
+    for process in ("tt", "ss", "ff"):
+        search = search_with([], process)
+        search.guess(freerun.Case("p27", 27.0, 3.0, 1.08, 1.2), 1.2)
+        assert search.load == pytest.approx(freerun.SINK_LAW[process][0])
+    # The sink falls as it warms at every process
+    search = search_with([], "ff")
+    search.guess(freerun.Case("m40", -40.0, 3.0, 1.08, 1.2), 1.2)
+    cold = search.load
+    search.guess(freerun.Case("p120", 120.0, 3.0, 1.08, 1.2), 1.2)
+    assert cold > search.load
+
+
+def test_unknown_process_starts_from_the_typical_law():
+    search = search_with([], "nokit")
+    search.guess(freerun.Case("p27", 27.0, 3.0, 1.08, 1.2), 1.2)
+    assert search.load == pytest.approx(freerun.SINK_LAW["tt"][0])
+    assert search.jump == pytest.approx(freerun.FIRST_JUMP)
+
+
+def test_sink_scales_the_law_from_the_nearest_solved_case():
+    # The model bench's order: -40 and -38 °C solved, then 0 °C
+    search = search_with([(-40.0, 72.198e-6, 2.07e-3, 1.2), (-38.0, 71.981e-6, 2.35e-3, 1.2)])
     search.guess(freerun.Case("p0", 0.0, 3.0, 1.08, 1.2), 1.2)
+    assert search.load == pytest.approx(71.981e-6 * law_ratio("ss", 0.0, -38.0))
     assert search.jump == pytest.approx(2.35e-3)
     assert 60e-6 < search.load < 72e-6
 
 
-def test_sink_follows_a_parabola_through_three_cases():
-    loads = [90e-6, 85e-6, 82e-6]
-    search = search_with([(-40.0, loads[0], 1e-3), (27.0, loads[1], 2e-3), (80.0, loads[2], 3e-3)])
-    search.guess(freerun.Case("p120", 120.0, 3.0, 1.08, 1.2), 1.2)
-    fit = np.polyfit([-40.0, 27.0, 80.0], loads, 2)
-    assert search.load == pytest.approx(np.polyval(fit, 120.0))
-    assert search.jump == pytest.approx(3e-3)
+def test_nearest_case_is_taken_whatever_the_order():
+    search = search_with([(120.0, 62.6e-6, 3e-3, 1.2), (-40.0, 72.2e-6, 1e-3, 1.2)])
+    search.guess(freerun.Case("p100", 100.0, 3.0, 1.08, 1.2), 1.2)
+    assert search.load == pytest.approx(62.6e-6 * law_ratio("ss", 100.0, 120.0))
+
+
+def test_sink_goes_as_vreg_cubed_to_another_aim():
+    search = search_with([(40.0, 65.75e-6, 3e-3, 1.2)])
+    search.guess(freerun.Case("high", 40.0, 3.0, 1.08, 1.21), 1.21)
+    assert search.load == pytest.approx(65.75e-6 * (1.21 / 1.2) ** 3)
+    # A case at the same aim is preferred to a nearer one at another aim
+    search = search_with([(27.0, 66.5e-6, 3e-3, 1.2), (40.0, 67.7e-6, 3e-3, 1.21)])
+    search.guess(freerun.Case("p40", 40.0, 3.0, 1.08, 1.2), 1.2)
+    assert search.load == pytest.approx(66.5e-6 * law_ratio("ss", 40.0, 27.0))
