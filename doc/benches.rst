@@ -14,6 +14,10 @@ Every transistor bench is run by ``signoff`` at the tt, slow and fast corners of
      - command
      - regulator, both rings and their buffers, free running on the loop's own VREG at each corner's temperature
      - ptat_period_ns, comp_period_ns, speed_ratio, vreg_v, vreg_drift_mv
+   * - cell_rings (the ``rings`` bench of the ptat_ring, comp_bias and comp_ring configurations)
+     - command
+     - both oscillators and their buffers, free running on VREG held at the corner's VREF by a source, with no regulator and so no search, in one timed run that ends as soon as it holds the second whole PTAT period
+     - ptat_period_ns, comp_period_ns, speed_ratio, supply_ua (VREG source)
    * - regulator_ac
      - deck
      - loop broken at VFB, and the closed loop on its own VDDA, with transistor replicas of the running rings and of the network alone

@@ -243,7 +243,10 @@ Every cell has its own configuration of kind analog with one row: ``signoff/ptat
 ``signoff/comp_bias.toml`` and ``signoff/comp_ring.toml`` with the ``rings`` bench, and
 ``signoff/regulator.toml`` with ``regulator_ac``. Each lists all four leaves with their
 layouts, so its row is judged on the drawn and extracted circuit, and
-``signoff/rubtsense.toml`` gives all four cells their layout too.
+``signoff/rubtsense.toml`` gives all four cells their layout too. In the three oscillator
+configurations the ``rings`` bench is the cell bench ``cell_rings``, which runs the rings on a
+stiff VREG at the corner's VREF, while ``signoff/rubtsense.toml`` judges the same rows on the
+loop's own VREG.
 
 .. list-table::
    :header-rows: 1

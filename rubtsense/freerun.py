@@ -139,10 +139,10 @@ class Ngspice:
         self.close()
 
 
-def circuit(context):
-    """The free-running deck behind the signoff header and netlist."""
-    lines = [line for line in sim.expand(DECK, ROOT)[1:] if line.strip().lower() != ".end"]
-    return "\n".join([f"* {DECK.stem}", f".include {context.header}", f".include {context.netlist}",
+def circuit(context, deck=DECK):
+    """A bench deck behind the signoff header and netlist, with the kit's standard cells."""
+    lines = [line for line in sim.expand(deck, ROOT)[1:] if line.strip().lower() != ".end"]
+    return "\n".join([f"* {deck.stem}", f".include {context.header}", f".include {context.netlist}",
                       f".include {os.path.expandvars(STDCELLS)}", *lines, ".end", ""])
 
 
@@ -172,8 +172,8 @@ def mean(t, v, start, stop):
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
-def analyse(data, vddd, skip=1):
-    """Periods, VREG and its drift, and the supply current over one PTAT period of a run."""
+def analyse(data, vddd, skip=1, supply="i(vdda)"):
+    """Periods, VREG and its drift, and the current of the `supply` source over one PTAT period of a run."""
     t = data["time"]
     start, stop, comp_period = window(t, data["v(ptat_clk)"], data["v(comp_clk)"], vddd / 2, skip)
     ptat_period = stop - start
@@ -193,7 +193,7 @@ def analyse(data, vddd, skip=1):
         "vreg": mean(t, vreg, start, stop),
         "drift": (last - first) / ptat_period,
         "drift_mv": (last - first) * 1e3,
-        "supply": -mean(t, data["i(vdda)"], start, stop),
+        "supply": -mean(t, data[supply], start, stop),
     }
 
 
