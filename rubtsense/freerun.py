@@ -38,7 +38,10 @@ MOST_START_STEP_MV = 1.5
 # away mostly converges, so the small steps come first and the search stays close to its aim.
 OPERATING_POINT_NUDGES = (0.0, 0.001, -0.001, 0.002, -0.002, 0.004, -0.004, 0.01, -0.01, 0.02, -0.02)
 FIRST_STOP = 70e-9
-FIRST_JUMP = 0.7e-3          # VREG steps by about a millivolt as the rings start
+# The start's jump scatters by a millivolt or more between solved cases, since the window hardly
+# depends on it. The first is the median of the solved jumps of the trim bench's 23 runs in the
+# CI run of 1452509 (2.5 to 4.8 mV from the 10th to the 90th percentile).
+FIRST_JUMP = 3.7e-3
 
 # SINK AGAINST TEMPERATURE
 # ln(sink) = ln(s27) + a (T - 27) + b (T - 27)^2 by process, fitted to the solved sinks of the
@@ -50,13 +53,6 @@ SINK_LAW = {
     "tt": (84.51e-6, -8.239e-4, 2.717e-6),
     "ss": (66.58e-6, -9.796e-4, 3.473e-6),
     "ff": (108.05e-6, -7.728e-4, 2.455e-6),
-}
-# First jump (mV) by process at -40, 27 and 120 °C: the solved points of the CI run of e3ea029
-FIRST_TEMPS_C = (-40.0, 27.0, 120.0)
-FIRST_JUMPS_MV = {
-    "tt": (0.73, 1.02, 1.28),
-    "ss": (0.57, 0.69, 0.88),
-    "ff": (0.96, 1.38, 1.72),
 }
 RELEASE_S = 10e-9            # bias lines held this long, a few compensation periods
 
@@ -292,8 +288,7 @@ class Search:
             self.jump = pool[-1][2]
         else:
             self.load = self.law(case.temp) * (aim / case.vref) ** 3
-            jumps = FIRST_JUMPS_MV.get(self.context.process)
-            self.jump = float(np.interp(case.temp, FIRST_TEMPS_C, jumps)) * 1e-3 if jumps else FIRST_JUMP
+            self.jump = FIRST_JUMP
         if self.temp is not None:
             self.stop *= 1 + 4e-3 * abs(case.temp - self.temp)
 
