@@ -423,7 +423,7 @@ We ran the conversion bench in a scratch copy of the project at d5cbd42 with SET
      - not measured
      - not measured
 
-Every row is met. The settle error is 0.201 and 0.167 mV at tt and fast, against the window mean of the free-running run at the loop's own VREG. The search accepts a window within 0.2 mV of the loop's VREG, and the start-up deck at tt shows VREG 3.2 us after REG_EN within 0.012 mV of its own later value, so most of the 0.2 mV is the reference's tolerance and not settling. Against the CI run named in the README (64 cycles, first drawn core's regulator) the step shift moved from 0.14, 0.17 and 0.14 °C at tt, slow and fast, and the ratio error from 0.079, 0.0001 and 0.041 °C. We have not separated how much of that comes from the ripple on VREG and how much from the shorter count. The supply current at tt fell from 173.3 to 169.6 uA.
+Every row is met. The settle error is 0.201 and 0.167 mV at tt and fast, against the window mean of the free-running run at the loop's own VREG. The search accepts a window within 0.2 mV of the loop's VREG, and the start-up deck at tt shows VREG 3.2 us after REG_EN within 0.012 mV of its own later value, so most of the 0.2 mV is the reference's tolerance and not settling. The bench now takes the loop's operating point as the reference instead (the conversion bench notes). Against the CI run named in the README (64 cycles, first drawn core's regulator) the step shift moved from 0.14, 0.17 and 0.14 °C at tt, slow and fast, and the ratio error from 0.079, 0.0001 and 0.041 °C. We have not separated how much of that comes from the ripple on VREG and how much from the shorter count. The supply current at tt fell from 173.3 to 169.6 uA.
 
 Supply shift
 ~~~~~~~~~~~~

@@ -94,8 +94,11 @@ def main():
         step_shift = abs(conversion.shift_c(quiet["ratio"], stepped["ratio"], slope, PERIODS_IN_PULSE))
 
         # SETTLE ERROR AGAINST THE LOOP'S OWN VREG WITH THE RINGS RUNNING
+        # The reference is the loop's operating point under the rings' mean current. The
+        # free-running window only lands within the search's 0.2 mV of it, and at slow that
+        # spread alone moved the figure from 0.13 to 0.26 mV between two runs.
         settled_vreg = conversion.vreg_before(quiet_data, SETTLED_S, here.ptat_ns * 1e-9)
-        settle_error = abs(settled_vreg - here.vreg_v) * 1e3
+        settle_error = abs(settled_vreg - here.loop_vreg_v) * 1e3
 
         # WHOLE-CIRCUIT RATIO AGAINST A FREE-RUNNING RUN AT THE WINDOW'S VREG
         window_vreg = quiet["vreg_window_mean_v"]
@@ -116,7 +119,8 @@ def main():
         "vreg_peak_v": max(quiet["vreg_peak_v"], stepped["vreg_peak_v"]),
         "vreg_window_min_v": quiet["vreg_window_min_v"],
         "vreg_window_max_v": quiet["vreg_window_max_v"],
-        "vreg_loop_v": here.vreg_v,
+        "vreg_loop_v": here.loop_vreg_v,
+        "vreg_free_v": here.vreg_v,
         "vreg_settled_v": settled_vreg,
         "settle_error_mv": settle_error,
         "free_ratio": matched.ratio,
