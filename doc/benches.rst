@@ -72,7 +72,7 @@ The quiet and stepped conversions are one run up to the step. ``rubtsense/forked
 Run times
 ---------
 
-The CI run named in the README (1452509) took 33.3 minutes on eight cores and 195.0 CPU-minutes by bash's ``times``, against the 30 minutes aimed at and the 180 CPU-minutes that keep a 2-core machine within its 120 minutes, and both stand unmet in the pending list. Every command bench prints its own CPU time with its simulators (``cpu_s``), and the table adds them up by bench and configuration. The rest, about 9 CPU-minutes, is the build, pytest, the deck bench ``regulator_ac`` and signoff's own DRC, LVS and extraction.
+The CI run named in the README (d727c54) took 24.0 minutes on eight cores and 130.8 CPU-minutes by bash's ``times``, within the 30 minutes aimed at and the 180 CPU-minutes that keep a 2-core machine within its 120 minutes. Every command bench prints its own CPU time with its simulators (``cpu_s``), and the table adds them up by bench and configuration. The rest, about 6 CPU-minutes, is the build, pytest, the deck bench ``regulator_ac`` and signoff's own DRC, LVS and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -80,37 +80,40 @@ The CI run named in the README (1452509) took 33.3 minutes on eight cores and 19
    * - Configuration, bench
      - Runs
      - CPU-minutes
-   * - rubtsense, trim (three corners and 20 mismatch samples at tt)
+   * - rubtsense, trim (three corners and 20 mismatch samples at tt, 205 search rounds)
      - 23
-     - 73.9
-   * - rubtsense, conversion (tt 29.9 with the logic's transistor run, slow 11.7, fast 18.5)
+     - 48.8
+   * - rubtsense, conversion (tt 25.1 with the logic's transistor run, slow 8.9, fast 14.9)
      - 3
-     - 60.2
+     - 48.8
    * - rubtsense, model
      - 3
-     - 15.5
+     - 7.5
    * - rubtsense, supply
      - 3
-     - 13.9
+     - 7.4
    * - rubtsense, fault comp_ring_node_caps (model at three corners)
      - 3
-     - 9.5
-   * - ptat_ring, rings
-     - 9
-     - 5.4
+     - 6.6
    * - rubtsense, rings
      - 9
-     - 4.2
-   * - comp_bias and comp_ring, rings
-     - 6
-     - 3.0
+     - 3.3
+   * - ptat_ring, comp_bias and comp_ring, cell_rings
+     - 15
+     - 2.4
    * - rubtsense, logic, reset, flow and the other two faults
      - 5
-     - 0.3
+     - 0.2
 
-The same code without the line regulation row (91a665f) took 32.8 minutes and 188.9 CPU-minutes with the same figures, so the CPU time of identical work moves by several percent from run to run. The five configurations run side by side, and so do the benches inside each, so the spec group is bound by the CPU time of all its runs on eight cores. The planted faults run after the spec group, and the model fault's three runs take about 5 minutes there.
+The five configurations run side by side, and so do the benches inside each, so the spec group is bound by the CPU time of all its runs on eight cores. It ended 19.4 minutes into the run, and the planted faults followed in 4.6 minutes, most of it the model fault's three runs, two at a time.
 
-The first run with the regulator drawn (48d0fba) took 50.5 minutes and 251.5 CPU-minutes. The 32-cycle settle count shortened every conversion, and three changes followed (``doc/failures.rst``): the logic's transistor run at tt alone and a search that no longer extrapolates its start (212.5 CPU-minutes spent on benches at a0ca6cb, whose run was stopped in its faults), the quiet and stepped conversions forked from one run (188.9 at 91a665f), and the input-pair fault judged on ``regulator_ac`` instead of three supply runs. A round of the free-running search costs about 15 CPU-seconds, mostly its timed run, and a trim run of seven temperatures takes 10 to 14 rounds, so the 20 mismatch samples are now the largest share.
+The run of 1452509 before it took 33.3 minutes and 195.0 CPU-minutes. Three changes brought the time down (``doc/failures.rst``):
+
+- The free-running deck seeds every node of the regulator's bias and OTA. Its operating points then converge in Newton's first pass at every corner, where at ss and tt below 30 °C they took 2 to 6 s of gmin stepping or failed. With this change and the next, the model bench at slow fell from 434 to 150 CPU-seconds and the supply bench at slow from 229 to 150.
+- Each case of the free-running search starts from the process's law of the sink against temperature, scaled from the nearest solved case. The trim bench's 23 runs took 205 rounds against 269, and 48.8 CPU-minutes against 73.9.
+- The three oscillator cells' own configurations judge their rows with the cell bench ``cell_rings`` on a stiff VREG, in 2.4 CPU-minutes against 8.4 for the whole-loop ``rings`` bench with its search.
+
+Identical work moves by several percent in CPU time from run to run: the same code but one row took 188.9 CPU-minutes at 91a665f and 195.0 at 1452509. A round of the free-running search costs about 15 CPU-seconds, most of it its timed run, whose 34 % rejected time points and 3.4 Newton iterations a point were measured once at tt and 27 °C (``rusage``). The logic's transistor run took 864 CPU-seconds with gear and 797 with trapezoidal steps in scratch runs at tt, with 60.95 and 61.40 uA. It keeps gear, since with trapezoidal steps an earlier version of the run stopped with 'timestep too small', and the saving would be about 1 CPU-minute.
 
 A window over the first PTAT period, with the bias lines released after 5 ns, was tried to shorten every free-running run. At slow and -40 °C it read the ratio 0.03 % below the second period's at the same VREG, and the search took five rounds instead of two, so the second period was kept (scratch runs, extracted oscillators).
 

@@ -55,7 +55,7 @@ of R. What we found:
 - The ring has ten inverters after the NAND, as in the paper. The node capacitor, not a
   weaker drive, holds the period above 2.3 ns at the fast corner.
 
-On the drawn core the compensation period rises by 212, 176 and 252 ppm/K at 27 °C in the
+On the drawn core the compensation period rises by 213, 173 and 252 ppm/K at 27 °C in the
 slow, tt and fast corners (trim bench, CI run named in the README), against about 2400 ppm/K for the PTAT period. The paper asks
 for a compensation period that falls slightly with temperature. Here it rises slowly,
 and the residual that is left comes from the bend of the PTAT period (see Results).
@@ -304,36 +304,36 @@ All figures below are from the clean-clone CI run named in the README, with all 
      - fast
    * - speed_ratio at 27 °C (rings)
      - 6.84
-     - 5.75
+     - 5.74
      - 8.13
    * - ratio at -40 / 120 °C (trim)
      - 5.83 / 8.21
      - 4.91 / 6.92
-     - 6.94 / 9.70
+     - 6.95 / 9.70
    * - residual_c (trim)
-     - 1.00
-     - 1.20
-     - 1.49
+     - 1.06
+     - 1.31
+     - 1.44
    * - slope_per_c (trim)
      - 0.0150
      - 0.0126
      - 0.0174
    * - comp_tc_ppm_per_k at 27 °C (trim)
-     - 176
-     - 212
+     - 173
+     - 213
      - 252
    * - comp_period_min_ns (trim)
      - 3.21
      - 4.37
      - 2.34
    * - shift_c, VDDA 3.0 to 3.6 V (supply)
-     - 0.067
-     - 0.050
-     - 0.093
+     - 0.060
+     - 0.072
+     - 0.098
    * - vddd_shift_c (supply)
-     - 0.110
-     - 0.049
-     - 0.055
+     - 0.004
+     - 0.093
+     - 0.070
 
 The residual at each temperature, in °C (trim bench):
 
@@ -347,24 +347,24 @@ The residual at each temperature, in °C (trim bench):
      - 100 °C
      - 120 °C
    * - tt
-     - -0.30
-     - 0.29
-     - 0.36
-     - -0.24
-     - -1.00
+     - -0.34
+     - 0.18
+     - 0.34
+     - -0.36
+     - -1.06
    * - slow
-     - -1.20
-     - -0.73
-     - -0.37
-     - 0.06
-     - 0.00
+     - -1.31
+     - -0.63
+     - -0.32
+     - 0.11
+     - 0.12
    * - fast
-     - 0.71
-     - 1.01
-     - 0.80
-     - -0.66
-     - -1.49
+     - 0.66
+     - 1.00
+     - 0.78
+     - -0.65
+     - -1.44
 
-The residual meets 2 °C at every corner and 1 °C at tt, and its 3σ over the 20 mismatch samples at tt is 1.29 °C. R bends one way at slow, where the cold end sits below the trim line, and the other way at fast, where the compensation period rises fastest.
+The residual meets 2 °C at every corner. At tt it is 1.06 °C, just over the 1 °C stretch goal, which it met with 0.9999 °C in the CI run of 1452509, and its 3σ over the 20 mismatch samples at tt is 1.27 °C. R bends one way at slow, where the cold end sits below the trim line, and the other way at fast, where the compensation period rises fastest.
 
 The compensation ring drew 52.1 µA at tt and 27 °C from a stiff 1.2 V source in the sizing runs above, against about 30 µA planned, and the network 7.6 µA. A smaller ring with the same shape missed the slow corner (see Sizing the compensation ring).

@@ -138,8 +138,8 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
    * - The logic's current left out the ring clocks' input load
      - minor
      - PTAT_CLK and COMP_CLK drive the control through the sg13g2_buf_2 cells of the whole circuit in the logic's own run, and their charge is counted
-     - ``conversion`` bench (clock_load_ua, logic_ua) at every corner
+     - ``conversion`` bench (clock_load_ua, logic_ua) at tt, where the supply current row is judged
    * - CI took 39.5 minutes and 207.5 CPU-minutes
      - serious
-     - The 32-cycle settle count halves the conversions, and the drawn cells' configurations run only what their rows need
+     - The 32-cycle settle count halves the conversions, the quiet and stepped conversions share their run up to the step, the free-running operating points are seeded so they converge at once, each search starts from a law of the rings' current against temperature, and the drawn cells' configurations judge their rows with a cell bench on a stiff VREG. CI of d727c54 took 24.0 minutes and 130.8 CPU-minutes.
      - ``.ci/run`` prints its CPU time; ``doc/benches.rst`` gives each bench's

@@ -59,9 +59,10 @@ Benches
 - CI of 2891e75 took 37 minutes on eight cores against the 30 aimed at, at 186.4 CPU-minutes. The fast corner's quiet conversion takes 19.7 minutes on a core of its own (309 002 time points for 7.75 us, ``signoff sim``). In CI it started about 4.5 minutes in, because signoff starts the runs in the order of the specification's rows and the conversions came after nine shorter runs, and it then shared the cores with 15 to 24 runnable processes and took 25 minutes. The planted faults run after the spec group, and took 6.5 minutes. Three changes were then tried together in the CI run of e3ea029: twelve runs in flight for the project's configuration, so the conversions start at once, the runs off their path at niceness 10, and the supply and model benches split into two searches side by side (96 and 124 s at fast in ``signoff sim`` against 166 and 165 s). It took 34.6 minutes and 219.4 CPU-minutes, because the typical corner's logic run was niced too and ended 7 minutes after the fast conversion. With the logic run at the default priority, the drawn cells' configurations at three runs each and each search started from its process's solved points, CI of 1b59d3b took 29.2 minutes and 213.5 CPU-minutes, and with nine runs in flight and one for each drawn cell, CI of eeef817 took 28.5 minutes and 211.0 CPU-minutes. Eight copies of the tt rings bench at once took 3 to 6 % more CPU time each than one alone, so most of the increase is not explained by the sharing of cores and was not traced further. CI of f96a62c went back to signoff's own order, equal priorities and one search per bench, and took 39 minutes and 203.4 CPU-minutes, still over the limit. The fast conversion bench took 13 minutes alone in a ``signoff sim`` at an earlier commit and 20.9 minutes on this machine, so part of the rise since 2891e75 may be the machine, which was not checked. Both the wall time and the CPU time stay open in the pending list. The stepped conversions repeat the quiet ones up to their step, about 45 CPU-minutes over the three corners as estimated from their run times, and a run forked at the step would save most of that. It was not tried.
 - The first CI run with the regulator drawn (48d0fba) took 50.5 minutes and 251.5 CPU-minutes. The logic's transistor run at every corner cost about 30 CPU-minutes more than at tt alone, and the free-running searches took up to 21 rounds for a trim sample. Their first guess drew the start's jump along a line through earlier cases, and with 1.9 pF on VREG the solved jumps scatter by a millivolt or more, so a line through -40 and -38 °C put the model bench's 0 °C start 30 mV off, and the model bench failed at every corner. The jump is now the last solved one, and the logic runs at tt alone.
 - In the same run the conversion at slow failed in its free-running search at the window's VREG. With the regulator extracted, the operating point with the rings stopped failed every stepping method at scattered sinks (two of seven from 71.4 to 73.6 uA in a scratch run), with singular-matrix warnings inside the rhigh segments of RB. The search stepped to a sink 1 % away each time and never reached the one it aimed at. A 1 pS ``rshunt`` or tighter tolerances moved the failures to other sinks. The search now tries steps of 0.1 to 0.4 % first, and the model bench's settling run does the same.
-- That was not the cause. The free-running deck seeded only VREG, the pass gate and the detector, and from the default start of the other nodes Newton's first pass failed from -40 to 27 °C at ss and at -40 °C at tt, with singular-matrix warnings and NaN inside the rhigh segments of RB. gmin stepping then took 2 to 6 s for each operating point, or failed. In the CI run of 1452509 the model bench at slow lost 27 operating points this way and took 19 rounds and 434 CPU-seconds. The deck now seeds every node of the regulator's bias and OTA near its level at every corner, every operating point of a scratch sweep over the three corners and -40 to 120 °C converged in Newton's first pass, and the model bench at slow took 10 rounds and 124 CPU-seconds (``signoff sim`` after the sink law below).
+- That was not the cause. The free-running deck seeded only VREG, the pass gate and the detector, and from the default start of the other nodes Newton's first pass failed from -40 to 27 °C at ss and at -40 °C at tt, with singular-matrix warnings and NaN inside the rhigh segments of RB. gmin stepping then took 2 to 6 s for each operating point, or failed. In the CI run of 1452509 the model bench at slow lost 27 operating points this way and took 19 rounds and 434 CPU-seconds. The deck now seeds every node of the regulator's bias and OTA near its level at every corner, every operating point of a scratch sweep over the three corners and -40 to 120 °C converged in Newton's first pass, and in CI of d727c54, with the sink law below, no operating point failed in any bench and the model bench at slow took 12 rounds and 150 CPU-seconds.
 - The stepped conversion repeated the quiet one up to its step, about 90 % of its run. The two now share that part: ngspice runs as a library and the process forks just before the step (``rubtsense/forked.py``). The library reads no ``.spiceinit``, so the first try found no PSP models and crashed. The runner now issues the init file's lines itself.
 - With the conversions forked, CI of 91a665f took 32.8 minutes and 188.9 CPU-minutes, still over the 30 minutes and 180 CPU-minutes aimed at. Its only failure was the input-pair fault, whose supply run at fast ended in the search instead of reading a shift. The fault is now judged on the line regulation row of ``regulator_ac``, which takes seconds, and CI of 1452509 passed every configuration in 33.3 minutes and 195.0 CPU-minutes with the same figures. The run-to-run spread of the CPU time is several percent, and the trim bench's 20 mismatch samples (74 CPU-minutes) are the next lever. Both budgets stay open.
+- CI of 1452509 still took 195.0 CPU-minutes, and the free-running searches were the largest share: the trim bench's 23 runs took 269 rounds of about 15 CPU-seconds. Their first sink came from a parabola through the cases already solved, whose scatter put the first round of a new temperature 0.30 mV rms from the loop's VREG, so about half of them missed the 0.2 mV band and took a second round. Each case now starts from a law of the sink against temperature for its process, scaled from the nearest solved case, and the trim bench took 205 rounds. With that, the seeded operating points above and a cell bench for the three oscillator cells' own configurations, CI of d727c54 took 24.0 minutes and 130.8 CPU-minutes.
 - A scratch ``signoff sim`` of the trim bench at fast with its 20 mismatch samples failed at sample 7, whose search at -40 °C swung between sinks of 84.9 and 114.9 uA. Above about 103 uA the operating point with the rings stopped sat at a VREG of 1.108 V, and at 101.6 uA the rings drew more than the sink. The step bound now halves when a step reverses, and the search still ended 5.5 mV off after eight rounds. Mismatch is run at tt only, as its row sets, so this sample is outside CI. Whether the loop holds VREG with the rings running at that sample was not simulated.
 
 Layouts

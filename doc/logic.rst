@@ -277,7 +277,7 @@ Mean VDDD current of the routed control over the n = 16 window at tt, in uA, fro
      - 5.95
      - 61.0
 
-The transistors counted 110, and the gate was 16 PTAT periods wide. The ring clock load is the charge of about 14 fF on each ring clock at VDDD, which is more than the 2 to 4 uA first estimated, because COMP_CLK runs at about 300 MHz. The four domains alone draw 55.1 uA, against 55.5 uA in the CI run named in the README, which left the load out. The whole IP drew 177.6 uA in that run (116.6 uA analog), against the limit of 200 uA. Only tt was run, and the bench now runs the logic at slow and fast too.
+The transistors counted 110, and the gate was 16 PTAT periods wide. The ring clock load is the charge of about 14 fF on each ring clock at VDDD, which is more than the 2 to 4 uA first estimated, because COMP_CLK runs at about 300 MHz. The four domains alone draw 55.1 uA, against 55.5 uA in an earlier run that left the load out. In the CI run named in the README the control drew 60.9 uA, 6.0 uA of it the ring clock load, and the whole IP 175.6 uA against the limit of 200 uA. The conversion bench runs the logic at tt alone (the bench notes).
 
 Simulation
 ----------

@@ -32,10 +32,10 @@ RESPONSE = np.array([[-0.21, 3.23],
 RESPONSE_PERIOD = 22e-9
 MOST_LOAD_STEP_UA = 30.0
 MOST_START_STEP_MV = 1.5
-# Shares of the sink tried in turn when an operating point fails. With the regulator extracted
-# the chain of rhigh segments of its bias makes convergence fail at scattered sinks at slow
-# (two of seven sinks from 71.4 to 73.6 uA in a scratch run), while a sink a tenth of a percent
-# away mostly converges, so the small steps come first and the search stays close to its aim.
+# Shares of the sink tried in turn when an operating point fails. Since the deck seeds every node
+# of the regulator's bias and OTA none has failed, but before that the failures came at scattered
+# sinks at slow while a sink a tenth of a percent away mostly converged, so the small steps come
+# first and the search stays close to its aim.
 OPERATING_POINT_NUDGES = (0.0, 0.001, -0.001, 0.002, -0.002, 0.004, -0.004, 0.01, -0.01, 0.02, -0.02)
 FIRST_STOP = 70e-9
 # The start's jump scatters by a millivolt or more between solved cases, since the window hardly

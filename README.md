@@ -14,47 +14,47 @@ CLK, RST_N, START, NSEL ──► rubtsense_ctrl (VDDD, sg13g2_stdcell) ──�
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 1452509 with the locked limits beside it and an empty HOME (2026-12-24, 33.3 minutes on eight cores, 195.0 CPU-minutes by bash's `times`, lock check passed). Its verdicts are SIGNOFF PASS for `signoff/rubtsense.toml` and for the four drawn cells' own configurations. All four analog leaves (regulator, ptat_ring, comp_bias, comp_ring) are drawn in Magic and simulated from their extraction. The conversion control is RTL through d_cosim in the whole-circuit runs, and its current comes from the routed netlist as kit transistors. Resolution and agreement come from the real-number model. Corners are tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C, wcs passives) and fast (ff, 3.6 V, 120 °C, bcs passives).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit d727c54 with the locked limits beside it and an empty HOME (2026-12-24, 24.0 minutes on eight cores, 130.8 CPU-minutes by bash's `times`, lock check passed). Its verdicts are SIGNOFF PASS for `signoff/rubtsense.toml` and for the four drawn cells' own configurations. All four analog leaves (regulator, ptat_ring, comp_bias, comp_ring) are drawn in Magic and simulated from their extraction. The conversion control is RTL through d_cosim in the whole-circuit runs, and its current comes from the routed netlist as kit transistors. Resolution and agreement come from the real-number model. Corners are tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C, wcs passives) and fast (ff, 3.6 V, 120 °C, bcs passives).
 
 | Row | Limit | Bench | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Residual after two-point trim, -40 to 120 °C | ±2.0 °C | trim | 1.00 | 1.20 | 1.49 | extracted | met |
-| Shift from VDDA 3.0 to 3.6 V at -40 and 120 °C | ≤ 1.0 °C | supply | 0.067 | 0.050 | 0.093 | extracted | met |
+| Residual after two-point trim, -40 to 120 °C | ±2.0 °C | trim | 1.06 | 1.31 | 1.44 | extracted | met |
+| Shift from VDDA 3.0 to 3.6 V at -40 and 120 °C | ≤ 1.0 °C | supply | 0.060 | 0.072 | 0.098 | extracted | met |
 | Rejection of VDDA at 1 MHz | ≥ 20 dB | regulator_ac | 38.4 | 38.3 | 38.9 | extracted | met |
 | Loop phase margin, rings running | ≥ 45° | regulator_ac | 83.4 | 84.5 | 82.2 | extracted | met |
-| Step of 100 mV on VDDA in an n = 16 conversion | ≤ 1.0 °C | conversion | 0.17 | 0.22 | 0.16 | extracted | met |
+| Step of 100 mV on VDDA in an n = 16 conversion | ≤ 1.0 °C | conversion | 0.18 | 0.23 | 0.15 | extracted | met |
 | Resolution at n = 1024, 27 °C | ≤ 0.1 °C | model | 0.065 | 0.076 | 0.056 | model | met |
 | Active supply current, mean over the counting window | ≤ 200 uA | conversion | 175.6 | | | extracted, routed logic | met, typical corner only |
-| Model against transistors, n = 16 ratio at -40, 27 and 120 °C | ≤ 0.5 °C | model | 0.083 | 0.23 | 0.065 | model against extracted | met |
+| Model against transistors, n = 16 ratio at -40, 27 and 120 °C | ≤ 0.5 °C | model | 0.18 | 0.30 | 0.12 | model against extracted | met |
 | PTAT period at -40, 27 and 120 °C | 10 to 40 ns | rings | 18.7 to 27.0 | 21.5 to 31.0 | 16.3 to 23.6 | extracted | met |
-| PTAT over compensation period at 27 °C | ≥ 3 | rings | 6.84 | 5.75 | 8.13 | extracted | met |
-| n = 16 code against unquantized ratio, typical corner | ≤ 2 LSB | conversion | 0.63 (code 110, ratio 109.37) | | | extracted | met |
-| n = 16 code against unquantized ratio, every corner | ≤ 2 LSB | conversion | 0.63 | 0.54 (78, 78.54) | 0.22 (155, 155.23) | extracted | met |
-| VREG at the end of the 32-cycle settle count against the loop's own VREG | ≤ 1 mV | conversion | 0.048 | 0.128 | 0.186 | extracted | met |
-| Highest VREG from START to DONE | ≤ 1.32 V | conversion | 1.2238 | 1.2192 | 1.2869 | extracted | met |
+| PTAT over compensation period at 27 °C | ≥ 3 | rings | 6.84 | 5.74 | 8.13 | extracted | met |
+| n = 16 code against unquantized ratio, typical corner | ≤ 2 LSB | conversion | 0.64 (code 110, ratio 109.36) | | | extracted | met |
+| n = 16 code against unquantized ratio, every corner | ≤ 2 LSB | conversion | 0.64 | 0.54 (78, 78.54) | 0.23 (155, 155.23) | extracted | met |
+| VREG at the end of the 32-cycle settle count against the loop's own VREG | ≤ 1 mV | conversion | 0.003 | 0.201 | 0.019 | extracted | met |
+| Highest VREG from START to DONE | ≤ 1.32 V | conversion | 1.2237 | 1.2192 | 1.2869 | extracted | met |
 | Failed checks of the logic testbench (1564 checks, one listed miss) | 0 | logic | 0 | | | RTL with the model | met |
 | Outputs unknown after reset, RTL and synthesised netlist | 0 | reset | 0 | | | Icarus | met |
 | Violations after detailed routing | 0 | flow | 0 | | | routed control | met |
 | Worst setup or hold slack, 5 % derate | ≥ 0 ns | flow | | 0.281 (hold; setup 0.508) | 0.116 (hold; setup 0.792) | routed control, kit Liberty | met |
 | Regulator phase margin in its own configuration | ≥ 45° | regulator_ac | 83.4 | 84.5 | 82.2 | extracted | met |
-| ptat_ring, comp_bias and comp_ring in their own configurations | rows above | rings | | | | extracted | met |
-| Residual at tt (stretch) | ±1.0 °C | trim | 0.9999 | | | extracted | met |
-| Residual, 20 mismatch samples at tt (stretch) | 3σ ≤ 2.0 °C | trim | 1.29 (mean ± 3σ from 0.72 to 1.29) | | | extracted | met |
-| Shift from VDDD 1.08 to 1.32 V at 27 °C (own row) | ≤ 0.3 °C | supply | 0.110 | 0.049 | 0.055 | extracted | met |
-| Whole-circuit ratio against a free-running run at the window's VREG (own row) | ≤ 0.3 °C | conversion | 0.164 | 0.184 | 0.116 | extracted | met |
+| ptat_ring, comp_bias and comp_ring in their own configurations, rings on a stiff VREG | rows above | cell_rings | | | | extracted | met |
+| Residual at tt (stretch) | ±1.0 °C | trim | 1.06 | | | extracted | missed (stretch, gates nothing) |
+| Residual, 20 mismatch samples at tt (stretch) | 3σ ≤ 2.0 °C | trim | 1.27 (mean ± 3σ from 0.69 to 1.27) | | | extracted | met |
+| Shift from VDDD 1.08 to 1.32 V at 27 °C (own row) | ≤ 0.3 °C | supply | 0.004 | 0.093 | 0.070 | extracted | met |
+| Whole-circuit ratio against a free-running run at the window's VREG (own row) | ≤ 0.3 °C | conversion | 0.093 | 0.166 | 0.116 | extracted | met |
 | Smallest compensation period, -40 to 120 °C (own row) | ≥ 2.0 ns | trim | 3.21 | 4.37 | 2.34 | extracted | met |
-| Loop's own VREG with both rings running, -40, 27 and 120 °C (own row) | 1.199 to 1.201 V | rings | 1.1998 to 1.2001 | 1.1999 to 1.2001 | 1.1999 to 1.2000 | extracted | met |
+| Loop's own VREG with both rings running, -40, 27 and 120 °C (own row) | 1.199 to 1.201 V | rings | 1.2000 to 1.2001 | 1.2000 to 1.2001 | 1.1999 to 1.2000 | extracted | met |
 | Line regulation, VDDA 3.0 to 3.6 V (own row) | ≤ 0.5 mV/V | regulator_ac | 0.092 | 0.070 | 0.150 | extracted | met |
 
-The flow's slack is timed at the kit's slow and fast Liberty corners, which signoff files under tt. The supply current at tt is 114.6 uA for the regulator, rings, network and their buffers over the quiet conversion's window, and 61.0 uA for the routed control in its own transistor run over the same window, 6.0 uA of it the ring clocks' load on its inputs. One CI run of 48d0fba, which ran the logic at every corner, gave 242.5 uA in all at fast (`doc/datasheet.rst`). `doc/datasheet.rst` gives the figures with their minimum, typical and maximum, the supply current by block and the plots.
+The flow's slack is timed at the kit's slow and fast Liberty corners, which signoff files under tt. The stretch row on the residual at tt reads 1.06 °C, against 0.9999 °C in the run of 1452509. The free-running search accepts a point whose window lies within 0.2 mV of the loop's VREG, and between the two runs the seven ratios at tt moved by up to 0.012 %, which moved single residuals by up to 0.12 °C. A stretch row gates nothing. The settle error is now taken against the loop's operating point under the rings' mean current, since the free-running window, its reference before, lies only within 0.2 mV of it (`doc/benches.rst`). The supply current at tt is 114.6 uA for the regulator, rings, network and their buffers over the quiet conversion's window, and 60.9 uA for the routed control in its own transistor run over the same window, 6.0 uA of it the ring clocks' load on its inputs. One CI run of 48d0fba, which ran the logic at every corner, gave 242.5 uA in all at fast (`doc/datasheet.rst`). `doc/datasheet.rst` gives the figures with their minimum, typical and maximum, the supply current by block and the plots.
 
-Other figures of the same run (tt, slow, fast): the margin with the network alone as the load (a stalled ring) is 67.0, 72.1 and 58.5° and the loop's unity-gain frequency 0.80, 0.58 and 1.09 MHz (regulator_ac), T_comp's coefficient at 27 °C is 176, 212 and 252 ppm/K (trim), and d ln R / d VREG at 40 °C is 0.80, 0.92 and 0.68 per volt and the regulator's settling time constant 0.10, 0.14 and 0.07 µs (model).
+Other figures of the same run (tt, slow, fast): the margin with the network alone as the load (a stalled ring) is 67.0, 72.1 and 58.5° and the loop's unity-gain frequency 0.80, 0.58 and 1.09 MHz (regulator_ac), T_comp's coefficient at 27 °C is 173, 213 and 252 ppm/K (trim), and d ln R / d VREG at 40 °C is 0.80, 0.92 and 0.68 per volt and the regulator's settling time constant 0.10, 0.14 and 0.07 µs (model).
 
 The four planted faults were caught in the same run. In `signoff/rubtsense.toml`: M2 of the OTA's input pair left at the minimum length of 0.45 µm in the schematic and the layout (`tests/faults/regulator_short_input.patch`) failed the line regulation row; the compensation ring's node capacitors drawn at 2.3 µm a side (`comp_ring_node_caps.patch`) moved the model's resolution over its limit at slow; and the gate length read from the synchronised NSEL instead of the n latched at START (`nsel_live_gate.patch`) gave failed checks of the logic testbench. In `signoff/ptat_ring.toml` a missing Via1 at the PTAT ring's NAND input (`ptat_ring_missing_via.patch`) failed LVS.
 
 The drawn cells take 18520 µm² (regulator, 88.5 by 209.3 µm, 4437 µm² of it cap_cmim), 1241.6 µm² (ptat_ring, 77.6 by 16.0 µm), 155.4 µm² (comp_bias, 21.0 by 7.4 µm) and 2214 µm² (comp_ring, 54.0 by 41.0 µm). The routed control's cells take 4872 µm² at 39 % utilisation (flow log).
 
-CI took 33.3 minutes against the 30 aimed at and 195.0 CPU-minutes against the 180 that keep a 2-core machine within its 120 minutes, so both stay in `signoff/pending`. A run of the same code but the line regulation row (91a665f) took 32.8 minutes and 188.9 CPU-minutes with the same figures, so CPU time varies by several percent from run to run. The 32-cycle settle count, the logic's transistor run at tt alone and the quiet and stepped conversions forked from one run brought the conversions from about 113 to 60 CPU-minutes. The trim bench's 20 mismatch samples now take 74 CPU-minutes, the largest share (`doc/benches.rst`). Commits after 1452509 change only documents, the pending list and the datasheet's generated tables.
+CI took 24.0 minutes against the 30 aimed at and 130.8 CPU-minutes against the 180 that keep a 2-core machine within its 120 minutes. The run of 1452509 before it took 33.3 minutes and 195.0 CPU-minutes. Three changes made the difference: the free-running deck seeds every node of the regulator's bias and OTA, so its operating points converge without gmin stepping at ss and tt below 30 °C; the free-running search starts each case from a law of the rings' current against temperature, which brought the trim bench's 23 runs from 269 to 205 rounds; and the three drawn oscillator cells are judged in their own configurations on a stiff VREG by a cell bench that needs no search. The trim and conversion benches now take 48.8 CPU-minutes each (`doc/benches.rst`). Commits after d727c54 change only documents, one comment, the pending list and the datasheet's generated tables.
 
 ## Status
 
@@ -64,8 +64,7 @@ Every row of the specification is met at every corner. `signoff/pending` lists w
 
 - the one-point trim, which the specification names as later work,
 - the logic testbench's listed miss: a compensation ring that stalls for 100 ns and restarts inside an n = 1024 gate gives a short code without ERR,
-- the compensation ring's current against its plan,
-- the wall time and the CPU time of CI against the 30 minutes aimed at and the 180 CPU-minutes allowed.
+- the compensation ring's current against its plan.
 
 The flow stops at the routed netlist and its SPEF and streams no GDS, and the SPEF is extracted at one corner. A compensation ring that stalls and restarts inside the gate gives a short code, with ERR only when the code leaves its plausible range, and RST_N's release is left free of timing because it is harmless (`doc/datasheet.rst`). The model's committed laws in `model/laws` and its records are still those of the first drawn core.
 
