@@ -58,7 +58,7 @@ The regulator takes microseconds to take up the running rings, far longer than a
 - The sink and the start are corrected together by a Newton step, until the drift is below 0.3 mV and the window's mean VREG is within 0.2 mV of the loop's own (0.02 % of R). The step uses a fixed response of drift and window offset to a sink step and a start step (-0.21 and 3.23 mV per uA, -0.05 and -0.10 mV per mV), measured with steps of 2 uA and 1 mV around the solved points at 27 °C at tt, slow and fast (scratch runs of the rings bench's deck, regulator from its schematic with 1.9 pF on VREG). With that little capacitance the window settles within nanoseconds where the fixed pass gate meets the rings' current, so the sink sets the offset and the start hardly matters. The sink's row is scaled by the measured PTAT period, since a sink error acts for one period.
 - The sink follows a law of temperature for each process, ln(sink) = ln(s27) + a (T - 27) + b (T - 27)², fitted to the solved sinks of the trim bench at tt, slow and fast in the CI run of 1452509. The first case of a search starts from the law, and each later case scales the law from the solved case nearest in temperature, at the same supplies and VREG aim where there is one, and as VREG cubed between aims. The jump is the last solved one, and the first is the median of the solved jumps of the same run's 23 trim runs, 3.7 mV. On the 20 mismatch samples of the same run, which the law was not fitted on, the first round at each temperature after the first would then land 0.16 mV rms from the loop's VREG, and 23 % of those rounds outside the 0.2 mV band, against 0.30 mV and 48 % with the parabola through the cases already solved that the search used before (a linear estimate from the logged rounds).
 
-The sink is a bench element that sets the start only. No measured period is taken while it is on. A run at a given VREG (the conversion bench's comparison) moves VREF by the difference, since the loop follows VREF one to one. The free-running circuit is the plain deck ``benches/free_running.sp``. It uses trapezoidal steps with ``chgtol=1e-16`` and ``reltol=5e-4``, because a ring node holds only about 5 fC.
+The sink is a bench element that sets the start only. No measured period is taken while it is on. A run at a given VREG (the conversion bench's comparison) moves VREF by the difference, since the loop follows VREF one to one. The free-running circuit is the plain deck ``benches/free_running.sp``. The rings' start (their nodesets, the bias-line hold and the integration options) is in ``benches/ring_start.sp``, which ``benches/cell_rings.sp`` includes too. It uses trapezoidal steps with ``chgtol=1e-16`` and ``reltol=5e-4``, because a ring node holds only about 5 fC.
 
 The error of these settings was taken once against ``reltol=1e-5``, at tt and 27 °C with all three oscillator cells extracted: the same start and window give a speed ratio of 6.8333 at ``reltol=5e-4`` and 6.8566 at ``reltol=1e-5``, 0.34 % low, with T_comp 0.33 % long. That is 1.6 °C at the slope of the trim. The first circuit's runs showed the error nearly linear in temperature (0.20, 0.30 and 0.40 % at -40, 27 and 120 °C), so the two-point trim takes most of it out. Both runs of the conversion bench's ratio row carry it alike.
 

@@ -63,6 +63,7 @@ Benches
 - The stepped conversion repeated the quiet one up to its step, about 90 % of its run. The two now share that part: ngspice runs as a library and the process forks just before the step (``rubtsense/forked.py``). The library reads no ``.spiceinit``, so the first try found no PSP models and crashed. The runner now issues the init file's lines itself.
 - With the conversions forked, CI of 91a665f took 32.8 minutes and 188.9 CPU-minutes, still over the 30 minutes and 180 CPU-minutes aimed at. Its only failure was the input-pair fault, whose supply run at fast ended in the search instead of reading a shift. The fault is now judged on the line regulation row of ``regulator_ac``, which takes seconds, and CI of 1452509 passed every configuration in 33.3 minutes and 195.0 CPU-minutes with the same figures. The run-to-run spread of the CPU time is several percent, and the trim bench's 20 mismatch samples (74 CPU-minutes) are the next lever. Both budgets stay open.
 - CI of 1452509 still took 195.0 CPU-minutes, and the free-running searches were the largest share: the trim bench's 23 runs took 269 rounds of about 15 CPU-seconds. Their first sink came from a parabola through the cases already solved, whose scatter put the first round of a new temperature 0.30 mV rms from the loop's VREG, so about half of them missed the 0.2 mV band and took a second round. Each case now starts from a law of the sink against temperature for its process, scaled from the nearest solved case, and the trim bench took 205 rounds. With that, the seeded operating points above and a cell bench for the three oscillator cells' own configurations, CI of d727c54 took 24.0 minutes and 130.8 CPU-minutes.
+- The conversion bench took its settle error against the window mean of the free-running run at the loop's VREG, which the search accepts anywhere within 0.2 mV of that VREG. At slow the figure read 0.13 mV in CI of 1452509 and 0.26 mV in a ``signoff sim`` of the same circuit, against the 0.3 mV aimed at. The reference is now the loop's operating point under the rings' mean current, and CI of d727c54 read 0.003, 0.201 and 0.019 mV at tt, slow and fast.
 - A scratch ``signoff sim`` of the trim bench at fast with its 20 mismatch samples failed at sample 7, whose search at -40 °C swung between sinks of 84.9 and 114.9 uA. Above about 103 uA the operating point with the rings stopped sat at a VREG of 1.108 V, and at 101.6 uA the rings drew more than the sink. The step bound now halves when a step reverses, and the search still ended 5.5 mV off after eight rounds. Mismatch is run at tt only, as its row sets, so this sample is outside CI. Whether the loop holds VREG with the rings running at that sample was not simulated.
 
 Layouts

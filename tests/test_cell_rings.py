@@ -9,7 +9,7 @@ from rubtsense.benches import cell_rings
 
 VDDD = 1.2
 STEP = 10e-12
-BIAS = {"v(xcomp.biasp)": 0.45, "v(xcomp.biasn)": 0.44}
+BIAS = {"v(xdut.xcomp.biasp)": 0.45, "v(xdut.xcomp.biasn)": 0.44}
 
 
 def context(folder=Path(".")):
@@ -46,6 +46,7 @@ def test_oscillators_and_buffers_are_placed(deck):
     assert re.search(r"(?m)^xptat vreg 0 run ptat_out ptat_ring$", deck)
     assert re.search(r"(?m)^xcomp vreg 0 run comp_out comp_osc$", deck)
     assert re.search(r"(?m)^xdrive_run run run_in vddd 0 sg13g2_buf_2$", deck)
+    assert re.search(r"(?m)^xdut vreg vddd run ptat_clk comp_clk rings_on_rail$", deck)
     assert re.search(r"(?m)^xbuf_ptat ptat_clk ptat_out vddd 0 sg13g2_buf_2$", deck)
     assert re.search(r"(?m)^xbuf_comp comp_clk comp_out vddd 0 sg13g2_buf_2$", deck)
     assert re.search(r"(?m)^xload_ptat ptat_clk 0 cparasitic c=10f$", deck)
@@ -54,8 +55,8 @@ def test_oscillators_and_buffers_are_placed(deck):
 
 
 def test_bias_lines_are_held_through_the_start(deck):
-    assert re.search(r"(?m)^shold_p hold_p_source xcomp\.biasp hold_control 0 hold$", deck)
-    assert re.search(r"(?m)^shold_n hold_n_source xcomp\.biasn hold_control 0 hold$", deck)
+    assert re.search(r"(?m)^shold_p hold_p_source xdut\.xcomp\.biasp hold_control 0 hold$", deck)
+    assert re.search(r"(?m)^shold_n hold_n_source xdut\.xcomp\.biasn hold_control 0 hold$", deck)
     assert re.search(r"(?m)^vhold_control hold_control 0 pwl\(0 \{hold_level\} \{release\} ", deck)
     assert BIAS.keys() == {name.lower() for name in cell_rings.BIAS_LINES}
 
@@ -66,14 +67,22 @@ def test_integration_options_are_kept(deck):
 
 def test_ring_nodes_are_seeded(deck):
     seeded = set(re.findall(r"v\((x[\w.\[\]]+)\)=", deck))
-    assert {f"xptat.n[{index}]" for index in range(17)} <= seeded
-    assert {f"xcomp.xring.n[{index}]" for index in range(11)} <= seeded
+    assert {f"xdut.xptat.n[{index}]" for index in range(17)} <= seeded
+    assert {f"xdut.xcomp.xring.n[{index}]" for index in range(11)} <= seeded
 
 
 def test_free_running_deck_is_unchanged_by_default():
     text = freerun.circuit(context())
     assert text.splitlines()[0] == "* free_running"
     assert "xregulator" in text
+
+
+def test_both_decks_share_one_start_of_the_rings(deck):
+    text = freerun.circuit(context())
+    for pattern in (r"(?m)^\.nodeset v\(xdut\.xptat\.n\[0\]\)", r"(?m)^shold_p hold_p_source xdut\.xcomp\.biasp ",
+                    r"(?m)^\.options method=trap chgtol=1e-16 reltol=5e-4 klu$"):
+        assert len(re.findall(pattern, deck)) == 1
+        assert len(re.findall(pattern, text)) == 1
 
 
 # PAUSED RUN

@@ -5,7 +5,7 @@ from rubtsense.conversion import read_named
 
 DECK = freerun.ROOT / "benches" / "cell_rings.sp"
 VECTORS = "v(ptat_clk) v(comp_clk) v(vreg) i(vrail)"
-BIAS_LINES = ("v(xcomp.biasp)", "v(xcomp.biasn)")
+BIAS_LINES = ("v(xdut.xcomp.biasp)", "v(xdut.xcomp.biasn)")
 
 # The run is long enough for the second whole period of a ring at the row's longest period
 # (40 ns), with the compensation period after it. A ring slower than that gives no window and
