@@ -113,7 +113,7 @@ The run of 1452509 before it took 33.3 minutes and 195.0 CPU-minutes. Three chan
 - Each case of the free-running search starts from the process's law of the sink against temperature, scaled from the nearest solved case. The trim bench's 23 runs took 205 rounds against 269, and 48.8 CPU-minutes against 73.9.
 - The three oscillator cells' own configurations judge their rows with the cell bench ``cell_rings`` on a stiff VREG, in 2.4 CPU-minutes against 8.4 for the whole-loop ``rings`` bench with its search.
 
-Identical work moves by several percent in CPU time from run to run: the same code but one row took 188.9 CPU-minutes at 91a665f and 195.0 at 1452509. A round of the free-running search costs about 15 CPU-seconds, most of it its timed run, whose 34 % rejected time points and 3.4 Newton iterations a point were measured once at tt and 27 °C (``rusage``). The logic's transistor run took 864 CPU-seconds with gear and 797 with trapezoidal steps in scratch runs at tt, with 60.95 and 61.40 uA. It keeps gear, since with trapezoidal steps an earlier version of the run stopped with 'timestep too small', and the saving would be about 1 CPU-minute.
+Identical work moves by several percent in CPU time from run to run: the same code but one row took 188.9 CPU-minutes at 91a665f and 195.0 at 1452509, and a10962f, which differs from d727c54 only in how the decks share the rings' start, took 20.8 minutes and 111.3 CPU-minutes with every row figure equal. A round of the free-running search costs about 15 CPU-seconds, most of it its timed run, whose 34 % rejected time points and 3.4 Newton iterations a point were measured once at tt and 27 °C (``rusage``). The logic's transistor run took 864 CPU-seconds with gear and 797 with trapezoidal steps in scratch runs at tt, with 60.95 and 61.40 uA. It keeps gear, since with trapezoidal steps an earlier version of the run stopped with 'timestep too small', and the saving would be about 1 CPU-minute.
 
 A window over the first PTAT period, with the bias lines released after 5 ns, was tried to shorten every free-running run. At slow and -40 °C it read the ratio 0.03 % below the second period's at the same VREG, and the search took five rounds instead of two, so the second period was kept (scratch runs, extracted oscillators).
 

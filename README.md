@@ -54,7 +54,7 @@ The four planted faults were caught in the same run. In `signoff/rubtsense.toml`
 
 The drawn cells take 18520 µm² (regulator, 88.5 by 209.3 µm, 4437 µm² of it cap_cmim), 1241.6 µm² (ptat_ring, 77.6 by 16.0 µm), 155.4 µm² (comp_bias, 21.0 by 7.4 µm) and 2214 µm² (comp_ring, 54.0 by 41.0 µm). The routed control's cells take 4872 µm² at 39 % utilisation (flow log).
 
-CI took 24.0 minutes against the 30 aimed at and 130.8 CPU-minutes against the 180 that keep a 2-core machine within its 120 minutes. The run of 1452509 before it took 33.3 minutes and 195.0 CPU-minutes. Three changes made the difference: the free-running deck seeds every node of the regulator's bias and OTA, so its operating points converge without gmin stepping at ss and tt below 30 °C; the free-running search starts each case from a law of the rings' current against temperature, which brought the trim bench's 23 runs from 269 to 205 rounds; and the three drawn oscillator cells are judged in their own configurations on a stiff VREG by a cell bench that needs no search. The trim and conversion benches now take 48.8 CPU-minutes each (`doc/benches.rst`). Commits after d727c54 change documents, one comment, the pending list and the datasheet's generated tables, and move the rings' start (their nodesets, the bias-line hold and the integration options) into `benches/ring_start.sp`, which both free-running decks include. A `signoff sim` of the rings bench at tt and of `cell_rings` at slow then gave the same figures to the last printed digit.
+CI took 24.0 minutes against the 30 aimed at and 130.8 CPU-minutes against the 180 that keep a 2-core machine within its 120 minutes. The run of 1452509 before it took 33.3 minutes and 195.0 CPU-minutes. Three changes made the difference: the free-running deck seeds every node of the regulator's bias and OTA, so its operating points converge without gmin stepping at ss and tt below 30 °C; the free-running search starts each case from a law of the rings' current against temperature, which brought the trim bench's 23 runs from 269 to 205 rounds; and the three drawn oscillator cells are judged in their own configurations on a stiff VREG by a cell bench that needs no search. The trim and conversion benches now take 48.8 CPU-minutes each (`doc/benches.rst`). Commits after d727c54 change documents, one comment, the pending list and the datasheet's generated tables, and move the rings' start (their nodesets, the bias-line hold and the integration options) into `benches/ring_start.sp`, which both free-running decks include. A second clean-clone run of `.ci/run` on a10962f, after that change, passed every configuration with every row figure equal to this run's, in 20.8 minutes and 111.3 CPU-minutes, which shows the run-to-run spread of the CPU time.
 
 ## Status
 
