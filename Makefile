@@ -86,25 +86,20 @@ datasheet: venv
 	$(VENV)/bin/python doc/plots.py --run build/signoff --records doc/model_records.csv --out doc
 
 # SYNTHESISED LOGIC
-# Yosys maps the RTL onto sg13g2_stdcell at the typical corner, and the netlist is
-# written as kit cells with a wire load on every net, once on one supply and once
-# with a supply for each clock domain.
-STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LOGIC := build/logic/rubtsense_ctrl.spice build/logic/rubtsense_ctrl_domains.spice
+# Yosys maps the RTL onto sg13g2_stdcell at the typical corner. The flow places this
+# netlist, and the reset test runs it on the kit's cell models.
+LOGIC := build/logic/rubtsense_ctrl.v
 
 logic: $(LOGIC)
 
-$(LOGIC) &: rtl/rubtsense_ctrl.sv flow/synth.tcl flow/cell_map.v rubtsense/logic_netlist.py
+$(LOGIC): rtl/rubtsense_ctrl.sv flow/synth.tcl flow/cell_map.v
 	rm -rf build/logic && mkdir -p build/logic
 	yosys -c flow/synth.tcl > build/logic/yosys.log 2>&1 || { tail -20 build/logic/yosys.log; exit 1; }
-	$(PYTHON) -m rubtsense.logic_netlist build/logic/rubtsense_ctrl.json \
-	  --liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
-	  --cells $(STDCELL)/spice/sg13g2_stdcell.spice --out build/logic
 
 # PLACED AND ROUTED LOGIC
 # The stock OpenROAD flow places and routes the netlist above, and the routed block is written
-# as kit cells with its extracted wire capacitance, in the same two forms. The conversion
-# bench simulates this one.
+# as kit cells with its extracted wire capacitance, once on one supply and once with a supply
+# for each clock domain. The logic's current runs take the second form.
 ROUTED := build/flow/rubtsense_ctrl.spice build/flow/rubtsense_ctrl_domains.spice
 FLOW_INPUTS := flow/flow.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl)
 

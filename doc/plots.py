@@ -17,6 +17,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from rubtsense import calibration  # noqa: E402
 BOX_SCRIPT = Path(__file__).resolve().parent / "layout_box.py"
 
 CONFIGURATIONS = ("rubtsense", "regulator", "ptat_ring", "comp_bias", "comp_ring")
@@ -77,6 +79,27 @@ SUPPLY_FIGURES = {
 }
 
 
+# TRIMS
+# Each trim is built from the codes that the trim bench's ratios give at the trim count, as
+# {temperature: code}, and returns an object with celsius(code, n). Every trim is one column of
+# the accuracy table, and the one-point and curvature-corrected trims are added here.
+TRIM_COUNT = 1024
+READ_COUNTS = (1024, 16)
+TOTAL_ERROR_C = 2.0
+QUARTER_SHARE_C = 0.5
+VREF_TEMP_C = 40.0   # the model bench's VREG step is taken there
+
+
+def two_point_trim(codes):
+    low, high = calibration.TRIM_TEMPS_C
+    return calibration.Trim.from_codes((low, codes[low]), (high, codes[high]), n=TRIM_COUNT)
+
+
+TRIMS = {
+    "two-point at -40 and 80 °C": two_point_trim,
+}
+
+
 class InputError(Exception):
     pass
 
@@ -109,6 +132,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    vddd: float | None = None
 
 
 @dataclass
@@ -150,8 +174,10 @@ def read_configuration(config_dir, name):
     corners = []
     for entry in limits.get("corner", []) + data.get("corner", []):
         try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
-        except (KeyError, TypeError, ValueError):
+            vddd = entry.get("params", {}).get("vddd")
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                  None if vddd is None else float(vddd)))
+        except (KeyError, TypeError, ValueError, AttributeError):
             raise InputError(f"{path}: a [[corner]] lacks its name, process, vdd or temp") from None
     if not rows or not corners:
         raise InputError(f"{path} and its limits give no [[spec]] rows or no [[corner]]")
@@ -436,22 +462,25 @@ def spec_dir(run, config):
 
 
 def load_trim(run, corners):
-    residual = re.compile(r"^residual_([mp])(\d+)_c$")
+    residual = re.compile(r"^(residual|ratio)_([mp])(\d+)(?:_c)?$")
     trim = {}
     for corner in corners:
         path = spec_dir(run, "rubtsense") / "trim" / corner / "command.log"
         figures = read_figures(path)
-        points = []
+        found = {"residual": {}, "ratio": {}}
         for name, value in figures.items():
             match = residual.match(name)
-            if match:
-                temp = float(match[2])
-                points.append((-temp if match[1] == "m" else temp, value))
-        points.sort()
-        if len(points) < 3:
-            raise InputError(f"{path} holds {len(points)} residuals")
-        trim[corner] = {"temps": np.array([point[0] for point in points]),
-                        "residuals": np.array([point[1] for point in points]),
+            if match and (match[1] == "ratio") != name.endswith("_c"):
+                temp = float(match[3])
+                found[match[1]][-temp if match[2] == "m" else temp] = value
+        temps = sorted(found["residual"])
+        if len(temps) < 3:
+            raise InputError(f"{path} holds {len(temps)} residuals")
+        if sorted(found["ratio"]) != temps:
+            raise InputError(f"{path} does not give a ratio at every temperature of its residuals")
+        trim[corner] = {"temps": np.array(temps),
+                        "residuals": np.array([found["residual"][temp] for temp in temps]),
+                        "ratios": np.array([found["ratio"][temp] for temp in temps]),
                         "residual_c": need(figures, ["residual_c"], path)[0]}
     return trim
 
@@ -519,6 +548,56 @@ def load_supply(run, corners):
     return {"conversion": per_corner(shown, currents), "rings": free}
 
 
+ENERGY_VECTORS = ("time", "v(start)", "v(done)", "v(xdut.gate)", "i(vdda)", "i(vddd)")
+
+
+def load_energy(run, configuration):
+    """Energy of the quiet n = 16 conversion at each corner, and what an n = 1024 one adds.
+
+    The whole-circuit run gives the analog share from START to DONE, which holds the time
+    REG_EN is high. Its control is d_cosim and draws nothing, so the control's own window
+    current (logic_ua, where the run made it) is charged for the whole of START to DONE.
+    """
+    folder = spec_dir(run, "rubtsense") / "conversion"
+    found = {}
+    for corner in configuration.corners:
+        if corner.name != "tt" and not (folder / corner.name).is_dir():
+            continue
+        path = folder / corner.name / "quiet.data"
+        figures = read_figures(folder / corner.name / "command.log")
+        ptat_ns = need(figures, ["ptat_period_ns"], folder / corner.name / "command.log")[0]
+        if corner.vddd is None:
+            raise InputError(f"corner {corner.name} gives no vddd")
+        data = read_wrdata(path, ENERGY_VECTORS)
+        time_s = data["time"]
+        start = crossing(time_s, data["v(start)"], corner.vddd / 2, path)
+        done = crossing(time_s, data["v(done)"], corner.vddd / 2, path)
+        opening = crossing(time_s, data["v(xdut.gate)"], corner.vddd / 2, path)
+        closing = crossing(time_s, -data["v(xdut.gate)"], -corner.vddd / 2, path, after=opening)
+        power = -(corner.vdd * data["i(vdda)"] + corner.vddd * data["i(vddd)"])
+        inside = (time_s >= start) & (time_s <= done)
+        window = (time_s >= opening) & (time_s <= closing)
+        analog_j = np.trapezoid(power[inside], time_s[inside])
+        window_w = np.trapezoid(power[window], time_s[window]) / (closing - opening)
+        logic_ua = figures.get("logic_ua")
+        found[corner.name] = {"start_to_done_s": done - start, "ptat_s": ptat_ns * 1e-9,
+                              "analog_j": analog_j, "window_w": window_w, "vddd": corner.vddd,
+                              "logic_ua": logic_ua}
+    return found
+
+
+def crossing(time_s, values, level, path, after=None):
+    above = values > level
+    if after is not None:
+        above &= time_s > after
+    rising = np.flatnonzero(above[1:] & ~above[:-1])
+    if after is not None:
+        rising = rising[time_s[rising] > after]
+    if rising.size == 0:
+        raise InputError(f"{path}: no crossing of {level:g}")
+    return time_s[rising[0] + 1]
+
+
 def load_rings(run, corners):
     folder = spec_dir(run, "rubtsense") / "rings"
     rings = []
@@ -580,6 +659,7 @@ def gather(args):
     inputs.attempt("regulator_ac", lambda: load_ac(args.run, corners))
     inputs.attempt("startup", lambda: load_startup(args.run))
     inputs.attempt("supply", lambda: load_supply(args.run, corners))
+    inputs.attempt("energy", lambda: load_energy(args.run, inputs.configurations["rubtsense"]))
     inputs.attempt("rings", lambda: load_rings(args.run, corners))
     inputs.attempt("model", lambda: load_model(args.run, corners))
     inputs.attempt("areas", lambda: read_areas(args.layout, DRAWN, args.klayout))
@@ -920,9 +1000,87 @@ def areas_text(inputs):
                       ["Cell", "Width (µm)", "Height (µm)", "Area (µm²)"], rows)
 
 
+def accuracy_text(inputs):
+    if "trim" not in inputs.found:
+        return ["The trimmed accuracy is not available from this run.", ""]
+    trim = inputs.found["trim"]
+    source = inputs.found.get("sources", {}).get("trim", "")
+    rows = []
+    for corner, bench in trim.items():
+        temps, ratios = bench["temps"], bench["ratios"]
+        codes = {temp: round(TRIM_COUNT * ratio) for temp, ratio in zip(temps, ratios)}
+        built = {name: make(codes) for name, make in TRIMS.items()}
+        rows.append([corner, "unquantized"] + [number(bench["residual_c"]) if index == 0 else ""
+                                                for index in range(len(TRIMS))])
+        for count in READ_COUNTS:
+            worst = []
+            for trimmed in built.values():
+                errors = [trimmed.celsius(round(count * ratio), count) - temp for temp, ratio in zip(temps, ratios)]
+                worst.append(number(max(abs(error) for error in errors)))
+            rows.append([corner, f"n = {count}"] + worst)
+    return ([f"Worst error over the trim bench's temperatures, rubtsense trim bench ({source}). The trim "
+             f"codes are the bench's ratios times {TRIM_COUNT}, rounded, and every reading is the ratio "
+             "times n, rounded, converted with the trim.", ""]
+            + list_table("Trimmed error in °C with quantization", ["Corner", "Reading"] + list(TRIMS), rows))
+
+
+def vref_text(inputs):
+    if not inputs.has("trim", "model"):
+        return ["The reading's VREF sensitivity is not available from this run.", ""]
+    trim, model = inputs.found["trim"], inputs.found["model"]
+    rows = []
+    for corner, bench in trim.items():
+        figures = model.get(corner, {})
+        if "vreg_sensitivity_per_v" not in figures:
+            rows.append([corner, "not printed", "", "", "", "", ""])
+            continue
+        sensitivity = figures["vreg_sensitivity_per_v"]
+        low, high = calibration.TRIM_TEMPS_C
+        ratio = float(np.interp(VREF_TEMP_C, bench["temps"], bench["ratios"]))
+        slope = (np.interp(high, bench["temps"], bench["ratios"])
+                 - np.interp(low, bench["temps"], bench["ratios"])) / (high - low)
+        per_mv = sensitivity * ratio / slope * 1e-3
+        margin = TOTAL_ERROR_C - bench["residual_c"]
+        rows.append([corner, number(sensitivity), number(ratio), f"{slope:.5f}", f"{per_mv:.3f}",
+                     f"{QUARTER_SHARE_C / per_mv:.2f}", f"{margin / per_mv:.2f}"])
+    return (["d ln R / d VREG from the rubtsense model bench at 40 °C (model), R at 40 °C and the "
+             "two-point slope from the rubtsense trim bench.", ""]
+            + list_table("Reading against VREF",
+                         ["Corner", "d ln R / d VREG (1/V)", "R at 40 °C", "Slope (1/°C)", "°C per mV",
+                          f"mV for {QUARTER_SHARE_C:g} °C", "mV for the margin left by the residual"], rows))
+
+
+def energy_text(inputs):
+    if "energy" not in inputs.found:
+        return ["The energy per conversion is not available from this run.", ""]
+    energy = inputs.found["energy"]
+    source = inputs.found.get("sources", {}).get("conversion", "")
+    rows = []
+    for corner, found in energy.items():
+        extra_s = (READ_COUNTS[0] - 16) * found["ptat_s"]
+        logic_w = None if found["logic_ua"] is None else found["logic_ua"] * 1e-6 * found["vddd"]
+        short_j = found["analog_j"] + (logic_w or 0.0) * found["start_to_done_s"]
+        long_j = short_j + (found["window_w"] + (logic_w or 0.0)) * extra_s
+        rows.append([corner, f"{found['start_to_done_s'] * 1e6:.3f}", f"{(found['start_to_done_s'] + extra_s) * 1e6:.2f}",
+                     f"{found['analog_j'] * 1e9:.3f}", f"{found['window_w'] * 1e6:.1f}",
+                     "not run" if logic_w is None else f"{logic_w * 1e6:.1f}",
+                     f"{short_j * 1e9:.3f}" + ("" if logic_w is not None else " (analog only)"),
+                     f"{long_j * 1e9:.2f}" + ("" if logic_w is not None else " (analog only)")])
+    return ([f"Quiet n = 16 conversion of the rubtsense conversion bench ({source}, control as RTL). The "
+             "analog energy is VDDA and VDDD power integrated from START to DONE. The control's power is "
+             "its own transistor run's mean over the counting window, charged for the whole of START to "
+             "DONE. An n = 1024 conversion adds 1008 PTAT periods at the window's power.", ""]
+            + list_table("Energy per conversion",
+                         ["Corner", "n = 16 time (µs)", "n = 1024 time (µs)", "Analog, n = 16 (nJ)",
+                          "Analog in the window (µW)", "Control (µW)", "n = 16 (nJ)", "n = 1024 (nJ)"], rows))
+
+
 def write_figures(inputs, run_name, path):
     text = [".. Generated by doc/plots.py from the signoff run; do not edit.", ""]
     text += section_marker("figures-electrical-characteristics") + characteristics_text(inputs, run_name)
+    text += section_marker("figures-accuracy") + accuracy_text(inputs)
+    text += section_marker("figures-vref") + vref_text(inputs)
+    text += section_marker("figures-energy") + energy_text(inputs)
     text += section_marker("figures-supply-current") + supply_text(inputs)
     text += section_marker("figures-rings") + rings_text(inputs)
     text += section_marker("figures-model") + model_text(inputs)

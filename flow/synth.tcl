@@ -24,5 +24,4 @@ check -assert
 
 # WRITE
 tee -o $out/area.txt stat -liberty $liberty
-write_json $out/rubtsense_ctrl.json
 write_verilog -noattr $out/rubtsense_ctrl.v

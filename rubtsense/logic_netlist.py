@@ -32,59 +32,8 @@ def cell_pins(spice_text):
     return pins
 
 
-def liberty_groups(text, kind):
-    """Bodies of the simple (non-nested) groups of one kind, such as wire_load, by name."""
-    groups = {}
-    for match in re.finditer(rf'{kind}\s*\(\s*"?([\w.]+)"?\s*\)\s*\{{([^{{}}]*)\}}', text):
-        groups[match[1]] = match[2]
-    return groups
-
-
 def cell_areas(text):
     return {match[1]: float(match[2]) for match in re.finditer(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{\s*area\s*:\s*([\d.eE+-]+)", text)}
-
-
-def wire_load(text, area):
-    """The Liberty wire-load model chosen for a block of this area: capacitance per length,
-    the fanout-length points and the slope beyond the last point."""
-    selection = re.search(r"wire_load_selection\s*\(\s*\"?[\w.]+\"?\s*\)\s*\{([^{}]*)\}", text)
-    chosen = None
-    if selection:
-        for low, high, name in re.findall(r"wire_load_from_area\s*\(\s*([\d.eE+-]+)\s*,\s*([\d.eE+-]+)\s*,\s*\"?([\w.]+)\"?\s*\)", selection[1]):
-            if float(low) <= area < float(high):
-                chosen = name
-                break
-    if chosen is None:
-        default = re.search(r"default_wire_load\s*:\s*\"?([\w.]+)\"?\s*;", text)
-        if not default:
-            raise NetlistError(f"the Liberty file selects no wire-load model for an area of {area:.0f} um2")
-        chosen = default[1]
-    body = liberty_groups(text, "wire_load").get(chosen)
-    if body is None:
-        raise NetlistError(f"the Liberty file has no wire_load group {chosen}")
-    capacitance = re.search(r"capacitance\s*:\s*([\d.eE+-]+)", body)
-    slope = re.search(r"slope\s*:\s*([\d.eE+-]+)", body)
-    points = sorted((int(fanout), float(length)) for fanout, length in re.findall(r"fanout_length\s*\(\s*(\d+)\s*,\s*([\d.eE+-]+)\s*\)", body))
-    if not capacitance or not slope or not points:
-        raise NetlistError(f"wire_load {chosen} lacks capacitance, slope or fanout_length")
-    return {"name": chosen, "pf_per_um": float(capacitance[1]), "points": points, "slope_um": float(slope[1])}
-
-
-def wire_length(model, fanout):
-    """Length in um for a fanout: linear between the table's points, the slope beyond them."""
-    points = model["points"]
-    if fanout <= points[0][0]:
-        return points[0][1] * fanout / points[0][0]
-    for (low_fanout, low_length), (high_fanout, high_length) in zip(points, points[1:]):
-        if fanout <= high_fanout:
-            return low_length + (high_length - low_length) * (fanout - low_fanout) / (high_fanout - low_fanout)
-    last_fanout, last_length = points[-1]
-    return last_length + model["slope_um"] * (fanout - last_fanout)
-
-
-def wire_capacitance(model, fanout):
-    """Wire capacitance in farads."""
-    return model["pf_per_um"] * 1e-12 * wire_length(model, fanout)
 
 
 # NETS
@@ -239,9 +188,9 @@ def domains(module):
 
 
 # SPICE
-def write_spice(design, pins, liberty_text, split_supplies=False, capacitances=None):
-    """The block as a subcircuit of kit cells with a cparasitic wire load on every net, taken
-    from the wire-load model or, for the routed block, from its SPEF (net name to farads)."""
+def write_spice(design, pins, liberty_text, capacitances, split_supplies=False):
+    """The routed block as a subcircuit of kit cells with the SPEF's capacitance of every net
+    (net name to farads) as a cparasitic to VSS."""
     module = design["modules"].get(TOP)
     if module is None:
         raise NetlistError(f"no module {TOP} in the design")
@@ -260,40 +209,17 @@ def write_spice(design, pins, liberty_text, split_supplies=False, capacitances=N
     if unknown_area:
         raise NetlistError(f"no Liberty area for {', '.join(unknown_area)}")
     area = sum(areas[cell["type"]] for cell in cells.values())
-    if capacitances is None:
-        model = wire_load(liberty_text, area)
-    else:
-        routed = routed_capacitances(module, capacitances)
+    routed = routed_capacitances(module, capacitances)
     domain_of = domains(module) if split_supplies else {}
-
-    # fanout of every net: cell inputs, plus one where the net leaves through an output port
-    fanout = defaultdict(int)
-    for cell in cells.values():
-        for pin, bits in cell["connections"].items():
-            if cell["port_directions"][pin] == "input":
-                for bit in bits:
-                    fanout[bit] += 1
-    for body in module["ports"].values():
-        if body["direction"] == "output":
-            for bit in body["bits"]:
-                fanout[bit] += 1
 
     order = sorted(module["ports"], key=lambda port: PORT_ORDER.index(port) if port in PORT_ORDER else len(PORT_ORDER))
     ports = [names[bit] for port in order for bit in module["ports"][port]["bits"]]
     supplies = [f"{SUPPLY}_{domain.upper()}" for domain in DOMAINS] if split_supplies else [SUPPLY]
     subckt = f"{TOP}_domains" if split_supplies else TOP
-    if capacitances is None:
-        lines = [
-            f"* {TOP} synthesised by Yosys onto sg13g2_stdcell, {len(cells)} cells, {area:.0f} um2",
-            f"* Wire loads from the Liberty model {model['name']}: {model['pf_per_um'] * 1e3:.2g} fF/um times the fanout length",
-        ]
-    else:
-        left_out = ", ".join(f"{kind} {count}" for kind, count in sorted(dropped.items())) or "none"
-        lines = [
-            f"* {TOP} placed and routed by the stock OpenROAD flow on sg13g2_stdcell, {len(cells)} cells, {area:.0f} um2",
-            f"* Wire loads from the routed SPEF; cells without a signal pin left out: {left_out}",
-        ]
-    lines += [
+    left_out = ", ".join(f"{kind} {count}" for kind, count in sorted(dropped.items())) or "none"
+    lines = [
+        f"* {TOP} placed and routed by the stock OpenROAD flow on sg13g2_stdcell, {len(cells)} cells, {area:.0f} um2",
+        f"* Wire loads from the routed SPEF; cells without a signal pin left out: {left_out}",
         f".subckt {subckt} " + " ".join(ports + supplies + [GROUND]),
         "",
         "* CELLS",
@@ -322,15 +248,12 @@ def write_spice(design, pins, liberty_text, split_supplies=False, capacitances=N
         lines.append(f"x{index} " + " ".join(nodes) + f" {cell['type']}")
 
     lines += ["", "* WIRE LOADS"]
-    if capacitances is None:
-        loads = {bit: wire_capacitance(model, count) for bit, count in fanout.items()}
-    else:
-        connected = {bit for cell in cells.values() for bits in cell["connections"].values() for bit in bits if isinstance(bit, int)}
-        connected |= {bit for body in module["ports"].values() for bit in body["bits"]}
-        missing = sorted(names.get(bit, f"n{bit}") for bit in connected - set(routed))
-        if missing:
-            raise NetlistError(f"the SPEF has no net {', '.join(missing[:8])}" + (" and more" if len(missing) > 8 else ""))
-        loads = {bit: routed[bit] for bit in connected}
+    connected = {bit for cell in cells.values() for bits in cell["connections"].values() for bit in bits if isinstance(bit, int)}
+    connected |= {bit for body in module["ports"].values() for bit in body["bits"]}
+    missing = sorted(names.get(bit, f"n{bit}") for bit in connected - set(routed))
+    if missing:
+        raise NetlistError(f"the SPEF has no net {', '.join(missing[:8])}" + (" and more" if len(missing) > 8 else ""))
+    loads = {bit: routed[bit] for bit in connected}
     for bit in sorted(loads, key=lambda bit: names.get(bit, f"n{bit}")):
         net = names.get(bit, f"n{bit}")
         lines.append(f"xw_{net} {net} {GROUND} cparasitic c={loads[bit]:.3e}")
@@ -341,20 +264,20 @@ def write_spice(design, pins, liberty_text, split_supplies=False, capacitances=N
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="SPICE netlists of the synthesised or routed conversion control")
+    parser = argparse.ArgumentParser(description="SPICE netlists of the routed conversion control")
     parser.add_argument("design", type=Path, help="Yosys JSON netlist")
     parser.add_argument("--liberty", type=Path, required=True)
     parser.add_argument("--cells", type=Path, required=True, help="the kit's cell subcircuits")
-    parser.add_argument("--spef", type=Path, help="routed parasitics, in place of the wire-load model")
+    parser.add_argument("--spef", type=Path, required=True, help="routed parasitics")
     parser.add_argument("--out", type=Path, required=True, help="folder for the two netlists")
     args = parser.parse_args(argv)
     try:
         design = json.loads(args.design.read_text())
         pins = cell_pins(args.cells.read_text())
         liberty_text = args.liberty.read_text()
-        capacitances = spef.net_capacitances(args.spef.read_text()) if args.spef else None
-        whole = write_spice(design, pins, liberty_text, capacitances=capacitances)
-        split = write_spice(design, pins, liberty_text, split_supplies=True, capacitances=capacitances)
+        capacitances = spef.net_capacitances(args.spef.read_text())
+        whole = write_spice(design, pins, liberty_text, capacitances)
+        split = write_spice(design, pins, liberty_text, capacitances, split_supplies=True)
     except (OSError, ValueError, NetlistError) as error:
         print(f"logic_netlist: {error}", file=sys.stderr)
         return 1

@@ -4,27 +4,8 @@ from rubtsense import logic_netlist
 
 LIBERTY = """
 library (test) {
-  default_wire_load : "large";
   cell (inv) { area : 4.0; }
   cell (flop) { area : 40.0; }
-  wire_load ("small") {
-    capacitance : 0.0001;
-    fanout_length (1, 10);
-    fanout_length (5, 30);
-    resistance : 0.001;
-    slope : 2;
-  }
-  wire_load ("large") {
-    capacitance : 0.0002;
-    fanout_length (1, 20);
-    fanout_length (5, 60);
-    resistance : 0.001;
-    slope : 5;
-  }
-  wire_load_selection (table) {
-    wire_load_from_area (0, 100, small);
-    wire_load_from_area (100, 1000, large);
-  }
 }
 """
 
@@ -35,6 +16,8 @@ CELLS = """
 + RESET_B VDD VSS
 .ends
 """
+
+ROUTED_CAPS = {"CLK": 3e-15, "RST_N": 4e-15, "CODE[0]": 5e-15, "CODE[1]": 6e-15, "toggle": 7e-15}
 
 
 def design(types=("flop", "inv")):
@@ -61,38 +44,15 @@ def test_pin_order_across_continuation_lines():
     assert logic_netlist.cell_pins(CELLS)["flop"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
 
 
-def test_wire_load_chosen_by_area():
-    assert logic_netlist.wire_load(LIBERTY, 50)["name"] == "small"
-    assert logic_netlist.wire_load(LIBERTY, 500)["name"] == "large"
-    assert logic_netlist.wire_load(LIBERTY, 5000)["name"] == "large"
-
-
-def test_wire_length_between_and_beyond_the_points():
-    model = logic_netlist.wire_load(LIBERTY, 50)
-    assert logic_netlist.wire_length(model, 1) == pytest.approx(10)
-    assert logic_netlist.wire_length(model, 3) == pytest.approx(20)
-    assert logic_netlist.wire_length(model, 7) == pytest.approx(34)
-    assert logic_netlist.wire_capacitance(model, 3) == pytest.approx(2e-15)
-
-
-def test_netlist_has_a_wire_load_on_every_connected_net():
-    text = logic_netlist.write_spice(design(), logic_netlist.cell_pins(CELLS), LIBERTY)
-    assert ".subckt rubtsense_ctrl CLK RST_N CODE0 CODE1 VDD VSS" in text
-    loads = {line.split()[1]: line.split()[-1] for line in text.splitlines() if line.startswith("xw_")}
-    assert set(loads) == {"CLK", "RST_N", "CODE0", "CODE1", "toggle"}
-    assert loads["CODE0"] == "c=1.500e-15"   # the inverter and the port
-    assert loads["CODE1"] == "c=1.000e-15"
-
-
 def test_split_supplies_follow_the_clock():
-    text = logic_netlist.write_spice(design(), logic_netlist.cell_pins(CELLS), LIBERTY, split_supplies=True)
+    text = logic_netlist.write_spice(design(), logic_netlist.cell_pins(CELLS), LIBERTY, ROUTED_CAPS, split_supplies=True)
     flop = next(line for line in text.splitlines() if line.endswith(" flop"))
     assert "VDD_CLK" in flop.split()
 
 
 def test_unknown_cell_fails():
     with pytest.raises(logic_netlist.NetlistError, match="no kit subcircuit"):
-        logic_netlist.write_spice(design(("flop", "nand")), logic_netlist.cell_pins(CELLS), LIBERTY)
+        logic_netlist.write_spice(design(("flop", "nand")), logic_netlist.cell_pins(CELLS), LIBERTY, ROUTED_CAPS)
 
 
 def flop(clock, q, q_n):
@@ -138,18 +98,16 @@ def routed_design():
     return {"modules": {"rubtsense_ctrl": block}}
 
 
-ROUTED_CAPS = {"CLK": 3e-15, "RST_N": 4e-15, "CODE[0]": 5e-15, "CODE[1]": 6e-15, "toggle": 7e-15}
-
 
 def test_routed_netlist_takes_the_spef_capacitance():
-    text = logic_netlist.write_spice(routed_design(), logic_netlist.cell_pins(CELLS), LIBERTY, capacitances=ROUTED_CAPS)
+    text = logic_netlist.write_spice(routed_design(), logic_netlist.cell_pins(CELLS), LIBERTY, ROUTED_CAPS)
     loads = {line.split()[1]: line.split()[-1] for line in text.splitlines() if line.startswith("xw_")}
     assert loads == {"CLK": "c=3.000e-15", "RST_N": "c=4.000e-15", "CODE0": "c=5.000e-15",
                      "CODE1": "c=6.000e-15", "toggle": "c=7.000e-15"}
 
 
 def test_routed_netlist_keeps_the_rtl_port_order_and_drops_fill():
-    text = logic_netlist.write_spice(routed_design(), logic_netlist.cell_pins(CELLS), LIBERTY, capacitances=ROUTED_CAPS)
+    text = logic_netlist.write_spice(routed_design(), logic_netlist.cell_pins(CELLS), LIBERTY, ROUTED_CAPS)
     assert ".subckt rubtsense_ctrl CLK RST_N CODE0 CODE1 VDD VSS" in text
     assert "left out: inv 1" in text
     assert sum(1 for line in text.splitlines() if line.startswith("x") and not line.startswith("xw_")) == 3
@@ -158,4 +116,4 @@ def test_routed_netlist_keeps_the_rtl_port_order_and_drops_fill():
 def test_net_missing_from_the_spef_fails():
     caps = {name: value for name, value in ROUTED_CAPS.items() if name != "CODE[1]"}
     with pytest.raises(logic_netlist.NetlistError, match="no net CODE1"):
-        logic_netlist.write_spice(routed_design(), logic_netlist.cell_pins(CELLS), LIBERTY, capacitances=caps)
+        logic_netlist.write_spice(routed_design(), logic_netlist.cell_pins(CELLS), LIBERTY, caps)

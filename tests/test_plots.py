@@ -43,6 +43,37 @@ def layout(tmp_path_factory):
     return folder
 
 
+QUIET_VECTORS = ("time", "v(start)", "v(done)", "v(err)", "v(vreg)", "v(xdut.gate)", "i(vdda)", "i(vddd)")
+
+
+def quiet_conversion(path):
+    """An n = 16 conversion as ngspice's wrdata writes it: START at 0.25 us, VREG rising from
+    1 us with a 0.7 us time constant, the gate from 7.00 to 7.35 us and DONE at 7.62 us."""
+    time = np.arange(801) * 10e-9
+    columns = [
+        time,
+        np.where(time >= 250e-9, 1.2, 0.0),
+        np.where(time >= 7.62e-6, 1.2, 0.0),
+        np.zeros_like(time),
+        np.where(time > 1e-6, 1.2 * (1 - np.exp(-(time - 1e-6) / 0.7e-6)), 4e-5),
+        np.where((time >= 7.0e-6) & (time < 7.35e-6), 1.2, 0.0),
+        np.where((time > 0.5e-6) & (time < 7.4e-6), -110e-6, 0.0),
+        np.full_like(time, -2e-6),
+    ]
+    lines = ["".join(f" {name:<16}" for name in QUIET_VECTORS)]
+    lines += ["".join(f"{value: .9e} " for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    """The stored run with its conversion waveform written here."""
+    folder = tmp_path_factory.mktemp("run") / "run"
+    shutil.copytree(RUN, folder)
+    quiet_conversion(folder / "rubtsense/spec/conversion/tt/quiet.data")
+    return folder
+
+
 def arguments(run, out, layout, records=CASES / "model_records.csv", *extra):
     return ["--run", str(run), "--records", str(records), "--out", str(out), "--layout", str(layout), *extra]
 
@@ -100,16 +131,16 @@ def test_missing_ac_table_fails_as_missing():
         plots.read_ac(CASES / "no_such.data")
 
 
-def test_startup_columns_match_a_full_read():
-    path = RUN / "rubtsense/spec/conversion/tt/quiet.data"
+def test_startup_columns_match_a_full_read(run):
+    path = run / "rubtsense/spec/conversion/tt/quiet.data"
     data = plots.read_wrdata(path, plots.STARTUP_VECTORS)
     table = np.loadtxt(path, skiprows=1)
     assert np.array_equal(data["v(vreg)"], table[:, 4])
     assert np.array_equal(data["v(xdut.gate)"], table[:, 5])
 
 
-def test_startup_table_without_the_gate_fails(tmp_path):
-    text = (RUN / "rubtsense/spec/conversion/tt/quiet.data").read_text()
+def test_startup_table_without_the_gate_fails(tmp_path, run):
+    text = (run / "rubtsense/spec/conversion/tt/quiet.data").read_text()
     path = tmp_path / "quiet.data"
     path.write_text(text.replace("v(xdut.gate)", "v(xdut.open)", 1))
     with pytest.raises(plots.InputError, match="v\\(xdut.gate\\)"):
@@ -205,9 +236,67 @@ def test_unreadable_gds_fails(tmp_path, layout):
         plots.read_areas(tmp_path, plots.DRAWN)
 
 
+# ACCURACY, VREF AND ENERGY
+def linear_trim_bench():
+    temps = np.array([-40.0, 27.0, 80.0, 120.0])
+    return {"tt": {"temps": temps, "ratios": 6.0 + 0.015 * temps, "residuals": np.zeros(4), "residual_c": 0.0}}
+
+
+def table_rows(text):
+    rows, row = [], None
+    for line in text:
+        if line.startswith("   * - "):
+            row = [line[7:]]
+            rows.append(row)
+        elif line.startswith("     - ") and row is not None:
+            row.append(line[7:])
+        elif line.strip() == "     -" and row is not None:
+            row.append("")
+    return rows
+
+
+def test_quantized_error_rounds_the_trim_codes_and_the_reading():
+    # Trim codes 5530 and 7373. At n = 16 and 27 °C the reading 102.48 rounds to 102, which
+    # reads 24.98 °C, the worst of the four points.
+    inputs = plots.Inputs(found={"trim": linear_trim_bench()})
+    rows = table_rows(plots.accuracy_text(inputs))
+    assert rows[1] == ["tt", "unquantized", "0"]
+    assert float(rows[3][2]) == pytest.approx(2.02, abs=0.01)
+    assert float(rows[2][2]) < 0.1
+
+
+def test_vref_sensitivity_is_the_log_slope_times_r_over_the_trim_slope():
+    inputs = plots.Inputs(found={"trim": linear_trim_bench(), "model": {"tt": {"vreg_sensitivity_per_v": 0.8}}})
+    rows = table_rows(plots.vref_text(inputs))
+    # R = 6.6 at 40 °C and a slope of 0.015 per °C: 0.8 x 6.6 / 0.015 = 352 °C per V
+    assert rows[1][4] == "0.352"
+    assert float(rows[1][5]) == pytest.approx(0.5 / 0.352, abs=0.01)
+
+
+def test_energy_integrates_both_supplies_from_start_to_done(run):
+    configuration = plots.read_configuration(ROOT / "signoff", "rubtsense")
+    energy = plots.load_energy(run, configuration)["tt"]
+    assert list(plots.load_energy(run, configuration)) == ["tt"]
+    assert energy["start_to_done_s"] == pytest.approx(7.37e-6, abs=2e-8)
+    # 110 uA at 3.3 V from 0.5 to 7.4 us and 2 uA at 1.2 V from START to DONE
+    assert energy["analog_j"] == pytest.approx(3.3 * 110e-6 * 6.9e-6 + 1.2 * 2e-6 * 7.37e-6, rel=0.01)
+    assert energy["window_w"] == pytest.approx(3.3 * 110e-6 + 1.2 * 2e-6, rel=1e-3)
+
+
+def test_energy_without_a_gate_fails(tmp_path, run):
+    copy = shutil.copytree(run, tmp_path / "run")
+    path = copy / "rubtsense/spec/conversion/tt/quiet.data"
+    table = np.loadtxt(path, skiprows=1)
+    table[:, 5] = 0.0
+    path.write_text(path.read_text().splitlines()[0] + "\n" + "\n".join(
+        "".join(f"{value: .9e} " for value in row) for row in table) + "\n")
+    with pytest.raises(plots.InputError, match="no crossing"):
+        plots.load_energy(copy, plots.read_configuration(ROOT / "signoff", "rubtsense"))
+
+
 # WHOLE RUN
-def test_whole_run_writes_every_plot_and_table(tmp_path, layout, capsys):
-    assert plots.main(arguments(RUN, tmp_path, layout)) == 0
+def test_whole_run_writes_every_plot_and_table(tmp_path, layout, run, capsys):
+    assert plots.main(arguments(run, tmp_path, layout)) == 0
     names = [name for name, _, _ in plots.PLOTS]
     for name in names:
         width, height = png_size(tmp_path / name)
@@ -230,46 +319,44 @@ def test_whole_run_writes_every_plot_and_table(tmp_path, layout, capsys):
     "rubtsense/spec/conversion/tt/quiet.data",
     "comp_ring/report.json",
 ])
-def test_missing_input_stops_the_run_and_writes_nothing(tmp_path, capsys, missing):
-    run = tmp_path / "run"
-    shutil.copytree(RUN, run)
-    (run / missing).unlink()
+def test_missing_input_stops_the_run_and_writes_nothing(tmp_path, capsys, run, missing):
+    copy = tmp_path / "run"
+    shutil.copytree(run, copy)
+    (copy / missing).unlink()
     out = tmp_path / "out"
-    assert plots.main(arguments(run, out, tmp_path / "no_layout")) == 1
+    assert plots.main(arguments(copy, out, tmp_path / "no_layout")) == 1
     assert missing.split("/")[-1] in capsys.readouterr().err
     assert not out.exists()
 
 
-def test_missing_records_stop_the_run(tmp_path, capsys):
+def test_missing_records_stop_the_run(tmp_path, capsys, run):
     out = tmp_path / "out"
-    assert plots.main(arguments(RUN, out, tmp_path / "no_layout", CASES / "no_such.csv")) == 1
+    assert plots.main(arguments(run, out, tmp_path / "no_layout", CASES / "no_such.csv")) == 1
     assert "no_such.csv" in capsys.readouterr().err
     assert not out.exists()
 
 
-def test_allow_missing_skips_only_what_the_file_feeds(tmp_path):
-    run = tmp_path / "run"
-    shutil.copytree(RUN, run)
+def test_allow_missing_skips_only_what_the_file_feeds(tmp_path, run):
+    copy = tmp_path / "run"
+    shutil.copytree(run, copy)
     for corner in CORNERS:
-        (run / f"rubtsense/spec/regulator_ac/{corner}/regulator_ac.data").unlink()
+        (copy / f"rubtsense/spec/regulator_ac/{corner}/regulator_ac.data").unlink()
     out = tmp_path / "out"
-    assert plots.main(arguments(run, out, tmp_path / "no_layout", CASES / "model_records.csv", "--allow-missing")) == 0
+    assert plots.main(arguments(copy, out, tmp_path / "no_layout", CASES / "model_records.csv", "--allow-missing")) == 0
     assert not (out / "datasheet_regulator_ac.png").exists()
     assert (out / "datasheet_startup.png").exists()
 
 
-def test_allow_missing_still_refuses_a_garbled_file(tmp_path):
-    run = tmp_path / "run"
-    shutil.copytree(RUN, run)
+def test_allow_missing_still_refuses_a_garbled_file(tmp_path, run):
+    run = shutil.copytree(run, tmp_path / "run")
     shutil.copy(CASES / "regulator_ac_garbled.data", run / "rubtsense/spec/regulator_ac/tt/regulator_ac.data")
     out = tmp_path / "out"
     assert plots.main(arguments(run, out, tmp_path / "no_layout", CASES / "model_records.csv", "--allow-missing")) == 1
     assert not out.exists()
 
 
-def test_row_outside_the_configuration_fails(tmp_path, capsys):
-    run = tmp_path / "run"
-    shutil.copytree(RUN, run)
+def test_row_outside_the_configuration_fails(tmp_path, capsys, run):
+    run = shutil.copytree(run, tmp_path / "run")
     values = run / "comp_bias/spec/values.csv"
     values.write_text(values.read_text() + "stray_row,tt,1.0,,schematic\n")
     assert plots.main(arguments(run, tmp_path / "out", tmp_path / "no_layout")) == 1
