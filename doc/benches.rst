@@ -34,6 +34,10 @@ Every transistor bench is run by ``signoff`` at the tt, slow and fast corners of
      - command
      - free-running rings on the loop's own VREG at VDDA 3.0 and 3.6 V at -40 and 120 °C, and at VDDD 1.08 and 1.32 V at 27 °C
      - shift_c, line_mv, vddd_shift_c
+   * - power_down
+     - command
+     - the whole circuit idle for 2 µs with START low and REG_EN low (RTL through d_cosim), and the routed control as kit transistors, reset and idle with its clocks stopped; no row judges it
+     - vdda_ua, vddd_ua, logic_ua, power_down_ua
    * - logic
      - command
      - the self-checking testbench around the RTL and the real-number core, in Icarus
@@ -65,7 +69,7 @@ The error of these settings was taken once against ``reltol=1e-5``, at tt and 27
 Whole-circuit runs
 ------------------
 
-The conversion deck runs the RTL through d_cosim with 10 ps bridges. REG_EN and the RUN inputs drive the analog blocks through sg13g2_buf_2 cells. The gate pulse, DONE, ERR and CODE are read at their bridges, because they feed no analog block. The whole run uses the free-running integration settings and keeps trtol at 7 (``set xtrtol=7``), which d_cosim would otherwise cut to 1. d_cosim draws no current, so the logic's share of the supply current comes from its own transistor run of the routed control over the counting window, clocked at the free-running periods of the corner, with PTAT_CLK and COMP_CLK driven through the sg13g2_buf_2 cells on VDDD that the whole circuit has. It runs at tt alone, where the supply current row is judged, since at slow and fast it would add about 30 CPU-minutes to CI. The CI run of 48d0fba, which ran it at every corner, gave the logic 60.95 and 96.89 µA at tt and fast (slow ended early in that run). SETTLED_S, where the settle count ends in the deck, is computed from the RTL's SETTLE_CYCLES and the deck's START step and CLK pulse.
+The conversion deck runs the RTL through d_cosim with 10 ps bridges. REG_EN and the RUN inputs drive the analog blocks through sg13g2_buf_2 cells. The gate pulse, DONE, ERR and CODE are read at their bridges, because they feed no analog block. The whole run uses the free-running integration settings and keeps trtol at 7 (``set xtrtol=7``), which d_cosim would otherwise cut to 1. d_cosim draws no current, so the logic's share of the supply current comes from its own transistor run of the routed control over the counting window, clocked at the free-running periods of the corner, with PTAT_CLK and COMP_CLK driven through the sg13g2_buf_2 cells on VDDD that the whole circuit has. It runs at tt alone, where the supply current row is judged, since at slow and fast it would add about 30 CPU-minutes to CI. A run at fast outside CI gave the logic 96.8 µA (the datasheet). SETTLED_S, where the settle count ends in the deck, is computed from the RTL's SETTLE_CYCLES and the deck's START step and CLK pulse.
 
 The quiet and stepped conversions are one run up to the step. ``rubtsense/forked.py`` loads ngspice as a library in a process of its own, runs the deck to the end of the settle count, takes the step time from the bench, runs on to 2 ns before it, and forks. The child alters the VDDA source's pulse to a 100 mV, 1 ns step at that time and runs on to DONE, and the parent runs on quietly. Each writes its own waveform and log. The step is aimed at the middle of the counting window from the free-running PTAT period, which the bench finds while the shared part runs. At tt the forked bench read the same code, ratio and stepped ratio as two separate runs of the same deck in the CI run of 48d0fba (109.37 against 109.365, 109.41 against 109.41), and took 1632 CPU-seconds against 2132. The bench fails when the window of the stepped run does not have the step within two PTAT periods of its middle. The settle error is VREG over the PTAT period before the end of the settle count against the loop's own VREG with both rings running, which is the operating point of the free-running search with the rings' mean current as the sink. The free-running window itself lands only within the search's 0.2 mV of it, and with the window as the reference the figure at slow read 0.13 mV in the CI run of 1452509 and 0.26 mV in a ``signoff sim`` of the same circuit. The ratio error compares the quiet conversion's unquantized ratio with 16 times the speed ratio of a free-running run at the window's mean VREG, converted to °C with the slope of the same bench.
 

@@ -152,7 +152,9 @@ In the quiet n = 16 conversion of one conversion bench run at tt on 2026-12-24 (
 Errors
 ------
 
-ERR is decided once, at the CLK edge that raises DONE, and held with DONE. In a good conversion CODE lies between n R_min and n R_max, with R_min = 3.5 and R_max = 12.5 (56 to 200 at n = 16, 3584 to 12800 at n = 1024). The rings bench measured R from 4.91 (slow, -40 °C) to 9.70 (fast, 120 °C) in the CI run named in the README, so the range leaves about a quarter below and a third above for mismatch and the corners that CI does not run. A code that came with ERR must be discarded.
+ERR is decided once, at the CLK edge that raises DONE, and held with DONE. It is the OR of four terms in ``rtl/rubtsense_ctrl.sv``: the timeout ended the conversion, the output counter overflowed, the gate's synchronised copy in the COMP_CLK domain is still high, or CODE lies outside n R_min to n R_max. R_min is 3.5 and R_max is 12.5 (56 to 200 at n = 16, 3584 to 12800 at n = 1024). The rings bench measured R from 4.91 (slow, -40 °C) to 9.70 (fast, 120 °C) in the CI run named in the README, so the range leaves about a quarter below and a third above for mismatch and the corners that CI does not run. A code that came with ERR must be discarded.
+
+The table gives each case as the RTL handles it. Every row but the last is a case of the logic testbench (``benches/logic/tb_logic.sv``, RTL with the real-number core), which checks DONE, ERR and CODE as given.
 
 .. list-table::
    :header-rows: 1
@@ -161,28 +163,40 @@ ERR is decided once, at the CLK edge that raises DONE, and held with DONE. In a 
      - DONE
      - ERR
      - CODE
-   * - PTAT ring stalled (timeout)
+   * - PTAT ring stalled
      - at the timeout, 96 CLK cycles after acceptance at n = 16 and 1056 at n = 1024 (9.6 and 105.6 µs at 10 MHz)
      - high
-     - whatever was counted, often zero
-   * - counter overflow (n R ≥ 65536)
+     - what was counted, zero when the gate never opened
+   * - compensation ring stalled from START
+     - after a normal gate of n PTAT periods, well before the timeout
+     - high (zero code below n R_min)
+     - zero
+   * - compensation ring stopped inside the gate and still stopped when it closes
      - as in a good conversion
-     - high
-     - the count modulo 65536
-   * - compensation ring stopped when the gate closes
-     - as in a good conversion
-     - high
+     - high (synchronised gate still high)
      - the edges counted before the stop
-   * - CODE outside n R_min to n R_max
+   * - code outside n R_min to n R_max
      - as in a good conversion
      - high
      - the count
-   * - RST_N low
-     - low at once
+   * - counter overflow (n R ≥ 65536)
+     - as in a good conversion
+     - high (sticky overflow)
+     - the count modulo 65536
+   * - START rising while a conversion runs, or held high past DONE
+     - once, for the first START only
+     - as for that conversion
+     - as for that conversion
+   * - RST_N low mid-conversion
+     - low at once, and no DONE for that conversion
      - low at once
      - zero at once
+   * - compensation ring stalled and restarted inside the gate, code in range
+     - as in a good conversion
+     - low (listed miss)
+     - short by the stall
 
-A stopped compensation ring is seen through the gate's copy in the COMP_CLK domain, which cannot follow the closing gate edge without COMP_CLK and is still high at DONE. A compensation ring that stalls and restarts inside the gate leaves that copy clear and gives a short code, which sets ERR only if it falls below n R_min. A stall of 100 ns in an n = 1024 gate gives a code 0.45 % short (about 1.4 °C at 27 °C) and no ERR, and the logic testbench keeps this case as a listed miss. No error needs RST_N, since the next START runs a normal conversion, and the rings stop within one period of their RUN input falling.
+A compensation ring that stalls and restarts inside the gate leaves the synchronised gate clear and gives a short code, which sets ERR only if the code falls below n R_min. A stall of 100 ns in an n = 1024 gate gives a code 0.45 % short (about 1.4 °C at 27 °C) and no ERR, and the logic testbench keeps this case as a listed miss. A stall of 12 µs in the same gate gives a code below n R_min and sets ERR. No error needs RST_N, since the next START runs a normal conversion, and the rings stop within one period of their RUN input falling.
 
 Electrical characteristics
 --------------------------
@@ -198,11 +212,52 @@ Every analog leaf is drawn, so each transistor row runs on the Magic extraction 
 Supply current by block
 -----------------------
 
-The whole-circuit conversion runs the control as RTL through d_cosim, which draws no current. The control's share comes from its own transistor run of the routed netlist over the same counting window, clocked at the free-running periods of the corner. PTAT_CLK and COMP_CLK reach it through the sg13g2_buf_2 cells on VDDD that the whole circuit has, so the charge of its ring clock inputs is counted (``clock_load_ua``, part of ``logic_ua``). The specification sets the active current at tt only, so CI runs the logic there alone. One run of ``.ci/run`` on commit 48d0fba ran it at every corner, with the same circuit: the whole IP drew 175.6 µA at tt (61.0 µA of logic) and 242.5 µA at fast (145.6 µA analog, 96.9 µA logic), all extracted but the logic, which is the routed netlist with its SPEF. The slow conversion of that run ended early, in a free-running search, so slow has no figure. A design should allow for the fast figure, which is over the 200 µA that the specification sets at tt.
+The whole-circuit conversion runs the control as RTL through d_cosim, which draws no current. The control's share comes from its own transistor run of the routed netlist over the same counting window, clocked at the free-running periods of the corner. PTAT_CLK and COMP_CLK reach it through the sg13g2_buf_2 cells on VDDD that the whole circuit has, so the charge of its ring clock inputs is counted (``clock_load_ua``, part of ``logic_ua``). The specification sets the active current at tt only, so CI runs the control's transistor run there alone.
+
+The largest supply current is at fast. We ran the control's transistor run at fast outside CI on 2026-12-24, at commit 4b73947 (the routed netlist of ``make flow``, with the same RTL and flow as d727c54), with the fast corner's header of the CI run and the rings bench's fast periods at 120 °C (23.61 and 2.433 ns). It drew 96.8 µA (7.3 µA of it the ring clock load) and took 1095 CPU-seconds. With the 145.6 µA of the analog share at fast in the CI run, the whole IP draws 242.4 µA at fast. A design must allow for that figure, which is over the 200 µA that the specification sets at tt. Slow has no control figure, and its analog share of 94.5 µA is the lowest of the three corners.
 
 .. include:: datasheet_figures.rst
    :start-after: .. figures-supply-current
    :end-before: .. figures-rings
+
+Energy per conversion and power-down current
+--------------------------------------------
+
+The energy of a conversion is the supply power integrated over the time REG_EN is high, with the control's current added for the whole conversion. The table below is generated from the quiet n = 16 conversion of the conversion bench in the CI run of d727c54 (extracted analog cells, analog share from its VDDA and VDDD currents) and from the control's transistor run over the counting window, which is charged from START to DONE. That over-counts the settle count, where the COMP_CLK and ripple domains do not clock. The analog share from START to DONE includes the regulator's start-up, its settle count, the counting window and the discharge of VREG after EOC. An n = 1024 conversion adds 1008 PTAT periods at the window's power.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. figures-energy
+   :end-before: .. figures-supply-current
+
+With the control's 96.8 µA at fast from the run outside CI named above (127.8 µW at 1.32 V), a conversion at fast takes 2.24 nJ at n = 16 and 17.1 nJ at n = 1024. The idle time between conversions draws the power-down current below, which a user adds for the conversion rate of the system.
+
+The power-down current comes from the ``power_down`` bench of ``signoff/rubtsense.toml``. It holds START low, so REG_EN stays low, and runs the whole IP for 2 µs from its operating point with CLK running. It prints the mean VDDA and VDDD currents over the second microsecond, after the off-state pulls have settled. The control runs through d_cosim there, so its leakage comes from a second run of the routed netlist as kit transistors, reset and then idle for 400 ns with every clock stopped low, averaged over the last 200 ns. No row of the specification judges these figures. The figures below are from ``signoff sim signoff/rubtsense.toml power_down`` at each corner on 2026-12-24 (extracted analog cells, routed control), which took 67.6 CPU-seconds in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDA (µA)
+     - VDDD, analog cells and drivers (µA)
+     - VDDD, control (µA)
+     - Power-down (µA)
+   * - tt
+     - 0.0000127
+     - 0.00091
+     - 0.044
+     - 0.045
+   * - slow
+     - 0.0000044
+     - 0.000031
+     - 0.0023
+     - 0.0023
+   * - fast
+     - 0.0038
+     - 0.167
+     - 6.82
+     - 6.99
+
+The control's leakage at ff and 120 °C dominates the idle current. VDDA draws only the leakage of the disabled regulator, whose pass gate is pulled to VDDA and VREG to VSS.
 
 Rings by corner
 ---------------
@@ -249,6 +304,30 @@ Each die is trimmed at two temperatures, -40 and 80 °C, from n = 1024 codes. Th
 
 The codes in the example are 1024 times the trim bench's ratios at tt in the CI run named in the README (-40, 80 and 27 °C), and 110 is that run's quiet n = 16 conversion at tt and 27 °C. The readings may be given in either order. A code of zero, a code beyond sixteen bits, a code that is not a whole number, or two trim temperatures less than 1 °C apart raise ValueError. A code that came with ERR must not be passed in. The residual after this trim is the first row of the electrical characteristics, and the trimmed error plot below shows it against temperature.
 
+A reading is converted by T = (CODE / n - offset) / slope, with the offset and slope of the trim. One code is 1 / (n slope), about 0.065 °C at n = 1024 and 4.2 °C at n = 16 at tt, so an n = 16 reading carries up to half a code of quantization on top of the residual. The table below applies the trim exactly as above to the trim bench's ratios at each corner in the CI run of d727c54 (extracted oscillators): the trim codes are 1024 times the ratios at -40 and 80 °C, rounded, and each reading is n times the ratio at each of the bench's seven temperatures, rounded. The worst error over -40 to 120 °C is given for each trim. Only the two-point trim is built, and the one-point and curvature-corrected trims will be further columns.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. figures-accuracy
+   :end-before: .. figures-vref
+
+At n = 16 the quantization alone exceeds the ±2.0 °C of the specification, which holds at n = 1024. A reading at n = 16 suits a quick check of the die temperature.
+
+VREF
+----
+
+The regulator follows VREF one to one, so VREF sets VREG and the ratio follows it. In the CI run of d727c54 the model bench steps VREG by 10 mV at 40 °C (extracted cells) and prints d ln R / d VREG as ``vreg_sensitivity_per_v``. Times R over the trim slope, this gives the reading's shift per millivolt of VREF:
+
+.. include:: datasheet_figures.rst
+   :start-after: .. figures-vref
+   :end-before: .. figures-energy
+
+The reading moves by about 0.33 to 0.43 °C per mV of VREF. The trim takes out a constant VREF error, but not one that arises after the trim. Two VREF errors enter the reading directly:
+
+- a drift of VREF between the trim and the use (ageing, load or supply of the reference),
+- the curvature of VREF over temperature, which is its departure from a straight line through its values at -40 and 80 °C, since a linear part is taken out with the trim's slope.
+
+Their sum must stay within the share of the ±2.0 °C that the design leaves for the reference. With 0.5 °C for VREF, its drift and curvature together must stay within 1.2 mV at every corner (1.16 mV at slow). The residual leaves 0.94, 0.69 and 0.56 °C of the ±2.0 °C at tt, slow and fast, which VREF may take only if nothing else does, and which is 1.6 mV at slow and 1.7 mV at fast. A drift and curvature of 1.2 mV together (0.1 % of VREF) move the reading by 0.39 to 0.52 °C.
+
 Plots
 -----
 
@@ -283,7 +362,6 @@ Open items
 
 - the one-point trim, which is later work,
 - a compensation ring that stalls and restarts inside the gate with the code in its plausible range, which gives no ERR (see Errors),
-- the compensation ring's current against its plan,
-- the CPU time of the project's CI, where it is over its budget (see the README).
+- the compensation ring's current against its plan.
 
 The PNGs and ``datasheet_figures.rst`` are made by ``make datasheet`` and are committed only when they come from a whole CI run.

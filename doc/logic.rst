@@ -38,7 +38,7 @@ Clears and timeout
 
 The PTAT_CLK and COMP_CLK domains are cleared asynchronously while the converter is idle and released one CLK cycle after the rings are enabled. A stopped ring therefore never carries SETTLED or EOC into the next conversion. Each cleared flip-flop holds its reset value on D until SETTLED rises, so the release needs no synchronisation to PTAT_CLK.
 
-The output counter is held clear for the first half of the settle count (COUNTER_CLEAR_CYCLES = SETTLE_CYCLES / 2) and released 17 CLK cycles after the enables rise, half the count before the gate can open. With the clear kept as its own literal of 32 cycles, a 32-cycle settle count released the counter 3.3 us after the enables at 10 MHz, just after SETTLED, and at 2 MHz with T_ptat = 11 ns the gate opened about 0.46 us before the release, so the n = 16 code was 0 (logic testbench on a scratch copy of the RTL).
+The output counter is held clear for the first half of the settle count (COUNTER_CLEAR_CYCLES = SETTLE_CYCLES / 2) and released 17 CLK cycles after the enables rise, half the count before the gate can open.
 
 A CLK-domain timeout forces the end of the conversion if a ring stalls. It comes SETTLE_CYCLES + 64 cycles (96) after acceptance at n = 16 and SETTLE_CYCLES + 1024 cycles (1056) at n = 1024. At 10 MHz and T_ptat = 40 ns, the top of the PTAT row, an n = 1024 conversion ends 44.6 us after the enables against a timeout of 105.6 us.
 
@@ -79,14 +79,14 @@ Output counter
      - none
      - count AND (EOC synchronised or DONE)
 
-Each flip-flop of the counter is clocked only when its bit changes. A toggle stage (``rubtsense_toggle``) is one sg13g2_dfrbp_1 with Q_N fed back to D, and Q_N also clocks the stage above, so the counters need no inverters. The counter was first a four-bit synchronous prescaler below the ripple stages, and its four flip-flops on the gated COMP_CLK drew most of the logic's current (see below). The ripple settles within a few nanoseconds of the gate closing, long before DONE.
+Each flip-flop of the counter is clocked only when its bit changes. A toggle stage (``rubtsense_toggle``) is one sg13g2_dfrbp_1 with Q_N fed back to D, and Q_N also clocks the stage above, so the counters need no inverters. The ripple settles within a few nanoseconds of the gate closing, long before DONE.
 
 CODE is masked until EOC has crossed into CLK, so the sixteen outputs and their loads do not toggle while counting. The range check of ERR reads CODE one CLK cycle after the mask opens.
 
 Synthesis and supply current
 ----------------------------
 
-``make logic`` (part of ``make build``) runs ``flow/synth.tcl`` in Yosys. The RTL is read with read_slang, the clock gates and toggle stages are mapped onto sg13g2_lgcp_1, sg13g2_and2_1 and sg13g2_dfrbp_1 by ``flow/cell_map.v``, and the rest is mapped onto sg13g2_stdcell with the typical Liberty (1.20 V, 25 °C). ``rubtsense/logic_netlist.py`` writes the mapped block under ``build/logic`` as kit cells twice: ``rubtsense_ctrl`` with one VDD, and ``rubtsense_ctrl_domains`` with one supply for each clock domain. The stock OpenROAD flow then places and routes this netlist, and the same script writes the routed block under ``build/flow`` in both forms (see Placement and routing). The conversion bench runs the routed one.
+``make logic`` (part of ``make build``) runs ``flow/synth.tcl`` in Yosys. The RTL is read with read_slang, the clock gates and toggle stages are mapped onto sg13g2_lgcp_1, sg13g2_and2_1 and sg13g2_dfrbp_1 by ``flow/cell_map.v``, and the rest is mapped onto sg13g2_stdcell with the typical Liberty (1.20 V, 25 °C). Yosys writes the mapped netlist as ``build/logic/rubtsense_ctrl.v``, which the stock OpenROAD flow places and routes and the reset test runs. ``rubtsense/logic_netlist.py`` writes the routed block under ``build/flow`` as kit cells twice: ``rubtsense_ctrl`` with one VDD, and ``rubtsense_ctrl_domains`` with one supply for each clock domain (see Placement and routing). The current runs take the second form.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ Synthesis and supply current
 
 A flip-flop belongs to the domain its clock is traced back to. A counter stage clocked by another flip-flop joins the domain its chain starts in, except that the stages above count[0] form the ripple domain. Clock inverters and clock gates go with the flip-flops they clock, other cells with the flip-flops they feed, and cells that drive only outputs with the driver of their first input. The CODE mask gates feed the range check of ERR, so they count in the CLK domain.
 
-The synthesised netlist carries the kit's ``cparasitic`` to VSS on every net as its wire load, taken from the wire-load model that the Liberty's own selection table gives for the block's cell area (``1k``: 0.2 fF/um over 9.9 um at a fanout of 1 and 59.6 um at a fanout of 5, linear in between and 10.9 um per fanout above 20). These tables are meant for larger blocks, and the routed block carries its extracted capacitance instead. The present RTL synthesises to 219 cells and 4521 um2.
+The present RTL synthesises to 219 cells and 4521 um2.
 
 ``rubtsense.logic_current.domain_currents`` runs ``rubtsense_ctrl_domains`` of the routed block as kit transistors through the signoff context (header and models of the corner) and returns the mean current of each supply between the opening and the closing of the gate, and their sum as ``logic_ua``. The bench is set up as follows:
 
@@ -113,13 +113,9 @@ The synthesised netlist carries the kit's ``cparasitic`` to VSS on every net as 
 - The run starts three CLK cycles before SETTLED. ``.ic`` sets the slave latch of every CLK-domain flip-flop as a conversion leaves it at cycle SETTLE_CYCLES - 3 (START accepted and still high, NSEL = 0), with both domain clears low until the first CLK edge, so every state node starts defined. SETTLE_CYCLES is read from the RTL. PTAT_CLK starts 1.3 periods before SETTLED, so SYNC_ENABLE rises at its fourth edge and the gate opens at its fifth. COMP_CLK starts half a PTAT period before SYNC_ENABLE rises. In a real conversion the ring domains hold their clear values until SETTLED has crossed, so the logic sees the same sequence at the window.
 - The run fails when the code counted by the transistors is more than 2 away from 16 T_ptat / T_comp, or when the gate is not 16 PTAT periods wide. The code is read at the counter's flip-flops, because CODE is still masked when the run ends.
 
-The conversion bench runs it at tt, at the free-running periods of the corner, and prints ``logic_ua`` and ``clock_load_ua``. At slow and fast it would add about 30 CPU-minutes to CI, so the largest figure over the corners comes from one run of ``.ci/run`` on 48d0fba that ran it at every corner: 96.9 µA of logic and 242.5 µA in all at fast, against 61.0 and 175.6 µA at tt. ``python -m rubtsense.benches.logic_current`` runs it alone for trials and prints every supply. It is not listed in ``signoff/rubtsense.toml``.
+The conversion bench runs it at tt, at the free-running periods of the corner, and prints ``logic_ua`` and ``clock_load_ua``. At slow and fast it would add about 30 CPU-minutes to CI. A run at fast outside CI, at 4b73947, gave 96.8 µA of logic and so 242.4 µA in all, against 60.9 and 175.6 µA at tt in the CI run named in the README (the datasheet). ``python -m rubtsense.benches.logic_current`` runs it alone for trials and prints every supply. It is not listed in ``signoff/rubtsense.toml``.
 
-The first synthesised control drew 116.1 uA over the n = 16 window at tt (``doc/failures.rst``). The control reached about a half of that through these changes:
-
-- a ripple period counter and a gated control clock, which leave one flip-flop and one clock gate running on every PTAT edge,
-- AND clock gates on COMP_CLK and a first counter stage without its toggle inverter and output buffer,
-- ripple stages that use Q_N and no longer drive CODE and its 10 fF load, because CODE is masked until EOC.
+The control clocks only what must run while counting. A ripple period counter and a gated control clock leave one flip-flop and one clock gate running on every PTAT edge, AND clock gates on COMP_CLK and a first counter stage without its toggle inverter and output buffer keep the COMP_CLK side small, and the ripple stages use Q_N and do not drive CODE and its 10 fF load, because CODE is masked until EOC.
 
 The sixteen CODE mask gates (sg13g2_nor2b_1) invert count on their B_N input and so still switch inside while counting. An AND gate with count on A would not, and is left as a small further saving. A looser reltol (2e-3) stopped with 'timestep too small' on the CLK edge that raises SETTLED, so the bench keeps the default. The run has about 2800 PSP transistors at about 20 ms a Newton iteration, and every COMP_CLK cycle costs about 40 time points.
 
@@ -168,7 +164,7 @@ Placement and routing
      - 1, 2
      - the flow bench times the block, and the flow runs on two threads
 
-In a first trial with the pins on all four sides, COMP_CLK sat level with a via stack on Metal3, and detailed routing took 154 CPU-seconds, most of them on that one spacing violation, against about 35 s once the pins had moved. In a second trial the tree builder put five sg13g2_buf_4 on COMP_CLK, two of them only to balance latency, and seven on PTAT_CLK. They would switch at the ring rates for no timing gain, so the ring clocks now get no tree. CLK gets four leaf buffers under one root.
+The ring clocks get no tree, because each reaches two cells and a tree would switch at the ring rates for no timing gain. CLK gets four leaf buffers under one root.
 
 Constraints
 ~~~~~~~~~~~
@@ -246,7 +242,7 @@ Results of ``signoff sim signoff/rubtsense.toml flow`` on the block of ``make fl
      -
      -
 
-The flow inserted one delay cell (sg13g2_dlygate4sd3_1) on periods[0] against a hold miss, as before. It took 78 CPU-seconds on two threads (66 s elapsed), of which detailed routing takes about a third, and the flow bench takes under 2 CPU-seconds.
+The flow inserts one delay cell (sg13g2_dlygate4sd3_1) on periods[0] against a hold miss. It took 76 CPU-seconds on two threads, of which detailed routing takes about a third, and the flow bench takes under 2 CPU-seconds.
 
 Routed netlist and supply current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -259,7 +255,7 @@ Routed netlist and supply current
 
 The flow leaves its fill cells out of the routed Verilog. The platform has no tap cells and no decap cells were placed.
 
-Mean VDDD current of the routed control over the n = 16 window at tt, in uA, from one run of ``signoff sim signoff/rubtsense.toml conversion --corner tt --samples 0`` on 2026-12-24 (extracted oscillators, schematic regulator, the routed block as kit transistors with its SPEF):
+Mean VDDD current of the routed control over the n = 16 window at tt, in uA, from its transistor run in the conversion bench of the CI run named in the README (the routed block as kit transistors with its SPEF, clocked at the free-running periods of tt):
 
 .. list-table::
    :header-rows: 1
@@ -273,18 +269,18 @@ Mean VDDD current of the routed control over the n = 16 window at tt, in uA, fro
    * - 9.6
      - 8.8
      - 22.2
-     - 14.5
-     - 5.95
-     - 61.0
+     - 14.4
+     - 6.0
+     - 60.9
 
-The transistors counted 110, and the gate was 16 PTAT periods wide. The ring clock load is the charge of about 14 fF on each ring clock at VDDD, which is more than the 2 to 4 uA first estimated, because COMP_CLK runs at about 300 MHz. The four domains alone draw 55.1 uA, against 55.5 uA in an earlier run that left the load out. In the CI run named in the README the control drew 60.9 uA, 6.0 uA of it the ring clock load, and the whole IP 175.6 uA against the limit of 200 uA. The conversion bench runs the logic at tt alone (the bench notes).
+The transistors counted 110, and the gate was 16 PTAT periods wide. The ring clock load is the charge of about 14 fF on each ring clock at VDDD, because COMP_CLK runs at about 300 MHz. The whole IP drew 175.6 uA against the limit of 200 uA.
 
 Simulation
 ----------
 
 In the whole-circuit decks the RTL runs in ngspice through d_cosim. ``make cosim`` builds the Verilator model with ngspice's ``vlnggen`` script. ``rtl/rubtsense_cosim.sv`` packs the ports into one input and one output vector, because vlnggen reorders ports. ``spice/rubtsense.sp`` connects the vectors with adc_bridge and dac_bridge models whose delays are set to 10 ps. REG_EN, PTAT_RUN and COMP_RUN drive the analog blocks through an sg13g2_buf_2 on VDDD each, while the gate pulse, DONE, ERR and CODE are read at their bridges.
 
-d_cosim draws no supply current, so the conversion bench adds the logic's share from its own transistor run of the routed block (see Synthesis and supply current). The transistor replica of the first RTL's COMP_CLK cells, which left the PTAT_CLK and CLK domains out and kept the whole circuit from starting at the slow corner, is no longer in the whole-circuit deck.
+d_cosim draws no supply current, so the conversion bench adds the logic's share from its own transistor run of the routed block (see Synthesis and supply current).
 
 Testbench
 ---------
@@ -361,7 +357,7 @@ A conversion that opens its gate is also checked for the following:
 
 A stalled compensation ring does not stall the sequence. The gate still runs for n PTAT periods, and ERR comes from the zero code at EOC, well before the timeout. A ring that stops inside the gate leaves gate_sync[1] high at the finish, which sets ERR whatever the code. Stopped 14 periods into an n = 16 gate, the code of 94 lies inside the plausible range, so that case fails without the gate_sync[1] term of ERR, as the overflow case fails without the overflow term and the stalled and out-of-range cases fail without the range check (scratch copies of the RTL with each term removed).
 
-``signoff sim signoff/rubtsense.toml logic`` on the present RTL runs 62 conversions to DONE and two that RST_N ends, with 1564 checks, no failure and one listed miss: ERR in the stall-and-restart case, which the control does not catch (see Clears and timeout). The testbench counts a failed check of that case as a miss, prints it as MISS, and the bench prints ``misses`` beside ``failures``, so the case stays in without failing the logic_bench row. The run takes about 10 CPU-seconds, compiling included. The planted fault ``tests/faults/nsel_live_gate.patch`` reads the gate length from the synchronised NSEL instead of the latched n. On a patched copy the testbench reported 9 failures and the one listed miss, the failures all in the two NSEL cases: the n = 16 gate stayed open until the timeout, and the n = 1024 gate closed after 16 periods.
+``signoff sim signoff/rubtsense.toml logic`` on the present RTL runs 62 conversions to DONE and two that RST_N ends, with 1564 checks, no failure and one listed miss: ERR in the stall-and-restart case, which the control does not catch (see Clears and timeout). The testbench counts a failed check of that case as a miss, prints it as MISS, and the bench prints ``misses`` beside ``failures``, so the case stays in without failing the logic_bench row. The run takes about 10 CPU-seconds, compiling included. The planted fault ``tests/faults/nsel_live_gate.patch`` reads the gate length from the synchronised NSEL instead of the latched n.
 
 Reset test
 ----------
