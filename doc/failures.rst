@@ -9,14 +9,13 @@ Regulator
 - Start-up took 6.2 us at the slow corner (``startup`` with transistor stand-ins for the rings, against 4 us). The capacitor kick brought the pass gate only 0.65 V below VDDA, short of the pass device's threshold at ss and -40 °C, and the boost current taken from the rhigh bias is lowest at that corner, so VREG stalled near 0.2 V for about 1.2 us. The boost now feeds the OTA tail through MB3 instead of sinking from the gate, and it is 2.75 times the bias current (MB2 from 9 um to 22 um).
 - VREG overshot to 1.326 V at the fast corner (1.43 to 1.78 V with a stronger boost). The detector released the start-up aid about 0.2 us late while VREG still climbed, and the slow main loop could not pull the gate back. With the boost inside the loop the OTA brakes VREG near VREF, the detector tail is four times larger so DET falls within 0.1 us, and CDET delays its rise so the boosted loop settles first. The peak is now 1.257 V.
 - A 3 pF kick capacitor fixed the slow corner but overdrove the gate by 0.3 V at fast (1.33 V peak). CD stays at 2 pF. The kick still scales with VDDA rather than with the pass threshold, which is open.
-- With the compensation network as the only load, the loop margin was 42.7° at tt and 35.9° at fast against ring stand-ins, and 29°, 34° and 24° (tt, slow, fast) once the real comp_bias cell was the load (``regulator_ac``, phase_margin_light_deg). The network gives 24 uS, not the 100 uS first assumed, so the output pole fell below the unity-gain frequency. A half-width tail, a doubled gate capacitor and a load capacitor moved to the gate each fell short. MBL, a diode-connected sg13_hv NMOS on VREG, adds conductance at 12 to 15 uA and gives 55.7°, 61.6° and 46.6°. It raises the regulator's own current to 18.6 uA at tt and 24.1 uA at fast, over the 15 uA planned, and start-up at the slow corner to 4.4 us, over the 4 us planned. Both are open, and the settle count of 6.4 us is still met.
+- With the compensation network as the only load, the loop margin was 42.7° at tt and 35.9° at fast against ring stand-ins, and 29°, 34° and 24° (tt, slow, fast) once the real comp_bias cell was the load (``regulator_ac``, phase_margin_light_deg). The network gives 24 uS, not the 100 uS first assumed, so the output pole fell below the unity-gain frequency. A half-width tail, a doubled gate capacitor and a load capacitor moved to the gate each fell short. MBL, a diode-connected sg13_hv NMOS on VREG, adds conductance at 12 to 15 uA and gives 55.7°, 61.6° and 46.6°. It first raised the regulator's own current to 18.6 uA at tt and start-up at slow to 4.4 us, over the 15 uA and 4 us planned. The resizing for the 32-cycle settle count (below) resolved both, with MBL 1 um wide and 15.8 uA of the regulator's own at tt.
 - The AC operating point at tt fell back to a transient operating point, which with the loop-breaking inductor gave VREG at 2.9 V and a loop gain of -6 dB. Whether it converged depended on the order of devices in the netlist. Nodesets on the pass gates and more gmin and source steps fixed it.
 - The transient rejection at 1 MHz with the real rings agrees with the AC figure within 1.1 dB at tt and 0.2 dB at slow, but reads 4.5 dB better at fast. Run again with the ten-stage ring and its replica widths, the two agree within 1.2 dB at fast at the default reltol and within 0.05 dB at reltol 1e-4, so the gap is taken as an error of the default reltol (``doc/regulator.rst``).
 - For a settle count of 32 cycles VREG had to be within 0.3 mV 3.2 us after REG_EN, and at slow it was still 8.3 mV low (scratch start-up deck with both rings, schematic). The kick left the gate short of the pass threshold, the boosted OTA ramped VREG at about 0.6 V/us into CD and the 7.4 pF gate, and the 0.17 MHz loop took about 0.7 us a decade for the rest. A three times stronger boost alone still left 2 mV at 3.2 us, because releasing the boost dips VREG and the slow loop has to recover it. Switching the DET inverter lower, so the boost ended before CD was released, made the dip worse (25 mV instead of 10 mV) because CD then acts as a Miller capacitor on the disturbance. The fix is a smaller gate capacitor (50 um square), one small load capacitor (35 um square), half the CD and a tail of 1 uA, which give a 0.57 to 1.09 MHz loop with more margin than before. VREG is now within 0.3 mV 2.0, 2.8 and 1.5 us after REG_EN at tt, slow and fast.
 - At ff devices, wcs passives and VDDA 3.6 V the loop held VREG 89 mV low with the rings stopped at -40 °C (``make crossings``). With DET between the rails the gate clamp passed about 200 times the OTA's pull-down current to the pass device, and DETB partly switched the tail boost, so the detector, the boost and the clamp formed a second regulation loop at the detector's trip point. It exists wherever the rings need more than the clamp passes with the normal tail. The clamp (MQ1, MQ2) is removed, and the start-up peak stays at 1.274 V or less without it.
 - With 1.9 pF on VREG the free-running search took up to seven of its eight rounds at slow and fast. Its fixed response still described the 22 pF regulator, where the start set the window's offset. With little capacitance the window settles within nanoseconds where the fixed pass gate meets the rings' current, so the sink sets the offset. The response was measured again, and the searches take one to three rounds.
 - The rings bench at fast_passives_high and -40 °C then found no operating point at five sinks near 115 uA, and a scratch operating point failed every stepping method at most sinks from 105 to 250 uA, with singular-matrix warnings in the stopped rings. Seeding the stopped rings' nodes at their rails in the free-running deck made it converge at every sink tried.
-- The regulator's own current of 18.6 uA at tt and the 4.4 us start-up, left open above, are resolved by the same resizing. MBL is now 1 um wide, and the regulator draws 15.8 uA of its own at tt.
 
 Oscillators and network
 -----------------------
@@ -30,7 +29,7 @@ Oscillators and network
 Logic
 -----
 
-- The first synthesised control drew 116.1 uA from VDDD over the n = 16 window at tt, against the 70 uA that the analog part leaves (``logic_current`` run by hand, synthesised netlist as kit transistors with estimated wire loads). 86.4 uA of it was on the COMP_CLK side, in the four flip-flops of the synchronous prescaler on the gated COMP_CLK and the two synchroniser flip-flops on the free-running one. Arming the synchroniser's clock only around the gate edges gave 112.6 uA, because its new clock gate takes back most of what the two flip-flops saved. The output counter now ripples from CODE[0], so a single flip-flop runs on the gated COMP_CLK. It then drew 89.2 uA at tt (``signoff sim`` of the command bench, gear), still over the 70 uA. The rings have changed since, and at the present tt periods the same RTL drew 83.0 uA (run by hand, gear). The PTAT_CLK domain still clocked an eleven-bit synchronous counter and seven control flip-flops on every edge, the latch gate on the free-running COMP_CLK drew current with its enable low, and every counter stage drove an inverter pair, an output buffer and CODE's load. A ripple period counter, a gated control clock, AND clock gates, toggle stages that use Q_N and CODE masked until EOC bring it to 52.6 uA at tt (``signoff sim`` of the command bench, gear). Only tt was run.
+- The first synthesised control drew 116.1 uA from VDDD over the n = 16 window at tt, against the 70 uA that the analog part leaves (synthesised netlist as kit transistors with estimated wire loads). Most of it was on the COMP_CLK side, in a four-bit synchronous prescaler on the gated COMP_CLK and two synchroniser flip-flops on the free-running one, and the PTAT_CLK domain clocked an eleven-bit counter and seven control flip-flops on every edge. A ripple output counter from CODE[0], a synchroniser clocked only around the gate edges, a ripple period counter, a gated control clock, AND clock gates, toggle stages that use Q_N and CODE masked until EOC brought it to 52.6 uA at tt (``signoff sim`` of the command bench). Only tt was run.
 - With AND gates on COMP_CLK the testbench counted 22 synchroniser clock edges in a conversion against its bound of 21. The bound was four PTAT periods of COMP_CLK rounded down, plus two. An AND gate passes a short pulse when SYNC_ENABLE changes while COMP_CLK is high, where the latch gate waited for the next edge. The bound now rounds up and counts the falling edges that clock the flip-flops. Each short pulse falls where the gate and both flip-flops agree, so it changes nothing.
 - Yosys gave each negative-edge counter stage two inverters on the same net, one from dfflibmap for the clock and one from ABC for the toggle. The toggle stages now use the Q_N output of sg13g2_dfrbp_1 for both, and ``opt_merge -share_all`` after ABC merges the one duplicate left (the synchroniser's clock inverter).
 - With the settle count cut to 32 cycles, the output counter's clear, its own literal of 32 cycles, ended a cycle after SETTLED. At 2 MHz and T_ptat = 11 ns the gate opened about 0.46 us before the clear ended and the n = 16 code was 0 (logic testbench on a scratch copy). The clear is now half the settle count, derived from it.
@@ -65,6 +64,16 @@ Benches
 - CI of 1452509 still took 195.0 CPU-minutes, and the free-running searches were the largest share: the trim bench's 23 runs took 269 rounds of about 15 CPU-seconds. Their first sink came from a parabola through the cases already solved, whose scatter put the first round of a new temperature 0.30 mV rms from the loop's VREG, so about half of them missed the 0.2 mV band and took a second round. Each case now starts from a law of the sink against temperature for its process, scaled from the nearest solved case, and the trim bench took 205 rounds. With that, the seeded operating points above and a cell bench for the three oscillator cells' own configurations, CI of d727c54 took 24.0 minutes and 130.8 CPU-minutes.
 - The conversion bench took its settle error against the window mean of the free-running run at the loop's VREG, which the search accepts anywhere within 0.2 mV of that VREG. At slow the figure read 0.13 mV in CI of 1452509 and 0.26 mV in a ``signoff sim`` of the same circuit, against the 0.3 mV aimed at. The reference is now the loop's operating point under the rings' mean current, and CI of d727c54 read 0.003, 0.201 and 0.019 mV at tt, slow and fast.
 - A scratch ``signoff sim`` of the trim bench at fast with its 20 mismatch samples failed at sample 7, whose search at -40 °C swung between sinks of 84.9 and 114.9 uA. Above about 103 uA the operating point with the rings stopped sat at a VREG of 1.108 V, and at 101.6 uA the rings drew more than the sink. The step bound now halves when a step reverses, and the search still ended 5.5 mV off after eight rounds. Mismatch is run at tt only, as its row sets, so this sample is outside CI. Whether the loop holds VREG with the rings running at that sample was not simulated.
+- The free-running search held VREG at VREF, so the regulator's offset and line error never reached the supply and settle figures. Every free-running run now starts at the loop's own VREG, from an operating point with the rings stopped and a sink of their mean current on VREG (``rubtsense/freerun.py``).
+- The operating point of the conversion bench, with REG_EN low, converged only by dynamic gmin stepping at tt and fast and by ngspice's transient fallback at slow, after gmin and source stepping failed. The fallback left the leakage-held regulator nodes where a short pseudo-transient put them (TAIL at 0.60 or 1.33 V at slow, depending on the nodesets). Nodesets of VREG, the pass gate and the level-shifter outputs did not help, and a complete set alone did not help at slow. The deck now seeds every named node of the reset state and adds a 10 fS shunt to every node, and the operating point converges directly at every corner (``doc/regulator.rst``). The regulator's leakage-held nodes now have pulls from the enable signals, so the deck seeds only the nodes outside the regulator.
+- The first Python search corrected the sink by a secant on the drift. The start moved by the re-read jump between rounds, so the secant read a capacitance of 9 pF instead of about 30 pF, and the steps shrank until eight rounds ran out at 120 °C. A bracket on the drift's sign then pinned the sink at the wrong value for the same reason. The sink is now corrected with a fixed 30 pF and with the rings' extra current for the moved start, and the jump is read back only from runs that drift by less than 1 mV. A point now takes one to five rounds.
+- The free-running ratio over the first PTAT period after the start read 0.05 % high against the second and later periods, because the compensation ring settles from the start state for a few periods. The window is now the second PTAT period.
+- A quiet conversion at the free-running settings throughout (trap, ``chgtol=1e-16``, ``reltol=5e-4``, KLU, trtol 7) took 25 CPU-minutes at tt with the sixteen-stage compensation ring, against 2 minutes planned.
+- Free-running runs that started a ring node from ``.ic`` failed their operating point at two crossings ('Transient op failed'). The rings now start from RUN, 0.2 ns into the run, with the sink still on until then, so the operating point under ``.ic`` is the one that converged with the rings stopped. At ss with VDDA 3.6 V and VDDD 1.32 V the operating point with the rings stopped still fails at some sinks, and a sink one or two percent away converges, so the search retries there (``doc/crossings.rst``).
+- With the second PTAT period as its reference, the conversion bench's ratio error read 0.28 °C at fast (one ``signoff sim`` run, limit 0.3 °C), and 0.39, 0.69 and 0.26 °C (tt, slow, fast) in the CI run of 739c727. Measuring the third period instead, and a start with the bias lines set to a level extrapolated from successive short runs (4.9345 against 4.8946 from the whole circuit at slow and -40 °C), both failed to close the gap.
+- The cause was the free-running reference, which measured the compensation ring before its bias lines had settled. A free-running run of 1.2 us at slow and -40 °C (scratch copy of the conversion bench's folder, extracted oscillators) showed BIASP kicked 6.5 mV below its operating-point level as the ring starts, and returning with a time constant of about 150 ns. The speed ratio read 4.9051 in the second period and settled at about 4.8961 after 400 ns, 0.18 % lower, at a VREG 0.25 mV above the whole circuit's window, where the whole circuit read 4.8946. The settled lines sit within 0.1 mV of their operating-point levels, so the free-running deck now holds both lines there for the first 10 ns and then releases them. The search at the window's VREG then read 4.89463 against the whole circuit's 4.89463 at slow, and the bench at tt read a ratio error of 0.074 °C (``signoff sim``). The same change moved the trimmed residual to 0.94, 1.39 and 1.65 °C (tt, slow, fast, ``trim``) from 0.95, 1.23 and 1.60 °C.
+- The cap_cmim of 9 fF that the schematic sizing gave every compensation node made the drawn ring 46 % slower, with R at 3.27 at slow, below the 4.3 that the resolution needs. The capacitor is now 4.5 fF, and the drawn wiring makes up the rest (``doc/comp_bias.rst``).
+- The first transistor run of the synthesised logic took 20 CPU-minutes at tt. KLU brought it to 15.
 
 Layouts
 -------
@@ -80,19 +89,6 @@ Layouts
 - The row procedures first kept their track pitch in a global array named ``pitch``, which ptat_ring's script also uses as a number, so ``make layout`` stopped at ptat_ring. The globals of the rows now have names of their own.
 - With the regulator extracted, ``regulator_ac`` found no operating point at tt for the first point of its line sweep (3.0 V). After the capacitors were moved, its AC solution at tt scattered above 0.2 MHz (the phase jumped by hundreds of degrees) and the operating point at slow failed on the mirror node of the light loop. SOFT floats while DET is high, and the nodesets of the pass gates were 0.4 V from the present levels at slow. The deck now gives every node 10 fS (``rshunt``), sets the gates and mirror nodes near their levels and sweeps the line from 3.6 V down. On the schematic the rejection moved by 0.01 dB or less and the margins by 0.3° or less.
 - The first drawing of the smaller capacitors gave 36.1 dB of rejection at 1 MHz at tt against 38.2 dB on the schematic (``regulator_ac``, extracted). GATE ran on a spine among the others, beside VSS wiring, and CG sat over CL, so GATE carried 15 fF to VSS against 3.8 pF of CG. The GATE spine is now the one next to the rows, with VDDA beside it, and CG sits right over the pass device. GATE then carries 12 fF to VSS and the rejection is 38.4 dB.
-
-- The free-running search held VREG at VREF, so the regulator's offset and line error never reached the supply and settle figures. Every free-running run now starts at the loop's own VREG, from an operating point with the rings stopped and a sink of their mean current on VREG (``rubtsense/freerun.py``).
-- The operating point of the conversion bench, with REG_EN low, converged only by dynamic gmin stepping at tt and fast and by ngspice's transient fallback at slow, after gmin and source stepping failed. The fallback left the leakage-held regulator nodes where a short pseudo-transient put them (TAIL at 0.60 or 1.33 V at slow, depending on the nodesets). Nodesets of VREG, the pass gate and the level-shifter outputs did not help, and a complete set alone did not help at slow. The deck now seeds every named node of the reset state and adds a 10 fS shunt to every node, and the operating point converges directly at every corner (``doc/regulator.rst``). The regulator's leakage-held nodes now have pulls from the enable signals, so the deck seeds only the nodes outside the regulator.
-
-- The first Python search corrected the sink by a secant on the drift. The start moved by the re-read jump between rounds, so the secant read a capacitance of 9 pF instead of about 30 pF, and the steps shrank until eight rounds ran out at 120 °C. A bracket on the drift's sign then pinned the sink at the wrong value for the same reason. The sink is now corrected with a fixed 30 pF and with the rings' extra current for the moved start, and the jump is read back only from runs that drift by less than 1 mV. A point now takes one to five rounds.
-- The free-running ratio over the first PTAT period after the start read 0.05 % high against the second and later periods, because the compensation ring settles from the start state for a few periods. The window is now the second PTAT period.
-- A quiet conversion at the free-running settings throughout (trap, ``chgtol=1e-16``, ``reltol=5e-4``, KLU, trtol 7) took 25 CPU-minutes at tt with the sixteen-stage compensation ring, against 2 minutes planned.
-
-- Free-running runs that started a ring node from ``.ic`` failed their operating point at two crossings ('Transient op failed'). The rings now start from RUN, 0.2 ns into the run, with the sink still on until then, so the operating point under ``.ic`` is the one that converged with the rings stopped. At ss with VDDA 3.6 V and VDDD 1.32 V the operating point with the rings stopped still fails at some sinks, and a sink one or two percent away converges, so the search retries there (``doc/crossings.rst``).
-- With the second PTAT period as its reference, the conversion bench's ratio error read 0.28 °C at fast (one ``signoff sim`` run, limit 0.3 °C), and 0.39, 0.69 and 0.26 °C (tt, slow, fast) in the CI run of 739c727. Measuring the third period instead, and a start with the bias lines set to a level extrapolated from successive short runs (4.9345 against 4.8946 from the whole circuit at slow and -40 °C), both failed to close the gap.
-- The cause was the free-running reference, which measured the compensation ring before its bias lines had settled. A free-running run of 1.2 us at slow and -40 °C (scratch copy of the conversion bench's folder, extracted oscillators) showed BIASP kicked 6.5 mV below its operating-point level as the ring starts, and returning with a time constant of about 150 ns. The speed ratio read 4.9051 in the second period and settled at about 4.8961 after 400 ns, 0.18 % lower, at a VREG 0.25 mV above the whole circuit's window, where the whole circuit read 4.8946. The settled lines sit within 0.1 mV of their operating-point levels, so the free-running deck now holds both lines there for the first 10 ns and then releases them. The search at the window's VREG then read 4.89463 against the whole circuit's 4.89463 at slow, and the bench at tt read a ratio error of 0.074 °C (``signoff sim``). The same change moved the trimmed residual to 0.94, 1.39 and 1.65 °C (tt, slow, fast, ``trim``) from 0.95, 1.23 and 1.60 °C.
-- The cap_cmim of 9 fF that the schematic sizing gave every compensation node made the drawn ring 46 % slower, with R at 3.27 at slow, below the 4.3 that the resolution needs. The capacitor is now 4.5 fF, and the drawn wiring makes up the rest (``doc/comp_bias.rst``).
-- The first transistor run of the synthesised logic took 20 CPU-minutes at tt. KLU brought it to 15.
 
 Model
 -----

@@ -14,7 +14,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VREG}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=BIASN}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=BIASN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VREG}
-T {VSG = VREG - VGS(N1) rises with T and holds the current (Eq. 11, 12)} -40 50 0 0 0.2 0.2 {}
+T {VSG = VREG - VGS(N1) rises with T and holds the current (Equations 11 and 12 in Section 3 of An area-efficient time-domain CMOS smart temperature sensor using a curvature compensation oscillator)} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MN1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=BIASN}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=BIASN}
