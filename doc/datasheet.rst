@@ -147,7 +147,7 @@ The PTAT period ranges from 16.3 ns (fast, -40 °C) to 31.0 ns (slow, 120 °C) i
 
 At 2 MHz the CLK part of a conversion is 18 to 19 µs instead of 3.6 to 3.8 µs.
 
-In the quiet n = 16 conversion of one conversion bench run at tt on 2026-12-24 (T_ptat 22.37 ns, extracted oscillators, schematic regulator), DONE rose 4.17 µs after START, inside the 4.07 to 4.29 µs that the durations above give.
+In the quiet n = 16 conversion of the conversion bench at tt in the CI run of d727c54 (T_ptat 22.24 ns, every analog cell extracted), DONE rose 4.17 µs after START, inside the 4.07 to 4.29 µs that the durations above give.
 
 Errors
 ------

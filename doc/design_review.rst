@@ -81,7 +81,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
      - ``conversion`` bench at every corner (function, vreg_peak)
    * - The supply-current row left out most of the logic
      - serious
-     - The control synthesised onto sg13g2_stdcell with a wire load on every net, run as kit transistors over the counting window at the free-running periods, added to the analog share. The control clocks only what must run while counting: the gate synchroniser is armed around the gate edges, the counters ripple, the control flip-flops sit behind a clock gate, and CODE is masked until EOC (``doc/logic.rst``).
+     - The routed control with its SPEF, run as kit transistors over the counting window at the free-running periods, added to the analog share. The control clocks only what must run while counting: the gate synchroniser is armed around the gate edges, the counters ripple, the control flip-flops sit behind a clock gate, and CODE is masked until EOC (``doc/logic.rst``).
      - ``conversion`` bench at tt (supply_ua, analog_ua, logic_ua)
    * - CI took 259 CPU-minutes and would not land on a 2-core machine
      - serious
@@ -121,8 +121,8 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
      - recorded in ``doc/benches.rst`` at tt and 27 °C only
    * - The datasheet lacked the CLK range, the VREF requirement, the code step at n = 16, a code-to-temperature formula, energy and power-down current, and the largest supply current
      - moderate
-     - The CLK range, the pin rules, the error cases and the supply current at every corner are in. The VREF requirement, energy and the trims' accuracy come with the trims.
-     - ``doc/datasheet.rst``
+     - The CLK range, the pin rules and a table of the error cases, the code-to-temperature formula, the trimmed error with quantization at n = 16 and 1024, the reading's shift per mV of VREF and the VREF drift it allows, the energy per conversion, the power-down current (``power_down`` bench) and the supply current at fast are in. The one-point and curvature-corrected trims are later columns of the accuracy table.
+     - ``doc/datasheet.rst`` from the CI run of d727c54, the ``power_down`` bench, and one transistor run of the control at fast outside CI
    * - comp_bias's mirror was side by side, and P3 and P1 had no dummies
      - minor
      - Each device is two fingers, N1 N2 N2 N1 and P3 P1 P1 P3 with dummies in both rows
