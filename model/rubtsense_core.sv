@@ -1,16 +1,4 @@
 // Real-number model of the rubtsense analog core: the regulator and the two rings on VREG.
-//
-// Laws, with x = T - 27 °C:
-//   VREG_loop(T)   = v0 + v1 x + v2 x^2                  the loop's own VREG with both rings running
-//   T_ptat(T, V)   = p0 (1 + p1 x + p2 x^2 + p3 x^3) exp(-kp (V - VREG_loop(T)))
-//   T_comp(T, V)   = c0 (1 + c1 x + c2 x^2 + c3 x^3) exp(-kc (V - VREG_loop(T)))
-//   dVREG/dt       = (VREG_loop(T) - VREG) / tau_reg     while REG_EN is high
-//   dVREG/dt       = -VREG / tau_off                      while REG_EN is low
-// so the ratio R = T_ptat / T_comp moves with VREG as d ln R / d VREG = kc - kp.
-// A ring toggles every half period, each half taken at the VREG of its start. It holds low
-// while its RUN input is low, and stalls while VREG is below vmin.
-// The coefficients come from free-running transistor runs (the model bench). They are set by
-// plusargs, named as above (+p0=..., in seconds and volts), and the temperature by +temp_c=.
 `timescale 1ns/1fs
 
 module rubtsense_core (
@@ -22,13 +10,16 @@ module rubtsense_core (
   output real  VREG
 );
 
-  // LAWS (defaults: a typical corner, for a bench that sets none)
-  real temp_c  = 27.0;
-  real v0 = 1.19987, v1 = 0.19e-6, v2 = -0.68e-9;
-  real p0 = 22.23e-9, p1 = 2.376e-3, p2 = -0.241e-6, p3 = -6.67e-9;
-  real c0 = 3.258e-9, c1 = 0.160e-3, c2 = -0.472e-6, c3 = -1.53e-9;
+  // LAWS
+  // Defaults are those of a typical corner, for a bench that sets none. Every law can be set
+  // by a plusarg of its own name, in seconds and volts, and the temperature by +temp_c=.
+  real temp_c = 27.0;
+  real v0 = 1.2, v1 = 0.2e-6, v2 = -0.7e-9;
+  real p0 = 22.23e-9, p1 = 2.376e-3, p2 = -0.241e-6, p3 = -6.67e-9, p4 = 0.0, p5 = 0.0;
+  real c0 = 3.258e-9, c1 = 0.160e-3, c2 = -0.472e-6, c3 = -1.53e-9, c4 = 0.0;
   real kp = 1.25, kc = 2.04;
-  real tau_reg = 0.37e-6;
+  real t_start = 0.45e-6, tau_boost = 0.1e-6, t_release = 1.0e-6, kick_v = -0.02;
+  real tau_reg = 0.2e-6;
   real tau_off = 0.2e-6;
   real vmin = 0.6;
 
@@ -41,41 +32,62 @@ module rubtsense_core (
     void'($value$plusargs("p1=%f", p1));
     void'($value$plusargs("p2=%f", p2));
     void'($value$plusargs("p3=%f", p3));
+    void'($value$plusargs("p4=%f", p4));
+    void'($value$plusargs("p5=%f", p5));
     void'($value$plusargs("c0=%f", c0));
     void'($value$plusargs("c1=%f", c1));
     void'($value$plusargs("c2=%f", c2));
     void'($value$plusargs("c3=%f", c3));
+    void'($value$plusargs("c4=%f", c4));
     void'($value$plusargs("kp=%f", kp));
     void'($value$plusargs("kc=%f", kc));
+    void'($value$plusargs("t_start=%f", t_start));
+    void'($value$plusargs("tau_boost=%f", tau_boost));
+    void'($value$plusargs("t_release=%f", t_release));
+    void'($value$plusargs("kick_v=%f", kick_v));
     void'($value$plusargs("tau_reg=%f", tau_reg));
     void'($value$plusargs("tau_off=%f", tau_off));
     void'($value$plusargs("vmin=%f", vmin));
   end
 
+  // VREG_loop = v0 + v1 x + v2 x^2, with x = T - 27 °C
   function automatic real vreg_loop();
     real x = temp_c - 27.0;
     return v0 + v1 * x + v2 * x * x;
   endfunction
 
+  // T_ptat = p0 (1 + p1 x + ... + p5 x^5) exp(-kp (V - VREG_loop))
   function automatic real ptat_period(real v);
     real x = temp_c - 27.0;
-    return p0 * (1.0 + x * (p1 + x * (p2 + x * p3))) * $exp(-kp * (v - vreg_loop()));
+    return p0 * (1.0 + x * (p1 + x * (p2 + x * (p3 + x * (p4 + x * p5))))) * $exp(-kp * (v - vreg_loop()));
   endfunction
 
+  // T_comp = c0 (1 + c1 x + ... + c4 x^4) exp(-kc (V - VREG_loop))
   function automatic real comp_period(real v);
     real x = temp_c - 27.0;
-    return c0 * (1.0 + x * (c1 + x * (c2 + x * c3))) * $exp(-kc * (v - vreg_loop()));
+    return c0 * (1.0 + x * (c1 + x * (c2 + x * (c3 + x * c4)))) * $exp(-kc * (v - vreg_loop()));
   endfunction
 
   // REGULATOR
-  // VREG is solved exactly between events: from the value and time of the last REG_EN edge.
+  // VREG is solved exactly between events, from its value and the time of the last REG_EN edge.
   real     vreg_from = 0.0;
   realtime vreg_since = 0.0;
+
+  // Start-up after REG_EN rises, t seconds ago. VREG holds until the detector starts the
+  // boost, rises with tau_boost, steps to kick_v from the loop's VREG when the boost lets go,
+  // and then settles with tau_reg. A restart from a charged VREG takes the same path.
+  function automatic real vreg_enabled(real from, real t);
+    if (t < t_start)
+      return from;
+    if (t < t_release)
+      return vreg_loop() + (from - vreg_loop()) * $exp(-(t - t_start) / tau_boost);
+    return vreg_loop() + kick_v * $exp(-(t - t_release) / tau_reg);
+  endfunction
 
   function automatic real vreg_at(realtime now);
     real elapsed = (now - vreg_since) * 1e-9;
     if (REG_EN)
-      return vreg_loop() + (vreg_from - vreg_loop()) * $exp(-elapsed / tau_reg);
+      return vreg_enabled(vreg_from, elapsed);
     return vreg_from * $exp(-elapsed / tau_off);
   endfunction
 
@@ -83,7 +95,7 @@ module rubtsense_core (
   function automatic real vreg_before_edge(realtime now);
     real elapsed = (now - vreg_since) * 1e-9;
     if (!REG_EN)
-      return vreg_loop() + (vreg_from - vreg_loop()) * $exp(-elapsed / tau_reg);
+      return vreg_enabled(vreg_from, elapsed);
     return vreg_from * $exp(-elapsed / tau_off);
   endfunction
 
@@ -99,6 +111,8 @@ module rubtsense_core (
   end
 
   // RINGS
+  // A ring toggles every half period, each half taken at the VREG of its start. It holds low
+  // while its RUN input is low, and stalls while VREG is below vmin.
   initial PTAT_CLK = 1'b0;
   initial COMP_CLK = 1'b0;
 

@@ -1,6 +1,4 @@
-// One conversion of the real conversion control against the real-number core.
-// Plusargs: +n=16|1024 and the core's laws (see rubtsense_core.sv). Prints, as "name = value":
-// code, err, the unquantized ratio T_ptat / T_comp over the gate, and VREG when the gate opens.
+// One conversion of the conversion control against the real-number core, with its results printed.
 `timescale 1ns/1fs
 
 module tb_model;
@@ -28,10 +26,13 @@ module tb_model;
     .DONE (done), .ERR (err), .CODE (code)
   );
 
-  // The gate's width over the mean compensation period inside it, per PTAT period
-  realtime gate_rise, gate_fall, comp_first, comp_last;
+  // GATE AND VREG
+  // The ratio is the gate's width over the mean compensation period inside it, per PTAT period.
+  realtime enable_time, gate_rise, gate_fall, comp_first, comp_last;
   int comp_edges;
-  real vreg_open;
+  real vreg_open, vreg_settled;
+  always @(posedge reg_en) enable_time = $realtime;
+  always @(posedge ctrl.settled) vreg_settled = core.vreg_at($realtime);
   always @(posedge ctrl.gate) begin
     gate_rise = $realtime;
     comp_edges = 0;
@@ -54,7 +55,11 @@ module tb_model;
     $display("code = %0d", code);
     $display("err = %0d", err);
     $display("ratio = %.9f", (gate_fall - gate_rise) / n / ((comp_last - comp_first) / (comp_edges - 1)));
-    $display("vreg_open = %.7f", vreg_open);
+    $display("vreg_open = %.9f", vreg_open);
+    $display("vreg_settled = %.9f", vreg_settled);
+    $display("enable_ns = %.6f", enable_time);
+    $display("open_ns = %.6f", gate_rise);
+    $display("close_ns = %.6f", gate_fall);
     $finish;
   end
 

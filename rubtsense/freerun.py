@@ -149,8 +149,8 @@ def circuit(context, deck=DECK):
                       f".include {os.path.expandvars(STDCELLS)}", *lines, ".end", ""])
 
 
-def window(t, ptat, comp, level, skip=1):
-    """A whole PTAT period after `skip` others, and the compensation period inside it.
+def window(t, ptat, comp, level, skip=1, periods=1):
+    """`periods` whole PTAT periods after `skip` others, and the mean compensation period inside them.
 
     The rings start from RUN, and the first PTAT edge comes after about half a period. The
     first whole period holds the release of the bias lines and is left out.
@@ -158,13 +158,14 @@ def window(t, ptat, comp, level, skip=1):
     rises = measure.edges(t, ptat, level, rising=True)
     falls = measure.edges(t, ptat, level, rising=False)
     crossings = np.sort(np.concatenate([rises, falls]))
-    if crossings.size < 2 * skip + 3:
-        raise ValueError(f"{crossings.size} PTAT crossings, need {2 * skip + 3}")
-    start, stop = crossings[2 * skip], crossings[2 * skip + 2]
+    needed = 2 * (skip + periods) + 1
+    if crossings.size < needed:
+        raise ValueError(f"{crossings.size} PTAT crossings, need {needed}")
+    start, stop = crossings[2 * skip], crossings[2 * (skip + periods)]
     comp_rises = measure.edges(t, comp, level, rising=True)
     inside = comp_rises[(comp_rises >= start) & (comp_rises <= stop)]
     if inside.size < 3:
-        raise ValueError(f"{inside.size} compensation edges in one PTAT period, need 3")
+        raise ValueError(f"{inside.size} compensation edges in {periods} PTAT periods, need 3")
     return float(start), float(stop), float(np.mean(np.diff(inside)))
 
 
@@ -175,11 +176,11 @@ def mean(t, v, start, stop):
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
-def analyse(data, vddd, skip=1, supply="i(vdda)"):
-    """Periods, VREG and its drift, and the current of the `supply` source over one PTAT period of a run."""
+def analyse(data, vddd, skip=1, supply="i(vdda)", periods=1):
+    """Mean periods, VREG and its drift, and the current of the `supply` source over `periods` PTAT periods of a run."""
     t = data["time"]
-    start, stop, comp_period = window(t, data["v(ptat_clk)"], data["v(comp_clk)"], vddd / 2, skip)
-    ptat_period = stop - start
+    start, stop, comp_period = window(t, data["v(ptat_clk)"], data["v(comp_clk)"], vddd / 2, skip, periods)
+    ptat_period = (stop - start) / periods
     if t[-1] < stop + comp_period:
         raise ValueError("the run ends before the last compensation period of the window")
     vreg = data["v(vreg)"]
@@ -194,7 +195,7 @@ def analyse(data, vddd, skip=1, supply="i(vdda)"):
         "start": start,
         "stop": stop,
         "vreg": mean(t, vreg, start, stop),
-        "drift": (last - first) / ptat_period,
+        "drift": (last - first) / (stop - start),
         "drift_mv": (last - first) * 1e3,
         "supply": -mean(t, data[supply], start, stop),
     }
@@ -218,6 +219,7 @@ class Search:
         self.jump = FIRST_JUMP
         self.temp = None
         self.solved = []   # (temperature, sink, jump, (vdd, vddd, aim)) of each case that held still
+        self.starts = {}   # label: start and window of the accepted round
 
     def run(self, cases):
         results = {}
@@ -250,22 +252,42 @@ class Search:
         raise sim.SimulationError(f"{self.name}: no operating point for case {case.label} "
                                   f"at {len(OPERATING_POINT_NUDGES)} sinks near {self.load * 1e6:.2f} uA")
 
-    def timed(self, spice, case, vreg_start, gate, bias, vref):
+    def timed(self, spice, case, vreg_start, gate, bias, vref, periods=1, stop=None):
+        """One timed run from a start, analysed over `periods` PTAT periods. Without a `stop` the
+        search's own end is used, and it grows whenever a run ends before its window does."""
         data_file = f"{self.name}.data"
+        end = stop or self.stop
         for _ in range(3):
             spice.command(f"alterparam vref = {vref:.6f}", f"alterparam run_level = {case.vddd:g}",
                           "alterparam load_after = 0", f"alterparam vreg_start = {vreg_start:.7f}",
                           f"alterparam gate_start = {gate:.7f}", "alterparam hold_level = 1",
                           f"alterparam hold_p = {bias[0]:.7f}", f"alterparam hold_n = {bias[1]:.7f}",
                           f"alterparam release = {RELEASE_S:.4e}", "reset", f"option temp={case.temp:g}",
-                          f"tran 0.5n {self.stop:.4e}", f"wrdata {data_file} {VECTORS}")
+                          f"tran 0.5n {end:.4e}", f"wrdata {data_file} {VECTORS}")
             data = read_named(self.context.folder / data_file)
             try:
-                return analyse(data, case.vddd)
+                return analyse(data, case.vddd, periods=periods)
             except ValueError:
                 # A window sized at another temperature can end before the fifth crossing
-                self.stop *= 1.5
-        raise sim.SimulationError(f"{self.name}: no whole PTAT period within {self.stop * 1e9:.0f} ns for {case.label}")
+                end *= 1.5
+                if stop is None:
+                    self.stop = end
+        raise sim.SimulationError(f"{self.name}: no {periods} whole PTAT periods within {end * 1e9:.0f} ns "
+                                  f"for {case.label}")
+
+    def measure(self, spice, case, periods):
+        """A timed run from the solved start of `case`, taken over `periods` whole PTAT periods.
+
+        The start is exactly that of the accepted round, so the run repeats its waveform and
+        goes on for the longer window.
+        """
+        if case.label not in self.starts:
+            raise sim.SimulationError(f"{self.name}: case {case.label} has no solved start")
+        loop_vreg, gate, bias, vref, jump, first = self.starts[case.label]
+        stop = first["start"] + periods * 1.03 * first["ptat_period"] + 1.2 * first["comp_period"]
+        run = self.timed(spice, case, loop_vreg - jump, gate, bias, vref, periods, stop)
+        return Point(run["ptat_period"] * 1e9, run["comp_period"] * 1e9, run["vreg"], loop_vreg,
+                     run["drift_mv"], run["supply"] * 1e6, self.load * 1e6, 0)
 
     def law(self, temp):
         s27, slope, curvature = SINK_LAW.get(self.context.process, SINK_LAW["tt"])
@@ -318,6 +340,7 @@ class Search:
             if abs(run["drift_mv"]) < DRIFT_LIMIT_MV and abs(run["vreg"] - loop_vreg) < VREG_TOLERANCE_V:
                 self.solved.append((case.temp, self.load + load_step * 1e-6, self.jump - start_step * 1e-3,
                                     (case.vdd, case.vddd, aim)))
+                self.starts[case.label] = (loop_vreg, gate, bias, vref, self.jump, run)
                 return Point(run["ptat_period"] * 1e9, run["comp_period"] * 1e9, run["vreg"], loop_vreg,
                              run["drift_mv"], run["supply"] * 1e6, self.load * 1e6, rounds)
 

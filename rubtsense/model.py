@@ -13,11 +13,15 @@ from rubtsense.sim import NUMBER, SimulationError
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "rubtsense_core.sv", ROOT / "model" / "tb_model.sv", ROOT / "rtl" / "rubtsense_ctrl.sv")
 IMAGE = "rubtsense_model.vvp"
-LAWS = ("v0", "v1", "v2", "p0", "p1", "p2", "p3", "c0", "c1", "c2", "c3", "kp", "kc", "tau_reg")
-PRINTED = ("code", "err", "ratio", "vreg_open")
+PTAT_DEGREE = 5
+COMP_DEGREE = 4
+PTAT_LAWS = tuple(f"p{index}" for index in range(PTAT_DEGREE + 1))
+COMP_LAWS = tuple(f"c{index}" for index in range(COMP_DEGREE + 1))
+REGULATOR_LAWS = ("t_start", "tau_boost", "t_release", "kick_v", "tau_reg")
+LAWS = ("v0", "v1", "v2", *PTAT_LAWS, *COMP_LAWS, "kp", "kc", *REGULATOR_LAWS)
+PRINTED = ("code", "err", "ratio", "vreg_open", "vreg_settled", "enable_ns", "open_ns", "close_ns")
 COUNTS = (16, 1024)
 REFERENCE_C = 27.0            # x = T - 27 °C in every law
-PERIOD_DEGREE = 3
 WORKERS = 2
 
 PRINTED_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
@@ -122,7 +126,7 @@ def parse(text):
         raise ModelError(f"the model printed no {', '.join(missing)}")
     if found["code"] != int(found["code"]) or found["err"] not in (0, 1):
         raise ModelError(f"code {found['code']} or err {found['err']} is not a logic value")
-    return {"code": int(found["code"]), "err": int(found["err"]), "ratio": found["ratio"], "vreg_open": found["vreg_open"]}
+    return found | {"code": int(found["code"]), "err": int(found["err"])}
 
 
 # LAWS
@@ -132,9 +136,17 @@ def evaluate(laws, temp_c, vreg=None):
     x = temp_c - REFERENCE_C
     loop = laws["v0"] + laws["v1"] * x + laws["v2"] * x * x
     vreg = loop if vreg is None else vreg
-    ptat = laws["p0"] * (1 + x * (laws["p1"] + x * (laws["p2"] + x * laws["p3"]))) * math.exp(-laws["kp"] * (vreg - loop))
-    comp = laws["c0"] * (1 + x * (laws["c1"] + x * (laws["c2"] + x * laws["c3"]))) * math.exp(-laws["kc"] * (vreg - loop))
+    ptat = laws["p0"] * shape(laws, PTAT_LAWS, x) * math.exp(-laws["kp"] * (vreg - loop))
+    comp = laws["c0"] * shape(laws, COMP_LAWS, x) * math.exp(-laws["kc"] * (vreg - loop))
     return ptat, comp, loop
+
+
+def shape(laws, names, x):
+    """1 + k1 x + k2 x^2 + ... of a period law."""
+    total = 0.0
+    for name in reversed(names[1:]):
+        total = (total + laws[name]) * x
+    return 1.0 + total
 
 
 # FITS
@@ -153,7 +165,7 @@ def polynomial(x, y, degree=2):
     return tuple(float(a) for a in coefficients), y - np.polynomial.polynomial.polyval(x, coefficients)
 
 
-def period_law(temps_c, periods, degree=PERIOD_DEGREE):
+def period_law(temps_c, periods, degree):
     """(k0, k1, ...) of k0 (1 + k1 x + k2 x^2 + ...), and the residuals relative to the fit."""
     x = np.asarray(temps_c, dtype=float) - REFERENCE_C
     coefficients, residuals = polynomial(x, periods, degree)
@@ -172,20 +184,25 @@ def vreg_slope(period_low, vreg_low, period_high, vreg_high):
     return -math.log(period_high / period_low) / (vreg_high - vreg_low)
 
 
-def fit_laws(samples, nominal, high, tau_reg, degree=PERIOD_DEGREE):
-    """Period laws of `degree` (at most 3) and a quadratic VREG law from the fit samples, with
-    kp and kc from a nominal and a higher-VREG run.
+def fit_laws(samples, nominal, high, regulator, ptat_degree=PTAT_DEGREE, comp_degree=COMP_DEGREE):
+    """Period laws and a quadratic VREG law from the fit samples, kp and kc from a nominal and a
+    higher-VREG run, and the regulator's laws as they come (a dict of REGULATOR_LAWS).
 
     Each period is first moved from the window's VREG to the loop's own with kp or kc, so the
     laws hold at the loop's VREG, as the model runs. Returns the laws and the residuals of the
     fit at each sample: relative for the periods and the ratio, in volts for VREG.
     """
-    if not 1 <= degree <= PERIOD_DEGREE:
-        raise ValueError(f"period laws of degree {degree}, the model holds 1 to {PERIOD_DEGREE}")
-    if len(samples) < degree + 1:
-        raise ValueError(f"{len(samples)} fit samples, the laws need at least {degree + 1}")
-    if not tau_reg > 0:
-        raise ValueError(f"tau_reg {tau_reg} is not a time constant")
+    if not (1 <= ptat_degree <= PTAT_DEGREE and 1 <= comp_degree <= COMP_DEGREE):
+        raise ValueError(f"period laws of degree {ptat_degree} and {comp_degree}, the model holds "
+                         f"{PTAT_DEGREE} and {COMP_DEGREE}")
+    if len(samples) < max(ptat_degree, comp_degree) + 1:
+        raise ValueError(f"{len(samples)} fit samples, the laws need at least {max(ptat_degree, comp_degree) + 1}")
+    missing = [name for name in REGULATOR_LAWS if name not in regulator]
+    if missing:
+        raise ValueError(f"regulator laws without {', '.join(missing)}")
+    for name in ("t_start", "tau_boost", "t_release", "tau_reg"):
+        if not regulator[name] > 0:
+            raise ValueError(f"{name} {regulator[name]} is not a positive time")
     kp = vreg_slope(nominal.ptat_s, nominal.vreg_v, high.ptat_s, high.vreg_v)
     kc = vreg_slope(nominal.comp_s, nominal.vreg_v, high.comp_s, high.vreg_v)
 
@@ -195,13 +212,13 @@ def fit_laws(samples, nominal, high, tau_reg, degree=PERIOD_DEGREE):
     comp = np.array([sample.comp_s for sample in samples]) * np.exp(kc * offset)
     loop = np.array([sample.loop_vreg_v for sample in samples])
 
-    p, ptat_residuals = period_law(temps, ptat, degree)
-    c, comp_residuals = period_law(temps, comp, degree)
-    padding = (0.0,) * (PERIOD_DEGREE - degree)
-    p, c = p + padding, c + padding
+    p, ptat_residuals = period_law(temps, ptat, ptat_degree)
+    c, comp_residuals = period_law(temps, comp, comp_degree)
+    p += (0.0,) * (PTAT_DEGREE - ptat_degree)
+    c += (0.0,) * (COMP_DEGREE - comp_degree)
     v, vreg_residuals = polynomial(temps - REFERENCE_C, loop, 2)
-    laws = {"v0": v[0], "v1": v[1], "v2": v[2], "p0": p[0], "p1": p[1], "p2": p[2], "p3": p[3],
-            "c0": c[0], "c1": c[1], "c2": c[2], "c3": c[3], "kp": kp, "kc": kc, "tau_reg": float(tau_reg)}
+    laws = {"v0": v[0], "v1": v[1], "v2": v[2], **dict(zip(PTAT_LAWS, p)), **dict(zip(COMP_LAWS, c)),
+            "kp": kp, "kc": kc, **{name: float(regulator[name]) for name in REGULATOR_LAWS}}
 
     law_ratio = np.array([evaluate(laws, temp)[0] / evaluate(laws, temp)[1] for temp in temps])
     residuals = {"ptat": ptat_residuals, "comp": comp_residuals, "vreg": vreg_residuals,
@@ -209,25 +226,60 @@ def fit_laws(samples, nominal, high, tau_reg, degree=PERIOD_DEGREE):
     return laws, residuals
 
 
-def settling_time_constant(t, v, final, band=0.01):
-    """First-order time constant that settles into `band` of a step at the same time as the
-    waveform does: the last time the error leaves the band, over ln(1 / band)."""
+# REGULATOR LAWS
+
+def tail_time_constant(t, v, final, band=0.005):
+    """Time constant of a settling tail: a straight-line fit of ln|V - final| against time, from the
+    largest error after the last change of sign down to `band` of the first error."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1 or t.size < 3:
         raise ValueError("the settling waveform is not two columns of one length")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) < 0):
         raise ValueError("the settling waveform holds a non-finite value or a time step backwards")
-    if final == v[0]:
+    error = v - final
+    floor = band * abs(error[0])
+    if floor == 0:
         raise ValueError("the settling waveform starts at its final value")
-    error = np.abs((final - v) / (final - v[0]))
-    outside = np.flatnonzero(error > band)
-    if outside.size == 0:
-        raise ValueError("the waveform starts inside its band")
-    last = outside[-1]
-    if last == t.size - 1 or t[last] > 0.8 * t[-1]:
-        raise ValueError(f"the error is {error[-1]:.3g} of the step at {t[-1]:.3g} s, not settled into {band}")
-    # Crossing into the band, between the last point outside and the first inside
-    share = (error[last] - band) / (error[last] - error[last + 1])
-    settled = t[last] + share * (t[last + 1] - t[last])
-    return float((settled - t[0]) / math.log(1 / band))
+    large = np.flatnonzero(np.abs(error) > floor)
+    if large.size == 0 or large[-1] >= t.size - 1 or t[large[-1]] > 0.8 * t[-1]:
+        raise ValueError(f"the error is {abs(error[-1]):.3g} V at {t[-1]:.3g} s, not settled into {floor:.3g} V")
+    inside = error[:large[-1] + 1]
+    turns = np.flatnonzero(np.sign(inside[1:]) != np.sign(inside[:-1]))
+    first = turns[-1] + 1 if turns.size else 0
+    first += int(np.argmax(np.abs(inside[first:])))
+    span = slice(first, large[-1] + 1)
+    if span.stop - span.start < 3:
+        raise ValueError("the settling tail holds fewer than three points")
+    slope = np.polyfit(t[span], np.log(np.abs(error[span])), 1)[0]
+    if slope >= 0:
+        raise ValueError("the settling tail does not fall")
+    return float(-1 / slope)
+
+
+def start_up(t, v, enable, final, tau_reg):
+    """Start-up laws from a run in which REG_EN rises at `enable` with VREG at 0 V.
+
+    t_start and tau_boost put the first-order rise through VREG's crossings of half and nine
+    tenths of `final`, and t_release and kick_v are the time and depth of the lowest VREG after it
+    first comes within 1 % of `final`, which is where the boost lets go.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+
+    def crossing(level):
+        above = np.flatnonzero((t > enable) & (v >= level))
+        if above.size == 0 or above[0] == 0:
+            raise ValueError(f"VREG never reaches {level:.4f} V after REG_EN")
+        index = above[0]
+        share = (level - v[index - 1]) / (v[index] - v[index - 1])
+        return t[index - 1] + share * (t[index] - t[index - 1])
+
+    half, most, near = crossing(0.5 * final), crossing(0.9 * final), crossing(0.99 * final)
+    tau_boost = (most - half) / math.log(5)
+    after = np.flatnonzero(t >= near)
+    lowest = after[int(np.argmin(v[after]))]
+    kick = min(float(v[lowest]) - final, -0.01 * final)
+    return {"t_start": half - enable - tau_boost * math.log(2), "tau_boost": tau_boost,
+            "t_release": max(float(t[lowest]), near) - enable, "kick_v": kick, "tau_reg": float(tau_reg)}
+

@@ -8,10 +8,12 @@ import pytest
 from rubtsense import model, records
 
 CASES = Path(__file__).parent / "cases"
-# tau_reg lets VREG settle within a part per million of the loop's value in the 32-cycle count,
-# so the known answers below hold at the loop's VREG.
-LAWS = {"v0": 1.2, "v1": 2e-6, "v2": -1e-8, "p0": 22e-9, "p1": 2.4e-3, "p2": -3e-7, "p3": -6e-9,
-        "c0": 3.26e-9, "c1": 1.6e-4, "c2": -4.7e-7, "c3": -1.9e-9, "kp": 1.25, "kc": 2.0, "tau_reg": 0.2e-6}
+# The start-up settles within a part per million of the loop's value in the 32-cycle count, so
+# the known answers below hold at the loop's VREG.
+LAWS = {"v0": 1.2, "v1": 2e-6, "v2": -1e-8, "p0": 22e-9, "p1": 2.4e-3, "p2": -3e-7, "p3": -6e-9, "p4": 2e-11,
+        "p5": -1e-13, "c0": 3.26e-9, "c1": 1.6e-4, "c2": -4.7e-7, "c3": -1.9e-9, "c4": 1e-11, "kp": 1.25, "kc": 2.0,
+        "t_start": 0.5e-6, "tau_boost": 0.1e-6, "t_release": 1.2e-6, "kick_v": -0.02, "tau_reg": 0.15e-6}
+REGULATOR = {name: LAWS[name] for name in model.REGULATOR_LAWS}
 
 
 @pytest.fixture(scope="module")
@@ -69,23 +71,34 @@ def test_fit_recovers_the_laws_from_samples_off_the_loop_vreg():
     # Windows sit up to 0.3 mV away from the loop's VREG, as the search allows
     offsets = [3e-4, -2e-4, 1e-4, -3e-4, 2e-4]
     samples = []
-    for temp, offset in zip((-35.0, 0.0, 40.0, 80.0, 115.0), offsets):
+    offsets += [-1e-4, 3e-4]
+    for temp, offset in zip((-50.0, -30.0, 0.0, 45.0, 80.0, 110.0, 130.0), offsets):
         samples.append(sample_of(LAWS, temp, model.evaluate(LAWS, temp)[2] + offset))
-    nominal = sample_of(LAWS, 40.0)
-    high = sample_of(LAWS, 40.0, model.evaluate(LAWS, 40.0)[2] + 0.01)
-    laws, residuals = model.fit_laws(samples, nominal, high, LAWS["tau_reg"])
+    nominal = sample_of(LAWS, 45.0)
+    high = sample_of(LAWS, 45.0, model.evaluate(LAWS, 45.0)[2] + 0.01)
+    laws, residuals = model.fit_laws(samples, nominal, high, REGULATOR)
     for name in model.LAWS:
-        assert laws[name] == pytest.approx(LAWS[name], rel=1e-5, abs=1e-12), name
+        assert laws[name] == pytest.approx(LAWS[name], rel=1e-4, abs=1e-15), name
     assert np.max(np.abs(residuals["ratio"])) < 1e-9
     assert laws["kc"] - laws["kp"] == pytest.approx(0.75, rel=1e-6)
 
 
-def test_quadratic_laws_leave_the_cubic_terms_out():
-    samples = [sample_of(LAWS, temp) for temp in (-35.0, 0.0, 40.0, 80.0, 115.0)]
-    nominal, high = sample_of(LAWS, 40.0), sample_of(LAWS, 40.0, model.evaluate(LAWS, 40.0)[2] + 0.01)
-    laws, residuals = model.fit_laws(samples, nominal, high, 1e-7, degree=2)
-    assert laws["p3"] == 0 and laws["c3"] == 0
+def test_lower_degrees_leave_the_higher_terms_out():
+    samples = [sample_of(LAWS, temp) for temp in (-50.0, -30.0, 0.0, 45.0, 80.0, 110.0, 130.0)]
+    nominal, high = sample_of(LAWS, 45.0), sample_of(LAWS, 45.0, model.evaluate(LAWS, 45.0)[2] + 0.01)
+    laws, residuals = model.fit_laws(samples, nominal, high, REGULATOR, ptat_degree=3, comp_degree=2)
+    assert laws["p4"] == laws["p5"] == laws["c3"] == laws["c4"] == 0
     assert np.max(np.abs(residuals["ptat"])) > 1e-4
+
+
+def test_regulator_laws_pass_through_the_fit():
+    samples = [sample_of(LAWS, temp) for temp in (-50.0, -30.0, 0.0, 45.0, 80.0, 110.0, 130.0)]
+    nominal, high = sample_of(LAWS, 45.0), sample_of(LAWS, 45.0, model.evaluate(LAWS, 45.0)[2] + 0.01)
+    other = {"t_start": 0.7e-6, "tau_boost": 0.3e-6, "t_release": 1.9e-6, "kick_v": -0.017, "tau_reg": 0.26e-6}
+    laws, _ = model.fit_laws(samples, nominal, high, other)
+    assert {name: laws[name] for name in model.REGULATOR_LAWS} == other
+    with pytest.raises(ValueError, match="tau_reg"):
+        model.fit_laws(samples, nominal, high, other | {"tau_reg": 0.0})
 
 
 def test_vreg_slope_sign_in_both_orders():
@@ -96,32 +109,45 @@ def test_vreg_slope_sign_in_both_orders():
         model.vreg_slope(low, 1.20, high, 1.20)
 
 
-def test_settling_of_a_known_exponential_from_either_side():
+def test_tail_of_a_known_exponential_from_either_side():
     t = np.linspace(0, 4e-6, 2001)
     for sign in (1, -1):
         v = 1.2 - sign * 5e-3 * np.exp(-t / 0.4e-6)
-        assert model.settling_time_constant(t, v, 1.2) == pytest.approx(0.4e-6, rel=2e-3)
+        assert model.tail_time_constant(t, v, 1.2) == pytest.approx(0.4e-6, rel=1e-3)
 
 
-def test_settling_counts_the_last_exit_from_the_band():
-    # A late overshoot of 2 % of the step, 2.0 to 2.2 us, leaves the 1 % band last at 2.2 us
+def test_tail_after_an_overshoot():
+    # A fast first response overshoots by 8 % of the step, and the tail after it decays with 0.25 us
     t = np.linspace(0, 4e-6, 4001)
-    plain = 1.2 - 5e-3 * np.exp(-t / 0.3e-6)
-    late = plain + np.where((t >= 2.0e-6) & (t <= 2.2e-6), 0.02 * 5e-3, 0.0)
-    assert model.settling_time_constant(t, plain, 1.2) == pytest.approx(0.3e-6, rel=2e-3)
-    assert model.settling_time_constant(t, late, 1.2) == pytest.approx(2.2e-6 / math.log(100), rel=2e-3)
+    v = 1.2 - 5e-3 * np.exp(-t / 0.02e-6) + 0.4e-3 * (1 - np.exp(-t / 0.02e-6)) * np.exp(-t / 0.25e-6)
+    assert model.tail_time_constant(t, v, 1.2) == pytest.approx(0.25e-6, rel=0.02)
 
 
-def test_settling_fails_when_unsettled_or_garbled():
+def test_tail_fails_when_unsettled_or_garbled():
     t = np.linspace(0, 1e-6, 501)
     with pytest.raises(ValueError, match="not settled"):
-        model.settling_time_constant(t, 1.2 - 5e-3 * np.exp(-t / 0.4e-6), 1.2)
+        model.tail_time_constant(t, 1.2 - 5e-3 * np.exp(-t / 0.4e-6), 1.2)
     v = 1.2 - 5e-3 * np.exp(-t / 0.05e-6)
     v[100] = np.nan
     with pytest.raises(ValueError):
-        model.settling_time_constant(t, v, 1.2)
+        model.tail_time_constant(t, v, 1.2)
     with pytest.raises(ValueError):
-        model.settling_time_constant(t[::-1], v, 1.2)
+        model.tail_time_constant(t[::-1], v, 1.2)
+
+
+def test_start_up_of_known_laws():
+    enable, final = 0.1e-6, 1.2
+    t = np.linspace(0, 5e-6, 50001)
+    since = t - enable
+    rise = final * (1 - np.exp(-np.clip(since - 0.6e-6, 0, None) / 0.15e-6))
+    tail = final - 0.018 * np.exp(-np.clip(since - 1.8e-6, 0, None) / 0.25e-6)
+    v = np.where(since < 1.8e-6, rise, tail)
+    laws = model.start_up(t, v, enable, final, 0.25e-6)
+    assert laws["t_start"] == pytest.approx(0.6e-6, rel=1e-3)
+    assert laws["tau_boost"] == pytest.approx(0.15e-6, rel=1e-3)
+    assert laws["t_release"] == pytest.approx(1.8e-6, rel=1e-3)
+    assert laws["kick_v"] == pytest.approx(-0.018, rel=1e-3)
+    assert laws["tau_reg"] == 0.25e-6
 
 
 def test_linearity_of_known_curves():
@@ -145,7 +171,9 @@ def test_linearity_of_known_curves():
 
 def test_good_output_parses():
     assert model.parse((CASES / "model_good.txt").read_text()) == {
-        "code": 109, "err": 0, "ratio": pytest.approx(6.832287627), "vreg_open": pytest.approx(1.1998971)}
+        "code": 109, "err": 0, "ratio": pytest.approx(6.832287627), "vreg_open": pytest.approx(1.1998971),
+        "vreg_settled": pytest.approx(1.199897055), "enable_ns": pytest.approx(450.0),
+        "open_ns": pytest.approx(3808.530614), "close_ns": pytest.approx(4159.826150)}
 
 
 @pytest.mark.parametrize("case", ["model_garbled.txt", "model_missing.txt", "model_nan.txt", "model_repeated.txt"])
