@@ -44,8 +44,8 @@ Every transistor bench is run by ``signoff`` at the tt, slow and fast corners of
      - unknown_outputs (rtl_unknown_outputs and netlist_unknown_outputs)
    * - model
      - command
-     - free-running rings on the loop's own VREG at -40, -38, 0, 27, 40, 80, 118 and 120 °C and at VREF + 10 mV at 40 °C, and a regulator settling run, in one ngspice process; the real-number model in Icarus with laws fitted at -38, 0, 40, 80 and 118 °C (the real-number model notes)
-     - resolution_c, agreement_c, agreement and ratios at -40, 27 and 120 °C, law coefficients, vreg_sensitivity_per_v, tau_reg_us, fit residuals
+     - free-running rings on the loop's own VREG at -50, -40, -30, 0, 27, 45, 80, 110, 120 and 130 °C and at VREF + 10 mV at 45 °C in one ngspice process, with 16-period windows at -40, 27 and 120 °C, and the regulator on its replica loads (step and start-up) in a second; the real-number model in Icarus with laws fitted at -50, -30, 0, 45, 80, 110 and 130 °C (the real-number model notes)
+     - resolution_c, agreement_c, agreement and ratios at -40, 27 and 120 °C, law coefficients, vreg_sensitivity_per_v, start-up laws, model_settle_error_mv, replica_settle_error_mv, fit residuals
 
 Free-running runs
 -----------------
@@ -118,3 +118,8 @@ Identical work moves by several percent in CPU time from run to run: the same co
 A window over the first PTAT period, with the bias lines released after 5 ns, was tried to shorten every free-running run. At slow and -40 °C it read the ratio 0.03 % below the second period's at the same VREG, and the search took five rounds instead of two, so the second period was kept (scratch runs, extracted oscillators).
 
 The regulator's transient rejection run (``benches/regulator_psrr_tran.sp``) is outside CI and is recorded in the regulator notes.
+
+Bias-line hold over long windows
+--------------------------------
+
+The hold of BIASP and BIASN was checked once over 16-period windows, from the search's solved start on the extracted oscillators and regulator at commit 4b73947 (scratch runs of the free-running deck, 2026-12-24). Without the hold the ratio read 0.057 % higher at slow and -40 °C (VREG drifting 0.33 mV over the window against 0.03 mV with the hold) and 0.026 % higher at fast and 120 °C, which is 0.22 and 0.15 °C at each corner's slope. The hold therefore stays. The check of the integration settings against ``reltol=1e-5`` at -40 and 120 °C was started but its results were not read, so only the tt point at 27 °C above is recorded.
