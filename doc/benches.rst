@@ -122,4 +122,24 @@ The regulator's transient rejection run (``benches/regulator_psrr_tran.sp``) is 
 Bias-line hold over long windows
 --------------------------------
 
-The hold of BIASP and BIASN was checked once over 16-period windows, from the search's solved start on the extracted oscillators and regulator at commit 4b73947 (scratch runs of the free-running deck, 2026-12-24). Without the hold the ratio read 0.057 % higher at slow and -40 °C (VREG drifting 0.33 mV over the window against 0.03 mV with the hold) and 0.026 % higher at fast and 120 °C, which is 0.22 and 0.15 °C at each corner's slope. The hold therefore stays. The check of the integration settings against ``reltol=1e-5`` at -40 and 120 °C was started but its results were not read, so only the tt point at 27 °C above is recorded.
+The hold of BIASP and BIASN was checked once over 16-period windows, from the search's solved start on the extracted oscillators and regulator at commit 4b73947 (scratch runs of the free-running deck, 2026-12-24). Without the hold the ratio read 0.057 % higher at slow and -40 °C (VREG drifting 0.33 mV over the window against 0.03 mV with the hold) and 0.026 % higher at fast and 120 °C, which is 0.22 and 0.15 °C at each corner's slope. The hold therefore stays.
+
+The integration settings were checked against ``reltol=1e-5`` in the same way, each time on one window from the search's solved start (same runs and netlist). The ratio at ``reltol=5e-4`` read low by these amounts, with T_comp long in every case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C
+     - 120 °C
+   * - tt
+     - 0.29 %
+     - 0.42 %
+   * - slow
+     - 0.20 %
+     - 0.37 %
+   * - fast
+     - 0.33 %
+     - 0.47 %
+
+The error rises with temperature by 0.13 to 0.17 % of R over the range at each corner, which the two-point trim takes out only where it is linear.
