@@ -48,8 +48,8 @@ Every transistor bench is run by ``signoff`` at the tt, slow and fast corners of
      - unknown_outputs (rtl_unknown_outputs and netlist_unknown_outputs)
    * - model
      - command
-     - free-running rings on the loop's own VREG at -40, -38, 0, 27, 40, 80, 118 and 120 °C and at VREF + 10 mV at 40 °C, and a regulator settling run, in one ngspice process; the real-number model in Icarus with laws fitted at -38, 0, 40, 80 and 118 °C (the real-number model notes)
-     - resolution_c, agreement_c, agreement and ratios at -40, 27 and 120 °C, law coefficients, vreg_sensitivity_per_v, tau_reg_us, fit residuals
+     - free-running rings on the loop's own VREG at -50, -40, -30, 0, 27, 45, 80, 110, 120 and 130 °C and at VREF + 10 mV at 45 °C in one ngspice process, with 16-period windows at -40, 27 and 120 °C, and the regulator on its replica loads (step and start-up) in a second; the real-number model in Icarus with laws fitted at -50, -30, 0, 45, 80, 110 and 130 °C (the real-number model notes)
+     - resolution_c, agreement_c, agreement and ratios at -40, 27 and 120 °C, law coefficients, vreg_sensitivity_per_v, start-up laws, model_settle_error_mv, replica_settle_error_mv, fit residuals
 
 Free-running runs
 -----------------
@@ -122,3 +122,28 @@ Identical work moves by several percent in CPU time from run to run: the same co
 A window over the first PTAT period, with the bias lines released after 5 ns, was tried to shorten every free-running run. At slow and -40 °C it read the ratio 0.03 % below the second period's at the same VREG, and the search took five rounds instead of two, so the second period was kept (scratch runs, extracted oscillators).
 
 The regulator's transient rejection run (``benches/regulator_psrr_tran.sp``) is outside CI and is recorded in the regulator notes.
+
+Bias-line hold over long windows
+--------------------------------
+
+The hold of BIASP and BIASN was checked once over 16-period windows, from the search's solved start on the extracted oscillators and regulator at commit 4b73947 (scratch runs of the free-running deck, 2026-12-24). Without the hold the ratio read 0.057 % higher at slow and -40 °C (VREG drifting 0.33 mV over the window against 0.03 mV with the hold) and 0.026 % higher at fast and 120 °C, which is 0.22 and 0.15 °C at each corner's slope. The hold therefore stays.
+
+The integration settings were checked against ``reltol=1e-5`` in the same way, each time on one window from the search's solved start (same runs and netlist). The ratio at ``reltol=5e-4`` read low by these amounts, with T_comp long in every case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C
+     - 120 °C
+   * - tt
+     - 0.29 %
+     - 0.42 %
+   * - slow
+     - 0.20 %
+     - 0.37 %
+   * - fast
+     - 0.33 %
+     - 0.47 %
+
+The error rises with temperature by 0.13 to 0.17 % of R over the range at each corner, which the two-point trim takes out only where it is linear.
