@@ -9,7 +9,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build netlists cosim logic flow venv conversion layout plots datasheet crossings records check clean
+.PHONY: all build netlists cosim logic flow venv conversion layout plots datasheet crossings records trims check clean
 
 all: build
 	$(MAKE) --no-print-directory conversion
@@ -133,6 +133,15 @@ crossings: build
 # model/laws that `python -m rubtsense.records collect` takes from model bench runs.
 records: venv
 	$(VENV)/bin/python -m rubtsense.records run
+
+# TRIM CONSTANTS OUTSIDE CI
+# The trim bench at the skewed and passives corners and at 20 mismatch samples drawn with
+# another seed (20001 to 20020), then the fit. The samples' run also repeats the typical
+# corner itself, which the fit leaves out because CI judges it.
+trims: build
+	signoff sim trims/trims.toml trim --corner sf,fs,tt_wcs,tt_bcs --samples 0
+	signoff sim trims/trims.toml trim --corner tt --samples 20 --seed 2 --out build/signoff/trims_samples
+	$(VENV)/bin/python -m rubtsense.trim_fit build/signoff/trims/spec/trim build/signoff/trims_samples/spec/trim
 
 # TESTS AND SIGN-OFF
 # The configurations run side by side, since the drawn cells' runs are short next to the
