@@ -139,7 +139,7 @@ records: venv
 # another seed (20001 to 20020), then the fit. The samples' run also repeats the typical
 # corner itself, which the fit leaves out because CI judges it.
 trims: build
-	signoff sim trims/trims.toml trim --corner sf,fs,tt_wcs,tt_bcs --samples 0
+	signoff sim trims/trims.toml trim --corner sf,fs,tt_wcs,tt_bcs,ss_bcs,ff_wcs --samples 0
 	signoff sim trims/trims.toml trim --corner tt --samples 20 --seed 2 --out build/signoff/trims_samples
 	$(VENV)/bin/python -m rubtsense.trim_fit build/signoff/trims/spec/trim build/signoff/trims_samples/spec/trim
 

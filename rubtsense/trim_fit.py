@@ -18,6 +18,8 @@ TWO_POINT_C = (-40.0, 80.0)
 SCALE = 0.1                   # y = R / R27 - 1 in tenths, so the coefficients are tens of °C
 DEGREE = 3
 TERMS = 2
+ONE_POINT_FOLLOWS = True      # one-point coefficients linear in R27
+CORRECTED_FEATURES = ("span", "ratio")
 JUDGED_SEEDS = range(1, 21)   # the samples that signoff/rubtsense.toml judges
 JUDGED_CORNERS = ("tt", "slow", "fast")
 RATIO = re.compile(r"^ratio_([mp])(\d+(?:p\d+)?)\s*=\s*(\S+)\s*$")
@@ -138,10 +140,13 @@ def corrected_rows(run, span, ratio, terms=TERMS):
 
 # FIT
 
-def solve(blocks, weights):
+def solve(blocks, weights, used=None):
+    """Weighted least squares; columns not used are held at zero."""
     rows = np.vstack([block[0] * np.sqrt(weight) for block, weight in zip(blocks, weights)])
     targets = np.concatenate([block[1] * np.sqrt(weight) for block, weight in zip(blocks, weights)])
-    solution, *_ = np.linalg.lstsq(rows, targets, rcond=None)
+    used = np.ones(rows.shape[1], dtype=bool) if used is None else np.asarray(used, dtype=bool)
+    solution = np.zeros(rows.shape[1])
+    solution[used], *_ = np.linalg.lstsq(rows[:, used], targets, rcond=None)
     return solution
 
 
@@ -156,28 +161,33 @@ def run_weights(runs):
     return [1.0 / count if sample else 1.0 / corners for sample in samples]
 
 
-def fit_one_point(runs, weights, degree=DEGREE):
+def fit_one_point(runs, weights, degree=DEGREE, follows=ONE_POINT_FOLLOWS):
+    """One-point constants; follows says whether the coefficients follow R27 or stay fixed."""
     reference = float(np.mean([run.at(ONE_POINT_C) for run in runs]))
-    solution = solve([one_point_rows(run, reference, degree) for run in runs], weights)
+    used = [True, follows] * degree
+    solution = solve([one_point_rows(run, reference, degree) for run in runs], weights, used)
     return {"temp_c": ONE_POINT_C, "ratio": reference, "scale": SCALE,
             "coefficients": solution.reshape(degree, 2).tolist()}
 
 
-def fit_corrected(runs, weights, terms=TERMS):
+def fit_corrected(runs, weights, terms=TERMS, features=CORRECTED_FEATURES):
+    """Corrected constants; features names which of span and ratio the curvature terms follow."""
     low = [run.at(TWO_POINT_C[0]) for run in runs]
     span = float(np.mean([run.at(TWO_POINT_C[1]) / value for run, value in zip(runs, low)]))
     ratio = float(np.mean(low))
-    solution = solve([corrected_rows(run, span, ratio, terms) for run in runs], weights)
+    used = [True, "span" in features, "ratio" in features] * terms
+    solution = solve([corrected_rows(run, span, ratio, terms) for run in runs], weights, used)
     return {"temps_c": list(TWO_POINT_C), "span": span, "ratio": ratio,
             "coefficients": solution.reshape(terms, 3).tolist()}
 
 
-def fit(runs, degree=DEGREE, terms=TERMS):
+def fit(runs, degree=DEGREE, terms=TERMS, follows=ONE_POINT_FOLLOWS, features=CORRECTED_FEATURES):
     """Constants of both trims, fitted on the given runs."""
     if len(runs) < 2 * max(degree, terms) + 2:
         raise FitError(f"{len(runs)} runs are too few to fit")
     weights = run_weights(runs)
-    return {"one_point": fit_one_point(runs, weights, degree), "corrected": fit_corrected(runs, weights, terms)}
+    return {"one_point": fit_one_point(runs, weights, degree, follows),
+            "corrected": fit_corrected(runs, weights, terms, features)}
 
 
 def residuals(run, constants):
