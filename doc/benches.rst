@@ -28,8 +28,8 @@ Every transistor bench is run by ``signoff`` at the tt, slow and fast corners of
      - code, ratio, code_error, supply_ua (analog_ua and logic_ua, with clock_load_ua in logic_ua), vreg_peak_v, settle_error_mv, step_shift_c, ratio_error_c
    * - trim
      - command
-     - free-running rings on the loop's own VREG at -40, -10, 27, 50, 80, 100 and 120 °C in one ngspice process, trimmed at -40 and 80 °C
-     - residual_c, comp_period_min_ns, comp_tc_ppm_per_k, ratio and residual at each temperature
+     - free-running rings on the loop's own VREG at -40, -10, 4, 27, 50, 80, 100 and 120 °C in one ngspice process, trimmed at -40 and 80 °C, at 27 °C (one-point) and at -40 and 80 °C with the predicted curvature
+     - residual_c, one_point_residual_c, corrected_residual_c, comp_period_min_ns, comp_tc_ppm_per_k, ratio and residual at each temperature
    * - supply
      - command
      - free-running rings on the loop's own VREG at VDDA 3.0 and 3.6 V at -40 and 120 °C, and at VDDD 1.08 and 1.32 V at 27 °C

@@ -1,6 +1,6 @@
 # rubtsense
 
-rubtsense is an on-die temperature sensor IP for a CMOS image sensor on IHP SG13G2. It converts die temperature into the ratio of two oscillator periods: a PTAT ring whose period rises with temperature, and a curvature-compensation oscillator whose period follows the PTAT period divided by absolute temperature. The logic holds the PTAT ring for n periods (n = 16 or 1024) and counts the compensation oscillator during that pulse, so the code is n times the ratio. A two-point trim at -40 and 80 °C maps the ratio to degrees over -40 to 120 °C.
+rubtsense is an on-die temperature sensor IP for a CMOS image sensor on IHP SG13G2. It converts die temperature into the ratio of two oscillator periods: a PTAT ring whose period rises with temperature, and a curvature-compensation oscillator whose period follows the PTAT period divided by absolute temperature. The logic holds the PTAT ring for n periods (n = 16 or 1024) and counts the compensation oscillator during that pulse, so the code is n times the ratio. A two-point trim at -40 and 80 °C maps the ratio to degrees over -40 to 120 °C. A one-point trim at 27 °C and a two-point trim with a curvature correction, both fitted on the process and mismatch spread, are given to the user too.
 
 Both oscillators and the compensation network run from VREG, a local 1.2 V rail made by a low-dropout regulator from the shared 3.0 to 3.6 V analog rail VDDA. The conversion control runs on VDDD from sg13g2_stdcell.
 
@@ -46,6 +46,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit d7
 | Loop's own VREG with both rings running, -40, 27 and 120 °C (own row) | 1.199 to 1.201 V | rings | 1.2000 to 1.2001 | 1.2000 to 1.2001 | 1.1999 to 1.2000 | extracted | met |
 | Line regulation, VDDA 3.0 to 3.6 V (own row) | ≤ 0.5 mV/V | regulator_ac | 0.092 | 0.070 | 0.150 | extracted | met |
 
+The own rows of the one-point trim (within 2.0 °C) and the corrected two-point trim (within 1.0 °C), at every corner and every one of the 20 samples, came after that run. In `signoff sim` runs of the trim bench at 0eb93da (extracted cells) they read 0.40, 1.58 and 0.84 °C and 0.23, 0.48 and 0.64 °C at tt, slow and fast, and at worst 1.04 and 0.49 °C over the samples (`doc/trims.rst`).
+
 The flow's slack is timed at the kit's slow and fast Liberty corners, which signoff files under tt. The stretch row on the residual at tt reads 1.06 °C, against 0.9999 °C in the run of 1452509. The free-running search accepts a point whose window lies within 0.2 mV of the loop's VREG, and between the two runs the seven ratios at tt moved by up to 0.012 %, which moved single residuals by up to 0.12 °C. A stretch row gates nothing. The settle error is now taken against the loop's operating point under the rings' mean current, since the free-running window, its reference before, lies only within 0.2 mV of it (`doc/benches.rst`). The supply current at tt is 114.6 uA for the regulator, rings, network and their buffers over the quiet conversion's window, and 60.9 uA for the routed control in its own transistor run over the same window, 6.0 uA of it the ring clocks' load on its inputs. One CI run of 48d0fba, which ran the logic at every corner, gave 242.5 uA in all at fast (`doc/datasheet.rst`). `doc/datasheet.rst` gives the figures with their minimum, typical and maximum, the supply current by block and the plots.
 
 Other figures of the same run (tt, slow, fast): the margin with the network alone as the load (a stalled ring) is 67.0, 72.1 and 58.5° and the loop's unity-gain frequency 0.80, 0.58 and 1.09 MHz (regulator_ac), T_comp's coefficient at 27 °C is 173, 213 and 252 ppm/K (trim), and d ln R / d VREG at 40 °C is 0.80, 0.92 and 0.68 per volt and the regulator's settling time constant 0.10, 0.14 and 0.07 µs (model).
@@ -58,11 +60,10 @@ CI took 24.0 minutes against the 30 aimed at and 130.8 CPU-minutes against the 1
 
 ## Status
 
-The whole IP is built and every analog leaf is drawn. The regulator, ptat_ring, comp_bias and comp_ring are xschem schematics drawn by Magic scripts and simulated from their extraction (`doc/layout.rst`). The regulator settles within 0.3 mV in the 32-cycle settle count at every corner (`doc/regulator.rst`). The conversion control is RTL in the whole-circuit runs (d_cosim), and it is synthesised by Yosys and placed and routed by the kit's stock OpenROAD flow on sg13g2_stdcell (`doc/logic.rst`). The real-number model of the analog core runs the unchanged RTL in Icarus with period laws fitted to the transistor runs at each corner (`doc/model.rst`). `rubtsense/calibration.py` holds the user's two-point trim, and `doc/datasheet.rst` is the datasheet.
+The whole IP is built and every analog leaf is drawn. The regulator, ptat_ring, comp_bias and comp_ring are xschem schematics drawn by Magic scripts and simulated from their extraction (`doc/layout.rst`). The regulator settles within 0.3 mV in the 32-cycle settle count at every corner (`doc/regulator.rst`). The conversion control is RTL in the whole-circuit runs (d_cosim), and it is synthesised by Yosys and placed and routed by the kit's stock OpenROAD flow on sg13g2_stdcell (`doc/logic.rst`). The real-number model of the analog core runs the unchanged RTL in Icarus with period laws fitted to the transistor runs at each corner (`doc/model.rst`). `rubtsense/calibration.py` holds the user's two-point, one-point and corrected trims, whose constants `make trims` fits outside CI (`doc/trims.rst`), and `doc/datasheet.rst` is the datasheet.
 
 Every row of the specification is met at every corner. `signoff/pending` lists what is still open, each with its reason, and CI prints it at the end of every run:
 
-- the one-point trim, which the specification names as later work,
 - the logic testbench's listed miss: a compensation ring that stalls for 100 ns and restarts inside an n = 1024 gate gives a short code without ERR,
 - the compensation ring's current against its plan.
 
@@ -78,6 +79,7 @@ The commands:
 - `make check` is the test command: pytest, then `signoff run` on every configuration in `signoff/`, then the pending list. `.ci/run` builds with four jobs, calls it, works with an empty HOME, and prints its own CPU time at the end.
 - `make records` runs the model's transfer curves at n = 1024 from the committed laws in `model/laws` (`doc/model.rst`), and `python -m rubtsense.records collect` refreshes those laws from a signoff run's model bench.
 - `make datasheet` draws the datasheet's plots and writes its figure tables from the last signoff run in `build/signoff`, and `make plots` draws the layouts with their main groups.
+- `make trims` runs the trim bench at the sf, fs, passives and swapped-passives corners and at 20 mismatch samples of other seeds than CI's, outside CI, and fits the constants of the one-point and corrected trims into `rubtsense/trim_constants.json` (`doc/trims.rst`).
 - `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges beyond the three corners, outside CI (`doc/crossings.rst`).
 
 ## Layout of the repository
@@ -91,8 +93,9 @@ The commands:
 | `model/` | real-number model of the analog core, its testbench, and the laws of each corner |
 | `flow/` | Yosys script and cell map, and the OpenROAD flow's configuration, constraints and scripts |
 | `benches/` | ngspice decks (free-running rings, regulator AC loop, conversion) and the logic and reset testbenches |
-| `rubtsense/` | measurement code, the free-running search, the model runner, the trim and the command benches (Python) |
+| `rubtsense/` | measurement code, the free-running search, the model runner, the trims and their fit, and the command benches (Python) |
 | `tests/` | pytest tests, planted faults, and cases written by the project in `tests/cases/` |
 | `signoff/` | the locked limits, the project's configurations and the pending list |
 | `crossings/` | the configuration of the crossings run outside CI |
-| `doc/` | datasheet and design notes: regulator, oscillators and network, layouts, logic, model, benches, crossings, design review, failures |
+| `trims/` | the configuration of the trim fit's runs outside CI |
+| `doc/` | datasheet and design notes: regulator, oscillators and network, layouts, logic, model, benches, crossings, trims, design review, failures |
