@@ -93,10 +93,14 @@ Layouts
 Model
 -----
 
-- The model's quadratic period laws, fitted at -30, -10, 50, 80 and 110 °C, were 0.97 °C off the transistors at -40 °C (tt), because the ratio bends at the cold end: at slow its slope falls from 0.0124 to 0.0110 per °C over the last 5 °C. Cubic laws fitted at -35, 0, 40, 80 and 115 °C then missed at slow (0.54 °C at -40 °C). The laws are now cubic and fitted at -38, 0, 40, 80 and 118 °C, which meets the agreement row at every corner, but the end comparisons then test little more than the fit (``doc/model.rst``).
+- The model's quadratic period laws, fitted at -30, -10, 50, 80 and 110 °C, were 0.97 °C off the transistors at -40 °C (tt), because the ratio bends at the cold end: at slow its slope falls from 0.0124 to 0.0110 per °C over the last 5 °C. Cubic laws fitted at -35, 0, 40, 80 and 115 °C then missed at slow (0.54 °C at -40 °C). Cubic laws fitted at -38, 0, 40, 80 and 118 °C met the row, but the end comparisons then tested little more than the fit, which the laws below mend.
 - ``python -m rubtsense.records collect`` wrote into every laws file that the laws came from a ``signoff sim`` of the model bench, also for laws taken from a CI run. It now names the model bench, its corner and the commit that its run recorded.
 - The model's first regulator settling run sank the rings' current with an ideal source, so the loop saw no load conductance, overshot by about 40 % and rang for about 2 µs, and no time constant fitted. The run now loads VREG with the conductance of a current that goes as VREG cubed.
 - The free-running search corrected the sink and the start one at a time, and a point took two or three rounds at most temperatures, 14 to 19 in a trim run. The window's VREG moves only about 0.6 mV for a 1 mV step of the start and 1.45 mV for a 1 uA step of the sink, so the separate corrections undershot. A Newton step on both, and first guesses from the points already solved, brought a trim run at tt to 9 rounds.
+
+- Cubic period laws fitted 10 °C inside the ends (-30 to 110 °C) missed the transistors at -40 °C by 0.51, 0.74 and 0.13 °C at tt, slow and fast. The PTAT ring's slope falls at the cold end (at slow d ln T_ptat / dT drops from 2.75e-3 per °C at -25 °C to 2.48e-3 at -42.5 °C on a stiff VREG), so T_ptat is now a quintic and T_comp a quartic, fitted at -50, -30, 0, 45, 80, 110 and 130 °C.
+- A first-order settling constant taken as the 1 % settling time over ln 100 (0.129 µs at slow) came out shorter than the regulator's tail (about 0.24 µs), because the step overshoots. The tail is now a log-linear fit, and the start-up is a law of four phases (hold, boosted rise, kick, tail) from the regulator on its replica loads.
+- One-point and corrected trims fitted on sf, fs, the passives corners at tt and mismatch samples alone missed at slow and fast (one-point 2.47 and 4.04 °C, corrected 2.10 and 2.25 °C), since R27 spanned only 6.70 to 6.99 over that set against 5.75 and 8.13 at slow and fast, and nothing in it bent like ss or ff devices. The fit set now adds ss devices with bcs and ff devices with wcs passives, which no row judges (trim notes, Attempts).
 
 Placement and routing
 ---------------------
@@ -113,3 +117,4 @@ Tools
 - Under ``make -j4`` four xschem runs at once stopped in their start-up ('can not execute .../xschemrc', 'couldn't read file .../xschem-drc'), so the cells are now netlisted one after another in one recipe.
 - The stock flow's own make took the project's ``-j`` and stopped ('No rule to make target .../2_1_floorplan.sdc'), so ``flow/flow.sh`` calls it without MAKEFLAGS.
 - Icarus Verilog 13 returned a wrong value for a negated ``$isunknown`` of a concatenation, so the logic testbench compares the reduction XOR with ``x`` instead.
+- In a piped ngspice session an ``option reltol=...`` sent before ``reset`` is discarded, so the first check of the integration settings against reltol 1e-5 read identical ratios. The option is now sent after ``reset``.

@@ -82,7 +82,7 @@ SUPPLY_FIGURES = {
 # TRIMS
 # Each trim is built from the codes that the trim bench's ratios give at the trim count, as
 # {temperature: code}, and returns an object with celsius(code, n). Every trim is one column of
-# the accuracy table, and the one-point and curvature-corrected trims are added here.
+# the accuracy table.
 TRIM_COUNT = 1024
 READ_COUNTS = (1024, 16)
 TOTAL_ERROR_C = 2.0
@@ -95,9 +95,21 @@ def two_point_trim(codes):
     return calibration.Trim.from_codes((low, codes[low]), (high, codes[high]), n=TRIM_COUNT)
 
 
+def one_point_trim(codes):
+    return calibration.OnePointTrim.from_code(codes[27.0], TRIM_COUNT)
+
+
+def corrected_trim(codes):
+    low, high = calibration.TRIM_TEMPS_C
+    return calibration.CorrectedTrim.from_codes((low, codes[low]), (high, codes[high]), TRIM_COUNT)
+
+
 TRIMS = {
     "two-point at -40 and 80 °C": two_point_trim,
+    "one-point at 27 °C": one_point_trim,
+    "corrected two-point": corrected_trim,
 }
+UNQUANTIZED = ("residual_c", "one_point_residual_c", "corrected_residual_c")   # the trim bench's figures, in TRIMS's order
 
 
 class InputError(Exception):
@@ -1010,8 +1022,8 @@ def accuracy_text(inputs):
         temps, ratios = bench["temps"], bench["ratios"]
         codes = {temp: round(TRIM_COUNT * ratio) for temp, ratio in zip(temps, ratios)}
         built = {name: make(codes) for name, make in TRIMS.items()}
-        rows.append([corner, "unquantized"] + [number(bench["residual_c"]) if index == 0 else ""
-                                                for index in range(len(TRIMS))])
+        rows.append([corner, "unquantized"] + [number(bench[figure]) if figure in bench else ""
+                                                for figure in UNQUANTIZED])
         for count in READ_COUNTS:
             worst = []
             for trimmed in built.values():
