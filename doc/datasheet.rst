@@ -304,13 +304,32 @@ Each die is trimmed at two temperatures, -40 and 80 °C, from n = 1024 codes. Th
 
 The codes in the example are 1024 times the trim bench's ratios at tt in the CI run named in the README (-40, 80 and 27 °C), and 110 is that run's quiet n = 16 conversion at tt and 27 °C. The readings may be given in either order. A code of zero, a code beyond sixteen bits, a code that is not a whole number, or two trim temperatures less than 1 °C apart raise ValueError. A code that came with ERR must not be passed in. The residual after this trim is the first row of the electrical characteristics, and the trimmed error plot below shows it against temperature.
 
-A reading is converted by T = (CODE / n - offset) / slope, with the offset and slope of the trim. One code is 1 / (n slope), about 0.065 °C at n = 1024 and 4.2 °C at n = 16 at tt, so an n = 16 reading carries up to half a code of quantization on top of the residual. The table below applies the trim exactly as above to the trim bench's ratios at each corner in the CI run of d727c54 (extracted oscillators): the trim codes are 1024 times the ratios at -40 and 80 °C, rounded, and each reading is n times the ratio at each of the bench's seven temperatures, rounded. The worst error over -40 to 120 °C is given for each trim. Only the two-point trim is built, and the one-point and curvature-corrected trims will be further columns.
+A reading is converted by T = (CODE / n - offset) / slope, with the offset and slope of the trim. One code is 1 / (n slope), about 0.065 °C at n = 1024 and 4.2 °C at n = 16 at tt, so an n = 16 reading carries up to half a code of quantization on top of the residual. The table below applies the trim exactly as above to the trim bench's ratios at each corner in the CI run of d727c54 (extracted oscillators): the trim codes are 1024 times the ratios at -40 and 80 °C, rounded, and each reading is n times the ratio at each of the bench's seven temperatures, rounded. The worst error over -40 to 120 °C is given for each trim. The one-point and corrected columns use the constants committed in ``rubtsense/trim_constants.json``.
 
 .. include:: datasheet_figures.rst
    :start-after: .. figures-accuracy
    :end-before: .. figures-vref
 
 At n = 16 the quantization alone exceeds the ±2.0 °C of the specification, which holds at n = 1024. A reading at n = 16 suits a quick check of the die temperature.
+
+Two further trims use the process spread that ``make trims`` fitted on runs that no row judges (the trim notes give the fit set, the forms and the fit residuals). Neither changes the silicon, and each keeps the same two numbers or fewer per die:
+
+.. code-block:: python
+
+   from rubtsense.calibration import OnePointTrim, CorrectedTrim
+
+   # one code at n = 1024 with the die held at 27 °C
+   one = OnePointTrim.from_code(7000, n=1024)
+   one.celsius(7810)            # 80.08 °C
+
+   # the codes at -40 and 80 °C, with the curvature predicted from them
+   corrected = CorrectedTrim.from_codes((-40.0, 5970), (80.0, 7810), n=1024)
+   corrected.celsius(7000)      # 27.15 °C
+
+- One-point trim at 27 °C: T = 27 + sum over k = 1 to 3 of (a_k + b_k (R27 - R0)) y^k with y = (R / R27 - 1) / 0.1, so only R27 is stored.
+- Corrected two-point trim: the line through the two codes reads t, and T = t + (t + 40)(t - 80) / 3600 × (c_0 + c_1 (t - 20) / 60), with c_0 and c_1 linear in R80 / R-40 and R-40, so the two codes are stored as for the plain trim.
+
+The trim procedure is the same for all three: the die is held at each trim temperature until it has settled (the sensor reads the die, so the soak is the package's thermal time, not the sensor's), several n = 1024 conversions are averaged, and the codes (one for the one-point trim, two for the others) are stored with the die. A code that came with ERR is repeated, never stored. The new trims accept an averaged code, refuse a code outside 1 to 65535, a count other than 16 or 1024, readings at other temperatures than their own, and a constants file with a missing or non-finite constant. Their own rows in the trim bench hold the one-point residual within ±2.0 °C and the corrected residual within ±1.0 °C at every corner and at each of the 20 mismatch samples.
 
 VREF
 ----
