@@ -87,7 +87,7 @@ TRIM_COUNT = 1024
 READ_COUNTS = (1024, 16)
 TOTAL_ERROR_C = 2.0
 QUARTER_SHARE_C = 0.5
-VREF_TEMP_C = 40.0   # the model bench's VREG step is taken there
+VREF_TEMP_C = 45.0   # the model bench's VREG step is taken there
 
 
 def two_point_trim(codes):
@@ -493,7 +493,7 @@ def load_trim(run, corners):
         trim[corner] = {"temps": np.array(temps),
                         "residuals": np.array([found["residual"][temp] for temp in temps]),
                         "ratios": np.array([found["ratio"][temp] for temp in temps]),
-                        "residual_c": need(figures, ["residual_c"], path)[0]}
+                        **dict(zip(UNQUANTIZED, need(figures, list(UNQUANTIZED), path)))}
     return trim
 
 
@@ -1022,8 +1022,7 @@ def accuracy_text(inputs):
         temps, ratios = bench["temps"], bench["ratios"]
         codes = {temp: round(TRIM_COUNT * ratio) for temp, ratio in zip(temps, ratios)}
         built = {name: make(codes) for name, make in TRIMS.items()}
-        rows.append([corner, "unquantized"] + [number(bench[figure]) if figure in bench else ""
-                                                for figure in UNQUANTIZED])
+        rows.append([corner, "unquantized"] + [number(bench[figure]) for figure in UNQUANTIZED])
         for count in READ_COUNTS:
             worst = []
             for trimmed in built.values():
@@ -1055,10 +1054,10 @@ def vref_text(inputs):
         margin = TOTAL_ERROR_C - bench["residual_c"]
         rows.append([corner, number(sensitivity), number(ratio), f"{slope:.5f}", f"{per_mv:.3f}",
                      f"{QUARTER_SHARE_C / per_mv:.2f}", f"{margin / per_mv:.2f}"])
-    return (["d ln R / d VREG from the rubtsense model bench at 40 °C (model), R at 40 °C and the "
+    return (["d ln R / d VREG from the rubtsense model bench at 45 °C (model), R at 45 °C and the "
              "two-point slope from the rubtsense trim bench.", ""]
             + list_table("Reading against VREF",
-                         ["Corner", "d ln R / d VREG (1/V)", "R at 40 °C", "Slope (1/°C)", "°C per mV",
+                         ["Corner", "d ln R / d VREG (1/V)", "R at 45 °C", "Slope (1/°C)", "°C per mV",
                           f"mV for {QUARTER_SHARE_C:g} °C", "mV for the margin left by the residual"], rows))
 
 

@@ -239,7 +239,8 @@ def test_unreadable_gds_fails(tmp_path, layout):
 # ACCURACY, VREF AND ENERGY
 def linear_trim_bench():
     temps = np.array([-40.0, 27.0, 80.0, 120.0])
-    return {"tt": {"temps": temps, "ratios": 6.0 + 0.015 * temps, "residuals": np.zeros(4), "residual_c": 0.0}}
+    return {"tt": {"temps": temps, "ratios": 6.0 + 0.015 * temps, "residuals": np.zeros(4), "residual_c": 0.0,
+                   "one_point_residual_c": 0.5, "corrected_residual_c": 0.25}}
 
 
 def table_rows(text):
@@ -260,7 +261,7 @@ def test_quantized_error_rounds_the_trim_codes_and_the_reading():
     # reads 24.98 °C, the worst of the four points.
     inputs = plots.Inputs(found={"trim": linear_trim_bench()})
     rows = table_rows(plots.accuracy_text(inputs))
-    assert rows[1] == ["tt", "unquantized", "0"]
+    assert rows[1] == ["tt", "unquantized", "0", "0.5", "0.25"]
     assert float(rows[3][2]) == pytest.approx(2.02, abs=0.01)
     assert float(rows[2][2]) < 0.1
 
@@ -268,9 +269,9 @@ def test_quantized_error_rounds_the_trim_codes_and_the_reading():
 def test_vref_sensitivity_is_the_log_slope_times_r_over_the_trim_slope():
     inputs = plots.Inputs(found={"trim": linear_trim_bench(), "model": {"tt": {"vreg_sensitivity_per_v": 0.8}}})
     rows = table_rows(plots.vref_text(inputs))
-    # R = 6.6 at 40 °C and a slope of 0.015 per °C: 0.8 x 6.6 / 0.015 = 352 °C per V
-    assert rows[1][4] == "0.352"
-    assert float(rows[1][5]) == pytest.approx(0.5 / 0.352, abs=0.01)
+    # R = 6.675 at 45 °C and a slope of 0.015 per °C: 0.8 x 6.675 / 0.015 = 356 °C per V
+    assert rows[1][4] == "0.356"
+    assert float(rows[1][5]) == pytest.approx(0.5 / 0.356, abs=0.01)
 
 
 def test_energy_integrates_both_supplies_from_start_to_done(run):
