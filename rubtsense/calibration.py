@@ -23,6 +23,15 @@ def _check_temp(temp):
         raise ValueError(f"a trim temperature is a finite number of °C, not {temp!r}")
 
 
+def _reading(point):
+    try:
+        temp, code = point
+    except (TypeError, ValueError):
+        raise ValueError(f"a trim reading is a (temperature, code) pair, not {point!r}") from None
+    _check_temp(temp)
+    return temp, code
+
+
 @dataclass(frozen=True)
 class Trim:
     """Two-point trim of the ratio R = CODE / n, linear in temperature: R = offset + slope T."""
@@ -35,11 +44,7 @@ class Trim:
         """Trim from two (temperature in °C, code) readings taken at one n, in either order."""
         points = []
         for point in (first, second):
-            try:
-                temp, code = point
-            except (TypeError, ValueError):
-                raise ValueError(f"a trim reading is a (temperature, code) pair, not {point!r}") from None
-            _check_temp(temp)
+            temp, code = _reading(point)
             _check_code(code, n)
             points.append((float(temp), code / n))
         (low_temp, low_ratio), (high_temp, high_ratio) = sorted(points)
@@ -177,11 +182,7 @@ class CorrectedTrim:
         fit = (constants or load_constants())["corrected"]
         points = {}
         for point in (first, second):
-            try:
-                temp, code = point
-            except (TypeError, ValueError):
-                raise ValueError(f"a trim reading is a (temperature, code) pair, not {point!r}") from None
-            _check_temp(temp)
+            temp, code = _reading(point)
             match = [known for known in fit["temps_c"] if abs(temp - known) <= 1e-9]
             if not match or match[0] in points:
                 raise ValueError(f"the corrected trim needs one reading at each of {fit['temps_c']} °C, not {temp} °C")
