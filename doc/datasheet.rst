@@ -34,7 +34,7 @@ The ports are those of the ``rubtsense`` subcircuit. In SPICE the code is CODE0 
    * - VDDD
      - supply
      - 1.08 to 1.32 V
-     - digital core supply of the control and the ring output buffers
+     - digital core supply of the control and the ring output buffers, must be present whenever VDDA is
    * - VSS
      - ground
      - 0 V
@@ -75,6 +75,8 @@ The ports are those of the ``rubtsense`` subcircuit. In SPICE the code is CODE0 
      - output
      - 1.2 V
      - local rail, brought out for probing only and never loaded
+
+VDDD must come up before or with VDDA and stay up while VDDA is present. With VDDD absent the regulator's enable is undefined, and the regulator can switch itself on and hold VREG at 1.2 V, drawing VDDA current, until VDDD rises with REG_EN low.
 
 Inside the IP the control drives REG_EN, PTAT_RUN and COMP_RUN through sg13g2_buf_2 cells on VDDD, and the rings return PTAT_CLK and COMP_CLK through buffers on VREG and then on VDDD. None of these nets is a port.
 
@@ -257,7 +259,7 @@ The power-down current comes from the ``power_down`` bench of ``signoff/rubtsens
      - 6.82
      - 6.99
 
-The control's leakage at ff and 120 °C dominates the idle current. VDDA draws only the leakage of the disabled regulator, whose pass gate is pulled to VDDA and VREG to VSS.
+These figures hold with VDDD present, as in the bench. The control's leakage at ff and 120 °C dominates the idle current. VDDA draws only the leakage of the disabled regulator, whose pass gate is pulled to VDDA and VREG to VSS.
 
 Rings by corner
 ---------------

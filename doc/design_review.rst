@@ -143,3 +143,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation,
      - serious
      - The 32-cycle settle count halves the conversions, the quiet and stepped conversions share their run up to the step, the free-running operating points are seeded so they converge at once, each search starts from a law of the rings' current against temperature, and the drawn cells' configurations judge their rows with a cell bench on a stiff VREG. CI of d727c54 took 24.0 minutes and 130.8 CPU-minutes.
      - ``.ci/run`` prints its CPU time; ``doc/benches.rst`` gives each bench's
+   * - With VDDD absent and VDDA up, the regulator can switch itself on
+     - minor
+     - The datasheet requires VDDD whenever VDDA is up; circuit unchanged
+     - No bench; every bench starts with VDDD at its corner value

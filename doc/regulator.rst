@@ -123,7 +123,7 @@ When REG_EN falls, ENH is pulled low directly by the level shifter, which turns 
 Reset state
 -----------
 
-With REG_EN low every node of the regulator is pulled to a rail by a device that the enable signals turn on:
+With REG_EN low and VDDD present, every node of the regulator is pulled to a rail by a device that the enable signals turn on:
 
 .. list-table::
    :header-rows: 1

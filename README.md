@@ -54,7 +54,7 @@ The one-point and corrected trims use constants that `make trims` fitted on runs
 
 The flow's slack is timed at the kit's slow and fast Liberty corners, which signoff files under tt. The stretch row on the residual at tt reads 1.09 °C, against 0.9999 °C in the run of 1452509. The free-running search accepts a point whose window lies within 0.2 mV of the loop's VREG, and between the two runs the seven ratios at tt moved by up to 0.012 %, which moved single residuals by up to 0.12 °C. A stretch row gates nothing. The settle error is now taken against the loop's operating point under the rings' mean current, since the free-running window, its reference before, lies only within 0.2 mV of it (`doc/benches.rst`). The supply current at tt is 114.6 uA for the regulator, rings, network and their buffers over the quiet conversion's window, and 60.9 uA for the routed control in its own transistor run over the same window, 6.0 uA of it the ring clocks' load on its inputs. A transistor run of the control at fast outside CI, at 4b73947, gave 96.8 uA, so the whole IP draws 242.4 uA at fast (`doc/datasheet.rst`). `doc/datasheet.rst` gives the figures with their minimum, typical and maximum, the trimmed error with quantization, the reading's VREF sensitivity, the energy per conversion, the power-down current, the supply current by block and the plots.
 
-Other figures of the same run (tt, slow, fast): the margin with the network alone as the load (a stalled ring) is 67.0, 72.1 and 58.5° and the loop's unity-gain frequency 0.80, 0.58 and 1.09 MHz (regulator_ac), T_comp's coefficient at 27 °C is 173, 213 and 252 ppm/K (trim), and d ln R / d VREG at 40 °C is 0.80, 0.92 and 0.68 per volt and the regulator's settling time constant 0.10, 0.14 and 0.07 µs (model). The reading moves by 0.38, 0.43 and 0.33 °C per mV of VREF, and a conversion takes 1.48 nJ at n = 16 and 11.3 nJ at n = 1024 at tt (`doc/datasheet.rst`). The power-down current with REG_EN low is 0.045, 0.0023 and 6.99 µA, most of it the control's leakage, from the `power_down` bench outside the run (`signoff sim` on 2026-12-24, no row).
+Other figures of the same run (tt, slow, fast): the margin with the network alone as the load (a stalled ring) is 67.0, 72.1 and 58.5° and the loop's unity-gain frequency 0.80, 0.58 and 1.09 MHz (regulator_ac), T_comp's coefficient at 27 °C is 173, 213 and 252 ppm/K (trim), and d ln R / d VREG at 40 °C is 0.80, 0.92 and 0.68 per volt and the regulator's settling time constant 0.10, 0.14 and 0.07 µs (model). The reading moves by 0.38, 0.43 and 0.33 °C per mV of VREF, and a conversion takes 1.48 nJ at n = 16 and 11.3 nJ at n = 1024 at tt (`doc/datasheet.rst`). The power-down current with REG_EN low and VDDD present is 0.045, 0.0023 and 6.99 µA, most of it the control's leakage, from the `power_down` bench outside the run (`signoff sim` on 2026-12-24, no row).
 
 The four planted faults were caught in the same run. In `signoff/rubtsense.toml`: M2 of the OTA's input pair left at the minimum length of 0.45 µm in the schematic and the layout (`tests/faults/regulator_short_input.patch`) failed the line regulation row; the compensation ring's node capacitors drawn at 2.3 µm a side (`comp_ring_node_caps.patch`) moved the model's resolution over its limit at slow; and the gate length read from the synchronised NSEL instead of the n latched at START (`nsel_live_gate.patch`) gave failed checks of the logic testbench. In `signoff/ptat_ring.toml` a missing Via1 at the PTAT ring's NAND input (`ptat_ring_missing_via.patch`) failed LVS.
 
