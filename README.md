@@ -60,7 +60,7 @@ The four planted faults were caught in the same run. In `signoff/rubtsense.toml`
 
 The drawn cells take 18520 µm² (regulator, 88.5 by 209.3 µm, 4437 µm² of it cap_cmim), 1241.6 µm² (ptat_ring, 77.6 by 16.0 µm), 155.4 µm² (comp_bias, 21.0 by 7.4 µm) and 2214 µm² (comp_ring, 54.0 by 41.0 µm). The routed control's cells take 4872 µm² at 39 % utilisation (flow log).
 
-CI took 32.9 minutes on 47a150d, against the 30 allowed, and 161.9 CPU-minutes against the 180 that keep a 2-core machine within its 120 minutes. The spec group took 1100 s and the planted faults 786 s. The runs of d727c54 and a10962f before the model's 16-period runs took 24.0 and 20.8 minutes (130.8 and 111.3 CPU-minutes). The model bench now takes about 22 CPU-minutes over its three corners, all in one ngspice process a corner, and the fault on the compensation ring's capacitors runs it again, so both sit on the critical path. Splitting each corner's search over two ngspice processes, or running the 16-period checks in a process of their own, is the next step. A clean clone of 28dbaa4, with the same benches, took 66.2 minutes and 363.3 CPU-minutes on a machine where they took 2.2 times the CPU time, over both limits. Both figures are open in `signoff/pending` as ci_wall_time.
+CI took 32.9 minutes on 47a150d, against the 30 allowed, and 161.9 CPU-minutes against the 180 that keep a 2-core machine within its 120 minutes. The spec group took 1100 s and the planted faults 786 s. The runs of d727c54 and a10962f before the model's 16-period runs took 24.0 and 20.8 minutes (130.8 and 111.3 CPU-minutes). The model bench now takes about 22 CPU-minutes over its three corners, all in one ngspice process a corner, and the fault on the compensation ring's capacitors runs it again, so both sit on the critical path. Splitting each corner's search over two ngspice processes, or running the 16-period checks in a process of their own, is the next step. A clean clone of e7c1aa7, with the same benches and the locked limits beside it, took 58.2 minutes and 331.1 CPU-minutes on a machine where they took 2.0 times the CPU time, over both limits, with SIGNOFF PASS for all five configurations. Both figures are open in `signoff/pending` as ci_wall_time.
 
 ## Status
 
